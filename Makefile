@@ -25,7 +25,7 @@ CELLS    := $(shell $(KUVAS) cells --set $(SET) --library $(LIBRARY))
 FLAVOURS := $(shell $(KUVAS) cells --set $(SET) --library $(LIBRARY) --flavours)
 endif
 
-.PHONY: libraries lib sample samples test signoff signoff-full map step-study figure clean FORCE
+.PHONY: libraries lib sample samples test signoff signoff-full map step-study shift-check clean FORCE
 .DELETE_ON_ERROR:
 
 lib: $(PYTHON)
@@ -90,8 +90,8 @@ step-study: $(PYTHON)
 	$(KUVAS) step-study --library $(LIBRARY) --facts $(BUILD)/kit/facts.json --netlists $(BUILD)/netlist \
 	    --out $(BUILD)/study/step.csv --cache $(BUILD)/cache/study --run $(BUILD)/run
 
-figure: $(PYTHON)
-	$(KUVAS) derate --figure --lib $(BUILD)/lib --flavours $(FLAVOURS)
+shift-check: $(PYTHON)
+	$(KUVAS) derate --check --lib $(BUILD)/lib --flavours $(FLAVOURS)
 
 # The committed samples are copies of built cell files; signoff's rebuilt check
 # holds them to each new build.

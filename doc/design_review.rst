@@ -67,21 +67,23 @@ step that is not built yet, the row says so and the step stands on
      - the figure is the median over delay entries of
        (aged - fresh) / max(0.05 aged, 2 ps) per flavour; the test profile
        was sized on it (dVth_n 120 mV, dVth_p 160 mV)
-     - ``kuvas derate --figure`` reports it per flavour in CI; the gate
-       ``kuvas derate --check`` with cases just past 4 belongs to the next
-       ageing issue (``derate:check`` on the pending list)
+     - ``kuvas derate --check`` (``make shift-check``) gates CI per flavour;
+       ``tests/test_figures.py::test_shift_check_just_above_four``,
+       ``::test_shift_check_just_below_four`` and
+       ``::test_short_flavours_just_past_the_bound`` (both orders)
    * - R5
      - Planted faults invisible to signoff
      - patched netlists and the Liberty built from them agree; n and m
-       exchanged give 3.4e71 V
+       exchanged give 3.4e71 V (6.8e71 V with the present test profile)
      - serious
      - test profile with duty factor 0.5; shifts above VDD/2 rejected; value
        tests on dVth against literal hand calculations; sign and value of
        every source read back from the written netlist
-     - ``tests/test_ageing.py`` (hand calculation, VDD/2 just inside and just
-       past) and ``tests/test_netlist.py`` (read-back); the ``[[fault]]``
-       entries belong to the next ageing issue (``faults:*`` on the pending
-       list)
+     - three ``[[fault]]`` entries in ``signoff/kuvas.toml`` with patches in
+       ``tests/faults/``, each caught on a value by
+       ``tests/test_ageing.py::test_test_profile_shift_against_hand_calculation``
+       or ``tests/test_netlist.py::test_aged_sources_read_back``; VDD/2 just
+       inside and just past in ``tests/test_ageing.py``
    * - R6
      - A dropped table leaves a half cell
      - INVx1 without its fall tables passed OpenSTA, Yosys and the liberty

@@ -12,12 +12,13 @@ from kuvas import KuvasError
 # ---- model constants ---------------------------------------------------------
 
 SECONDS_PER_YEAR = 365.25 * 86400      # Julian year, 31 557 600 s
+BOLTZMANN_EV     = 8.617333262e-5      # eV/K
+ZERO_CELSIUS     = 273.15              # K
 DEFAULT_N        = 0.29
 DEFAULT_M        = 9.0
 
-PROFILE_KEYS = {"name", "A_n", "A_p", "n", "m", "segment"}
+PROFILE_KEYS = {"name", "A_n", "A_p", "n", "m", "Ea", "T_ref", "mobility", "segment"}
 SEGMENT_KEYS = {"years", "vdd", "temp", "duty"}
-LATER_KEYS   = {"Ea", "T_ref", "mobility"}
 
 
 @dataclass(frozen=True)
@@ -37,6 +38,9 @@ class Profile:
     m:        float
     A_n:      float
     A_p:      float
+    Ea:       float
+    T_ref:    float
+    mobility: float
     segments: tuple
 
 
@@ -65,28 +69,41 @@ def load_profile(path):
     A_p = _number(path, "A_p", table["A_p"])
     n   = _number(path, "n", table.get("n", DEFAULT_N))
     m   = _number(path, "m", table.get("m", DEFAULT_M))
+    Ea  = _number(path, "Ea", table.get("Ea", 0.0))
 
     # A zero exponent n would make the shift independent of time and duty.
     if n == 0:
         raise KuvasError(f"profile {path}: n = {n!r} must be above 0")
 
+    # The prefactor holds at every temperature when Ea is 0, so T_ref is then optional.
+    if "T_ref" in table:
+        T_ref = _temperature(path, "T_ref", table["T_ref"])
+    elif Ea > 0:
+        raise KuvasError(f"profile {path}: missing key 'T_ref', needed with Ea = {Ea!r}")
+    else:
+        T_ref = math.nan
+
+    # A ratio above 1 would strengthen the aged device.
+    mobility = _number(path, "mobility", table.get("mobility", 1.0))
+    if not 0 < mobility <= 1:
+        raise KuvasError(f"profile {path}: mobility = {mobility!r} lies outside "
+                         f"0 (excluded) to 1")
+
     segments = table["segment"]
     if not isinstance(segments, list) or not all(isinstance(item, dict) for item in segments):
         raise KuvasError(f"profile {path}: segment must be written as [[segment]] tables")
-    if len(segments) != 1:
-        raise KuvasError(f"profile {path}: {len(segments)} segments given, but exactly one "
-                         f"is supported; profiles of several segments come in a later issue")
+    if not segments:
+        raise KuvasError(f"profile {path}: no [[segment]] given")
 
     return Profile(name=name, path=path, sha256=hashlib.sha256(data).hexdigest(),
-                   n=n, m=m, A_n=A_n, A_p=A_p,
+                   n=n, m=m, A_n=A_n, A_p=A_p, Ea=Ea, T_ref=T_ref, mobility=mobility,
                    segments=tuple(_segment(path, index, item)
                                   for index, item in enumerate(segments, 1)))
 
 
 def _check_keys(path, table, allowed, required, where):
-    """Keys of the later ageing issue, unknown keys and missing keys, each named."""
+    """Unknown keys and missing keys, each named."""
     place = f"{where}: " if where else ""
-    _reject_later_keys(path, table, f"{where} " if where else "")
     unknown = sorted(set(table) - allowed)
     if unknown:
         raise KuvasError(f"profile {path}: {place}unknown key {unknown[0]!r}")
@@ -102,7 +119,7 @@ def _segment(path, index, table):
     years = _number(path, f"{where} years", table["years"])
     vdd   = _number(path, f"{where} vdd", table["vdd"])
     duty  = _number(path, f"{where} duty", table["duty"])
-    temp  = _number(path, f"{where} temp", table["temp"], least=-273.15)
+    temp  = _temperature(path, f"{where} temp", table["temp"])
 
     if years == 0:
         raise KuvasError(f"profile {path}: {where} years = {years!r} must be above 0")
@@ -113,11 +130,12 @@ def _segment(path, index, table):
     return Segment(years=years, vdd=vdd, temp=temp, duty=duty)
 
 
-def _reject_later_keys(path, table, where):
-    later = sorted(set(table) & LATER_KEYS)
-    if later:
-        raise KuvasError(f"profile {path}: {where}key {later[0]!r} is not supported yet; "
-                         f"Ea, T_ref and mobility come in a later issue")
+def _temperature(path, key, value):
+    """Degrees Celsius strictly above absolute zero, so 1/T stays finite."""
+    value = _number(path, key, value, least=-math.inf)
+    if value <= -ZERO_CELSIUS:
+        raise KuvasError(f"profile {path}: {key} = {value!r} must lie above -273.15 C")
+    return value
 
 
 def _number(path, key, value, least=0.0):
@@ -128,26 +146,46 @@ def _number(path, key, value, least=0.0):
     if not math.isfinite(value):
         raise KuvasError(f"profile {path}: {key} = {value!r} is not finite")
     if value < least:
-        if least == 0:
-            raise KuvasError(f"profile {path}: {key} = {value!r} is negative")
-        raise KuvasError(f"profile {path}: {key} = {value!r} lies below {least!r}")
+        raise KuvasError(f"profile {path}: {key} = {value!r} is negative")
     return value
 
 
 # ---- threshold shift ---------------------------------------------------------
 
-def shift(profile, polarity):
-    """Threshold shift in volts of an n or p device; positive weakens both."""
+def prefactor(profile, polarity, temp):
+    """A of an n or p device at temp (C), Arrhenius in kelvin from T_ref."""
     if polarity == "n":
-        prefactor = profile.A_n
+        stated = profile.A_n
     elif polarity == "p":
-        prefactor = profile.A_p
+        stated = profile.A_p
     else:
         raise ValueError(f"polarity {polarity!r} is neither 'n' nor 'p'")
+    if profile.Ea == 0:
+        return stated
+    inverse = 1 / (temp + ZERO_CELSIUS) - 1 / (profile.T_ref + ZERO_CELSIUS)
+    return stated * math.exp(-profile.Ea / BOLTZMANN_EV * inverse)
 
-    (segment,) = profile.segments
-    seconds = segment.years * SECONDS_PER_YEAR
-    return prefactor * (segment.duty * seconds) ** profile.n * segment.vdd ** profile.m
+
+def shift(profile, polarity):
+    """Threshold shift in volts of an n or p device; positive weakens both.
+
+    Each segment is turned into the stress time that gives its shift under
+    unit prefactor and supply, DF t (A V^m)^(1/n), and the shift of the sum
+    is taken. Logarithms keep (A V^m)^(1/n) from underflowing.
+    """
+    logs = []
+    for segment in profile.segments:
+        A = prefactor(profile, polarity, segment.temp)
+        if segment.duty == 0 or A == 0:
+            continue
+        seconds = segment.years * SECONDS_PER_YEAR
+        logs.append(math.log(segment.duty * seconds)
+                    + (math.log(A) + profile.m * math.log(segment.vdd)) / profile.n)
+    if not logs:
+        return 0.0
+    top = max(logs)
+    total = math.fsum(math.exp(value - top) for value in logs)
+    return math.exp(profile.n * (top + math.log(total)))
 
 
 def check_corners(profile, corners):
@@ -165,6 +203,9 @@ def check_corners(profile, corners):
 
 def describe(profile):
     """One line for Liberty and netlist comments."""
-    return (f"profile {profile.name} sha256 {profile.sha256[:12]} "
+    line = (f"profile {profile.name} sha256 {profile.sha256[:12]} "
             f"dVth_n {1000 * shift(profile, 'n'):.2f} mV "
             f"dVth_p {1000 * shift(profile, 'p'):.2f} mV")
+    if profile.mobility != 1:
+        line += f" U0MULT {profile.mobility:.6g}"
+    return line

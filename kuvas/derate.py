@@ -52,9 +52,20 @@ def shift_figures(fresh, aged, floor_ps=2.0, share=0.05):
     return figures
 
 
+SHIFT_BOUND = 4.0
+
+
+def short_flavours(medians, bound=SHIFT_BOUND):
+    """Flavours whose median figure lies below the bound, in the order given."""
+    return [flavour for flavour, median in medians.items() if not median >= bound]
+
+
 def add_arguments(parser):
-    parser.add_argument("--figure", action="store_true", required=True,
+    action = parser.add_mutually_exclusive_group(required=True)
+    action.add_argument("--figure", action="store_true",
                         help="print the median shift figure per flavour")
+    action.add_argument("--check", action="store_true",
+                        help=f"print it and fail when a flavour lies below {SHIFT_BOUND:g}")
     parser.add_argument("--lib", default="build/lib")
     parser.add_argument("--flavours", nargs="+", default=["R", "L", "SL"])
     parser.add_argument("--fresh", default="tt")
@@ -62,9 +73,17 @@ def add_arguments(parser):
 
 
 def command(args):
+    medians = {}
     for flavour in args.flavours:
         paths = [Path(args.lib) / corner / f"{library_name(flavour, corner)}.lib" for corner in (args.fresh, args.aged)]
         figures = shift_figures(*(delay_tables(path) for path in paths))
-        print(f"{flavour}: median (aged - fresh) / max(0.05 aged, 2 ps) = {statistics.median(figures):.2f} "
+        medians[flavour] = statistics.median(figures)
+        print(f"{flavour}: median (aged - fresh) / max(0.05 aged, 2 ps) = {medians[flavour]:.2f} "
               f"over {len(figures)} delay entries")
+    if args.check:
+        short = short_flavours(medians)
+        if short:
+            raise KuvasError(f"shift figure below {SHIFT_BOUND:g} in "
+                             + ", ".join(f"{flavour} ({medians[flavour]:.3f})" for flavour in short))
+        print(f"every flavour at least {SHIFT_BOUND:g}")
     return 0

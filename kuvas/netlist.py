@@ -179,7 +179,8 @@ def cell_netlist(kit, cell, corner, profile=None):
 
     shifts = None
     if profile is not None:
-        shifts = {"n": ageing.shift(profile, "n"), "p": ageing.shift(profile, "p")}
+        shifts = {"n": ageing.shift(profile, "n"), "p": ageing.shift(profile, "p"),
+                  "u0mult": profile.mobility}
 
     lines = [GENERATOR,
              f"* kit netlist {kit.name} sha256 {kit.sha256}",
@@ -187,6 +188,8 @@ def cell_netlist(kit, cell, corner, profile=None):
     if profile is not None:
         lines += [f"* profile sha256 {profile.sha256} name {profile.name}",
                   f"* dVth_n {shifts['n']:.9g} V dVth_p {shifts['p']:.9g} V"]
+        if profile.mobility != 1:
+            lines.append(f"* U0MULT {profile.mobility:.9g} on every device")
     lines.append("")
     for name in needed:
         lines += _convert(kit, name, None) + [""]
@@ -228,6 +231,9 @@ def _convert(kit, name, shifts):
             value = shifts["n"] if polarity == "n" else -shifts["p"]
             source_line = f"{supply} {gate} {inner} DC {value:.9g}"
             gate = inner
+            # The ratio is left out at 1, so a profile without mobility keeps its text.
+            if shifts["u0mult"] != 1:
+                parameters.append(f"u0mult={shifts['u0mult']:.9g}")
 
         out.append(" ".join([device, drain, gate, source, bulk, model] + parameters)
                    + dollar + comment)

@@ -33,6 +33,39 @@ EOL_DVTH_P = 0.160035400507814
 #   dVth_p       = 0.0125  * 238.474228... * 0.04035... = 0.120291191001063 V
 BASE_DVTH_N = 0.0899778108687950
 BASE_DVTH_P = 0.120291191001063
+#
+# tests/cases/profile_two_segments.toml, the base prefactors over 5 years at
+# 0.7 V and 5 years at 0.77 V, duty 0.5 in both, Ea = 0:
+#   term_i = DF_i t_i (A V_i^m)^(1/n)
+#   term_1 (A_n)  = 0.5 * 157788000 * (0.00935 * 0.7^9)^(1/0.29)  = 1.23748637936272e-4
+#   term_2 (A_n)  = 0.5 * 157788000 * (0.00935 * 0.77^9)^(1/0.29) = 2.38309305694762e-3
+#   dVth_n        = (term_1 + term_2)^0.29                         = 0.176094910332476 V
+#   dVth_p        = the same with A_p = 0.0125                     = 0.235421003118284 V
+# Segment 2 equals 1519303540 s at 0.7 V, 19.3 times its own time, since (1.1)^(9/0.29) = 19.3.
+TWO_DVTH_N = 0.176094910332476
+TWO_DVTH_P = 0.235421003118284
+#
+# tests/cases/profile_arrhenius.toml, the base profile at 100 C with Ea = 0.1 eV
+# stated at T_ref = 25 C, k = 8.617333262e-5 eV/K:
+#   A(100 C) / A  = exp(-0.1 / k * (1/373.15 - 1/298.15))         = 2.18648276205128
+#   A_n(100 C)    = 0.00935 * 2.18648276205128                     = 0.0204436138251795 V
+#   dVth_n        = 0.0204436138... * 238.474228092796 * 0.040353607 = 0.196734932431731 V
+#   dVth_p        = 0.0125 * 2.18648... * 238.474228... * 0.04035... = 0.263014615550442 V
+# Temperatures left in Celsius would give a factor of 1.3e15 instead.
+ARRHENIUS_FACTOR = 2.18648276205128
+ARRHENIUS_DVTH_N = 0.196734932431731
+ARRHENIUS_DVTH_P = 0.263014615550442
+#
+# tests/cases/profile_mission.toml, n = 0.25, m = 8, Ea = 0.08 eV, T_ref = 25 C:
+#   segment  years  vdd   temp  duty  A_n(temp)            term (A_n)
+#   1        2      0.77  85    0.3   0.0168478376981785   3.55741968182959e-4
+#   2        6      0.7   60    0.5   0.0138697146950270   3.86930186381574e-5
+#   3        2      0.63  -10   0     0.00660908559282321  0
+#   4        0.5    0.7   25    1     0.01                 1.74265433863600e-6
+#   dVth_n = (sum of terms)^0.25                              = 0.141082286782445 V
+#   dVth_p = the same with A_p = 0.013                         = 0.183406972817179 V
+MISSION_DVTH_N = 0.141082286782445
+MISSION_DVTH_P = 0.183406972817179
 # ==============================================================================
 
 TIGHT = 1e-9
@@ -78,8 +111,11 @@ def test_test_profile_shift_against_hand_calculation():
     profile = ageing.load_profile(EOL)
     assert profile.A_n == EOL_A_N
     assert profile.A_p == EOL_A_P
-    assert ageing.shift(profile, "n") == pytest.approx(EOL_DVTH_N, rel=TIGHT)
-    assert ageing.shift(profile, "p") == pytest.approx(EOL_DVTH_P, rel=TIGHT)
+    for polarity, expected in (("n", EOL_DVTH_N), ("p", EOL_DVTH_P)):
+        value = ageing.shift(profile, polarity)
+        assert value == pytest.approx(expected, rel=TIGHT), \
+            (f"dVth_{polarity} of profiles/test_eol.toml is {value:.6g} V, "
+             f"the hand calculation gives {expected:.6g} V")
 
 
 def test_test_profile_shifts_unequal_and_in_range():
@@ -147,6 +183,94 @@ def test_describe():
     assert "160.04 mV" in line
 
 
+# ---- segments, temperature and mobility ----------------------------------------
+
+def test_one_segment_is_the_power_law(tmp_path):
+    profile = ageing.load_profile(variant(tmp_path, add_top=["n = 0.31", "m = 7.5"],
+                                          replace={"years": "3.0", "vdd": "0.75",
+                                                   "duty": "0.2"}))
+    seconds = 3.0 * 365.25 * 86400
+    for polarity, A in (("n", 0.00935), ("p", 0.0125)):
+        assert ageing.shift(profile, polarity) == pytest.approx(
+            A * (0.2 * seconds) ** 0.31 * 0.75 ** 7.5, rel=1e-12)
+
+
+def test_two_segments_against_hand_calculation():
+    profile = ageing.load_profile(CASES / "profile_two_segments.toml")
+    assert len(profile.segments) == 2
+    assert ageing.shift(profile, "n") == pytest.approx(TWO_DVTH_N, rel=TIGHT)
+    assert ageing.shift(profile, "p") == pytest.approx(TWO_DVTH_P, rel=TIGHT)
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_segment_order_does_not_matter(tmp_path, order):
+    text = (CASES / "profile_two_segments.toml").read_text()
+    head, *blocks = text.split("[[segment]]")
+    path = tmp_path / "swapped.toml"
+    path.write_text(head + "".join("[[segment]]" + blocks[index] for index in order))
+    assert ageing.shift(ageing.load_profile(path), "n") == pytest.approx(TWO_DVTH_N, rel=TIGHT)
+
+
+def test_split_segment_equals_whole(tmp_path):
+    half = "[[segment]]\nyears = 5.0\nvdd = 0.7\ntemp = 25\nduty = 0.5\n"
+    text = (CASES / "profile_base.toml").read_text().split("[[segment]]")[0]
+    path = tmp_path / "split.toml"
+    path.write_text(text + half + half)
+    profile = ageing.load_profile(path)
+    assert ageing.shift(profile, "n") == pytest.approx(BASE_DVTH_N, rel=1e-12)
+    assert ageing.shift(profile, "p") == pytest.approx(BASE_DVTH_P, rel=1e-12)
+
+
+def test_arrhenius_against_hand_calculation():
+    profile = ageing.load_profile(CASES / "profile_arrhenius.toml")
+    assert ageing.prefactor(profile, "n", 100) / 0.00935 == pytest.approx(ARRHENIUS_FACTOR,
+                                                                           rel=TIGHT)
+    assert ageing.shift(profile, "n") == pytest.approx(ARRHENIUS_DVTH_N, rel=TIGHT)
+    assert ageing.shift(profile, "p") == pytest.approx(ARRHENIUS_DVTH_P, rel=TIGHT)
+
+
+def test_arrhenius_at_reference_and_below(tmp_path):
+    profile = ageing.load_profile(CASES / "profile_arrhenius.toml")
+    assert ageing.prefactor(profile, "p", 25) == 0.0125
+    assert ageing.prefactor(profile, "p", 0) < 0.0125 < ageing.prefactor(profile, "p", 26)
+
+
+def test_zero_activation_energy_ignores_temperature(tmp_path):
+    profile = ageing.load_profile(variant(tmp_path, add_top=["Ea = 0", "T_ref = -40"],
+                                          replace={"temp": "125"}))
+    assert ageing.shift(profile, "n") == pytest.approx(BASE_DVTH_N, rel=1e-12)
+
+
+def test_mission_profile_against_hand_calculation():
+    profile = ageing.load_profile(CASES / "profile_mission.toml")
+    assert profile.mobility == 0.9
+    assert ageing.shift(profile, "n") == pytest.approx(MISSION_DVTH_N, rel=TIGHT)
+    assert ageing.shift(profile, "p") == pytest.approx(MISSION_DVTH_P, rel=TIGHT)
+
+
+def test_all_segments_unstressed_give_no_shift(tmp_path):
+    path = variant(tmp_path, replace={"duty": "0"},
+                   add_segment=["[[segment]]", "years = 1.0", "vdd = 0.7", "temp = 25",
+                                "duty = 0.0"])
+    profile = ageing.load_profile(path)
+    assert len(profile.segments) == 2
+    assert ageing.shift(profile, "n") == 0
+
+
+def test_tiny_prefactor_does_not_underflow(tmp_path):
+    # (1e-30 * 0.7^9)^(1/0.29) is about 1e-108, past the float range of a direct product
+    profile = ageing.load_profile(variant(tmp_path, replace={"A_n": "1e-30"}))
+    assert ageing.shift(profile, "n") == pytest.approx(1e-30 * 238.474228092796 * 0.040353607,
+                                                       rel=1e-9)
+
+
+def test_default_mobility_and_describe():
+    profile = ageing.load_profile(EOL)
+    assert profile.mobility == 1.0
+    assert "U0MULT" not in ageing.describe(profile)
+    assert "U0MULT 0.9" in ageing.describe(ageing.load_profile(CASES / "profile_mission.toml"))
+
+
 # ---- file faults -------------------------------------------------------------------
 
 def test_missing_file(tmp_path):
@@ -155,23 +279,6 @@ def test_missing_file(tmp_path):
 
 def test_garbled_file():
     rejected(CASES / "profile_garbled.toml", "not valid TOML")
-
-
-def test_two_segments_wait_for_later_issue():
-    rejected(CASES / "profile_two_segments.toml", "2 segments", "later issue")
-
-
-def test_arrhenius_keys_wait_for_later_issue():
-    rejected(CASES / "profile_arrhenius.toml", "'Ea'", "later issue")
-
-
-@pytest.mark.parametrize("line, where", [("T_ref = 25", "top"),
-                                         ("mobility = 0.9", "top"),
-                                         ("Ea = 0.1", "segment"),
-                                         ("mobility = 0.9", "segment")])
-def test_later_keys_rejected(tmp_path, line, where):
-    extra = {"add_top": [line]} if where == "top" else {"add_segment": [line]}
-    rejected(variant(tmp_path, **extra), line.split()[0], "later issue")
 
 
 @pytest.mark.parametrize("key", ["name", "A_n", "A_p", "years", "vdd", "temp", "duty"])
@@ -232,13 +339,82 @@ def test_small_positive_accepted(tmp_path, key):
     assert ageing.shift(profile, "p") > 0
 
 
+@pytest.mark.parametrize("key, value, edit", [("A_n", "0.0", "replace"), ("m", "0", "add"),
+                                              ("Ea", "0.0", "add"), ("n", "1e-06", "add")])
+def test_lowest_values_accepted(tmp_path, key, value, edit):
+    if edit == "replace":
+        path = variant(tmp_path, replace={key: value})
+    else:
+        path = variant(tmp_path, add_top=[f"{key} = {value}"])
+    profile = ageing.load_profile(path)
+    assert getattr(profile, key) == float(value)
+    assert ageing.shift(profile, "n") >= 0
+
+
 def test_duty_just_past_one(tmp_path):
     rejected(variant(tmp_path, replace={"duty": "1.0001"}), "duty = 1.0001", "0 to 1")
 
 
-def test_cold_segment_accepted_below_absolute_zero_rejected(tmp_path):
+def test_cold_segment_accepted_absolute_zero_rejected(tmp_path):
     assert ageing.load_profile(variant(tmp_path, replace={"temp": "-40"})).segments[0].temp == -40
-    rejected(variant(tmp_path, replace={"temp": "-273.16"}), "temp = -273.16", "-273.15")
+    assert ageing.load_profile(variant(tmp_path, replace={"temp": "-273.14"})).segments[0].temp \
+        == -273.14
+    rejected(variant(tmp_path, replace={"temp": "-273.15"}), "temp = -273.15", "above -273.15")
+
+
+def test_empty_segment_list(tmp_path):
+    path = tmp_path / "empty.toml"
+    path.write_text('name = "x"\nA_n = 0.01\nA_p = 0.01\nsegment = []\n')
+    rejected(path, "no [[segment]]")
+
+
+def test_second_segment_named(tmp_path):
+    path = variant(tmp_path, add_segment=["[[segment]]", "years = 1.0", "vdd = 0.7",
+                                          "temp = 25", "duty = 1.5"])
+    rejected(path, "segment 2 duty = 1.5", "0 to 1")
+
+
+def test_unknown_key_in_second_segment(tmp_path):
+    path = variant(tmp_path, add_segment=["[[segment]]", "years = 1.0", "vdd = 0.7",
+                                          "temp = 25", "duty = 0.5", "hours = 3"])
+    rejected(path, "segment 2", "unknown key 'hours'")
+
+
+def test_activation_energy_needs_reference_temperature(tmp_path):
+    rejected(variant(tmp_path, add_top=["Ea = 0.1"]), "missing key 'T_ref'", "Ea = 0.1")
+
+
+def test_activation_energy_negative(tmp_path):
+    rejected(variant(tmp_path, add_top=["Ea = -0.001", "T_ref = 25"]), "Ea = -0.001",
+             "negative")
+
+
+def test_reference_temperature_limit(tmp_path):
+    ageing.load_profile(variant(tmp_path, add_top=["Ea = 0.1", "T_ref = -273.14"]))
+    rejected(variant(tmp_path, add_top=["Ea = 0.1", "T_ref = -273.15"]), "T_ref = -273.15",
+             "above -273.15")
+
+
+@pytest.mark.parametrize("value", ["1.0", "0.999", "1e-06"])
+def test_mobility_inside(tmp_path, value):
+    profile = ageing.load_profile(variant(tmp_path, add_top=[f"mobility = {value}"]))
+    assert profile.mobility == float(value)
+
+
+@pytest.mark.parametrize("value, words", [("1.0001", ("mobility = 1.0001", "0 (excluded) to 1")),
+                                          ("0.0", ("mobility = 0.0", "0 (excluded) to 1")),
+                                          ("-0.9", ("mobility = -0.9", "negative")),
+                                          ('"low"', ("mobility = 'low'", "not a number"))])
+def test_mobility_outside(tmp_path, value, words):
+    rejected(variant(tmp_path, add_top=[f"mobility = {value}"]), *words)
+
+
+def test_mission_profile_over_half_supply_at_a_low_corner():
+    # dVth_p of the mission profile is 0.183407 V, so VDD 0.3669 passes and 0.3667 fails
+    profile = ageing.load_profile(CASES / "profile_mission.toml")
+    ageing.check_corners(profile, {"tt": {"vdd": 0.7}, "low": {"vdd": 0.3669}})
+    with pytest.raises(KuvasError, match="dVth_p = 0.18340"):
+        ageing.check_corners(profile, {"tt": {"vdd": 0.7}, "low": {"vdd": 0.3667}})
 
 
 # ---- half-supply limit -----------------------------------------------------------------

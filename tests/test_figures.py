@@ -2,6 +2,7 @@
 # test_figures.py    Shift figure, step study and cost figures
 # ------------------------------------------------------------------------------
 
+import argparse
 import json
 import os
 import re
@@ -58,6 +59,63 @@ def test_shift_figure_missing_arc():
 def test_shift_figure_no_shared_entry():
     with pytest.raises(KuvasError, match="share no delay entry"):
         derate.shift_figures(tables(((5, 1), 10.0)), tables(((6, 1), 10.0)))
+
+
+# ---- shift check -------------------------------------------------------------
+
+@pytest.mark.parametrize("medians", [{"R": 4.001, "SL": 3.999}, {"SL": 3.999, "R": 4.001}])
+def test_short_flavours_just_past_the_bound(medians):
+    assert derate.short_flavours(medians) == ["SL"]
+
+
+def test_short_flavours_at_the_bound_and_nan():
+    assert derate.short_flavours({"R": 4.0}) == []
+    assert derate.short_flavours({"L": float("nan")}) == ["L"]
+
+
+def small_library(path, name, rise, fall):
+    """One inverter with a 1x2 delay table per edge."""
+    def table(kind, values):
+        return (f'        {kind} (delay_2) {{ index_1 ("10"); index_2 ("1, 2"); '
+                f'values ("{values[0]}, {values[1]}"); }}\n')
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(f"library ({name}) {{\n  cell (INVx1_ASAP7_75t_R) {{\n    pin (Y) {{\n"
+                    "      timing () {\n        related_pin : \"A\";\n"
+                    + table("cell_rise", rise) + table("cell_fall", fall)
+                    + "      }\n    }\n  }\n}\n")
+
+
+def run_check(tmp_path, aged_ps):
+    """Fresh 100 ps everywhere; the aged median entry is aged_ps."""
+    for corner, rise, fall in (("tt", (100, 100), (100, 100)),
+                               ("tt_aged", (200, aged_ps), (aged_ps, 100))):
+        name = f"asap7_kuvas_R_{corner}"
+        small_library(tmp_path / corner / f"{name}.lib", name, rise, fall)
+    parser = argparse.ArgumentParser()
+    derate.add_arguments(parser)
+    return derate.command(parser.parse_args(["--check", "--lib", str(tmp_path),
+                                             "--flavours", "R"]))
+
+
+def test_shift_check_just_above_four(tmp_path, capsys):
+    # figures 10, 4.0013 twice and 0, median (125.01 - 100) / (0.05 * 125.01) = 4.0013
+    assert run_check(tmp_path, 125.01) == 0
+    assert "R: median (aged - fresh) / max(0.05 aged, 2 ps) = 4.00 over 4" in capsys.readouterr().out
+
+
+def test_shift_check_just_below_four(tmp_path):
+    # (124.99 - 100) / (0.05 * 124.99) = 3.9987
+    with pytest.raises(KuvasError, match=r"below 4 in R \(3.999\)"):
+        run_check(tmp_path, 124.99)
+
+
+def test_shift_check_missing_library(tmp_path):
+    name = "asap7_kuvas_R_tt"
+    small_library(tmp_path / "tt" / f"{name}.lib", name, (100, 100), (100, 100))
+    parser = argparse.ArgumentParser()
+    derate.add_arguments(parser)
+    with pytest.raises(KuvasError, match="asap7_kuvas_R_tt_aged.lib"):
+        derate.command(parser.parse_args(["--check", "--lib", str(tmp_path), "--flavours", "R"]))
 
 
 def test_delay_tables_of_a_written_cell(tmp_path):

@@ -208,7 +208,9 @@ def test_aged_sources_read_back(written, kit_blocks, cell):
         assert source[1:3] == [gate, terminal]
         assert source[3].upper() == "DC"
         expected = EOL_DVTH_N if polarity == "n" else -EOL_DVTH_P
-        assert float(source[4]) == pytest.approx(expected, rel=1e-8)
+        assert float(source[4]) == pytest.approx(expected, rel=1e-8), \
+            (f"{cell} {name} ({polarity} device): gate source {float(source[4]):+.6f} V, "
+             f"hand calculation {expected:+.6f} V")
         users = [line for line in body if terminal in line.split()]
         assert len(users) == 2
 
@@ -233,6 +235,25 @@ def test_fresh_has_no_source(written, cell):
     assert "gate_aged" not in text
     assert "* corner tt" in text.splitlines()
     assert netlist.netlist_profile_hash(written / "tt" / f"{cell}.sp") is None
+
+
+def test_mobility_on_every_aged_device(tmp_path, kit_blocks):
+    out = tmp_path / "out"
+    run("--corner", "tt_aged", "--cells", *CELLS, "--library", LIBRARY,
+        "--profile", CASES / "profile_mission.toml", "--out", out)
+    for cell in CELLS:
+        text = (out / "tt_aged" / f"{cell}.sp").read_text()
+        assert "* U0MULT 0.9 on every device" in text.splitlines()
+        devices = [line.split() for line in blocks(text)[cell] if kind(line) == "N"]
+        assert len(devices) == len(kit_devices(kit_blocks[cell]))
+        for words in devices:
+            assert [word for word in words if word.lower().startswith("u0mult")] \
+                == ["u0mult=0.9"], words
+
+
+def test_no_mobility_without_ratio(written):
+    for cell in CELLS:
+        assert "u0mult" not in (written / "tt_aged" / f"{cell}.sp").read_text().lower()
 
 
 def test_profile_hash_read_back(written):
@@ -359,7 +380,7 @@ def test_read_stamp_faults(tmp_path):
 
 
 # ==============================================================================
-# ngspice run, two operating points in under 1 s: converted and aged INVx1 hold a rail
+# ngspice run, three operating points in under 1 s: converted and aged INVx1 hold a rail
 # ==============================================================================
 
 def test_ngspice_reads_fresh_and_aged_inverter(written, tmp_path):
@@ -369,12 +390,17 @@ def test_ngspice_reads_fresh_and_aged_inverter(written, tmp_path):
     osdi = pdk / "asap7" / "models" / "osdi" / "bsimcmg.osdi"
     (tmp_path / ".spiceinit").write_text(f"set num_threads=1\nosdi {osdi}\n")
 
-    for corner in ("tt", "tt_aged"):
+    # the mission profile adds u0mult, which the model must take as an instance parameter
+    mission = tmp_path / "mission"
+    run("--corner", "tt_aged", "--cells", "INVx1_ASAP7_75t_R", "--library", LIBRARY,
+        "--profile", CASES / "profile_mission.toml", "--out", mission)
+
+    for corner, folder in (("tt", written), ("tt_aged", written), ("tt_aged", mission)):
         deck = tmp_path / f"{corner}.cir"
         deck.write_text(
             f"INVx1 operating point {corner}\n"
             f".include {pdk / 'asap7' / 'models' / 'ngspice' / '7nm_TT.pm'}\n"
-            f".include {written / corner / 'INVx1_ASAP7_75t_R.sp'}\n"
+            f".include {folder / corner / 'INVx1_ASAP7_75t_R.sp'}\n"
             "VDD vdd 0 0.7\n"
             "VIN a 0 0\n"
             "X1 0 vdd a y INVx1_ASAP7_75t_R\n"

@@ -11,5 +11,5 @@ T_ref = 25
 [[segment]]
 years = 10.0
 vdd   = 0.7
-temp  = 25
+temp  = 100
 duty  = 0.5

@@ -1,0 +1,135 @@
+.. ------------------------------------------------------------------------------
+.. ageing.rst    Ageing model, stress profiles and planted faults
+.. ------------------------------------------------------------------------------
+
+======================
+KUVAS ageing model
+======================
+
+1 Model
+=======
+
+Every transistor of an aged cell receives a threshold shift dVth_n or dVth_p
+from a stress profile. The shift is written into the cell netlist as a DC
+source in series with the gate, so the internal gate of an n device sits
+dVth_n below the cell's gate net and that of a p device sits dVth_p above it.
+A positive shift weakens both polarities.
+
+A profile holds segments i of t_i seconds at supply V_i, temperature T_i and
+duty factor DF_i. The shift of polarity p is
+
+.. code-block:: text
+
+   dVth_p = ( sum_i  DF_i * t_i * (A_p(T_i) * V_i^m)^(1/n) )^n
+
+   A_p(T) = A_p * exp( -Ea/k * (1/T - 1/T_ref) ),   T and T_ref in kelvin
+
+Each term is the stress time that gives the segment's shift under unit
+prefactor and supply, and the sum is the equivalent-time conversion of
+"Hot-Carrier Ageing under Use Bias", section Methodology D. The duty factor
+scales the time only, as found in section Methodology C of the same paper.
+For one segment the sum gives exactly ``A (DF t)^n V^m``. A year is 365.25
+days and k is 8.617333262e-5 eV/K.
+
+``kuvas.ageing.shift`` sums the terms as logarithms, because
+``(A V^m)^(1/n)`` falls below the range of a double for small prefactors.
+
+2 Profile file
+==============
+
+A profile is a TOML file under ``profiles/``. Its keys are listed below.
+
+===========  =========  ==========================================  ===============
+Key          Unit       Meaning                                     Default
+===========  =========  ==========================================  ===============
+name                    profile name, written to every aged file    required
+A_n, A_p     V          prefactors of the n and p devices at T_ref  required
+n                       time exponent, above 0                      0.29
+m                       voltage exponent                            9
+Ea           eV         activation energy of the prefactors         0
+T_ref        C          temperature at which A_n and A_p hold       required if Ea > 0
+mobility                U0MULT of every aged device, above 0, <= 1  1 (not written)
+years        year       segment length, above 0                     required
+vdd          V          segment supply, above 0                     required
+temp         C          segment temperature, above -273.15          required
+duty                    segment duty factor, 0 to 1                 required
+===========  =========  ==========================================  ===============
+
+The last four keys belong to each ``[[segment]]`` table. A profile is
+rejected, and no netlist, cell file or library is written, when a key is
+missing or unknown, a value is negative, not a number or out of its range, or
+a shift exceeds VDD/2 at any corner of ``library.toml``. Every message names
+the file, the key (with its segment) and the value. ``tests/test_ageing.py``
+holds a case just inside and just past each limit.
+
+A mobility ratio below 1 is written as ``u0mult`` on every device of the aged
+netlist and named in the netlist header and the library comment. A ratio of
+exactly 1 leaves the netlist text as it was, so the cache still holds.
+
+3 Test profile
+==============
+
+``profiles/test_eol.toml`` is one segment of 10 years at 0.7 V, 25 C and duty
+factor 0.5, with A_n = 0.01247 V and A_p = 0.01663 V and the default
+exponents. The table below gives its shifts from the hand calculation in
+``tests/test_ageing.py`` (decimal arithmetic at 30 digits) and from
+``kuvas.ageing``, as asserted by
+``tests/test_ageing.py::test_test_profile_shift_against_hand_calculation`` to
+a relative 1e-9.
+
+=========  =====================  ================
+Shift      Hand calculation (V)   Written (mV)
+=========  =====================  ================
+dVth_n     0.120002492142661      120.00
+dVth_p     0.160035400507814      160.04
+=========  =====================  ================
+
+The aged library comment states the profile, the first twelve digits of its
+SHA-256 and both shifts, for example
+``profile test_eol sha256 70f12eb0b02e dVth_n 120.00 mV dVth_p 160.04 mV``.
+
+Three further profiles in ``tests/cases/`` are checked against hand
+calculations in the same way. Each one covers a part of the model that the
+test profile leaves at its default.
+
+==========================  ==========================================  =====================
+Case                        Covers                                      dVth_n, dVth_p (V)
+==========================  ==========================================  =====================
+profile_two_segments.toml   sum of two segments at 0.7 V and 0.77 V      0.176095, 0.235421
+profile_arrhenius.toml      Ea = 0.1 eV, 100 C against T_ref = 25 C     0.196735, 0.263015
+profile_mission.toml        four segments, Ea, own n and m, mobility,   0.141082, 0.183407
+                            one segment at duty 0
+==========================  ==========================================  =====================
+
+4 Shift figure
+==============
+
+The shift must stand well clear of the arc tolerance, so that a library built
+without ageing cannot pass for an aged one. For every delay entry that the
+fresh and aged libraries of a flavour share, the figure is
+``(aged - fresh) / max(0.05 aged, 2 ps)``, and its median must be at least 4.
+``kuvas derate --check`` (``make shift-check``) prints the median of each
+flavour and fails when one lies below 4. CI runs it on the CI sample.
+
+5 Planted faults
+================
+
+A patched netlist and the Liberty built from it agree with each other, so the
+arcs check of ``signoff`` cannot see a fault of the ageing model. Each fault
+below is a patch in ``tests/faults/`` and a ``[[fault]]`` entry of
+``signoff/kuvas.toml``. ``signoff`` applies the patch to a copy of the
+project and runs two tests there. The first compares dVth of the test profile
+with the hand-calculated literals, and the second writes aged netlists of
+INVx1 and NAND2xp33 in R and reads the value and sign of every gate source
+back. No fault rebuilds a library.
+
+================  ==========================================  =====================================
+Fault             Patch                                       Caught on
+================  ==========================================  =====================================
+p_sign_flipped    p-device source takes the n-device sign     source +0.160035 V against -0.160035 V
+n_m_exchanged     time and voltage exponents exchanged        dVth_n 6.81727e+71 V against 0.120002 V
+duty_on_shift     duty factor scales the prefactor            dVth_n 0.0733599 V against 0.120002 V
+================  ==========================================  =====================================
+
+The duty factor of 0.5 makes the third fault visible, since it gives
+0.5 / 0.5^0.29 = 0.61 of the right shift.

@@ -19,7 +19,8 @@ Two commands do all set-up on a fresh machine, from the root of a clone:
 
 Both create the virtual environment on first use. Other targets are
 `make sample` (the CI sample only), `make map` (the row decoder mapped by Yosys
-with every written library), `make signoff` and `make signoff-full`.
+with every written library), `make shift-check` (the fresh-to-aged figure of
+each flavour, at least 4), `make signoff` and `make signoff-full`.
 
 The flow needs the tools below, which are installed on every machine of the
 project and are found through `PATH`, `$PDK_ROOT` and `$FLOW_HOME`.
@@ -48,9 +49,10 @@ while that list holds a row.
 | Path                 | Holds                                                        |
 |----------------------|--------------------------------------------------------------|
 | `library.toml`       | flavours, corners, the default library and the CI sample     |
-| `profiles/`          | stress profiles of the ageing model                          |
+| `profiles/`          | stress profiles of the ageing model (`doc/ageing.rst`)       |
 | `decks/`             | ngspice deck templates                                       |
-| `kuvas/`             | the steps `kit`, `netlist`, `characterise`, `merge`          |
+| `kuvas/`             | the steps of the flow, from `kit` to `derate`                |
+| `tests/faults/`      | planted faults of the ageing model, applied by `signoff`     |
 | `designs/`, `synth/` | the row decoder and its Yosys mapping script                 |
 | `signoff/`           | sign-off configurations, locked limits and the pending list  |
 | `samples/`           | INVx1 R at `tt` and `tt_aged`, copied by `make samples`      |
