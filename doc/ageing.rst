@@ -133,3 +133,36 @@ duty_on_shift     duty factor scales the prefactor            dVth_n 0.0733599 V
 
 The duty factor of 0.5 makes the third fault visible, since it gives
 0.5 / 0.5^0.29 = 0.61 of the right shift.
+
+6 Figures
+=========
+
+The figures below come from run F, ``bash .ci/run`` in a fresh clone of
+commit 01f2c30 with CI=true and an empty HOME on the 8-core machine (exit 0,
+500 s of wall time, 1,668 core-seconds).
+
+The faults check of ``signoff run signoff/kuvas.toml`` passed 3 of 3 items.
+Each patched copy made the test command exit with 1 and print the text below.
+
+================  ==============================================================================
+Fault             Printed by the test
+================  ==============================================================================
+p_sign_flipped    (p device): gate source +0.160035 V, hand calculation -0.160035 V
+n_m_exchanged     dVth_n of profiles/test_eol.toml is 6.81727e+71 V, the hand calculation gives 0.120002 V
+duty_on_shift     dVth_n of profiles/test_eol.toml is 0.0733599 V, the hand calculation gives 0.120002 V
+================  ==============================================================================
+
+The shift figure of the CI sample, printed by ``make shift-check``, is given
+per flavour below.
+
+=======  =============  ==============
+Flavour  Median figure  Delay entries
+=======  =============  ==============
+R        8.23           814
+L        7.73           828
+SL       6.60           1,026
+=======  =============  ==============
+
+The same run ended with ``SIGNOFF OPEN kuvas (not signed off): 6 passed;
+open: liberty; not applicable: spec, goals``, where the open items are the
+``ss_aged`` and ``ff_aged`` corners of the pending list.

@@ -192,14 +192,29 @@ def cell_netlist(kit, cell, corner, profile=None):
             lines.append(f"* U0MULT {profile.mobility:.9g} on every device")
     lines.append("")
     for name in needed:
-        lines += _convert(kit, name, None) + [""]
-    lines += _convert(kit, cell, shifts)
+        lines += _convert(kit.blocks[name], f"kit netlist {kit.path}", name, None) + [""]
+    lines += _convert(kit.blocks[cell], f"kit netlist {kit.path}", cell, shifts)
     return "\n".join(lines) + "\n"
 
 
-def _convert(kit, name, shifts):
+DEVICE = "kuvas_device"
+
+
+def device_netlist(model, shift=None, mobility=1.0, nfin=3, length=20e-9):
+    """One device as subcircuit kuvas_device (d g s b), aged like a cell device when shift is given.
+
+    The same shift applies to either polarity, so an aged p device sits the
+    shift above its gate net, as in a cell.
+    """
+    block = [f".subckt {DEVICE} d g s b",
+             f"M0 d g s b {model} L={length:.9g} nfin={nfin}",
+             f".ends {DEVICE}"]
+    shifts = None if shift is None else {"n": shift, "p": shift, "u0mult": mobility}
+    return "\n".join(_convert(block, "device netlist", DEVICE, shifts)) + "\n"
+
+
+def _convert(block, source, name, shifts):
     """Device lines of one subcircuit renamed M* -> N* without W=."""
-    block = kit.blocks[name]
     taken = {word.lower() for line in block for word in line.split()}
     out = []
     for statement in _statements(block):
@@ -211,14 +226,14 @@ def _convert(kit, name, shifts):
         body, dollar, comment = first.partition(" $")
         words = body.split()
         if len(words) < 6 or not all("=" in word for word in words[6:]):
-            raise KuvasError(f"kit netlist {kit.path}: {name}: cannot read device line "
+            raise KuvasError(f"{source}: {name}: cannot read device line "
                              f"{first!r}")
         device, drain, gate, source, bulk, model = words[:6]
         parameters = [word for word in words[6:] if not word.lower().startswith("w=")]
-        polarity = model_polarity(kit, name, model)
+        polarity = model_polarity(source, name, model)
         device = "N" + device[1:]
         if device.lower() in taken:
-            raise KuvasError(f"kit netlist {kit.path}: {name}: device {words[0]} cannot be "
+            raise KuvasError(f"{source}: {name}: device {words[0]} cannot be "
                              f"renamed, {device} exists")
 
         source_line = None
@@ -226,7 +241,7 @@ def _convert(kit, name, shifts):
             inner = f"{device}_gate_aged"
             supply = f"VAGE_{device}"
             if inner.lower() in taken or supply.lower() in taken:
-                raise KuvasError(f"kit netlist {kit.path}: {name}: {inner} or {supply} "
+                raise KuvasError(f"{source}: {name}: {inner} or {supply} "
                                  f"clashes with a kit name")
             value = shifts["n"] if polarity == "n" else -shifts["p"]
             source_line = f"{supply} {gate} {inner} DC {value:.9g}"
@@ -243,13 +258,13 @@ def _convert(kit, name, shifts):
     return out
 
 
-def model_polarity(kit, name, model):
+def model_polarity(source, name, model):
     lowered = model.lower()
     if lowered.startswith("nmos_"):
         return "n"
     if lowered.startswith("pmos_"):
         return "p"
-    raise KuvasError(f"kit netlist {kit.path}: {name}: model {model} is neither nmos_* "
+    raise KuvasError(f"{source}: {name}: model {model} is neither nmos_* "
                      f"nor pmos_*")
 
 
