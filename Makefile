@@ -25,7 +25,7 @@ CELLS    := $(shell $(KUVAS) cells --set $(SET) --library $(LIBRARY))
 FLAVOURS := $(shell $(KUVAS) cells --set $(SET) --library $(LIBRARY) --flavours)
 endif
 
-.PHONY: libraries lib sample samples test signoff signoff-full map step-study shift-check clean FORCE
+.PHONY: libraries lib sample samples test signoff signoff-full map step-study shift-check extract clean FORCE
 .DELETE_ON_ERROR:
 
 lib: $(PYTHON)
@@ -89,6 +89,10 @@ map: $(PYTHON)
 step-study: $(PYTHON)
 	$(KUVAS) step-study --library $(LIBRARY) --facts $(BUILD)/kit/facts.json --netlists $(BUILD)/netlist \
 	    --out $(BUILD)/study/step.csv --cache $(BUILD)/cache/study --run $(BUILD)/run
+
+extract: $(PYTHON)
+	$(KUVAS) extract --library $(LIBRARY) --profile $(PROFILE) --out $(BUILD)/extract \
+	    --cache $(BUILD)/cache/extract --run $(BUILD)/run/extract --tables $(BUILD)/extract/tables.rst
 
 shift-check: $(PYTHON)
 	$(KUVAS) derate --check --lib $(BUILD)/lib --flavours $(FLAVOURS)

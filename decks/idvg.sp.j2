@@ -7,7 +7,9 @@
 .include "{{ model }}"
 .temp {{ temp }}
 {{ device }}
-.option klu reltol=1e-6 abstol=1e-15 vntol=1e-9 itl1=1000 itl6=500
+* abstol stays at 1 pA; below it the model's current noise stops Newton, and
+* each operating point falls back to gmin and source stepping.
+.option klu reltol=1e-6 vntol=1e-9 itl1=1000 itl6=500
 
 * Both benches share the gate source; a p device is swept with negative biases.
 Vg  g 0 0

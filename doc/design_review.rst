@@ -58,7 +58,8 @@ step that is not built yet, the row says so and the step stands on
        (``kuvas.engine.render``)
      - ``tests/test_engine.py::test_changed_source_value_misses_the_cache``
        and the tests of the simulator version and of a changed value with the
-       old size and time
+       old size and time; the device decks of ``kuvas extract`` hold the
+       device text itself, ``tests/test_extract.py::test_changed_shift_or_mobility_changes_the_deck_key``
    * - R4
      - "Four times the tolerance" misread as a 20% median
      - below 40 ps the tolerance is 2 ps, so a 20% increase of a 31 ps entry
@@ -83,7 +84,10 @@ step that is not built yet, the row says so and the step stands on
        ``tests/faults/``, each caught on a value by
        ``tests/test_ageing.py::test_test_profile_shift_against_hand_calculation``
        or ``tests/test_netlist.py::test_aged_sources_read_back``; VDD/2 just
-       inside and just past in ``tests/test_ageing.py``
+       inside and just past in ``tests/test_ageing.py``; for the device study
+       ``tests/test_extract.py::test_study_shift_limits``,
+       ``::test_aged_device_source_sign`` and
+       ``::test_profile_state_moves_by_the_hand_calculation``
    * - R6
      - A dropped table leaves a half cell
      - INVx1 without its fall tables passed OpenSTA, Yosys and the liberty

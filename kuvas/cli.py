@@ -15,6 +15,7 @@ STEPS = {
     "merge":        ("kuvas.merge",        "merge cell Liberty files into one library"),
     "derate":       ("kuvas.derate",       "fresh-to-aged delay figures of the written libraries"),
     "step-study":   ("kuvas.stepstudy",    "step-halving study on a fixed sample of points"),
+    "extract":      ("kuvas.extract",      "device threshold extraction: ELR, constant voltage and current"),
     "cells":        ("kuvas.cells",        "list the cells of the default library or the CI sample"),
 }
 

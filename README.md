@@ -20,7 +20,8 @@ Two commands do all set-up on a fresh machine, from the root of a clone:
 Both create the virtual environment on first use. Other targets are
 `make sample` (the CI sample only), `make map` (the row decoder mapped by Yosys
 with every written library), `make shift-check` (the fresh-to-aged figure of
-each flavour, at least 4), `make signoff` and `make signoff-full`.
+each flavour, at least 4), `make extract` (the device threshold study of
+`doc/extraction.rst`), `make signoff` and `make signoff-full`.
 
 The flow needs the tools below, which are installed on every machine of the
 project and are found through `PATH`, `$PDK_ROOT` and `$FLOW_HOME`.
