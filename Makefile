@@ -25,7 +25,7 @@ CELLS    := $(shell $(KUVAS) cells --set $(SET) --library $(LIBRARY))
 FLAVOURS := $(shell $(KUVAS) cells --set $(SET) --library $(LIBRARY) --flavours)
 endif
 
-.PHONY: libraries lib sample samples test signoff signoff-full map step-study shift-check extract clean FORCE
+.PHONY: libraries lib sample samples test signoff signoff-full map step-study shift-check extract derate clean FORCE
 .DELETE_ON_ERROR:
 
 lib: $(PYTHON)
@@ -35,7 +35,7 @@ sample: $(PYTHON)
 	$(MAKE) libraries SET=sample
 
 test: $(PYTHON)
-	$(PYTHON) -m pytest -q
+	$(PYTHON) -m pytest -q -rxX
 
 # ---- kit facts ---------------------------------------------------------------
 
@@ -93,6 +93,18 @@ step-study: $(PYTHON)
 extract: $(PYTHON)
 	$(KUVAS) extract --library $(LIBRARY) --profile $(PROFILE) --out $(BUILD)/extract \
 	    --cache $(BUILD)/cache/extract --run $(BUILD)/run/extract --tables $(BUILD)/extract/tables.rst
+
+# Each flavour's derate file is checked by OpenSTA on the decoder that make map
+# wrote for the fresh library.
+derate: $(PYTHON)
+	$(KUVAS) derate --tcl $(BUILD)/derate --lib $(BUILD)/lib --flavours $(FLAVOURS)
+	@status=0; for flavour in $(FLAVOURS); do \
+	    FLAVOUR=$$flavour DERATE_TCL=$(BUILD)/derate/$$flavour.tcl \
+	    FRESH_LIB=$(BUILD)/lib/tt/asap7_kuvas_$${flavour}_tt.lib \
+	    AGED_LIB=$(BUILD)/lib/tt_aged/asap7_kuvas_$${flavour}_tt_aged.lib \
+	    NETLIST=$(BUILD)/map/asap7_kuvas_$${flavour}_tt.v \
+	    tclsh sta/derate_check.tcl || status=1; \
+	done; exit $$status
 
 shift-check: $(PYTHON)
 	$(KUVAS) derate --check --lib $(BUILD)/lib --flavours $(FLAVOURS)

@@ -103,9 +103,10 @@ step that is not built yet, the row says so and the step stands on
      - Derate ratio blows up at small delays
      - 0.35 to 15.94 ps gives a ratio of 45
      - serious
-     - ratios only where the fresh delay is at least 40 ps
-     - not built yet: the derate step stands on the pending list as
-       ``derate:summary``
+     - ratios only where the fresh delay is at least 40 ps; the entries
+       below are reported as an increase in ps
+     - ``tests/test_derate.py::test_ratios_floor_and_largest`` (negative,
+       near-zero, just below 40 ps and normal entries, both orders)
    * - R8
      - Decoder deck fails its own failure rule
      - at reltol 1e-3 the whole decoder converged with a singular-matrix
@@ -203,3 +204,34 @@ case that held for the plan is listed below with what covers it now.
        probability may serve only a separate bias-temperature term
      - not built yet: the rule stands in the ``activity:stress`` row of the
        pending list
+
+4 Findings of later probes
+==========================
+
+The findings below came from probes and a review of the changed plan after the
+first cells were built. Those whose step is built are listed with what covers
+them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 18 25 8 22 22
+
+   * - No.
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R14
+     - A cell left out at one corner cuts the derate check's path
+     - with NOR2xp33 in SL removed from the aged library, OpenSTA linked the
+       decoder with a black-box warning and timed 41.46 ps instead of
+       97.62 ps
+     - serious
+     - every OpenSTA run links through ``kuvas_link`` of ``sta/kuvas.tcl``,
+       which fails on an instance without a library cell; ``kuvas derate``
+       uses the cells both libraries hold and fails on a cell missing from
+       one of them unless ``signoff/pending`` holds its ``present`` row
+     - ``tests/test_derate.py::test_derate_check_fails_on_an_unlinked_cell``,
+       ``::test_cell_missing_from_one_library_fails`` (both directions) and
+       ``::test_present_row_of_another_corner_does_not_waive``

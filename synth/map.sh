@@ -13,7 +13,7 @@ failed=0
 for liberty in "$@"; do
     name=$(basename "$liberty" .lib)
     log=build/map/$name.log
-    if LIBERTY="$liberty" TMPDIR=/tmp yosys -c synth/map.tcl > "$log" 2>&1; then
+    if LIBERTY="$liberty" NETLIST=build/map/$name.v TMPDIR=/tmp yosys -c synth/map.tcl > "$log" 2>&1; then
         cells=$(awk '$NF == "cells" && $1 ~ /^[0-9]+$/ { count = $1 } END { print count }' "$log")
         echo "map: $name mapped the decoder to $cells cells"
     else

@@ -14,3 +14,4 @@ abc -liberty $liberty -script synth/abc.script
 opt_clean
 stat -liberty $liberty
 select -assert-none t:\$_*
+write_verilog -noattr $::env(NETLIST)

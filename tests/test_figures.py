@@ -8,6 +8,7 @@ import os
 import re
 import statistics
 import subprocess
+import threading
 import time
 from pathlib import Path
 
@@ -180,6 +181,10 @@ def test_cost_summary_of_nothing(tmp_path):
         costs.summary(tmp_path)
 
 
+# Listed miss: this case compares two separate runs of the probe, and under load
+# their CPU times differ beyond its bounds (1.58 against 2.38 s in one CI run
+# while other jobs shared the machine). The case below reads the same process.
+@pytest.mark.xfail(strict=False, reason="two separate ngspice runs differ in CPU time under load")
 def test_cost_of_one_deck_against_proc(tmp_path):
     """A deck's CPU time and peak memory from the pool agree with /proc read while ngspice runs."""
     deck = engine.Deck("probe", (ROOT / "tests" / "cases" / "figures_probe.sp").read_text(), ("value",), 1)
@@ -203,3 +208,36 @@ def test_cost_of_one_deck_against_proc(tmp_path):
     # The probe ends in a pause, so the last reading holds nearly all of its work.
     assert 0.67 < cost["cpu_s"] / seconds < 1.5
     assert 0.8 < cost["peak_kb"] / peak_kb < 1.25
+
+
+def test_cost_of_one_deck_against_proc_of_the_same_process(tmp_path):
+    """The pool's CPU time and peak memory of a deck against /proc read from that very process."""
+    deck = engine.Deck("probe", (ROOT / "tests" / "cases" / "figures_probe.sp").read_text(), ("value",), 1)
+    folder = (tmp_path / "run" / f"worker{os.getpid()}").resolve()
+    done = {}
+    worker = threading.Thread(target=lambda: done.update(zip(("text", "cost"), engine._run(deck, tmp_path / "run"))))
+    worker.start()
+    peak_kb, ticks, seen = 0, 0, set()
+    while worker.is_alive():
+        for entry in Path("/proc").iterdir():
+            if not entry.name.isdigit():
+                continue
+            try:
+                if (entry / "comm").read_text().strip() != "ngspice" or (entry / "cwd").resolve() != folder:
+                    continue
+                status = (entry / "status").read_text()
+                fields = (entry / "stat").read_text().rsplit(")", 1)[1].split()
+            except OSError:
+                continue
+            seen.add(entry.name)
+            found = re.search(r"VmHWM:\s+(\d+) kB", status)
+            peak_kb = max(peak_kb, int(found.group(1)) if found else 0)
+            ticks = max(ticks, int(fields[11]) + int(fields[12]))
+        time.sleep(0.01)
+    worker.join()
+    assert len(seen) == 1, seen
+    assert "kuvas point 0 pass 1" in done["text"]
+    seconds = ticks / os.sysconf("SC_CLK_TCK")
+    # The probe ends in a pause, so the last reading holds nearly all of its work.
+    assert 0.67 < done["cost"]["cpu_s"] / seconds < 1.5
+    assert 0.8 < done["cost"]["peak_kb"] / peak_kb < 1.25

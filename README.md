@@ -21,7 +21,8 @@ Both create the virtual environment on first use. Other targets are
 `make sample` (the CI sample only), `make map` (the row decoder mapped by Yosys
 with every written library), `make shift-check` (the fresh-to-aged figure of
 each flavour, at least 4), `make extract` (the device threshold study of
-`doc/extraction.rst`), `make signoff` and `make signoff-full`.
+`doc/extraction.rst`), `make derate` (OpenSTA derate files of the aged corner,
+`doc/derate.rst`), `make signoff` and `make signoff-full`.
 
 The flow needs the tools below, which are installed on every machine of the
 project and are found through `PATH`, `$PDK_ROOT` and `$FLOW_HOME`.
@@ -29,7 +30,8 @@ project and are found through `PATH`, `$PDK_ROOT` and `$FLOW_HOME`.
 | Tool          | Used for                                                          |
 |---------------|-------------------------------------------------------------------|
 | ngspice 45    | every simulation, with the kit's BSIM-CMG OSDI model              |
-| OpenSTA (sta) | reading the written libraries                                     |
+| OpenSTA (sta) | the derate check of the mapped decoder                            |
+| tclsh         | running the derate check, which starts one OpenSTA per library    |
 | Yosys         | mapping `designs/decoder4to16.v` with each written library        |
 | `signoff`     | sign-off of the written libraries against fresh ngspice runs      |
 
@@ -55,6 +57,7 @@ while that list holds a row.
 | `kuvas/`             | the steps of the flow, from `kit` to `derate`                |
 | `tests/faults/`      | planted faults of the ageing model, applied by `signoff`     |
 | `designs/`, `synth/` | the row decoder and its Yosys mapping script                 |
+| `sta/`               | OpenSTA scripts of the derate check                          |
 | `signoff/`           | sign-off configurations, locked limits and the pending list  |
 | `samples/`           | INVx1 R at `tt` and `tt_aged`, copied by `make samples`      |
 | `doc/`               | design review and reports                                    |
