@@ -29,8 +29,10 @@ OpenSTA looks a cell-delay derate up by the input edge of the timing arc, so
 ``-rise`` scales the arcs whose input rises. The cell_rise ratio of a
 negative-unate arc is therefore written under ``-fall``, that of a
 positive-unate arc under ``-rise``, and that of a non-unate arc under both.
-With the factors filed by output edge instead, the decoder margins of section
-3 read 24.0, 56.9 and 64.1% in R, L and SL, in place of 39.0, 50.7 and 52.0%.
+A probe of ``make derate`` on the CI sample libraries, run in the working tree
+with the factors filed by output edge and not kept, read decoder margins of
+24.0, 56.9 and 64.1% in R, L and SL, against 39.0, 50.7 and 52.0% in section
+3. The one-cell test of section 2 fails on such a file.
 
 Only cells that both libraries hold are used. A cell that one of them lacks
 stops the step unless ``signoff/pending`` holds its ``present`` row at that
@@ -58,7 +60,7 @@ test) times their own factor.
 =========
 
 The figures below come from run H, ``bash .ci/run`` in a fresh clone of commit
-COMMIT with CI=true and an empty HOME on the 8-core machine, for the CI sample
+419f39f with CI=true and an empty HOME on the 8-core machine, for the CI sample
 and the test profile (dVth_n 120.00 mV, dVth_p 160.04 mV). The ratios of each
 flavour are summarised below.
 
@@ -70,15 +72,17 @@ L        1.386  1.658   2.716    431      397              76.85 ps
 SL       1.270  1.501   2.513    507      519              57.96 ps
 =======  =====  ======  =======  =======  ===============  ========================
 
-The largest ratios come from the slowest input slews, where the shifted
-switching threshold moves the input crossing itself, so the per-cell factors
-are far above the median and the derated decoder overstates ageing. The
+In every flavour the largest ratios come from the slowest input slew
+(320 ps) at the smallest loads, for example 3.083 for cell_rise of NOR2xp33 in
+R at 320 ps and 0.36 fF. There the delay is mostly the time the input ramp
+takes to reach the shifted switching threshold. The per-cell factors therefore
+lie far above the median, and the derated decoder overstates ageing. The
 decoder's worst arrivals are given below.
 
-=======  ===================  ========================  ========  ======
-Flavour  Derated fresh (ps)   Aged library (ps)         Margin    Path
-=======  ===================  ========================  ========  ======
-R        311.53               224.19                    +39.0%    address[1] to wordline[10] in both
-L        205.23               136.23                    +50.7%    address[0] to wordline[0] in both
-SL       156.90               103.21                    +52.0%    address[0] to wordline[0] in both
-=======  ===================  ========================  ========  ======
+=======  ============  ============  ==========  ======  ==================================
+Flavour  Derated (ps)  Aged (ps)     Difference  Margin  Worst path, in both timings
+=======  ============  ============  ==========  ======  ==================================
+R        311.53        224.19        87.34 ps    +39.0%  address[1] to wordline[10]
+L        205.23        136.23        69.00 ps    +50.7%  address[0] to wordline[0]
+SL       156.90        103.21        53.69 ps    +52.0%  address[0] to wordline[0]
+=======  ============  ============  ==========  ======  ==================================

@@ -80,9 +80,9 @@ and the test profile ``profiles/test_eol.toml`` (dVth_n 120.00 mV, dVth_p
 3 Figures
 =========
 
-The figures below come from run G, ``bash .ci/run`` in a fresh clone of commit
-COMMIT with CI=true and an empty HOME on the 8-core machine. Its ``make
-extract`` step wrote ``build/extract/devices.csv``,
+The figures below come from run H, ``bash .ci/run`` in a fresh clone of commit
+419f39f with CI=true and an empty HOME on the 8-core machine (exit 0). Its
+``make extract`` step wrote ``build/extract/devices.csv``,
 ``build/extract/roundtrip.csv`` and the tables of section 4.
 
 The summary of the study is given below.
@@ -90,11 +90,11 @@ The summary of the study is given below.
 ==========================================  ==================================
 Figure                                      Value
 ==========================================  ==================================
-largest round-trip error, 48 results        LARGEST_MV mV (LARGEST_AT)
-largest abs(delta) of the round trip        LARGEST_DELTA% (DELTA_AT)
+largest round-trip error, 48 results        0.0016 mV (nmos_slvt, 50 mV, above)
+largest abs(delta) of the round trip        0.0110% (pmos_rvt, 10 mV, above)
 mobility case, delta sub                    +0.59 to +1.27%
 mobility case, delta above                  +3.71 to +5.19%
-decks and cost of the study                 DECKS decks, CORE core-seconds
+decks and cost of the study                 126 decks, 25.0 core-seconds
 ==========================================  ==================================
 
 The fresh threshold voltage of each device is given below.
@@ -120,6 +120,6 @@ they were (``tests/test_extract.py::test_elr_moves_by_the_shift``).
 4 Tables
 ========
 
-The tables below were written by ``kuvas extract --tables`` in run G.
+The tables below were written by ``kuvas extract --tables`` in run H.
 
 .. include:: extraction_tables.rst

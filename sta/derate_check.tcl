@@ -27,8 +27,8 @@ set ::env(TOP) decoder4to16
 lassign [arrival $::env(FRESH_LIB) $::env(DERATE_TCL)] derated start end
 lassign [arrival $::env(AGED_LIB) ""] aged aged_start aged_end
 set margin [expr {100.0 * ($derated - $aged) / $aged}]
-puts [format "derate check %s: derated %.2f ps (%s to %s), aged %.2f ps (%s to %s), margin %+.1f%%" \
-          $::env(FLAVOUR) $derated $start $end $aged $aged_start $aged_end $margin]
+puts [format "derate check %s: derated %.2f ps (%s to %s), aged %.2f ps (%s to %s), %+.2f ps, margin %+.1f%%" \
+          $::env(FLAVOUR) $derated $start $end $aged $aged_start $aged_end [expr {$derated - $aged}] $margin]
 if {$derated < $aged} {
     puts "derate check $::env(FLAVOUR): the derated fresh decoder is faster than the aged one"
     exit 1

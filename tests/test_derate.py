@@ -231,7 +231,7 @@ def test_derate_check_at_equality_passes(libraries, tmp_path):
     write_derates(libraries, tmp_path / "derate")
     code, output = check(libraries, tmp_path / "derate" / "R.tcl")
     assert code == 0, output
-    assert "derated 68.12 ps (a to y), aged 68.12 ps (a to y), margin +0.0%" in output
+    assert "derated 68.12 ps (a to y), aged 68.12 ps (a to y), +0.00 ps, margin +0.0%" in output
 
 
 @pytest.mark.parametrize("factor, passes", [("1.2501", True), ("1.2499", False)])
