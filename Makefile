@@ -25,7 +25,7 @@ CELLS    := $(shell $(KUVAS) cells --set $(SET) --library $(LIBRARY))
 FLAVOURS := $(shell $(KUVAS) cells --set $(SET) --library $(LIBRARY) --flavours)
 endif
 
-.PHONY: libraries lib sample samples test signoff signoff-full map step-study shift-check extract derate clean FORCE
+.PHONY: libraries lib sample samples test signoff signoff-full map step-study shift-check extract derate report clean FORCE
 .DELETE_ON_ERROR:
 
 lib: $(PYTHON)
@@ -118,8 +118,16 @@ samples:
 signoff: sample
 	signoff run signoff/kuvas.toml
 
+# The report runs after a failed sign-off too, to list its misses.
 signoff-full: lib
-	signoff run signoff/kuvas_full.toml
+	status=0; signoff run signoff/kuvas_full.toml || status=$$?; \
+	$(MAKE) report NAME=kuvas_full && exit $$status
+
+# Histograms and misses of the last sign-off run of signoff/$(NAME).toml
+NAME     ?= kuvas
+report: $(PYTHON)
+	$(KUVAS) report --signoff build/signoff/$(NAME) --pending signoff/pending --cells $(BUILD)/cells \
+	    --out $(BUILD)/report/$(NAME) --tables $(BUILD)/report/$(NAME)/tables.rst
 
 clean:
 	rm -rf $(BUILD)

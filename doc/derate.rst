@@ -77,12 +77,13 @@ In every flavour the largest ratios come from the slowest input slew
 R at 320 ps and 0.36 fF. There the delay is mostly the time the input ramp
 takes to reach the shifted switching threshold. The per-cell factors therefore
 lie far above the median, and the derated decoder overstates ageing. The
-decoder's worst arrivals are given below.
+decoder's worst arrivals are given below, with the difference as run I (a
+fresh clone of commit ad1f8ed, the same arrivals) printed it.
 
 =======  ============  ============  ==========  ======  ==================================
 Flavour  Derated (ps)  Aged (ps)     Difference  Margin  Worst path, in both timings
 =======  ============  ============  ==========  ======  ==================================
 R        311.53        224.19        87.34 ps    +39.0%  address[1] to wordline[10]
-L        205.23        136.23        69.00 ps    +50.7%  address[0] to wordline[0]
+L        205.23        136.23        69.01 ps    +50.7%  address[0] to wordline[0]
 SL       156.90        103.21        53.69 ps    +52.0%  address[0] to wordline[0]
 =======  ============  ============  ==========  ======  ==================================

@@ -235,3 +235,15 @@ them.
      - ``tests/test_derate.py::test_derate_check_fails_on_an_unlinked_cell``,
        ``::test_cell_missing_from_one_library_fails`` (both directions) and
        ``::test_present_row_of_another_corner_does_not_waive``
+   * - R15
+     - The report would read false errors on default arcs
+     - signoff's ``ngspice_ps`` holds the fastest and slowest value over the
+       side states it ran; AOI22xp33 R pin A1 rise at 20 ps and 2.88 fF gave
+       38.16, 46.02 and 47.34 ps, the default arc holds 47.34 ps, and an error
+       taken from the first value reads +24%
+     - serious
+     - ``kuvas report`` takes a delay's error against the slowest value and
+       a slew's as its distance outside the range
+     - ``tests/test_report.py::test_delay_against_the_slowest_state_in_both_orders``
+       and ``::test_slew_error_outside_the_range`` (two-valued
+       ``ngspice_ps`` in both orders)

@@ -12,6 +12,14 @@ def full_name(base, flavour):
     return f"{base}{SUFFIX}{flavour}"
 
 
+def base_and_flavour(cell):
+    """(base, flavour) of a full cell name such as INVx1_ASAP7_75t_R."""
+    base, found, flavour = cell.rpartition(SUFFIX)
+    if not found or not base or not flavour:
+        raise KuvasError(f"cell {cell}: not a full ASAP7 cell name such as INVx1{SUFFIX}R")
+    return base, flavour
+
+
 def cell_set(library, name):
     """[(base, flavour)] of the default library or the CI sample."""
     if name == "library":

@@ -1,0 +1,73 @@
+.. ------------------------------------------------------------------------------
+.. report.rst    Error histograms and misses of the sign-off runs
+.. ------------------------------------------------------------------------------
+
+===========================
+KUVAS sign-off error report
+===========================
+
+1 Method
+========
+
+``kuvas report`` (``make report``, and the last step of ``make
+signoff-full``) reads what a sign-off run left in ``build/signoff/<name>/``
+and simulates nothing. It reads two populations.
+
+=================  ==============================================================
+Population         Source and error
+=================  ==============================================================
+library/ngspice    delay and slew items of the arcs check, on and between grid
+                   points, from ``table_ps`` and ``ngspice_ps``
+library/kit        rows of ``models/reference.tt.csv``, (own - kit) / kit
+=================  ==============================================================
+
+``ngspice_ps`` holds the fastest and slowest value over the side states that
+signoff ran. A delay table must hold the slowest state, so a delay's error is
+taken against the slowest value. A slew's error is its distance outside that
+range, and 0 inside it. Errors are signed, in percent of the ngspice or kit
+value, and counted in 1% bins from -10 to +10% with one open bin at each end.
+A bin holds its lower edge.
+
+The arc type of an item is read from the written libraries named in
+``report.json``. A pin pair with one timing group and no ``when`` is
+single-state. Where the pair has ``when`` groups, an item whose name carries a
+condition after its edge counts as ``when`` and the others as default.
+
+The misses list every arcs item that failed, every cell whose status record
+says it was left out of its library, and every ``present`` item of the liberty
+check that failed, grouped by cell and arc, with the key of
+``signoff/pending`` that covers it. An empty list is printed as "no misses"
+with the number of items read. The pictures are written as
+``build/report/<name>/<population>_<flavour>_<corner>.png``.
+
+The reading of the reference rows was compared once with signoff's own
+figure. Over the 7,272 rows of run I (a fresh clone of commit ad1f8ed), the
+median of the absolute error as ``kuvas.report.read_reference`` reads it is
+2.430449696659064%, and signoff printed ``kit_median_error_tt_plain_pct``
+2.4304496966590694%.
+
+2 CI sample
+===========
+
+The tables below were written by ``kuvas report`` from the sign-off output of
+run I (a fresh clone of commit ad1f8ed, ``SIGNOFF OPEN``, arcs 342 of 342),
+with the report code of the commit that adds this file. The ``make report``
+step of every later ``.ci/run`` writes the same tables to
+``build/report/kuvas/tables.rst``.
+
+.. include:: report_sample_tables.rst
+
+3 Whole library
+===============
+
+Run J was ``make signoff-full`` in the working tree of commit ad1f8ed on the
+8-core machine: ``make lib`` built the five cells of the default library in R,
+L and SL at both corners, and ``signoff run signoff/kuvas_full.toml`` ended
+with ``SIGNOFF OPEN kuvas_full (not signed off): 4 passed; open: liberty``.
+Its arcs check passed 486 of 486 items, and the kit median error at ``tt`` was
+2.4032% over 10,120 entries. The open liberty items are the cells that are not
+characterised yet, each on ``signoff/pending``. The tables below were written
+from that output by ``make report NAME=kuvas_full`` with the report code of
+the commit that adds this file.
+
+.. include:: report_full_tables.rst

@@ -22,7 +22,8 @@ Both create the virtual environment on first use. Other targets are
 with every written library), `make shift-check` (the fresh-to-aged figure of
 each flavour, at least 4), `make extract` (the device threshold study of
 `doc/extraction.rst`), `make derate` (OpenSTA derate files of the aged corner,
-`doc/derate.rst`), `make signoff` and `make signoff-full`.
+`doc/derate.rst`), `make signoff`, `make signoff-full` and `make report`
+(error histograms and misses of the last sign-off run, `doc/report.rst`).
 
 The flow needs the tools below, which are installed on every machine of the
 project and are found through `PATH`, `$PDK_ROOT` and `$FLOW_HOME`.
