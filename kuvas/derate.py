@@ -244,6 +244,8 @@ def write_derates(args):
                 f"# {profile}",
                 f"# Largest ratios aged / fresh of {len(cells)} cells over the delay entries of "
                 f"at least {FLOOR_PS:g} ps, rounded up.",
+                "# -rise and -fall name the input edge of an arc, as OpenSTA applies them, so the",
+                "# output rise of an inverting cell stands under -fall.",
                 ""] + derate_lines(names[0], ratios)
         (folder / f"{flavour}.tcl").write_text("\n".join(text) + "\n")
         row = summary_row(flavour, used, small)
