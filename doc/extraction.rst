@@ -64,7 +64,7 @@ noise stopped Newton at every sweep step.
 A log-ID inversion outside the fresh curve, a curve that crosses the current
 more than once, a missing or garbled sweep point and a drain current of the
 wrong sign each stop the study with a message that names the device, the state
-and the point.
+and the sweep point or region.
 
 2 Round trip
 ============

@@ -346,7 +346,10 @@ def run_study(library, states, devices=DEVICES, cache=None, run_root="build/run/
         fresh_lin = datasheet[(device, FRESH.name)].curves["lin"]
         for index, region in enumerate(REGIONS):
             vg_cv = gates[device][index]
-            converted = gate_for_current(fresh_lin, currents[(device, state.name)][index])
+            try:
+                converted = gate_for_current(fresh_lin, currents[(device, state.name)][index])
+            except KuvasError as error:
+                raise KuvasError(f"device {device} {state.name} {region}: {error}") from None
             results.append(Result(
                 device=device, state=state, region=region, applied=state.shift(device),
                 vg_cv=vg_cv, id_cc=currents[(device, FRESH.name)][index],

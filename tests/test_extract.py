@@ -410,3 +410,14 @@ def test_changed_shift_or_mobility_changes_the_deck_key():
             for state in (extract.FRESH, extract.State("a", 0.03, 0.03),
                           extract.State("a", 0.0300001, 0.03), extract.State("a", 0.03, 0.03, 0.9))}
     assert len(keys) == 4
+
+
+def test_inversion_miss_names_device_state_and_region(tmp_path):
+    """A shift that leaves the fresh curve stops the study with a message naming where."""
+    # nmos_slvt: Vth0 201 mV, so the aged sub-threshold point of a 330 mV shift lies
+    # at -164 mV on the fresh curve, below its end at 0 V
+    states = [extract.FRESH, extract.State("shift 330 mV", 0.33, 0.33)]
+    with pytest.raises(KuvasError, match=r"device nmos_slvt shift 330 mV sub: log-ID inversion: .* "
+                                         r"lies outside the fresh curve"):
+        extract.run_study(read_library(LIBRARY), states, devices=("nmos_slvt",),
+                          cache=engine.Cache(tmp_path / "cache"), run_root=tmp_path / "run")
