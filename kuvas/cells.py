@@ -2,10 +2,13 @@
 # cells.py    Cell sets of library.toml for make
 # ------------------------------------------------------------------------------
 
+import re
+
 from kuvas import KuvasError
 from kuvas.library import read_library
 
-SUFFIX = "_ASAP7_75t_"
+SUFFIX       = "_ASAP7_75t_"
+CELL_PATTERN = re.compile(r"^(\w+)_ASAP7_75t_(R|L|SL)$")
 
 
 def full_name(base, flavour):
@@ -14,10 +17,10 @@ def full_name(base, flavour):
 
 def base_and_flavour(cell):
     """(base, flavour) of a full cell name such as INVx1_ASAP7_75t_R."""
-    base, found, flavour = cell.rpartition(SUFFIX)
-    if not found or not base or not flavour:
+    match = CELL_PATTERN.match(cell)
+    if not match:
         raise KuvasError(f"cell {cell}: not a full ASAP7 cell name such as INVx1{SUFFIX}R")
-    return base, flavour
+    return match.group(1), match.group(2)
 
 
 def cell_set(library, name):

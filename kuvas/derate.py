@@ -12,8 +12,8 @@ from pathlib import Path
 from liberty.parser import parse_liberty
 
 from kuvas import KuvasError
-from kuvas.liberty import library_name
-from kuvas.pending import rows as pending_rows
+from kuvas.liberty import library_comment, library_name
+from kuvas.pending import present_keys
 
 DELAYS   = ("cell_rise", "cell_fall")
 # OpenSTA looks a cell-delay derate up by the arc's input edge (Search::timingDerate
@@ -59,24 +59,11 @@ def delay_tables(path, senses=None):
     return found
 
 
-def library_comment(path):
-    """The comment attribute of a written library, read from its header."""
-    try:
-        text = Path(path).read_text()
-    except OSError as error:
-        raise KuvasError(f"can't read library {path}: {error.strerror}")
-    found = re.search(r'^  comment : "(.*)";$', text, re.M)
-    if not found:
-        raise KuvasError(f"library {path} has no comment")
-    return found.group(1)
-
-
 # ---- derate ratios -----------------------------------------------------------
 
 def present_rows(pending_text):
     """Item patterns of the pending list's liberty present rows, for example AOI22*/tt_aged/present."""
-    return [key.split(":", 2)[2] for key, _ in pending_rows(pending_text)
-            if key.count(":") == 2 and key.split(":")[1] == "liberty" and key.endswith("/present")]
+    return [pattern for _, pattern in present_keys(pending_text)]
 
 
 def shared_cells(fresh, aged, corners, waived=()):
@@ -235,7 +222,11 @@ def write_derates(args):
         fresh, aged = delay_tables(paths[0], senses), delay_tables(paths[1])
         cells = shared_cells(fresh, aged, (args.fresh, args.aged), waived)
         ratios, small, used = cell_ratios(fresh, aged, cells, senses)
-        found = re.search(r"\bprofile \S+ sha256 .*$", library_comment(paths[1]))
+        try:
+            comment = library_comment(paths[1].read_text())
+        except OSError as error:
+            raise KuvasError(f"can't read library {paths[1]}: {error.strerror}")
+        found = re.search(r"\bprofile \S+ sha256 .*$", comment)
         profile = found.group(0) if found else ""
         if not profile:
             raise KuvasError(f"library {paths[1]} names no ageing profile in its comment")

@@ -12,6 +12,7 @@ import numpy as np
 from kuvas import KuvasError
 from kuvas import ageing, engine, netlist
 from kuvas.library import read_library
+from kuvas.rst import table as _table
 
 # ---- study conditions --------------------------------------------------------
 
@@ -387,14 +388,6 @@ def write_roundtrip(path, results):
                 f"{1000 * (result.dvth_cv - result.applied):+.4f}",
                 f"{1000 * (result.dvth_cc - result.applied):+.4f}",
                 "undefined" if result.delta is None else f"{100 * result.delta:+.4f}"])
-
-
-def _table(caption, header, rows):
-    """A simple reStructuredText table introduced by one sentence."""
-    widths = [max(len(str(cell)) for cell in column) for column in zip(header, *rows)]
-    rule = "  ".join("=" * width for width in widths)
-    line = lambda cells: "  ".join(str(cell).ljust(width) for cell, width in zip(cells, widths)).rstrip()
-    return [caption, "", rule, line(header), rule] + [line(row) for row in rows] + [rule, ""]
 
 
 def write_tables(path, datasheet, results):

@@ -6,7 +6,6 @@ import gzip
 import json
 import os
 import re
-import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 

@@ -31,6 +31,12 @@ def quoted_list(values):
     return '"' + ", ".join(number(value) for value in values) + '"'
 
 
+def library_comment(text):
+    """The comment attribute of a written library or cell file, empty when it has none."""
+    found = re.search(r'^  comment : "(.*)";$', text, re.M)
+    return found.group(1) if found else ""
+
+
 def corner_comment(args, library, corner):
     """The library comment: the corner, and for an aged corner its profile and shifts."""
     text = f"corner {args.corner}: {corner['process']} models, {corner['vdd']} V, {corner['temp']} C"

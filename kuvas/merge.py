@@ -33,8 +33,7 @@ def merge(sources, name, target, profile_hash=None):
     for source in sources:
         text = Path(source).read_text()
         lines, found_templates, found_cells = liberty.split(text, source)
-        comment = re.search(r'^  comment : "(.*)";$', text, re.M)
-        if profile_hash is not None and f"sha256 {profile_hash[:12]}" not in (comment.group(1) if comment else ""):
+        if profile_hash is not None and f"sha256 {profile_hash[:12]}" not in liberty.library_comment(text):
             raise KuvasError(f"{source} was not built with the selected profile (sha256 {profile_hash[:12]})")
         kept = []
         for line in lines:

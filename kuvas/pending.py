@@ -26,6 +26,12 @@ def rows(text, source="signoff/pending"):
     return found
 
 
+def present_keys(text):
+    """[(key, item pattern)] of the liberty present rows, for example AOI22*/tt_aged/present."""
+    return [(key, key.split(":", 2)[2]) for key, _ in rows(text)
+            if key.count(":") == 2 and key.split(":")[1] == "liberty" and key.endswith("/present")]
+
+
 def accuracy_rows(found):
     """Rows whose key names an accuracy check of signoff, under any configuration name."""
     return [(key, reason) for key, reason in found if key.split(":")[1] in ACCURACY]

@@ -13,11 +13,11 @@ from collections import defaultdict
 from dataclasses import dataclass
 from pathlib import Path
 
-from liberty.parser import parse_liberty
-
 from kuvas import KuvasError
 from kuvas.cells import base_and_flavour
-from kuvas.pending import rows as pending_rows
+from kuvas.derate import delay_tables
+from kuvas.pending import present_keys
+from kuvas.rst import table as _table
 
 # ---- bins --------------------------------------------------------------------
 
@@ -167,16 +167,8 @@ def arc_types(library_paths):
     """{(cell, 'A->Y'): set of when strings, '' for a group without one} of the written libraries."""
     groups = defaultdict(set)
     for path in library_paths:
-        try:
-            library = parse_liberty(Path(path).read_text())
-        except Exception as error:
-            raise KuvasError(f"can't read library {path}: {error}")
-        for cell in library.get_groups("cell"):
-            for pin in cell.get_groups("pin"):
-                for timing in pin.get_groups("timing"):
-                    related = str(timing["related_pin"]).strip('"')
-                    when = str(timing["when"]).strip('"') if timing["when"] else ""
-                    groups[(str(cell.args[0]), f"{related}->{pin.args[0]}")].add(when)
+        for cell, pin, related, when, _ in delay_tables(path):
+            groups[(cell, f"{related}->{pin}")].add(when)
     return groups
 
 
@@ -195,7 +187,7 @@ def arc_type(item, groups):
 
 def misses(items, liberty_items, statuses, pending_text):
     """Lines of every failed arcs item and every part left out, grouped by cell and arc."""
-    rows = pending_rows(pending_text)
+    present = present_keys(pending_text)
     grouped = defaultdict(list)
     for item in items:
         if item.status != "pass":
@@ -205,8 +197,7 @@ def misses(items, liberty_items, statuses, pending_text):
     for raw in liberty_items:
         if raw.get("status") != "pass" and raw.get("name", "").endswith("/present"):
             name = raw["name"]
-            keys = [key for key, _ in rows if key.count(":") == 2 and key.split(":")[1] == "liberty"
-                    and fnmatch.fnmatchcase(name, key.split(":", 2)[2])]
+            keys = [key for key, pattern in present if fnmatch.fnmatchcase(name, pattern)]
             key = f" [{keys[0]}]" if keys else ""
             parts = name.split("/")
             if len(parts) == 3:
@@ -235,13 +226,6 @@ def read_statuses(folder):
 
 
 # ---- tables and pictures -----------------------------------------------------
-
-def _table(caption, header, rows):
-    widths = [max(len(str(cell)) for cell in column) for column in zip(header, *rows)]
-    rule = "  ".join("=" * width for width in widths)
-    line = lambda cells: "  ".join(str(cell).ljust(width) for cell, width in zip(cells, widths)).rstrip()
-    return [caption, "", rule, line(header), rule] + [line(row) for row in rows] + [rule, ""]
-
 
 def populations(items, reference):
     """{(population, flavour, corner): [error %]}."""

@@ -153,7 +153,7 @@ def test_aged_source_follows_continuation(monkeypatch):
 
 
 @pytest.mark.parametrize("cell, words", [
-    ("BADMODELx1_ASAP7_75t_R", ["resistor_rvt", "neither"]),
+    ("BADMODELx1_ASAP7_75t_R", ["resistor_rvt", "neither", "kit netlist", "asap7sc7p5t_28_R.sp"]),
     ("MISSINGx1_ASAP7_75t_R", ["PM_MISSINGx1_ASAP7_75t_R%A", "not in kit netlist"]),
     ("NOCELLx1_ASAP7_75t_R", ["NOCELLx1_ASAP7_75t_R", "not found"]),
 ])
