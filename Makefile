@@ -112,8 +112,9 @@ shift-check: $(PYTHON)
 # The committed samples are copies of built cell files; signoff's rebuilt check
 # holds them to each new build.
 samples:
-	cp $(BUILD)/cells/tt/INVx1_ASAP7_75t_R.lib samples/tt/
-	cp $(BUILD)/cells/tt_aged/INVx1_ASAP7_75t_R.lib samples/tt_aged/
+	for corner in $(CORNERS); do \
+	    cp $(BUILD)/cells/$$corner/INVx1_ASAP7_75t_R.lib $(BUILD)/cells/$$corner/XNOR2xp5_ASAP7_75t_SL.lib samples/$$corner/ || exit 1; \
+	done
 
 signoff: sample
 	signoff run signoff/kuvas.toml

@@ -16,13 +16,40 @@ in series with every gate, +dVth_n for an n device and -dVth_p for a p device.
 
 The related pin is driven by a straight ramp from rail to rail lasting
 slew / 0.8, first rising and then falling, so one transient gives both output
-edges. The side inputs are held at each sensitising state found by a DC
+edges. The side inputs are held at each sensitising state found by a
 truth-table run of the netlist. Delay is measured from 50% of the input to 50%
 of the output, and slew from 10% to 90% of the output. The largest internal
 step is 1/50 of the ramp plus the expected output window, and the ramp corners
 are breakpoints of the PWL source. The output must settle within 1% of its
 rail before the second edge and at the stop time, otherwise the window is
 doubled in the deck, at most three times, and then the point fails.
+
+The truth table is one transient that walks through every input vector, each
+held for 1 ns with its inputs moved over 20 ps at its start, from the operating
+point of the first vector (every input low). Each output is read at the end of
+its vector, must lie within 10% of a rail, and must not have moved by more than
+1% of the supply over the last fifth of the vector. An operating point taken at
+each vector, as first built, failed with every input high on XNOR2xp5 in SL,
+AOI22xp33 in L and MAJIxp5 in R: an inner node held only by off devices gave
+a singular matrix, and gmin and source stepping failed. The ``function`` of
+each output is a minimal sum of products of that table, and
+``tests/test_characterise.py::test_truth_tables_and_arcs_match_the_kit``
+compares it with the kit's function over every input vector for all 27 cells.
+
+The arcs are the kit's own timing groups of each cell, read by ``kuvas kit``
+with their ``when`` and ``sdf_cond``; a ``when`` or ``sdf_cond`` that does not
+read, names no input, or differs from the other in logic fails the kit step
+and names the cell. An arc's states are the side states of its truth table
+where the related pin moves the output and its ``when`` holds; its
+``timing_sense`` comes from those states alone (non_unate where the pin moves
+the output both ways over them). So XNOR2xp5 is positive_unate under one level
+of the other pin and negative_unate under the other, each arc with its
+``when`` and ``sdf_cond``, and AOI22xp33 has three ``when`` arcs and a default
+arc per pin. A ``when`` arc holds its one state; a default arc holds, at each
+point and for each table, the slowest of every sensitising state, on one grid
+that serves all of them. The arcs that hold a state share its simulated
+points, so each state is swept once per round however many arcs hold it: 12
+sweeps for AOI22xp33, 6 for MAJIxp5, 5 for OAI21xp5 and 4 for XNOR2xp5.
 
 The tables start on the kit's own index_1 and index_2 of the cell. Every
 interval midpoint is then simulated, and a midpoint joins the index where
@@ -32,8 +59,10 @@ every midpoint holds, with at most 15 points on an axis.
 Pin capacitance is the charge drawn from the pin's source over each edge and its
 settling, divided by the swing, on a ramp at the middle slew index with the
 middle load index on the output. ``rise_capacitance`` and ``fall_capacitance``
-are the mean over the side states, the ``_range`` attributes hold the extremes,
-and ``capacitance`` is the larger of the two.
+are the mean over the side states, and ``capacitance`` is the larger of the
+two. No ``rise_capacitance_range`` or ``fall_capacitance_range`` is written,
+because OpenSTA takes the upper end of a range in late analysis (finding R10 of
+the design review).
 
 The simulator settings of every deck are given below.
 
@@ -48,7 +77,18 @@ itl1, itl6    1000, 500, so that stacks with floating inner nodes
               find their operating point
 abstol        set for each point to the larger of 1 pA and 1e-6 of
               load x VDD / (ramp + window)
+rshunt        1e12 ohm from every node to ground
 ============  ====================================================
+
+Without ``rshunt``, XNOR2xp5 in SL aged found no operating point with its
+other input high: an inner node held only by off devices, whose leakage the
+aged shift cuts further, gave a singular matrix and gmin and source stepping
+failed. One teraohm to ground gives every node a path. A one-off comparison of
+38 decks (every arc state of XNOR2xp5 in SL and AOI22xp33 in L and the three
+arcs of NAND3xp33 in R, fresh and aged, at four points each) with and without
+it moved no delay by more than 0.2% (NAND3xp33 R aged, pin C at 5 ps and
+0.36 fF, where a stack node is held by leakage alone); that comparison script
+is not kept in the project.
 
 A fixed current tolerance of 1 pA made Newton take about 20 iterations a step
 on heavy loads of INVx8 in L, at 0.7 to 1.8 s a point. The tolerance that

@@ -122,9 +122,10 @@ step that is not built yet, the row says so and the step stands on
      - STA was 8.6 to 9.3% above ngspice on the decoder path with the largest
        capacitance over side states
      - serious
-     - rise and fall capacitance are the mean over side states, the
-       ``_range`` attributes hold the extremes, and ``capacitance`` is the
-       larger of rise and fall (``kuvas.characterise.read_capacitance``)
+     - rise and fall capacitance are the mean over side states, and
+       ``capacitance`` is the larger of rise and fall
+       (``kuvas.characterise.read_capacitance``); the ``_range`` attributes
+       first written with the extremes are no longer written (R10)
      - ``tests/test_characterise.py::test_pin_capacitance_against_a_series_resistor``
        (a second simulation of another kind); the path run belongs to
        ``decoder:path``
@@ -222,6 +223,24 @@ them.
      - Severity
      - Fix
      - Covered by
+   * - R13
+     - The plan's arc structure for AOI22xp33 and XNOR2xp5 contradicted the
+       kit
+     - the kit writes 16 timing groups for AOI22xp33 (three ``when`` arcs and
+       a default per pin), and XNOR2xp5 is positive_unate under one level of
+       the other pin and negative_unate under the other, with no non_unate
+       arc
+     - serious
+     - the arc list is the kit's: each ``when`` arc holds its own state, a
+       default arc the slowest of every sensitising state at each point, and
+       the sense of each arc comes from the truth table over its own states;
+       a ``when`` arc and the default share the sweeps of their states
+     - ``tests/test_characterise.py::test_truth_tables_and_arcs_match_the_kit``
+       (related_pin, timing_sense, timing_type, when and sdf_cond of all 27
+       cells against the kit, and the sweeps per cell),
+       ``tests/test_kit.py::test_state_dependent_arcs_of_the_kit``,
+       ``tests/test_logic.py::test_exclusive_or_over_both_states_is_non_unate``
+       and ``::test_exclusive_or_over_one_state_is_unate``
    * - R14
      - A cell left out at one corner cuts the derate check's path
      - with NOR2xp33 in SL removed from the aged library, OpenSTA linked the
@@ -247,3 +266,13 @@ them.
      - ``tests/test_report.py::test_delay_against_the_slowest_state_in_both_orders``
        and ``::test_slew_error_outside_the_range`` (two-valued
        ``ngspice_ps`` in both orders)
+   * - R16
+     - The new sample breaks the plan's characterisation budget
+     - AOI22xp33 L (12 sweeps a corner) and XNOR2xp5 SL (4 sweeps, 360 ms a
+       point) add about 2,150 core-seconds, for about 3,500 core-seconds of
+       characterisation and about 4,000 for CI, 41 min on 2 cores
+     - serious
+     - the budget is restated from the sweep count; the whole CI run on
+       2 cores (60 min) binds, and the sample is never cut to fit
+     - CI core-seconds, characterisation core-seconds and the 2-core wall
+       time of each run, in section 2 of ``doc/characterisation.rst``

@@ -4,6 +4,7 @@
 
 import json
 import re
+import sys
 import time
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -73,7 +74,9 @@ class Cell:
     truth:      dict = field(default_factory=dict)
     arcs:       list = field(default_factory=list)
     pins:       dict = field(default_factory=dict)
+    sweeps:     dict = field(default_factory=dict)    # (related, pin, side) -> {(slew, load): values}
     points:     int = 0
+    rounds:     int = 0                                # rounds of arc decks run, the first included
 
     @property
     def inputs(self):
@@ -98,13 +101,32 @@ class Cell:
 
 # ---- truth table -------------------------------------------------------------
 
+TRUTH_HOLD = 1e-9          # each input vector of the truth-table transient
+TRUTH_RAMP = 20e-12
+
+
 def truth_deck(cell):
+    """One transient through every input vector; each output is read at the end of its vector
+    and must not have moved by more than 1% of the supply over the last fifth of it."""
     nodes = {"VDD": "vdd", "VSS": "vss"}
     ports = " ".join(nodes.get(port, f"pin_{port}") for port in cell.ports)
-    vectors = [sorted(vector.items()) for vector in logic.vectors(cell.inputs)]
+    vectors = logic.vectors(cell.inputs)
+    sources = []
+    for pin in cell.inputs:
+        corners = [(0.0, vectors[0][pin])]
+        for number, vector in enumerate(vectors[1:], start=1):
+            start = number * TRUTH_HOLD
+            corners += [(start, corners[-1][1]), (start + TRUTH_RAMP, vector[pin])]
+        sources.append((pin, " ".join(f"{engine.spice_number(time)} {engine.spice_number(level * cell.vdd)}"
+                                      for time, level in corners)))
+    reads = [{"read": engine.spice_number((number + 1) * TRUTH_HOLD - TRUTH_RAMP),
+              "early": engine.spice_number((number + 0.8) * TRUTH_HOLD)} for number in range(len(vectors))]
     names = [f"out_{pin}" for pin in cell.outputs]
     return engine.render("truth.sp.j2", f"{cell.name}/truth", names, len(vectors), [cell.netlist, cell.model],
-                         ports=ports, inputs=cell.inputs, outputs=cell.outputs, vectors=vectors, **cell.common())
+                         ports=ports, outputs=cell.outputs, sources=sources, vectors=reads,
+                         hold=engine.spice_number(TRUTH_HOLD), ramp=engine.spice_number(TRUTH_RAMP),
+                         step=engine.spice_number(TRUTH_RAMP / 2), stop=engine.spice_number(len(vectors) * TRUTH_HOLD),
+                         **cell.common())
 
 
 def read_truth(cell, points):
@@ -146,28 +168,33 @@ class Arc:
         return f"{self.related}->{self.pin}" + (f" when {self.when}" if self.when else "")
 
 
+def sweep_key(related, pin, side):
+    return related, pin, tuple(sorted(side.items()))
+
+
 def plan_arcs(cell):
+    """The kit's arcs of the cell with their sensitising states and senses from the truth table.
+
+    Arcs that share a side state (a when arc and the default arc of the same pin) share
+    its simulated points, so each state is swept once however many arcs hold it."""
     for kit in cell.facts["arcs"]:
-        pin, related = kit["pin"], kit["related_pin"]
-        outputs = cell.truth[pin]
-        condition = logic.parse(kit["when"]) if kit.get("when") else None
-        others = [name for name in cell.inputs if name != related]
-        states = []
-        for side in logic.vectors(others):
-            low = outputs[logic.vectors(cell.inputs).index(side | {related: 0})]
-            high = outputs[logic.vectors(cell.inputs).index(side | {related: 1})]
-            if low == high:
-                continue
-            if condition and not condition(side | {related: 0}):
-                continue
-            states.append((side, high > low))
-        if not states:
-            cell.failures.append(f"arc {related}->{pin} when {kit.get('when')} has no sensitising state")
+        pin, related, when = kit["pin"], kit["related_pin"], kit.get("when")
+        named = f"{cell.name}: arc {related}->{pin}" + (f" when {when!r}" if when else "")
+        try:
+            condition = logic.parse(when) if when else None
+            states = logic.sensitising_states(cell.inputs, cell.truth[pin], related, condition)
+        except KuvasError as error:
+            cell.failures.append(f"{named}: {error}")
             continue
-        rises = {rises for _, rises in states}
-        sense = "non_unate" if len(rises) == 2 else "positive_unate" if True in rises else "negative_unate"
-        cell.arcs.append(Arc(pin, related, sense, kit.get("when"), kit.get("sdf_cond"),
-                             [float(x) for x in kit["index_1"]], [float(x) for x in kit["index_2"]], states))
+        if not states:
+            cell.failures.append(f"{named}: the condition admits no sensitising state" if when else
+                                 f"{named}: {related} never moves {pin} in the truth table, so the arc has no state")
+            continue
+        arc = Arc(pin, related, logic.sense_of(states), when, kit.get("sdf_cond"),
+                  [float(x) for x in kit["index_1"]], [float(x) for x in kit["index_2"]], states)
+        for number, (side, _) in enumerate(states):
+            arc.simulated[number] = cell.sweeps.setdefault(sweep_key(related, pin, side), {})
+        cell.arcs.append(arc)
 
 
 def arc_deck(cell, arc, number, points, divisions=50):
@@ -186,7 +213,7 @@ def arc_deck(cell, arc, number, points, divisions=50):
     loads = [engine.spice_number(load * cell.load) for _, load in points]
     side_text = " ".join(f"{pin}={level}" for pin, level in sorted(side.items())) or "none"
     return engine.render(
-        "arc.sp.j2", f"{cell.name}/{arc.label}/{side_text}", ARC_VALUES, len(points), [cell.netlist, cell.model],
+        "arc.sp.j2", f"{cell.name}/{arc.related}->{arc.pin}/{side_text}", ARC_VALUES, len(points), [cell.netlist, cell.model],
         related=arc.related, output=arc.pin, side_text=side_text, side=levels, ports=ports, slews=slews,
         loads=loads, t1=engine.spice_number(START), resistance=f"{cell.resistance():g}", divisions=divisions,
         first_rail=cell.vdd if rises else 0, last_rail=0 if rises else cell.vdd,
@@ -212,6 +239,17 @@ def worst(arc, cell, point):
             value /= cell.time
             found[table] = max(found.get(table, value), value)
     return found
+
+
+def cell_model(cell):
+    """The writer's view of a characterised cell: functions from the truth table, tables as data."""
+    timing = {pin: [liberty.Timing(arc.related, arc.sense, arc.when, arc.sdf_cond, list(arc.index_1),
+                                   list(arc.index_2), arc_tables(arc, cell))
+                    for arc in cell.arcs if arc.pin == pin] for pin in cell.outputs}
+    return liberty.CellModel(cell.name, cell.corner, cell.facts["flavour"], cell.facts["area"], cell.header,
+                             {pin: dict(cell.pins[pin]) for pin in cell.inputs},
+                             {pin: logic.sum_of_products(cell.inputs, cell.truth[pin]) for pin in cell.outputs},
+                             timing)
 
 
 # ---- refinement --------------------------------------------------------------
@@ -307,8 +345,7 @@ def read_capacitance(cell, pin, points):
     if min(rise + fall) <= 0:
         cell.failures.append(f"capacitance of {pin} is not positive: {rise} {fall}")
         return
-    cell.pins[pin] = {"rise": sum(rise) / len(rise), "fall": sum(fall) / len(fall),
-                      "rise_range": (min(rise), max(rise)), "fall_range": (min(fall), max(fall))}
+    cell.pins[pin] = {"rise": sum(rise) / len(rise), "fall": sum(fall) / len(fall)}
 
 
 # ---- driver ------------------------------------------------------------------
@@ -329,12 +366,26 @@ def prepare(name, corner_name, corner, facts, netlists):
 def characterise(cells, cache_root, run_root, costs):
     """Run every deck of the cells, stage by stage, sharing one pool."""
     caches = {cell.name: engine.Cache(Path(cache_root) / cell.name) for cell in cells}
+    corner = cells[0].corner if cells else ""
+    tally = {"points": 0, "core_s": 0.0}
 
-    def run(pairs):
-        return engine.run_decks([(caches[cell.name], deck) for cell, deck in pairs], run_root, costs)
+    def run(pairs, stage):
+        count = [0]
+
+        def progress(deck, cost):
+            count[0] += 1
+            tally["points"] += deck.count
+            tally["core_s"] += cost["cpu_s"] if cost else 0.0
+            spent = "from the cache" if cost is None else f"{cost['cpu_s']:.1f} core-s"
+            print(f"kuvas characterise {corner} {stage}: deck {count[0]} of {len(pairs)} done ({spent}), "
+                  f"{tally['points']} points and {tally['core_s']:.1f} core-s simulated so far",
+                  file=sys.stderr, flush=True)
+
+        return engine.run_decks([(caches[cell.name], deck) for cell, deck in pairs], run_root, costs,
+                                progress=progress)
 
     decks = [(cell, truth_deck(cell)) for cell in cells]
-    results = run(decks)
+    results = run(decks, "truth tables")
     for cell, deck in decks:
         read_truth(cell, results[deck.key])
         if not cell.failures:
@@ -342,32 +393,41 @@ def characterise(cells, cache_root, run_root, costs):
 
     live = [cell for cell in cells if not cell.failures]
     decks = [(cell, pin, capacitance_deck(cell, pin)) for cell in live for pin in cell.inputs]
-    results = run([(cell, deck) for cell, _, deck in decks])
+    results = run([(cell, deck) for cell, _, deck in decks], "pin capacitance")
     for cell, pin, deck in decks:
         read_capacitance(cell, pin, results[deck.key])
 
     for round_number in range(MOST_ROUNDS + 1):
-        jobs = []
+        # One deck per side state and round, holding the points every arc of that state still wants.
+        wants = {}
         for cell in live:
             for arc in cell.arcs:
                 if arc.failed or arc.done:
                     continue
-                for number in range(len(arc.states)):
-                    done = arc.simulated.setdefault(number, {})
-                    points = [point for point in dict.fromkeys(wanted(arc, round_number)) if point not in done]
-                    if points:
-                        jobs.append((cell, arc, number, points, arc_deck(cell, arc, number, points)))
-        results = run([(cell, deck) for cell, _, _, _, deck in jobs])
+                for number, (side, _) in enumerate(arc.states):
+                    done = arc.simulated[number]
+                    entry = wants.setdefault((cell.name, sweep_key(arc.related, arc.pin, side)), (cell, arc, number, {}))
+                    entry[3].update((point, None) for point in wanted(arc, round_number) if point not in done)
+        jobs = [(cell, arc, number, list(points), arc_deck(cell, arc, number, list(points)))
+                for cell, arc, number, points in wants.values() if points]
+        results = run([(cell, deck) for cell, _, _, _, deck in jobs], f"round {round_number}")
+        failed = {}
         for cell, arc, number, points, deck in jobs:
             cell.points += len(points)
+            cell.rounds = round_number + 1
             for point, outcome in zip(points, results[deck.key]):
                 if not outcome.ok:
-                    arc.failed = arc.failed or f"{arc.label} state {arc.states[number][0]} at slew {point[0]} load {point[1]}: {outcome.reason}"
+                    failed.setdefault(id(arc.simulated[number]), f"{arc.related}->{arc.pin} state {arc.states[number][0]} "
+                                                             f"at slew {point[0]} load {point[1]}: {outcome.reason}")
                 arc.simulated[number][point] = outcome.values
         pending = False
         for cell in live:
             for arc in cell.arcs:
                 if arc.failed or arc.done:
+                    continue
+                reasons = [failed[id(store)] for store in arc.simulated.values() if id(store) in failed]
+                if reasons:
+                    arc.failed = f"{arc.label}: {reasons[0]}"
                     continue
                 arc.done = refine(cell, arc)
                 pending |= not arc.done
@@ -424,9 +484,9 @@ def command(args):
         target, status = out / f"{cell.name}.lib", out / f"{cell.name}.status.json"
         target.unlink(missing_ok=True)
         record = {"cell": cell.name, "corner": args.corner, "ok": not cell.failures, "failures": cell.failures,
-                  "points": cell.points, "sweeps": sum(len(arc.states) for arc in cell.arcs), "arcs": {arc.label: [len(arc.index_1), len(arc.index_2)] for arc in cell.arcs}}
+                  "points": cell.points, "sweeps": len(cell.sweeps), "rounds": cell.rounds, "arcs": {arc.label: [len(arc.index_1), len(arc.index_2)] for arc in cell.arcs}}
         if not cell.failures:
-            liberty.write_cell(target, cell, comment)
+            liberty.write_cell(target, cell_model(cell), comment)
         else:
             failed += 1
             print(f"kuvas characterise: {cell.name} at {args.corner} left out: {cell.failures[0]}")

@@ -257,26 +257,42 @@ def _run(deck, run_root):
     return text, cost
 
 
-def run_decks(jobs, run_root, costs=None, workers=None):
-    """{deck key: [Point]} for [(cache, deck)], from each cache or from ngspice in one pool."""
+def run_decks(jobs, run_root, costs=None, workers=None, progress=None):
+    """{deck key: [Point]} for [(cache, deck)], from each cache or from ngspice in one pool.
+
+    progress(deck, cost) is called for each deck as it is done, with cost None for a
+    deck read from its cache."""
     results, todo = {}, {}
     for cache, deck in jobs:
         found = cache.get(deck.key)
         if found is not None and len(found) == deck.count:
             results[deck.key] = found
+            if progress:
+                progress(deck, None)
         else:
             todo[deck.key] = (cache, deck)
-    work = list(todo.values())
-    if work:
-        workers = min(workers or cores(), len(work))
-        done = Parallel(n_jobs=workers, backend="loky")(delayed(_run)(deck, run_root) for _, deck in work)
-        for (cache, deck), (text, cost) in zip(work, done):
+    if todo:
+        workers = min(workers or cores(), len(todo))
+        done = Parallel(n_jobs=workers, backend="loky", return_as="generator_unordered")(
+            delayed(_run_keyed)(deck, run_root) for _, deck in todo.values())
+        spent = {}
+        for key, text, cost in done:
+            cache, deck = todo[key]
             points = parse_log(text, deck.names, deck.count)
             cache.put(deck.key, points, cost)
             results[deck.key] = points
-            if costs is not None:
-                costs.append(dict(cost, deck=deck.name))
+            spent[key] = dict(cost, deck=deck.name)
+            if progress:
+                progress(deck, cost)
+        # the costs keep the order of the jobs, whatever order the pool finished them in
+        if costs is not None:
+            costs += [spent[key] for key in todo]
     return results
+
+
+def _run_keyed(deck, run_root):
+    text, cost = _run(deck, run_root)
+    return deck.key, text, cost
 
 
 def clear_run_folders(run_root):

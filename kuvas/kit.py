@@ -12,7 +12,7 @@ from pathlib import Path
 from liberty.parser import parse_liberty
 from liberty.types import ArithExpression, EscapedString
 
-from kuvas import KuvasError
+from kuvas import KuvasError, logic
 from kuvas.library import FLAVOURS, PROCESSES, read_library
 
 KITS         = ("asap7",)
@@ -385,6 +385,9 @@ class KitReader:
                 raise KuvasError(f"{where}: arc {arc['related_pin']}->{arc['pin']} uses another "
                                  f"grid than arc {arcs[0]['related_pin']}->{arcs[0]['pin']}")
 
+        for arc in arcs:
+            self._check_conditions(arc, inputs, where)
+
         area = _number(cell, "area", where)
         lef, lef_area = self.lef_area(flavour, name)
         if abs(lef_area - area) > AREA_LIMIT + FLOAT_SLACK:
@@ -431,6 +434,27 @@ class KitReader:
                 raise KuvasError(f"{where}: {table.group_name} index differs from cell_rise")
         arc["index_1"], arc["index_2"] = grid
         return arc
+
+    @staticmethod
+    def _check_conditions(arc, inputs, where):
+        """An arc's when and sdf_cond must read, name only inputs, and agree over every vector."""
+        where = f"{where}: timing from {arc['related_pin']} to {arc['pin']}"
+        if arc["related_pin"] not in inputs:
+            raise KuvasError(f"{where}: related_pin {arc['related_pin']} is no input")
+        tables = {}
+        for key, reader in (("when", logic.parse), ("sdf_cond", logic.parse_sdf)):
+            if arc[key] is None:
+                continue
+            try:
+                function = reader(arc[key])
+                tables[key] = tuple(function(vector) for vector in logic.vectors(inputs))
+            except KuvasError as error:
+                raise KuvasError(f"{where}: {key} {arc[key]!r}: {error}") from None
+        if len(tables) == 1:
+            raise KuvasError(f"{where}: {next(iter(tables))} is given without "
+                             f"{'sdf_cond' if 'when' in tables else 'when'}")
+        if tables and tables["when"] != tables["sdf_cond"]:
+            raise KuvasError(f"{where}: when {arc['when']!r} and sdf_cond {arc['sdf_cond']!r} differ in logic")
 
     def _grid(self, path, table, where):
         where = f"{where}: {table.group_name}"

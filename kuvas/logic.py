@@ -147,3 +147,99 @@ def sense(pins, outputs, pin):
     if falls:
         return "negative_unate"
     return None
+
+
+# ---- SDF conditions ----------------------------------------------------------
+
+SDF_TOKEN = re.compile(r"\s*(?:(1'[bB][01]|1'[hH][01]|[01])|([A-Za-z_][\w\[\]]*)|(&&|\|\||==|!=|~\^|\^~|[~!&|^()]))")
+SDF_BINARY = [("||",), ("&&",), ("|",), ("^", "~^", "^~"), ("&",), ("==", "!=")]   # loosest first, as in Verilog
+
+
+def parse_sdf(text):
+    """A function of {pin: 0/1} for an SDF COND expression (Verilog operators and precedence)."""
+    tokens, position = [], 0
+    text = str(text)
+    while position < len(text):
+        match = SDF_TOKEN.match(text, position)
+        if not match or match.end() == position:
+            if text[position:].strip():
+                raise KuvasError(f"can't read SDF condition {text!r}: unexpected {text[position:].strip()[:10]!r}")
+            break
+        constant, name, symbol = match.groups()
+        tokens.append(("const", int(constant[-1])) if constant else ("name", name) if name else ("sym", symbol))
+        position = match.end()
+    at = 0
+
+    def peek():
+        return tokens[at] if at < len(tokens) else ("end", None)
+
+    def take():
+        nonlocal at
+        at += 1
+        return tokens[at - 1]
+
+    combine = {"||": lambda a, b: int(a or b), "&&": lambda a, b: int(a and b), "|": lambda a, b: a | b,
+               "^": lambda a, b: a ^ b, "~^": lambda a, b: 1 - (a ^ b), "^~": lambda a, b: 1 - (a ^ b),
+               "&": lambda a, b: a & b, "==": lambda a, b: int(a == b), "!=": lambda a, b: int(a != b)}
+
+    def level(rank):
+        if rank == len(SDF_BINARY):
+            return unary()
+        result = level(rank + 1)
+        while peek()[0] == "sym" and peek()[1] in SDF_BINARY[rank]:
+            operator = take()[1]
+            right = level(rank + 1)
+            result = lambda values, left=result, right=right, operator=operator: combine[operator](left(values), right(values))
+        return result
+
+    def unary():
+        kind, value = take() if at < len(tokens) else ("end", None)
+        if (kind, value) in (("sym", "!"), ("sym", "~")):
+            inner = unary()
+            return lambda values: 1 - inner(values)
+        if kind == "name":
+            return lambda values, name=value: _pin(values, name, text)
+        if kind == "const":
+            return lambda values, constant=value: constant
+        if (kind, value) == ("sym", "("):
+            inner = level(0)
+            if peek() != ("sym", ")"):
+                raise KuvasError(f"can't read SDF condition {text!r}: expected ')'")
+            take()
+            return inner
+        raise KuvasError(f"can't read SDF condition {text!r}: " + ("it ends too early" if kind == "end" else f"unexpected {value!r}"))
+
+    if not tokens:
+        raise KuvasError(f"can't read SDF condition {text!r}: it is empty")
+    expression = level(0)
+    if at != len(tokens):
+        raise KuvasError(f"can't read SDF condition {text!r}: {peek()[1]!r} left over")
+    return expression
+
+
+# ---- arcs from a truth table -------------------------------------------------
+
+def sensitising_states(pins, outputs, related, condition=None):
+    """[(side vector, output rises with the input)] where `related` moves the output, and
+    `condition` (a function of the whole vector) holds with the input at either level."""
+    others = [name for name in pins if name != related]
+    order = [tuple(vector[pin] for pin in pins) for vector in vectors(pins)]
+    states = []
+    for side in vectors(others):
+        low_vector, high_vector = side | {related: 0}, side | {related: 1}
+        low = outputs[order.index(tuple(low_vector[pin] for pin in pins))]
+        high = outputs[order.index(tuple(high_vector[pin] for pin in pins))]
+        if low == high:
+            continue
+        if condition and not (condition(low_vector) and condition(high_vector)):
+            continue
+        states.append((side, high > low))
+    return states
+
+
+def sense_of(states):
+    """timing_sense of an arc over its sensitising states."""
+    rises = {rises for _, rises in states}
+    if not rises:
+        raise KuvasError("an arc without a sensitising state has no timing_sense")
+    return "non_unate" if len(rises) == 2 else "positive_unate" if True in rises else "negative_unate"

@@ -13,7 +13,7 @@ from collections import defaultdict
 from dataclasses import dataclass
 from pathlib import Path
 
-from kuvas import KuvasError
+from kuvas import KuvasError, logic
 from kuvas.cells import base_and_flavour
 from kuvas.derate import delay_tables
 from kuvas.pending import present_keys
@@ -25,8 +25,10 @@ from kuvas.rst import table as _table
 EDGES = list(range(-10, 11))
 LABELS = ([f"< {EDGES[0]}"] + [f"{low} to {high}" for low, high in zip(EDGES, EDGES[1:])]
           + [f">= {EDGES[-1]}"])
-ITEM = re.compile(r"^(?P<cell>[^/]+)/(?P<corner>[^/]+)/(?P<kind>delay|slew)/(?P<related>[^/-]+)-(?P<pin>[^/]+)"
-                  r"/(?P<edge>rise|fall)(?P<rest>(/.*)?)$")
+# signoff names an arcs item CELL/CORNER/KIND/RELATED-PIN[@CONDITION]/EDGE[/between],
+# the condition being the timing group's when, as in A1-Y@(A2&B1&!B2).
+ITEM = re.compile(r"^(?P<cell>[^/]+)/(?P<corner>[^/]+)/(?P<kind>delay|slew)/(?P<related>[^/@-]+)-(?P<pin>[^/@]+)"
+                  r"(@(?P<when>[^/@]+))?/(?P<edge>rise|fall)(?P<rest>(/between)?)$")
 ARC_TYPES = ("single-state", "when", "default")
 
 
@@ -82,6 +84,7 @@ class Item:
     arc:     str
     edge:    str
     between: bool
+    when:    str
     status:  str
     error:   float
     text:    str
@@ -119,13 +122,13 @@ def read_report(path):
             continue
         match = ITEM.match(name)
         if not match:
-            raise KuvasError(f"{path}: arcs item {name!r} is not CELL/CORNER/delay|slew/A-Y/EDGE")
+            raise KuvasError(f"{path}: arcs item {name!r} is not CELL/CORNER/delay|slew/A-Y[@WHEN]/EDGE[/between]")
         for key in ("table_ps", "ngspice_ps", "status"):
             if key not in raw:
                 raise KuvasError(f"{path}: arcs item {name} has no {key}")
         items.append(Item(name=name, cell=match["cell"], corner=match["corner"], kind=match["kind"],
                           arc=f"{match['related']}->{match['pin']}", edge=match["edge"],
-                          between=match["rest"] == "/between", status=raw["status"],
+                          between=match["rest"] == "/between", when=match["when"] or "", status=raw["status"],
                           error=item_error(match["kind"], float(raw["table_ps"]), raw["ngspice_ps"]),
                           text=raw.get("text", "")))
     if not items:
@@ -173,14 +176,27 @@ def arc_types(library_paths):
 
 
 def arc_type(item, groups):
-    """single-state, when or default, from the timing groups of the item's pin pair."""
+    """single-state, when or default, from the timing groups of the item's pin pair.
+
+    The item's condition must equal, in logic, a when of a written timing group."""
     found = groups.get((item.cell, item.arc))
     if found is None:
         raise KuvasError(f"{item.name}: no written library holds arc {item.arc} of {item.cell}")
-    if found == {""}:
-        return "single-state"
-    rest = item.name.split(f"/{item.edge}", 1)[1].replace("/between", "")
-    return "when" if rest.strip("/") else "default"
+    if not item.when:
+        if "" not in found:
+            raise KuvasError(f"{item.name}: arc {item.arc} of {item.cell} has no timing group without a when")
+        return "single-state" if found == {""} else "default"
+    for when in found - {""}:
+        if same_logic(item.when, when):
+            return "when"
+    raise KuvasError(f"{item.name}: condition {item.when} is no when of arc {item.arc} of {item.cell} "
+                     f"({', '.join(sorted(found - {''})) or 'it has none'})")
+
+
+def same_logic(first, second):
+    """Two conditions over the pins they name agree on every vector."""
+    pins = sorted(set(re.findall(r"[A-Za-z_]\w*", first)) | set(re.findall(r"[A-Za-z_]\w*", second)))
+    return logic.table(first, pins) == logic.table(second, pins)
 
 
 # ---- misses ------------------------------------------------------------------
@@ -193,7 +209,8 @@ def misses(items, liberty_items, statuses, pending_text):
         if item.status != "pass":
             where = "between points" if item.between else "on a point"
             grouped[(item.cell, item.arc)].append(
-                f"{item.corner} {item.kind} {item.edge} {where}: {item.error:+.2f}% ({item.text})")
+                f"{item.corner} {item.kind} {item.edge}{' when ' + item.when if item.when else ''} {where}: "
+                f"{item.error:+.2f}% ({item.text})")
     for raw in liberty_items:
         if raw.get("status") != "pass" and raw.get("name", "").endswith("/present"):
             name = raw["name"]

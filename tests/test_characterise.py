@@ -218,6 +218,73 @@ def test_worst_of_a_rising_and_a_falling_state(swap):
         {"cell_rise": 35, "cell_fall": 25, "rise_transition": 9, "fall_transition": 8})
 
 
+# ---- arcs of a truth table ------------------------------------------------------
+
+def planned(truth, inputs, arcs):
+    """A synthetic cell with the given truth table and kit arcs [(related, when)], arcs planned."""
+    cell = synthetic_cell("XNOR2xp5_ASAP7_75t_SL")
+    cell.facts = dict(cell.facts, inputs=list(inputs),
+                      arcs=[{"pin": "Y", "related_pin": related, "when": when, "sdf_cond": when,
+                             "index_1": [5.0, 10.0], "index_2": [1.0, 2.0]} for related, when in arcs])
+    cell.truth = {"Y": truth}
+    characterise.plan_arcs(cell)
+    return cell
+
+
+def test_when_that_admits_no_state_names_cell_pin_and_condition():
+    # XNOR2 with a when that names the related pin: A & B never holds across an edge of A
+    cell = planned((1, 0, 0, 1), ["A", "B"], [("A", "A & B"), ("B", "A")])
+    assert cell.failures == ["XNOR2xp5_ASAP7_75t_SL: arc A->Y when 'A & B': the condition admits no sensitising state"]
+    assert [(arc.related, arc.sense) for arc in cell.arcs] == [("B", "positive_unate")]
+
+
+def test_pin_that_never_moves_the_output_is_refused():
+    cell = planned((0, 1, 0, 1), ["A", "B"], [("A", None), ("B", None)])
+    assert cell.failures == ["XNOR2xp5_ASAP7_75t_SL: arc A->Y: A never moves Y in the truth table, so the arc has no state"]
+
+
+def test_garbled_when_fails_the_cell():
+    cell = planned((1, 0, 0, 1), ["A", "B"], [("A", "B &")])
+    assert len(cell.failures) == 1 and cell.failures[0].startswith("XNOR2xp5_ASAP7_75t_SL: arc A->Y when 'B &': ")
+
+
+def test_when_arcs_and_the_default_share_their_states():
+    # AOI22xp33 pin A1: three when arcs of one state each and a default arc over all
+    # three; the default holds no sweep of its own.
+    inputs = ["A1", "A2", "B1", "B2"]
+    truth = logic.table("!((A1 & A2) | (B1 & B2))", inputs)
+    whens = ["A2 & B1 & !B2", "A2 & !B1 & B2", "A2 & !B1 & !B2", None]
+    cell = planned(truth, inputs, [("A1", when) for when in whens])
+    assert cell.failures == []
+    assert [len(arc.states) for arc in cell.arcs] == [1, 1, 1, 3]
+    assert len(cell.sweeps) == 3
+    default = cell.arcs[3]
+    for arc in cell.arcs[:3]:
+        assert any(arc.simulated[0] is store for store in default.simulated.values())
+
+
+# ---- writer ---------------------------------------------------------------------
+
+def test_writer_takes_tables_as_data(tmp_path):
+    rows = [[1.0, 2.0], [3.0, 4.0]]
+    timing = liberty.Timing("A", "positive_unate", "B", "B", [5.0, 10.0], [1.0, 2.0],
+                            {table: [[value + number for value in row] for row in rows]
+                             for number, table in enumerate(liberty.TABLES)})
+    model = liberty.CellModel("XNOR2xp5_ASAP7_75t_SL", "tt", "SL", 0.08748, HEADER,
+                              {"A": {"rise": 0.5, "fall": 0.6}, "B": {"rise": 0.7, "fall": 0.4}},
+                              {"Y": "(A & B) | (!A & !B)"}, {"Y": [timing]})
+    liberty.write_cell(tmp_path / "cell.lib", model, "corner tt")
+    text = (tmp_path / "cell.lib").read_text()
+    assert "_range" not in text
+    cell = parse_liberty(text).get_groups("cell")[0]
+    pins = {str(pin.args[0]): pin for pin in cell.get_groups("pin")}
+    assert float(pins["A"]["capacitance"]) == 0.6 and float(pins["B"]["capacitance"]) == 0.7
+    assert float(pins["B"]["rise_capacitance"]) == 0.7 and float(pins["B"]["fall_capacitance"]) == 0.4
+    (group,) = pins["Y"].get_groups("timing")
+    assert str(group["when"]).strip('"') == "B" and str(group["sdf_cond"]).strip('"') == "B"
+    assert group.get_groups("fall_transition")[0].get_array("values").tolist() == [[4.0, 5.0], [6.0, 7.0]]
+
+
 # ---- merge ---------------------------------------------------------------------
 
 def written_cell(folder, name, slews, ok=True, failures=(), comment="corner tt: tt models, 0.7 V, 25 C, fresh devices",
@@ -226,14 +293,14 @@ def written_cell(folder, name, slews, ok=True, failures=(), comment="corner tt: 
     cell = synthetic_cell(name, header)
     cell.corner = corner
     cell.truth = {"Y": (1, 0)}
-    cell.pins = {"A": {"rise": 0.62, "fall": 0.61, "rise_range": (0.62, 0.62), "fall_range": (0.61, 0.61)}}
+    cell.pins = {"A": {"rise": 0.62, "fall": 0.61}}
     arc = synthetic_arc(slews, [1.44, 5.76, 23.04])
     arc.simulated[0] = {(x, y): {key: value * PS for key, value in plane(x, y).items()}
                         for x in slews for y in arc.index_2}
     cell.arcs = [arc]
     folder = Path(folder) / corner
     folder.mkdir(parents=True, exist_ok=True)
-    liberty.write_cell(folder / f"{name}.lib", cell, comment)
+    liberty.write_cell(folder / f"{name}.lib", characterise.cell_model(cell), comment)
     record = {"cell": name, "corner": corner, "ok": ok, "failures": list(failures), "points": 36, "arcs": {}}
     (folder / f"{name}.status.json").write_text(json.dumps(record))
     return folder / f"{name}.lib"
@@ -381,8 +448,28 @@ def prepared(real, name):
     return characterise.prepare(name, "tt", real["corner"], real["facts"], real["netlists"])
 
 
-def test_truth_tables_and_arcs_match_the_kit(real, tmp_path):
-    cells = [prepared(real, name) for name in REAL]
+@pytest.fixture(scope="module")
+def every_cell(tmp_path_factory):
+    """Kit facts and converted fresh netlists of the nine cells in every flavour."""
+    folder = tmp_path_factory.mktemp("every")
+    library = read_library(LIBRARY)
+    names = [f"{base}_ASAP7_75t_{flavour}" for flavour in library["flavours"] for base in library["library"]["cells"]]
+    facts = kit.build_facts(LIBRARY, names)
+    (folder / "netlist" / "tt").mkdir(parents=True)
+    for flavour in library["flavours"]:
+        converted = netlist.read_kit(flavour)
+        for name in names:
+            if name.endswith(f"_{flavour}"):
+                (folder / "netlist" / "tt" / f"{name}.sp").write_text(netlist.cell_netlist(converted, name, "tt"))
+    return {"facts": facts, "corner": library["corner"]["tt"], "netlists": folder / "netlist", "names": names}
+
+
+def test_truth_tables_and_arcs_match_the_kit(every_cell, tmp_path):
+    # Every cell of the specification in every flavour: the function derived from the
+    # DC truth table equals the kit's over every input vector, and the arc list
+    # (related_pin, timing_sense, timing_type, when, sdf_cond) equals the kit's.
+    assert len(every_cell["names"]) == 27
+    cells = [prepared(every_cell, name) for name in every_cell["names"]]
     decks = [characterise.truth_deck(cell) for cell in cells]
     results = engine.run_decks([(engine.Cache(tmp_path / "cache"), deck) for deck in decks], tmp_path / "run")
     for cell, deck in zip(cells, decks):
@@ -394,9 +481,12 @@ def test_truth_tables_and_arcs_match_the_kit(real, tmp_path):
             derived = logic.sum_of_products(cell.inputs, cell.truth[pin])
             kit_table = logic.table(cell.facts["kit_function"][pin], cell.inputs)
             assert logic.table(derived, cell.inputs) == kit_table == cell.truth[pin], cell.name
-        ours = [(arc.pin, arc.related, arc.sense, arc.when) for arc in cell.arcs]
-        theirs = [(arc["pin"], arc["related_pin"], arc["timing_sense"], arc["when"]) for arc in cell.facts["arcs"]]
+        ours = [(arc.pin, arc.related, arc.sense, "combinational", arc.when, arc.sdf_cond) for arc in cell.arcs]
+        theirs = [(arc["pin"], arc["related_pin"], arc["timing_sense"], arc["timing_type"], arc["when"],
+                   arc["sdf_cond"]) for arc in cell.facts["arcs"]]
         assert ours == theirs, cell.name
+        sweeps = {"AOI22xp33": 12, "OAI21xp5": 5, "MAJIxp5": 6, "XNOR2xp5": 4, "NAND3xp33": 3}
+        assert len(cell.sweeps) == sweeps.get(cell.facts["base"], len(cell.inputs)), cell.name
 
 
 # ---- real ngspice: a point that does not settle ---------------------------------------
@@ -498,3 +588,26 @@ def test_pin_capacitance_against_a_series_resistor(real, tmp_path):
     assert 0.3 < rise < 1.2 and 0.3 < fall < 1.2
     assert cell.pins["A"]["rise"] == pytest.approx(rise, rel=0.15)
     assert cell.pins["A"]["fall"] == pytest.approx(fall, rel=0.15)
+
+
+# ---- real ngspice: progress on stderr ---------------------------------------------
+
+def test_progress_line_for_each_deck(real, tmp_path, capsys):
+    cell = prepared(real, "INVx1_ASAP7_75t_R")
+    cell.facts = dict(cell.facts, arcs=[dict(arc, index_1=[10.0, 20.0], index_2=[1.44, 2.88])
+                                        for arc in cell.facts["arcs"]], index_1=[10.0, 20.0], index_2=[1.44, 2.88])
+    characterise.characterise([cell], tmp_path / "cache", tmp_path / "run", [])
+    assert cell.failures == []
+    lines = capsys.readouterr().err.splitlines()
+    assert lines[0].startswith("kuvas characterise tt truth tables: deck 1 of 1 done (")
+    assert lines[1].startswith("kuvas characterise tt pin capacitance: deck 1 of 1 done (")
+    assert lines[2].startswith("kuvas characterise tt round 0: deck 1 of 1 done (")
+    # round 0 simulates the 2 x 2 grid and its 5 midpoints
+    found = re.search(r"done \(([\d.]+) core-s\), (\d+) points and ([\d.]+) core-s simulated so far$", lines[2])
+    assert found and int(found.group(2)) == 2 + 1 + 9
+    assert float(found.group(3)) >= float(found.group(1)) > 0
+    # a second build reads every deck from the cache and says so
+    again = prepared(real, "INVx1_ASAP7_75t_R")
+    again.facts = cell.facts
+    characterise.characterise([again], tmp_path / "cache", tmp_path / "run", [])
+    assert all("(from the cache)" in line for line in capsys.readouterr().err.splitlines())

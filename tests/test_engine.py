@@ -153,8 +153,9 @@ def test_last_index_in_range():
 
 def truth_deck(netlist, **values):
     settings = dict(cell="INVx1_ASAP7_75t_R", corner="tt_aged", model=engine.model_card("tt"), netlist=netlist,
-                    temp=25, vdd=0.7, inputs=["A"], outputs=["Y"], vectors=[[("A", 0)], [("A", 1)]],
-                    ports="vss vdd pin_A pin_Y") | values
+                    temp=25, vdd=0.7, outputs=["Y"], sources=[("A", "0 0 1e-09 0 1.02e-09 0.7")],
+                    vectors=[{"read": "9.8e-10", "early": "8e-10"}, {"read": "1.98e-09", "early": "1.8e-09"}],
+                    hold="1e-09", ramp="2e-11", step="1e-11", stop="2e-09", ports="vss vdd pin_A pin_Y") | values
     return engine.render("truth.sp.j2", "INVx1_ASAP7_75t_R/truth", ["out_Y"], 2,
                          [netlist, settings["model"]], **settings)
 

@@ -165,8 +165,11 @@ def test_cost_summary_by_hand(tmp_path):
              {"deck": "X/A->Y/none", "cpu_s": 10.0, "peak_kb": 50000, "points": 100},
              {"deck": "X/A->Y/none", "cpu_s": 5.0, "peak_kb": 60000, "points": 20}]
     (folder / "costs.json").write_text(json.dumps({"decks": decks}))
-    (folder / "X.status.json").write_text(json.dumps({"arcs": {"A->Y": [9, 11], "B->Y": [7, 7]},
+    (folder / "X.status.json").write_text(json.dumps({"cell": "X", "corner": "tt", "ok": True, "rounds": 2,
+                                                      "arcs": {"A->Y": [9, 11], "B->Y": [7, 7]},
                                                       "points": 300, "sweeps": 3}))
+    (folder / "XY.status.json").write_text(json.dumps({"cell": "XY", "corner": "tt", "ok": False, "rounds": 1,
+                                                       "arcs": {}, "points": 0, "sweeps": 0}))
     found = costs.summary(tmp_path / "cells")
     assert found["core_seconds"] == pytest.approx(15.3)
     assert found["transient_points"] == 120
@@ -174,6 +177,10 @@ def test_cost_summary_by_hand(tmp_path):
     assert found["peak_mb"] == pytest.approx(60000 / 1024)
     assert found["grid_points_per_sweep"] == pytest.approx((99 + 49) / 2)
     assert found["simulated_per_sweep"] == pytest.approx(100)
+    # a cell's core-seconds are those of its own decks, not of a cell whose name it begins
+    assert found["cells"] == [
+        {"cell": "X", "corner": "tt", "ok": True, "sweeps": 3, "rounds": 2, "points": 300, "core_s": pytest.approx(15.3)},
+        {"cell": "XY", "corner": "tt", "ok": False, "sweeps": 0, "rounds": 1, "points": 0, "core_s": 0}]
 
 
 def test_cost_summary_of_nothing(tmp_path):

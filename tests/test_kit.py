@@ -91,7 +91,7 @@ def test_header_of_rvt_typical(facts):
 
 
 def test_default_cells_are_library_and_sample(facts):
-    bases = ["INVx1", "INVx8", "NAND2xp33", "NAND3xp33", "NOR2xp33"]
+    bases = ["NAND3xp33", "AOI22xp33", "OAI21xp5", "MAJIxp5", "XNOR2xp5", "INVx8", "NAND2xp33", "NOR2xp33", "INVx1"]
     expected = {f"{base}_ASAP7_75t_{flavour}" for base in bases for flavour in ("R", "L", "SL")}
     assert set(facts["cells"]) == expected
 
@@ -317,3 +317,55 @@ def test_garbled_library(tmp_path, old, new, words):
     path.write_text(path.read_text().replace(old, new))
     with pytest.raises(KuvasError, match=re.escape(words)):
         kit.read_library(path)
+
+
+# ---- when and sdf_cond -------------------------------------------------------
+
+def with_conditions(when=None, sdf_cond=None):
+    """kit_small.lib with a when and an sdf_cond on the inverter's timing group."""
+    lines = "".join(f'        {key} : "{value}";\n' for key, value in (("when", when), ("sdf_cond", sdf_cond))
+                    if value is not None)
+    text = (CASES / "kit_small.lib").read_text()
+    marker = '        related_pin : "A";\n'
+    assert text.count(marker) >= 1
+    return text.replace(marker, marker + lines, 1)
+
+
+@pytest.mark.parametrize("when, sdf_cond", [("A", "A"), ("!A", "~A"), ("A'", "A == 1'b0 || A != 1'b1 && A")])
+def test_conditions_that_agree_read(tmp_path, monkeypatch, when, sdf_cond):
+    text = with_conditions(when, sdf_cond)
+    library = fake_kit(tmp_path, monkeypatch, texts={family: text for family in kit.FAMILIES})
+    (arc,) = kit.build_facts(library, ["INVx1_ASAP7_75t_R"])["cells"]["INVx1_ASAP7_75t_R"]["arcs"]
+    assert (arc["when"], arc["sdf_cond"]) == (when, sdf_cond)
+
+
+@pytest.mark.parametrize("when, sdf_cond, words", [
+    ("A &",  "A",       "when 'A &': can't read expression"),
+    ("(A",   "A",       "when '(A': can't read expression"),
+    ("A",    "A ==",    "sdf_cond 'A ==': can't read SDF condition"),
+    ("A",    "A $ 1",   "sdf_cond 'A $ 1': can't read SDF condition"),
+    ("B",    "B",       "names B, which is no input"),
+    ("A",    "~A",      "differ in logic"),
+    ("A",    None,      "when is given without sdf_cond"),
+    (None,   "A",       "sdf_cond is given without when"),
+])
+def test_garbled_condition_names_the_cell(tmp_path, monkeypatch, when, sdf_cond, words):
+    text = with_conditions(when, sdf_cond)
+    library = fake_kit(tmp_path, monkeypatch, texts={family: text for family in kit.FAMILIES})
+    with pytest.raises(KuvasError, match=re.escape(words)) as error:
+        kit.build_facts(library, ["INVx1_ASAP7_75t_R"])
+    assert "cell INVx1_ASAP7_75t_R" in str(error.value)
+
+
+def test_state_dependent_arcs_of_the_kit(facts):
+    # AOI22xp33: three when arcs and a default per pin; XNOR2xp5: a unate arc under
+    # each level of the other pin, no default and no non_unate arc.
+    aoi = facts["cells"]["AOI22xp33_ASAP7_75t_L"]["arcs"]
+    assert len(aoi) == 16
+    for pin in ("A1", "A2", "B1", "B2"):
+        whens = [arc["when"] for arc in aoi if arc["related_pin"] == pin]
+        assert len(whens) == 4 and whens[-1] is None and None not in whens[:3]
+    xnor = facts["cells"]["XNOR2xp5_ASAP7_75t_SL"]["arcs"]
+    assert [(arc["related_pin"], arc["timing_sense"], arc["when"], arc["sdf_cond"]) for arc in xnor] == [
+        ("A", "positive_unate", "B", "B"), ("A", "negative_unate", "!B", "~B"),
+        ("B", "positive_unate", "A", "A"), ("B", "negative_unate", "!A", "~A")]

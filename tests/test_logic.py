@@ -3,6 +3,7 @@
 # ------------------------------------------------------------------------------
 
 import itertools
+import re
 
 import pytest
 
@@ -164,3 +165,92 @@ def test_sense_of_expressions(text, pin, expected):
 
 def test_sense_of_constant():
     assert logic.sense(["A"], (1, 1), "A") is None
+
+
+# ---- SDF conditions ----------------------------------------------------------------
+
+@pytest.mark.parametrize("text, expected", [
+    ("A & ~B",               (0, 0, 1, 0)),
+    ("~A & B",               (0, 1, 0, 0)),
+    ("A && B",               (0, 0, 0, 1)),
+    ("A || B",               (0, 1, 1, 1)),
+    ("!A",                   (1, 1, 0, 0)),
+    ("A == 1'b1",            (0, 0, 1, 1)),
+    ("B == 1'B0",            (1, 0, 1, 0)),
+    ("A != B",               (0, 1, 1, 0)),
+    ("A ~^ B",               (1, 0, 0, 1)),
+    ("(A | B) & ~(A & B)",   (0, 1, 1, 0)),
+    ("1",                    (1, 1, 1, 1)),
+])
+def test_sdf_condition(text, expected):
+    function = logic.parse_sdf(text)
+    assert tuple(function(vector) for vector in logic.vectors(["A", "B"])) == expected
+
+
+def test_sdf_precedence_is_verilog():
+    # Verilog ranks & above ^ above |, and == above &; OpenSTA's Liberty grammar ranks ^ above &.
+    pins = ["A", "B", "C"]
+    sdf = logic.parse_sdf("A ^ B & C")
+    assert tuple(sdf(vector) for vector in logic.vectors(pins)) == logic.table("A ^ (B * C)", pins)
+    assert logic.table("A ^ B * C", pins) == logic.table("(A ^ B) * C", pins)
+    sdf = logic.parse_sdf("A | B ^ C")
+    assert tuple(sdf(vector) for vector in logic.vectors(pins)) == logic.table("A + (B ^ C)", pins)
+    sdf = logic.parse_sdf("A & B == C")
+    assert tuple(sdf(vector) for vector in logic.vectors(pins)) == logic.table("A * !(B ^ C)", pins)
+
+
+@pytest.mark.parametrize("text, words", [
+    ("",          "it is empty"),
+    ("A &",       "it ends too early"),
+    ("(A | B",    "expected ')'"),
+    ("A B",       "'B' left over"),
+    ("A # B",     "unexpected '# B'"),
+    ("A == 2'b1", "unexpected"),
+])
+def test_garbled_sdf_condition(text, words):
+    with pytest.raises(KuvasError, match=re.escape(words)):
+        logic.parse_sdf(text)(dict(A=0, B=0))
+
+
+def test_sdf_condition_naming_no_input():
+    with pytest.raises(KuvasError, match="names C, which is no input"):
+        logic.parse_sdf("A & C")(dict(A=1, B=0))
+
+
+# ---- sensitising states and sense -------------------------------------------------
+
+XOR = (0, 1, 1, 0)
+
+
+def test_exclusive_or_over_both_states_is_non_unate():
+    states = logic.sensitising_states(["A", "B"], XOR, "A")
+    assert states == [({"B": 0}, True), ({"B": 1}, False)]
+    assert logic.sense_of(states) == "non_unate"
+
+
+@pytest.mark.parametrize("when, side, sense", [("B", {"B": 1}, "negative_unate"),
+                                               ("!B", {"B": 0}, "positive_unate")])
+def test_exclusive_or_over_one_state_is_unate(when, side, sense):
+    states = logic.sensitising_states(["A", "B"], XOR, "A", logic.parse(when))
+    assert states == [(side, sense == "positive_unate")]
+    assert logic.sense_of(states) == sense
+
+
+@pytest.mark.parametrize("order", [("A", "B"), ("B", "A")])
+def test_states_follow_pin_order(order):
+    # NAND2 in either pin order: the related pin moves Y only with the other at 1.
+    outputs = logic.table("!(A * B)", list(order))
+    assert logic.sensitising_states(list(order), outputs, "A") == [({"B": 1}, False)]
+
+
+def test_condition_must_hold_at_both_input_levels():
+    # a condition that names the related pin holds at one end of the edge only
+    states = logic.sensitising_states(["A", "B"], XOR, "A", logic.parse("A * B"))
+    assert states == []
+
+
+def test_pin_that_never_moves_the_output():
+    outputs = logic.table("B", ["A", "B"])
+    assert logic.sensitising_states(["A", "B"], outputs, "A") == []
+    with pytest.raises(KuvasError, match="without a sensitising state has no timing_sense"):
+        logic.sense_of([])

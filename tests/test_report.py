@@ -2,6 +2,7 @@
 # test_report.py    Error histograms, arc types and misses of kuvas report
 # ------------------------------------------------------------------------------
 
+import re
 import argparse
 import json
 from pathlib import Path
@@ -71,17 +72,41 @@ def item(name, error, status="pass"):
     match = report.ITEM.match(name)
     return report.Item(name=name, cell=match["cell"], corner=match["corner"], kind=match["kind"],
                        arc=f"{match['related']}->{match['pin']}", edge=match["edge"],
-                       between=match["rest"] == "/between", status=status, error=error, text="case")
+                       between=match["rest"] == "/between", when=match["when"] or "", status=status,
+                       error=error, text="case")
 
 
 def test_arc_types():
+    # item names as signoff 1.6c writes them: the when follows the pins after an @
     groups = {("INVx1_ASAP7_75t_R", "A->Y"): {""},
-              ("AOI22xp33_ASAP7_75t_L", "A1->Y"): {"", "A2 & !B1 & !B2", "A2 & B1 & !B2"}}
+              ("AOI22xp33_ASAP7_75t_L", "A1->Y"): {"", "(A2 * !B1 * !B2)", "(A2 * B1 * !B2)"},
+              ("XNOR2xp5_ASAP7_75t_SL", "A->Y"): {"B", "!B"}}
     assert report.arc_type(item("INVx1_ASAP7_75t_R/tt/delay/A-Y/rise", 0), groups) == "single-state"
     assert report.arc_type(item("AOI22xp33_ASAP7_75t_L/tt/delay/A1-Y/rise/between", 0), groups) == "default"
-    assert report.arc_type(item("AOI22xp33_ASAP7_75t_L/tt/delay/A1-Y/rise/A2&!B1&!B2", 0), groups) == "when"
+    assert report.arc_type(item("AOI22xp33_ASAP7_75t_L/tt/delay/A1-Y@(A2&!B1&!B2)/rise", 0), groups) == "when"
+    assert report.arc_type(item("AOI22xp33_ASAP7_75t_L/tt/slew/A1-Y@(A2&B1&!B2)/fall/between", 0), groups) == "when"
+    assert report.arc_type(item("XNOR2xp5_ASAP7_75t_SL/tt/delay/A-Y@!B/rise", 0), groups) == "when"
     with pytest.raises(KuvasError, match="no written library holds arc B->Y"):
         report.arc_type(item("INVx1_ASAP7_75t_R/tt/delay/B-Y/rise", 0), groups)
+
+
+@pytest.mark.parametrize("name, words", [
+    ("AOI22xp33_ASAP7_75t_L/tt/delay/A1-Y@(!A2&B1&B2)/rise", "condition (!A2&B1&B2) is no when of arc A1->Y"),
+    ("XNOR2xp5_ASAP7_75t_SL/tt/delay/A-Y/rise", "has no timing group without a when"),
+    ("INVx1_ASAP7_75t_R/tt/delay/A-Y@B/rise", "condition B is no when of arc A->Y of INVx1_ASAP7_75t_R (it has none)"),
+])
+def test_arc_type_of_a_condition_the_library_lacks(name, words):
+    groups = {("INVx1_ASAP7_75t_R", "A->Y"): {""},
+              ("AOI22xp33_ASAP7_75t_L", "A1->Y"): {"", "(A2 * !B1 * !B2)", "(A2 * B1 * !B2)"},
+              ("XNOR2xp5_ASAP7_75t_SL", "A->Y"): {"B", "!B"}}
+    with pytest.raises(KuvasError, match=re.escape(words)):
+        report.arc_type(item(name, 0), groups)
+
+
+@pytest.mark.parametrize("name", ["INVx1_ASAP7_75t_R/tt/delay/A-Y/rise/extra", "INVx1_ASAP7_75t_R/tt/delay/A-Y@/rise",
+                                  "INVx1_ASAP7_75t_R/tt/delay/A-Y@B@C/rise"])
+def test_item_name_that_does_not_parse(name):
+    assert report.ITEM.match(name) is None
 
 
 @pytest.mark.parametrize("order", [1, -1])

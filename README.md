@@ -60,5 +60,5 @@ while that list holds a row.
 | `designs/`, `synth/` | the row decoder and its Yosys mapping script                 |
 | `sta/`               | OpenSTA scripts of the derate check                          |
 | `signoff/`           | sign-off configurations, locked limits and the pending list  |
-| `samples/`           | INVx1 R at `tt` and `tt_aged`, copied by `make samples`      |
+| `samples/`           | INVx1 R and XNOR2xp5 SL at `tt` and `tt_aged`, copied by `make samples` |
 | `doc/`               | design review and reports                                    |
