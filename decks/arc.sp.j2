@@ -8,11 +8,13 @@
 .include "{{ netlist }}"
 .temp {{ temp }}
 .param vdd={{ vdd }} slew=10p load=1f t2=100p
-* 1 TOhm from every node to ground (rshunt) gives an inner node held only by off
-* devices a path to ground: without it, XNOR2xp5 in SL aged found no operating
-* point with B high. On 38 decks of XNOR2xp5 SL, AOI22xp33 L and NAND3xp33 R,
-* fresh and aged, that ran both ways, it moved no delay by more than 0.2%.
-.option klu method=gear reltol=1e-4 chgtol=1e-18 trtol=1 itl1=1000 itl4=100 itl6=500 rshunt=1e12
+.option {{ options }}
+
+* The operating point of the starting input vector, from the truth-table deck, is
+* the first guess of every operating point this deck finds.
+{% for node, volts in nodeset %}
+.nodeset v({{ node }})={{ volts }}
+{% endfor %}
 
 * ---- stimulus ----------------------------------------------------------------
 * The related pin rises at t1 and falls at t2; both ramps run rail to rail over slew/0.8.

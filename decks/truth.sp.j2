@@ -1,4 +1,4 @@
-* kuvas truth table {{ cell }} corner {{ corner }}
+* kuvas truth table and operating points {{ cell }} corner {{ corner }} settings {{ setting }}
 {% for stamp in stamps %}
 * {{ stamp }}
 {% endfor %}
@@ -7,43 +7,35 @@
 .include "{{ model }}"
 .include "{{ netlist }}"
 .temp {{ temp }}
-.param vdd={{ vdd }}
+.param vdd={{ vdd }}{% for pin in inputs %} level_{{ pin }}=0{% endfor %}
 
-* One transient walks through every input vector, starting from the operating
-* point of the first (every input low). An operating point taken at each vector
-* failed with every input high on XNOR2xp5 SL, AOI22xp33 L and MAJIxp5 R
-* (singular matrix on an inner node held only by off devices, then gmin and
-* source stepping failed); the transient reaches those states by switching.
-* chgtol as in the arc decks: with the default 1e-14 C the walk of AOI22xp33 L
-* stopped with a time step too small where two inputs switch together. rshunt
-* as in the arc decks: without it, AOI22xp33 L aged found no first operating point.
-.option klu method=gear reltol=1e-4 chgtol=1e-18 trtol=1 itl1=1000 itl4=100 itl6=500 rshunt=1e12
+* The DC operating point of every input vector gives the truth table, and its
+* node voltages are the .nodeset of each deck that starts from that vector.
+* Several settings are rendered as separate decks; the first that finds a
+* vector's operating point serves it (doc/characterisation.rst).
+.option {{ options }}
 
-* ---- stimulus ----------------------------------------------------------------
-* Vector k holds from k * {{ hold }} s; each input moves over {{ ramp }} s at the
-* start of a vector and the outputs are read at its end.
 Vvdd vdd 0 {vdd}
 Vvss vss 0 0
-{% for pin, pwl in sources %}
-Vpin_{{ pin }} pin_{{ pin }} 0 PWL({{ pwl }})
+{% for pin in inputs %}
+Vpin_{{ pin }} pin_{{ pin }} 0 {level_{{ pin }}}
 {% endfor %}
 X1 {{ ports }} {{ cell }}
 
 .control
-tran {{ step }} {{ stop }} 0 {{ step }}
 {% for vector in vectors %}
 echo "kuvas begin {{ loop.index0 }}"
-{% for pin in outputs %}
-meas tran out_{{ pin }} find v(pin_{{ pin }}) at={{ vector.read }}
-meas tran early_{{ pin }} find v(pin_{{ pin }}) at={{ vector.early }}
+{% for pin, level in vector %}
+alterparam level_{{ pin }} = {{ level }}
 {% endfor %}
-let settled = 1
+reset
+op
+print all
 {% for pin in outputs %}
-if abs(out_{{ pin }} - early_{{ pin }}) > {{ 0.01 * vdd }}
-  let settled = 0
-end
+let out_{{ pin }} = v(pin_{{ pin }})
 {% endfor %}
-echo "kuvas point {{ loop.index0 }} pass $&settled{% for pin in outputs %} out_{{ pin }}=$&out_{{ pin }}{% endfor %}"
+echo "kuvas point {{ loop.index0 }} pass 1{% for pin in outputs %} out_{{ pin }}=$&out_{{ pin }}{% endfor %}"
+destroy all
 {% endfor %}
 quit
 .endc

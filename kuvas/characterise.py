@@ -21,6 +21,17 @@ MOST_ROUNDS    = 6
 START          = 10e-12    # first input edge
 ARC_VALUES     = ("delay_first", "delay_second", "slew_first", "slew_second", "window")
 
+# Simulator settings of the cell decks. The operating point of each input vector is
+# sought with each setting in turn, because the aged BSIM-CMG netlists find some
+# of them with one setting and not another (doc/characterisation.rst). The first
+# setting that finds a vector's point gives its truth-table row, and every deck
+# that starts from that vector runs with that setting and the point's node
+# voltages as .nodeset.
+SIMULATOR      = "klu method=gear reltol=1e-4 chgtol=1e-18 trtol=1 itl1=1000 itl4=100 itl6=500"
+SETTINGS       = (("plain", SIMULATOR), ("rshunt 1e12", SIMULATOR + " rshunt=1e12"),
+                  ("reltol 1e-3", SIMULATOR.replace("reltol=1e-4", "reltol=1e-3")),
+                  ("rshunt 1e10", SIMULATOR + " rshunt=1e10"))
+
 
 # ---- set-up ------------------------------------------------------------------
 
@@ -75,8 +86,11 @@ class Cell:
     arcs:       list = field(default_factory=list)
     pins:       dict = field(default_factory=dict)
     sweeps:     dict = field(default_factory=dict)    # (related, pin, side) -> {(slew, load): values}
+    operating:  dict = field(default_factory=dict)    # input bits -> (setting, {"v(NODE)": volts}) of the truth table
+    settings:   dict = field(default_factory=dict)    # setting -> vectors whose operating point it gave
     points:     int = 0
     rounds:     int = 0                                # rounds of arc decks run, the first included
+    retried:    int = 0                                # arc points run again with a later setting
 
     @property
     def inputs(self):
@@ -101,50 +115,64 @@ class Cell:
 
 # ---- truth table -------------------------------------------------------------
 
-TRUTH_HOLD = 1e-9          # each input vector of the truth-table transient
-TRUTH_RAMP = 20e-12
-
-
-def truth_deck(cell):
-    """One transient through every input vector; each output is read at the end of its vector
-    and must not have moved by more than 1% of the supply over the last fifth of it."""
+def truth_decks(cell):
+    """One DC deck per simulator setting, each holding the operating point of every input vector."""
     nodes = {"VDD": "vdd", "VSS": "vss"}
     ports = " ".join(nodes.get(port, f"pin_{port}") for port in cell.ports)
-    vectors = logic.vectors(cell.inputs)
-    sources = []
-    for pin in cell.inputs:
-        corners = [(0.0, vectors[0][pin])]
-        for number, vector in enumerate(vectors[1:], start=1):
-            start = number * TRUTH_HOLD
-            corners += [(start, corners[-1][1]), (start + TRUTH_RAMP, vector[pin])]
-        sources.append((pin, " ".join(f"{engine.spice_number(time)} {engine.spice_number(level * cell.vdd)}"
-                                      for time, level in corners)))
-    reads = [{"read": engine.spice_number((number + 1) * TRUTH_HOLD - TRUTH_RAMP),
-              "early": engine.spice_number((number + 0.8) * TRUTH_HOLD)} for number in range(len(vectors))]
+    vectors = [sorted((pin, f"{cell.vdd * level:g}") for pin, level in vector.items())
+               for vector in logic.vectors(cell.inputs)]
     names = [f"out_{pin}" for pin in cell.outputs]
-    return engine.render("truth.sp.j2", f"{cell.name}/truth", names, len(vectors), [cell.netlist, cell.model],
-                         ports=ports, outputs=cell.outputs, sources=sources, vectors=reads,
-                         hold=engine.spice_number(TRUTH_HOLD), ramp=engine.spice_number(TRUTH_RAMP),
-                         step=engine.spice_number(TRUTH_RAMP / 2), stop=engine.spice_number(len(vectors) * TRUTH_HOLD),
-                         **cell.common())
+    return [engine.render("truth.sp.j2", f"{cell.name}/truth/{setting}", names, len(vectors),
+                          [cell.netlist, cell.model], nodes=True, setting=setting, options=options, ports=ports,
+                          inputs=cell.inputs, outputs=cell.outputs, vectors=vectors, **cell.common())
+            for setting, options in SETTINGS]
 
 
-def read_truth(cell, points):
-    for pin in cell.outputs:
-        bits = []
-        for vector, point in zip(logic.vectors(cell.inputs), points):
-            level = point.values.get(f"out_{pin}")
-            if not point.ok or level is None:
-                cell.failures.append(f"truth table at {vector}: {point.reason}")
-                return
+def bits(vector, pins):
+    return tuple(vector[pin] for pin in pins)
+
+
+def read_truth(cell, outcomes):
+    """Truth table and operating points from the points of truth_decks(cell), in SETTINGS order."""
+    if len(outcomes) != len(SETTINGS):
+        raise KuvasError(f"{cell.name}: {len(outcomes)} truth-table decks read, {len(SETTINGS)} expected")
+    tables = {pin: [] for pin in cell.outputs}
+    for number, vector in enumerate(logic.vectors(cell.inputs)):
+        found = next(((setting, points[number]) for (setting, _), points in zip(SETTINGS, outcomes)
+                      if points[number].ok), None)
+        if found is None:
+            reasons = "; ".join(f"{setting}: {points[number].reason}" for (setting, _), points in zip(SETTINGS, outcomes))
+            cell.failures.append(f"no operating point at {vector} with any of {len(SETTINGS)} settings ({reasons})")
+            return
+        setting, point = found
+        cell.settings[setting] = cell.settings.get(setting, 0) + 1
+        cell.operating[bits(vector, cell.inputs)] = (setting, {key: value for key, value in point.values.items()
+                                                               if key.startswith("v(")})
+        for pin in cell.outputs:
+            level = point.values[f"out_{pin}"]
             if level >= 0.9 * cell.vdd:
-                bits.append(1)
+                tables[pin].append(1)
             elif level <= 0.1 * cell.vdd:
-                bits.append(0)
+                tables[pin].append(0)
             else:
                 cell.failures.append(f"output {pin} at {level:.3f} V for {vector} is no rail")
                 return
-        cell.truth[pin] = tuple(bits)
+    cell.truth = {pin: tuple(table) for pin, table in tables.items()}
+
+
+def start(cell, vector, outputs):
+    """Simulator options and .nodeset pairs of a deck that starts at input vector `vector`: the
+    setting that found its operating point, and that point's node voltages, each output pin's
+    node renamed as `outputs` {pin: node} gives and the nodes that sources drive left out."""
+    setting, voltages = cell.operating[bits(vector, cell.inputs)]
+    driven = {"vdd", "vss"} | {f"pin_{pin.lower()}" for pin in cell.inputs}
+    renamed = {f"pin_{pin.lower()}": node for pin, node in outputs.items()}
+    pairs = []
+    for key, volts in sorted(voltages.items()):
+        node = key[2:-1]
+        if node not in driven:
+            pairs.append((renamed.get(node, node), f"{volts:.7g}"))
+    return dict(SETTINGS)[setting], pairs
 
 
 # ---- arcs from the truth table -----------------------------------------------
@@ -197,7 +225,10 @@ def plan_arcs(cell):
         cell.arcs.append(arc)
 
 
-def arc_deck(cell, arc, number, points, divisions=50):
+def arc_deck(cell, arc, number, points, divisions=50, setting=None):
+    """The deck of one side state of an arc at the given points, from that state's operating
+    point; with the setting of that point, or with `setting` when that one left points without
+    a result."""
     side, rises = arc.states[number]
     nodes = {"VDD": "vdd", "VSS": "vss", arc.related: "in", arc.pin: "out"}
     ports = " ".join(nodes.get(port, f"side_{port}") for port in cell.ports)
@@ -212,6 +243,9 @@ def arc_deck(cell, arc, number, points, divisions=50):
     slews = [engine.spice_number(slew * cell.time) for slew, _ in points]
     loads = [engine.spice_number(load * cell.load) for _, load in points]
     side_text = " ".join(f"{pin}={level}" for pin, level in sorted(side.items())) or "none"
+    options = dict(zip(("options", "nodeset"), start(cell, side | {arc.related: 0}, {arc.pin: "out"})))
+    if setting is not None:
+        options["options"] = dict(SETTINGS)[setting]
     return engine.render(
         "arc.sp.j2", f"{cell.name}/{arc.related}->{arc.pin}/{side_text}", ARC_VALUES, len(points), [cell.netlist, cell.model],
         related=arc.related, output=arc.pin, side_text=side_text, side=levels, ports=ports, slews=slews,
@@ -219,7 +253,7 @@ def arc_deck(cell, arc, number, points, divisions=50):
         first_rail=cell.vdd if rises else 0, last_rail=0 if rises else cell.vdd,
         vin_mid=cell.threshold("input_threshold_pct_rise"), vout_mid=cell.threshold(f"output_threshold_pct_{first}"),
         first_edge=first, second_edge=second, first_from=span(first)[0], first_to=span(first)[1],
-        second_from=span(second)[0], second_to=span(second)[1], **cell.common())
+        second_from=span(second)[0], second_to=span(second)[1], **options, **cell.common())
 
 
 def tables_of(arc, number, values):
@@ -318,27 +352,66 @@ def refine(cell, arc):
 
 # ---- pin capacitance ---------------------------------------------------------
 
-def capacitance_deck(cell, pin):
+def capacitance_deck(cell, pin, side, setting=None):
+    """The deck of one pin and side state, from that state's operating point; with the setting of
+    that point, or with `setting` when that one left the deck without a result."""
     others = [name for name in cell.inputs if name != pin]
     nodes = {"VDD": "vdd", "VSS": "vss", pin: "in"}
     nodes |= {output: f"out_{output}" for output in cell.outputs}
     ports = " ".join(nodes.get(port, f"side_{port}") for port in cell.ports)
-    states = [sorted((other, f"{cell.vdd * level:g}") for other, level in side.items())
-              for side in logic.vectors(others)]
     first = cell.facts["arcs"][0]
     slew = first["index_1"][len(first["index_1"]) // 2] * cell.time
     load = first["index_2"][len(first["index_2"]) // 2] * cell.load
     window = slew / 0.8 + 20 * load * cell.resistance() + 100e-12
+    state = sorted((other, f"{cell.vdd * level:g}") for other, level in side.items())
+    side_text = " ".join(f"{other}={level}" for other, level in sorted(side.items())) or "none"
+    options, pairs = start(cell, side | {pin: 0}, {out: f"out_{out}" for out in cell.outputs})
+    if setting is not None:
+        options = dict(SETTINGS)[setting]
     return engine.render(
-        "capacitance.sp.j2", f"{cell.name}/capacitance/{pin}", ("cap_rise", "cap_fall"), len(states),
-        [cell.netlist, cell.model], pin=pin, others=others, outputs=cell.outputs, ports=ports, states=states,
+        "capacitance.sp.j2", f"{cell.name}/capacitance/{pin}/{side_text}", ("cap_rise", "cap_fall"), 1,
+        [cell.netlist, cell.model], pin=pin, state=state, outputs=cell.outputs, ports=ports,
         slew=engine.spice_number(slew), load=engine.spice_number(load), t1=engine.spice_number(START),
-        window=engine.spice_number(window), step=engine.spice_number((slew / 0.8 + window) / 100), **cell.common())
+        window=engine.spice_number(window), step=engine.spice_number((slew / 0.8 + window) / 100),
+        options=options, nodeset=pairs, **cell.common())
+
+
+def simulator_failure(reason):
+    """A point that ngspice could not run (no operating point, an error, no output), as against
+    one that ran and did not settle."""
+    return any(words in reason for words in ("ngspice:", "no result line", "deck error", "no begin line"))
+
+
+def pin_capacitance(cells, run):
+    """Rise and fall capacitance of every input. A side state whose deck gave no result runs again
+    with each later setting of SETTINGS, in turn, until one gives it."""
+    names = [name for name, _ in SETTINGS]
+    points = {}                                          # (cell, pin, side bits) -> Point
+    todo = [(cell, pin, side, None) for cell in cells for pin in cell.inputs
+            for side in logic.vectors([name for name in cell.inputs if name != pin])]
+    while todo:
+        decks = [(cell, pin, side, setting, capacitance_deck(cell, pin, side, setting))
+                 for cell, pin, side, setting in todo]
+        results = run([(cell, deck) for cell, _, _, _, deck in decks])
+        todo = []
+        for cell, pin, side, setting, deck in decks:
+            point = results[deck.key][0]
+            used = setting or cell.operating[bits(side | {pin: 0}, cell.inputs)][0]
+            later = names[names.index(used) + 1:]
+            points[(cell.name, pin, tuple(sorted(side.items())))] = point
+            if not point.ok and later and simulator_failure(point.reason):
+                todo.append((cell, pin, side, later[0]))
+    for cell in cells:
+        for pin in cell.inputs:
+            sides = logic.vectors([name for name in cell.inputs if name != pin])
+            read_capacitance(cell, pin, [points[(cell.name, pin, tuple(sorted(side.items())))] for side in sides])
 
 
 def read_capacitance(cell, pin, points):
-    if not all(point.ok for point in points):
-        cell.failures.append(f"capacitance of {pin}: " + "; ".join(point.reason for point in points if not point.ok))
+    """Rise and fall capacitance of a pin, the mean over its side states (one point each)."""
+    if not points or not all(point.ok for point in points):
+        cell.failures.append(f"capacitance of {pin}: " + ("; ".join(point.reason for point in points if not point.ok)
+                                                          or "no side state was simulated"))
         return
     rise = [point.values["cap_rise"] / cell.load for point in points]
     fall = [point.values["cap_fall"] / cell.load for point in points]
@@ -363,6 +436,14 @@ def prepare(name, corner_name, corner, facts, netlists):
                 unit_farads(header["capacitive_load_unit"]))
 
 
+def operating_points(cells, run):
+    """Truth tables and operating points of the cells; run([(cell, deck)]) gives {key: [Point]}."""
+    decks = [(cell, truth_decks(cell)) for cell in cells]
+    results = run([(cell, deck) for cell, group in decks for deck in group])
+    for cell, group in decks:
+        read_truth(cell, [results[deck.key] for deck in group])
+
+
 def characterise(cells, cache_root, run_root, costs):
     """Run every deck of the cells, stage by stage, sharing one pool."""
     caches = {cell.name: engine.Cache(Path(cache_root) / cell.name) for cell in cells}
@@ -384,18 +465,13 @@ def characterise(cells, cache_root, run_root, costs):
         return engine.run_decks([(caches[cell.name], deck) for cell, deck in pairs], run_root, costs,
                                 progress=progress)
 
-    decks = [(cell, truth_deck(cell)) for cell in cells]
-    results = run(decks, "truth tables")
-    for cell, deck in decks:
-        read_truth(cell, results[deck.key])
+    operating_points(cells, lambda pairs: run(pairs, "truth tables"))
+    for cell in cells:
         if not cell.failures:
             plan_arcs(cell)
 
     live = [cell for cell in cells if not cell.failures]
-    decks = [(cell, pin, capacitance_deck(cell, pin)) for cell in live for pin in cell.inputs]
-    results = run([(cell, deck) for cell, _, deck in decks], "pin capacitance")
-    for cell, pin, deck in decks:
-        read_capacitance(cell, pin, results[deck.key])
+    pin_capacitance(live, lambda pairs: run(pairs, "pin capacitance"))
 
     for round_number in range(MOST_ROUNDS + 1):
         # One deck per side state and round, holding the points every arc of that state still wants.
@@ -408,18 +484,32 @@ def characterise(cells, cache_root, run_root, costs):
                     done = arc.simulated[number]
                     entry = wants.setdefault((cell.name, sweep_key(arc.related, arc.pin, side)), (cell, arc, number, {}))
                     entry[3].update((point, None) for point in wanted(arc, round_number) if point not in done)
-        jobs = [(cell, arc, number, list(points), arc_deck(cell, arc, number, list(points)))
-                for cell, arc, number, points in wants.values() if points]
-        results = run([(cell, deck) for cell, _, _, _, deck in jobs], f"round {round_number}")
+        # Points that ngspice could not run go again with each later setting, in turn.
+        names = [name for name, _ in SETTINGS]
+        todo = [(cell, arc, number, list(points), None) for cell, arc, number, points in wants.values() if points]
         failed = {}
-        for cell, arc, number, points, deck in jobs:
-            cell.points += len(points)
-            cell.rounds = round_number + 1
-            for point, outcome in zip(points, results[deck.key]):
-                if not outcome.ok:
-                    failed.setdefault(id(arc.simulated[number]), f"{arc.related}->{arc.pin} state {arc.states[number][0]} "
-                                                             f"at slew {point[0]} load {point[1]}: {outcome.reason}")
-                arc.simulated[number][point] = outcome.values
+        while todo:
+            jobs = [(cell, arc, number, points, setting, arc_deck(cell, arc, number, points, setting=setting))
+                    for cell, arc, number, points, setting in todo]
+            results = run([(cell, deck) for cell, _, _, _, _, deck in jobs], f"round {round_number}")
+            todo = []
+            for cell, arc, number, points, setting, deck in jobs:
+                cell.points += len(points)
+                cell.rounds = round_number + 1
+                used = setting or cell.operating[bits(arc.states[number][0] | {arc.related: 0}, cell.inputs)][0]
+                later = names[names.index(used) + 1:]
+                again = []
+                for point, outcome in zip(points, results[deck.key]):
+                    if not outcome.ok and later and simulator_failure(outcome.reason):
+                        again.append(point)
+                        continue
+                    if not outcome.ok:
+                        failed.setdefault(id(arc.simulated[number]), f"{arc.related}->{arc.pin} state {arc.states[number][0]} "
+                                                                 f"at slew {point[0]} load {point[1]}: {outcome.reason}")
+                    arc.simulated[number][point] = outcome.values
+                if again:
+                    cell.retried += len(again)
+                    todo.append((cell, arc, number, again, later[0]))
         pending = False
         for cell in live:
             for arc in cell.arcs:
@@ -484,7 +574,8 @@ def command(args):
         target, status = out / f"{cell.name}.lib", out / f"{cell.name}.status.json"
         target.unlink(missing_ok=True)
         record = {"cell": cell.name, "corner": args.corner, "ok": not cell.failures, "failures": cell.failures,
-                  "points": cell.points, "sweeps": len(cell.sweeps), "rounds": cell.rounds, "arcs": {arc.label: [len(arc.index_1), len(arc.index_2)] for arc in cell.arcs}}
+                  "points": cell.points, "sweeps": len(cell.sweeps), "rounds": cell.rounds,
+                  "operating_points": cell.settings, "retried_points": cell.retried, "arcs": {arc.label: [len(arc.index_1), len(arc.index_2)] for arc in cell.arcs}}
         if not cell.failures:
             liberty.write_cell(target, cell_model(cell), comment)
         else:

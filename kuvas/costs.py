@@ -17,6 +17,9 @@ def summary(folder):
         decks += spent
         for status in sorted(costs.parent.glob("*.status.json")):
             record = json.loads(status.read_text())
+            missing = [key for key in ("cell", "corner", "ok", "points", "arcs") if key not in record]
+            if missing:
+                raise KuvasError(f"{status} lacks {', '.join(missing)}")
             sweeps += [rows * columns for rows, columns in record["arcs"].values()]
             if record.get("sweeps"):
                 simulated.append(record["points"] / record["sweeps"])

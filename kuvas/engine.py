@@ -34,6 +34,7 @@ DECK_ERRORS = re.compile(
     r"too (few|many) parameters for subcircuit|is not a valid .* line",
     re.I | re.M)
 POINT_LINE = re.compile(r"^kuvas point (\S+) pass (\S+)(.*)$", re.M)
+NODE_LINE  = re.compile(r"^([A-Za-z0-9_.%$:\[\]<>\-]+) = (\S+)$", re.M)   # print all after op; # marks device nodes
 BEGIN_LINE = re.compile(r"^kuvas begin (\S+)\s*$", re.M)
 
 
@@ -100,6 +101,7 @@ class Deck:
     text:   str
     names:  tuple
     count:  int
+    nodes:  bool = False         # each point also prints its node voltages (print all after op)
     key:    str = field(init=False)
 
     def __post_init__(self):
@@ -112,14 +114,14 @@ def _templates():
                               keep_trailing_newline=True, trim_blocks=True, lstrip_blocks=True)
 
 
-def render(template, name, names, count, reads, **values):
+def render(template, name, names, count, reads, nodes=False, **values):
     """A deck from a template. Every file it reads is hashed into its text, so the cache key follows them."""
     reads = [Path(path).resolve() for path in reads] + [osdi_file()]
     stamps = [f"sha256 {file_hash(path)} {path.name}" for path in reads]
     stamps.append(f"sha256 {hashlib.sha256(spiceinit_text().encode()).hexdigest()} .spiceinit")
     stamps.append(f"simulator {ngspice_version()}")
     text = _templates().get_template(template).render(stamps=stamps, names=names, count=count, **values)
-    return Deck(name, text, tuple(names), count)
+    return Deck(name, text, tuple(names), count, nodes)
 
 
 def spice_number(value):
@@ -135,8 +137,11 @@ class Point:
     reason: str = ""
 
 
-def parse_log(text, names, count):
-    """[Point] for a deck's log. A point fails on a missing line or value, an unset pass flag or an error."""
+def parse_log(text, names, count, nodes=False):
+    """[Point] for a deck's log. A point fails on a missing line or value, an unset pass flag or an error.
+
+    With nodes, the node voltages that print all wrote between a point's begin and
+    point lines join its values as "v(NODE)"; device nodes and branch currents do not."""
     points = [Point(False, {}, "no result line") for _ in range(count)]
     whole = DECK_ERRORS.search(text)
     if whole:
@@ -157,6 +162,15 @@ def parse_log(text, names, count):
             problems.append(f"ngspice: {errors.group(0).strip()[:100]}")
         if flag != "1":
             problems.append(f"pass flag {flag}")
+        if nodes and not problems:
+            found = dict(NODE_LINE.findall(text, start, match.start()))
+            if not found:
+                problems.append("no node voltages printed")
+            for node, word in found.items():
+                try:
+                    values[f"v({node})"] = float(word)
+                except ValueError:
+                    problems.append(f"node {node} garbled: {word!r}")
         points[index] = Point(not problems, values, "; ".join(problems))
     return points
 
@@ -278,7 +292,7 @@ def run_decks(jobs, run_root, costs=None, workers=None, progress=None):
         spent = {}
         for key, text, cost in done:
             cache, deck = todo[key]
-            points = parse_log(text, deck.names, deck.count)
+            points = parse_log(text, deck.names, deck.count, deck.nodes)
             cache.put(deck.key, points, cost)
             results[deck.key] = points
             spent[key] = dict(cost, deck=deck.name)

@@ -132,21 +132,10 @@ def sum_of_products(pins, outputs):
 
 
 def sense(pins, outputs, pin):
-    """positive_unate, negative_unate or non_unate of an output in one input, over all side states."""
-    rises = falls = False
-    for index, vector in enumerate(vectors(pins)):
-        if vector[pin]:
-            continue
-        low, high = outputs[index], outputs[index + (1 << (len(pins) - 1 - pins.index(pin)))]
-        rises |= high > low
-        falls |= high < low
-    if rises and falls:
-        return "non_unate"
-    if rises:
-        return "positive_unate"
-    if falls:
-        return "negative_unate"
-    return None
+    """positive_unate, negative_unate or non_unate of an output in one input over all side
+    states; None where the input never moves the output."""
+    states = sensitising_states(pins, outputs, pin)
+    return sense_of(states) if states else None
 
 
 # ---- SDF conditions ----------------------------------------------------------

@@ -7,8 +7,8 @@ from pathlib import Path
 
 from kuvas import KuvasError, engine
 from kuvas.library import read_library
-from kuvas.characterise import (add_input_arguments, arc_deck, load_facts, plan_arcs, prepare, read_truth,
-                                truth_deck)
+from kuvas.characterise import (add_input_arguments, arc_deck, load_facts, operating_points, plan_arcs,
+                                prepare)
 
 BOUND_PCT = 0.5
 CELLS     = ("INVx1_ASAP7_75t_R", "NAND3xp33_ASAP7_75t_R", "INVx8_ASAP7_75t_SL")
@@ -33,9 +33,9 @@ def change(normal, halved):
 def study(cells, cache_root, run_root):
     rows = []
     caches = {cell.name: engine.Cache(Path(cache_root) / cell.name) for cell in cells}
-    results = engine.run_decks([(caches[cell.name], truth_deck(cell)) for cell in cells], run_root)
+    operating_points(cells, lambda pairs: engine.run_decks([(caches[cell.name], deck) for cell, deck in pairs],
+                                                           run_root))
     for cell in cells:
-        read_truth(cell, results[truth_deck(cell).key])
         if cell.failures:
             raise KuvasError(f"{cell.name}: {cell.failures[0]}")
         plan_arcs(cell)

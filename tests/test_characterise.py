@@ -448,6 +448,15 @@ def prepared(real, name):
     return characterise.prepare(name, "tt", real["corner"], real["facts"], real["netlists"])
 
 
+def with_operating_points(cell, folder):
+    """The cell with its truth table and operating points from real truth-table decks."""
+    cache = engine.Cache(Path(folder) / "cache")
+    characterise.operating_points([cell], lambda pairs: engine.run_decks([(cache, deck) for _, deck in pairs],
+                                                                         Path(folder) / "run"))
+    assert cell.failures == [], cell.failures
+    return cell
+
+
 @pytest.fixture(scope="module")
 def every_cell(tmp_path_factory):
     """Kit facts and converted fresh netlists of the nine cells in every flavour."""
@@ -470,10 +479,10 @@ def test_truth_tables_and_arcs_match_the_kit(every_cell, tmp_path):
     # (related_pin, timing_sense, timing_type, when, sdf_cond) equals the kit's.
     assert len(every_cell["names"]) == 27
     cells = [prepared(every_cell, name) for name in every_cell["names"]]
-    decks = [characterise.truth_deck(cell) for cell in cells]
-    results = engine.run_decks([(engine.Cache(tmp_path / "cache"), deck) for deck in decks], tmp_path / "run")
-    for cell, deck in zip(cells, decks):
-        characterise.read_truth(cell, results[deck.key])
+    cache = engine.Cache(tmp_path / "cache")
+    characterise.operating_points(cells, lambda pairs: engine.run_decks([(cache, deck) for _, deck in pairs],
+                                                                        tmp_path / "run"))
+    for cell in cells:
         assert cell.failures == [], cell.name
         characterise.plan_arcs(cell)
         assert cell.failures == [], cell.name
@@ -496,7 +505,7 @@ def test_point_that_does_not_settle_fails(real, tmp_path):
     # load alone settles. With 1 ohm in place of the 12 kOhm estimate, 1e6 fF leaves a
     # window of about 10 ns after three doublings against a time constant of microseconds,
     # while 2.88 fF still settles within its doublings in the same deck.
-    cell = prepared(real, "INVx1_ASAP7_75t_R")
+    cell = with_operating_points(prepared(real, "INVx1_ASAP7_75t_R"), tmp_path)
     cell.resistance = lambda: 1.0
     arc = synthetic_arc(cell.facts["index_1"], cell.facts["index_2"])
     deck = characterise.arc_deck(cell, arc, 0, [(20.0, 2.88), (20.0, 1e6)])
@@ -510,7 +519,7 @@ def test_point_that_does_not_settle_fails(real, tmp_path):
 def test_deck_of_one_point(real, tmp_path):
     # A refinement round can leave a single midpoint, and ngspice makes a one-value
     # compose a scalar that it can't index.
-    cell = prepared(real, "INVx1_ASAP7_75t_R")
+    cell = with_operating_points(prepared(real, "INVx1_ASAP7_75t_R"), tmp_path)
     arc = synthetic_arc(cell.facts["index_1"], cell.facts["index_2"])
     deck = characterise.arc_deck(cell, arc, 0, [(20.0, 2.88)])
     (point,) = engine.run_decks([(engine.Cache(tmp_path / "cache"), deck)], tmp_path / "run")[deck.key]
@@ -576,8 +585,8 @@ def series_resistor_capacitance(cell, load, folder):
 
 
 def test_pin_capacitance_against_a_series_resistor(real, tmp_path):
-    cell = prepared(real, "INVx1_ASAP7_75t_R")
-    deck = characterise.capacitance_deck(cell, "A")
+    cell = with_operating_points(prepared(real, "INVx1_ASAP7_75t_R"), tmp_path)
+    deck = characterise.capacitance_deck(cell, "A", {})
     points = engine.run_decks([(engine.Cache(tmp_path / "cache"), deck)], tmp_path / "run")[deck.key]
     characterise.read_capacitance(cell, "A", points)
     assert cell.failures == []
@@ -599,15 +608,139 @@ def test_progress_line_for_each_deck(real, tmp_path, capsys):
     characterise.characterise([cell], tmp_path / "cache", tmp_path / "run", [])
     assert cell.failures == []
     lines = capsys.readouterr().err.splitlines()
-    assert lines[0].startswith("kuvas characterise tt truth tables: deck 1 of 1 done (")
-    assert lines[1].startswith("kuvas characterise tt pin capacitance: deck 1 of 1 done (")
-    assert lines[2].startswith("kuvas characterise tt round 0: deck 1 of 1 done (")
+    # one truth-table deck per simulator setting, one capacitance deck, one arc deck
+    settings = len(characterise.SETTINGS)
+    for number in range(settings):
+        assert lines[number].startswith(f"kuvas characterise tt truth tables: deck {number + 1} of {settings} done (")
+    assert lines[settings].startswith("kuvas characterise tt pin capacitance: deck 1 of 1 done (")
+    assert lines[settings + 1].startswith("kuvas characterise tt round 0: deck 1 of 1 done (")
     # round 0 simulates the 2 x 2 grid and its 5 midpoints
-    found = re.search(r"done \(([\d.]+) core-s\), (\d+) points and ([\d.]+) core-s simulated so far$", lines[2])
-    assert found and int(found.group(2)) == 2 + 1 + 9
+    found = re.search(r"done \(([\d.]+) core-s\), (\d+) points and ([\d.]+) core-s simulated so far$",
+                      lines[settings + 1])
+    assert found and int(found.group(2)) == 2 * settings + 1 + 9
     assert float(found.group(3)) >= float(found.group(1)) > 0
     # a second build reads every deck from the cache and says so
     again = prepared(real, "INVx1_ASAP7_75t_R")
     again.facts = cell.facts
     characterise.characterise([again], tmp_path / "cache", tmp_path / "run", [])
     assert all("(from the cache)" in line for line in capsys.readouterr().err.splitlines())
+
+
+# ---- real ngspice: the truth table's rail limit -------------------------------------
+
+DIVIDER_CELL = """\
+* deliberate test cell: Y is a divider between A and VSS, at {share} of A
+.subckt DIVIDER VSS VDD A Y
+R1 A Y {upper}
+R2 Y VSS {lower}
+.ends
+"""
+
+
+@pytest.mark.parametrize("share, row", [(0.905, (0, 1)), (0.895, None), (0.105, None), (0.095, (0, 0))])
+def test_truth_table_rail_limit(tmp_path, share, row):
+    # An output within 10% of a rail reads as that rail; one just past 10% fails the cell.
+    netlist = tmp_path / "DIVIDER.sp"
+    netlist.write_text(DIVIDER_CELL.format(share=share, upper=f"{(1 - share) * 1e6:g}", lower=f"{share * 1e6:g}"))
+    cell = characterise.Cell("DIVIDER", "tt", {"inputs": ["A"], "outputs": ["Y"]}, dict(HEADER), netlist,
+                             engine.model_card("tt"), 0.7, 25, ["VSS", "VDD", "A", "Y"], PS, FF)
+    cache = engine.Cache(tmp_path / "cache")
+    characterise.operating_points([cell], lambda pairs: engine.run_decks([(cache, deck) for _, deck in pairs],
+                                                                         tmp_path / "run"))
+    if row is None:
+        assert len(cell.failures) == 1 and "is no rail" in cell.failures[0]
+    else:
+        assert cell.failures == [] and cell.truth == {"Y": row}
+        # the high vector's node voltages come with it, the divider's node among them
+        assert cell.operating[(1,)][1]["v(pin_y)"] == pytest.approx(0.7 * share, rel=1e-4)
+
+
+# ---- operating points: the first setting that finds one ------------------------------
+
+def op_point(level, node=0.3, ok=True):
+    values = {"out_Y": level, "v(pin_y)": level, "v(x1.n_m0_d)": node}
+    return engine.Point(ok, values if ok else {}, "" if ok else "out_Y missing; ngspice: Error: Transient op failed")
+
+
+@pytest.mark.parametrize("served", range(4))
+def test_first_setting_with_an_operating_point_serves_the_vector(served):
+    # vector A=1 is found only from setting `served` on; every later one would do too
+    cell = synthetic_cell()
+    outcomes = [[op_point(0.7, 0.1 * number), op_point(0.0, 0.1 * number, ok=number >= served)]
+                for number in range(len(characterise.SETTINGS))]
+    characterise.read_truth(cell, outcomes)
+    assert cell.failures == [] and cell.truth == {"Y": (1, 0)}
+    name = characterise.SETTINGS[served][0]
+    assert cell.operating[(1,)] == (name, {"v(pin_y)": 0.0, "v(x1.n_m0_d)": pytest.approx(0.1 * served)})
+    assert cell.operating[(0,)][0] == "plain"
+    options, pairs = characterise.start(cell, {"A": 1}, {"Y": "out"})
+    assert options == characterise.SETTINGS[served][1]
+    # the output pin's node takes the deck's name; the input pin, driven by a source, is left out
+    assert pairs == [("out", "0"), ("x1.n_m0_d", f"{0.1 * served:.7g}")]
+
+
+def test_no_setting_finds_the_operating_point():
+    cell = synthetic_cell()
+    outcomes = [[op_point(0.7), op_point(0.0, ok=False)] for _ in characterise.SETTINGS]
+    characterise.read_truth(cell, outcomes)
+    assert len(cell.failures) == 1
+    assert cell.failures[0].startswith("no operating point at {'A': 1} with any of 4 settings (plain: out_Y missing")
+
+
+def test_truth_needs_every_setting():
+    with pytest.raises(KuvasError, match="1 truth-table decks read, 4 expected"):
+        characterise.read_truth(synthetic_cell(), [[op_point(0.7), op_point(0.0)]])
+
+
+@pytest.mark.parametrize("reason, again", [
+    ("no result line", True), ("cap_rise not measured; ngspice: Error: Transient op failed", True),
+    ("deck error: Error: unknown subckt", True), ("pass flag 0", False), ("delay_first not measured; pass flag 0", False),
+])
+def test_simulator_failure(reason, again):
+    assert characterise.simulator_failure(reason) is again
+
+
+def settled_cell(tmp_path, served="plain"):
+    """A real inverter netlist with a synthetic operating point for each vector."""
+    netlist = tmp_path / "INVx1_ASAP7_75t_R.sp"
+    netlist.write_text(RC_INVERTER)
+    cell = characterise.Cell("INVx1_ASAP7_75t_R", "tt", {"inputs": ["A"], "outputs": ["Y"], "arcs": [
+        {"index_1": [5.0, 20.0, 80.0], "index_2": [1.44, 2.88, 5.76]}], "flavour": "R"}, dict(HEADER), netlist,
+        engine.model_card("tt"), 0.7, 25, ["VSS", "VDD", "A", "Y"], PS, FF)
+    cell.operating = {(0,): (served, {"v(pin_y)": 0.7}), (1,): ("plain", {"v(pin_y)": 0.0})}
+    return cell
+
+
+RC_INVERTER = ".subckt INVx1_ASAP7_75t_R VSS VDD A Y\nR1 Y VDD 1k\n.ends\n"
+
+
+@pytest.mark.parametrize("first_reason, settings_run, ok", [
+    ("no result line", ["plain", "rshunt 1e12"], True),
+    ("pass flag 0", ["plain"], False),
+])
+def test_capacitance_runs_again_only_after_a_simulator_failure(tmp_path, first_reason, settings_run, ok):
+    cell = settled_cell(tmp_path)
+    seen = []
+
+    def run(pairs):
+        found = {}
+        for _, deck in pairs:
+            setting = next(name for name, options in characterise.SETTINGS if f".option {options}\n" in deck.text)
+            seen.append(setting)
+            good = setting != "plain"
+            found[deck.key] = [engine.Point(good, {"cap_rise": 0.6e-15, "cap_fall": 0.5e-15} if good else {},
+                                            "" if good else first_reason)]
+        return found
+
+    characterise.pin_capacitance([cell], run)
+    assert seen == settings_run
+    assert (cell.failures == []) is ok
+    if ok:
+        assert cell.pins["A"] == {"rise": pytest.approx(0.6), "fall": pytest.approx(0.5)}
+
+
+def test_capacitance_starts_from_the_setting_of_its_vector(tmp_path):
+    cell = settled_cell(tmp_path, served="reltol 1e-3")
+    deck = characterise.capacitance_deck(cell, "A", {})
+    assert f".option {dict(characterise.SETTINGS)['reltol 1e-3']}\n" in deck.text
+    assert ".nodeset v(out_Y)=0.7\n" in deck.text

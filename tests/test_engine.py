@@ -153,9 +153,8 @@ def test_last_index_in_range():
 
 def truth_deck(netlist, **values):
     settings = dict(cell="INVx1_ASAP7_75t_R", corner="tt_aged", model=engine.model_card("tt"), netlist=netlist,
-                    temp=25, vdd=0.7, outputs=["Y"], sources=[("A", "0 0 1e-09 0 1.02e-09 0.7")],
-                    vectors=[{"read": "9.8e-10", "early": "8e-10"}, {"read": "1.98e-09", "early": "1.8e-09"}],
-                    hold="1e-09", ramp="2e-11", step="1e-11", stop="2e-09", ports="vss vdd pin_A pin_Y") | values
+                    temp=25, vdd=0.7, inputs=["A"], outputs=["Y"], vectors=[[("A", "0")], [("A", "0.7")]],
+                    setting="plain", options="klu", ports="vss vdd pin_A pin_Y") | values
     return engine.render("truth.sp.j2", "INVx1_ASAP7_75t_R/truth", ["out_Y"], 2,
                          [netlist, settings["model"]], **settings)
 
@@ -276,3 +275,43 @@ def test_prune_keeps_a_key_put_in_this_build(tmp_path):
     cache.put("cc" + "5" * 62, [engine.Point(True, {})], {})
     cache.prune()
     assert cache.get("cc" + "5" * 62) is not None
+
+
+# ---- node voltages of an operating point -------------------------------------------
+
+NODE_LOG = """\
+kuvas begin 0
+Doing analysis at TEMP = 25.000000 and TNOM = 27.000000
+out = 1.001866e-07
+x1.n0_gate_aged = 5.799975e-01
+x1.x_pm_xnor2xp5_asap7_75t_sl%a.26 = 2.5e-01
+n.x1.n0#di = 4.797943e-14
+vvdd#branch = -5.00000e-04
+kuvas point 0 pass 1 out_Y=1.001866e-07
+"""
+
+
+def test_node_voltages_join_the_point():
+    (point,) = engine.parse_log(NODE_LOG, ["out_Y"], 1, nodes=True)
+    assert point.ok, point.reason
+    assert point.values == {"out_Y": 1.001866e-07, "v(out)": 1.001866e-07, "v(x1.n0_gate_aged)": 0.5799975,
+                            "v(x1.x_pm_xnor2xp5_asap7_75t_sl%a.26)": 0.25}
+
+
+def test_node_voltages_are_read_only_when_asked():
+    (point,) = engine.parse_log(NODE_LOG, ["out_Y"], 1)
+    assert point.ok and point.values == {"out_Y": 1.001866e-07}
+
+
+@pytest.mark.parametrize("old, new, words", [
+    ("x1.n0_gate_aged = 5.799975e-01", "x1.n0_gate_aged = 5.79x", "node x1.n0_gate_aged garbled"),
+])
+def test_garbled_node_voltage_fails_the_point(old, new, words):
+    (point,) = engine.parse_log(NODE_LOG.replace(old, new), ["out_Y"], 1, nodes=True)
+    assert not point.ok and words in point.reason
+
+
+def test_point_without_node_voltages_fails():
+    text = "kuvas begin 0\nkuvas point 0 pass 1 out_Y=0.7\n"
+    (point,) = engine.parse_log(text, ["out_Y"], 1, nodes=True)
+    assert not point.ok and point.reason == "no node voltages printed"

@@ -183,6 +183,15 @@ def test_cost_summary_by_hand(tmp_path):
         {"cell": "XY", "corner": "tt", "ok": False, "sweeps": 0, "rounds": 1, "points": 0, "core_s": 0}]
 
 
+def test_cost_summary_of_a_garbled_status(tmp_path):
+    folder = tmp_path / "cells" / "tt"
+    folder.mkdir(parents=True)
+    (folder / "costs.json").write_text(json.dumps({"decks": [{"deck": "X/truth", "cpu_s": 0.1, "peak_kb": 1, "points": 2}]}))
+    (folder / "X.status.json").write_text(json.dumps({"cell": "X", "ok": True, "points": 3, "arcs": {}}))
+    with pytest.raises(KuvasError, match="X.status.json lacks corner"):
+        costs.summary(tmp_path / "cells")
+
+
 def test_cost_summary_of_nothing(tmp_path):
     with pytest.raises(KuvasError, match="no costs.json"):
         costs.summary(tmp_path)
