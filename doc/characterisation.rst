@@ -24,17 +24,12 @@ are breakpoints of the PWL source. The output must settle within 1% of its
 rail before the second edge and at the stop time, otherwise the window is
 doubled in the deck, at most three times, and then the point fails.
 
-The truth table is one transient that walks through every input vector, each
-held for 1 ns with its inputs moved over 20 ps at its start, from the operating
-point of the first vector (every input low). Each output is read at the end of
-its vector, must lie within 10% of a rail, and must not have moved by more than
-1% of the supply over the last fifth of the vector. An operating point taken at
-each vector, as first built, failed with every input high on XNOR2xp5 in SL,
-AOI22xp33 in L and MAJIxp5 in R: an inner node held only by off devices gave
-a singular matrix, and gmin and source stepping failed. The ``function`` of
-each output is a minimal sum of products of that table, and
+The truth table is a DC operating point of every input vector, with the
+inputs at 0 and VDD. Each output must lie within 10% of a rail. The
+``function`` of each output is a minimal sum of products of that table, and
 ``tests/test_characterise.py::test_truth_tables_and_arcs_match_the_kit``
 compares it with the kit's function over every input vector for all 27 cells.
+The same operating points start every other deck of the cell (section 1.1).
 
 The arcs are the kit's own timing groups of each cell, read by ``kuvas kit``
 with their ``when`` and ``sdf_cond``; a ``when`` or ``sdf_cond`` that does not
@@ -77,18 +72,7 @@ itl1, itl6    1000, 500, so that stacks with floating inner nodes
               find their operating point
 abstol        set for each point to the larger of 1 pA and 1e-6 of
               load x VDD / (ramp + window)
-rshunt        1e12 ohm from every node to ground
 ============  ====================================================
-
-Without ``rshunt``, XNOR2xp5 in SL aged found no operating point with its
-other input high: an inner node held only by off devices, whose leakage the
-aged shift cuts further, gave a singular matrix and gmin and source stepping
-failed. One teraohm to ground gives every node a path. A one-off comparison of
-38 decks (every arc state of XNOR2xp5 in SL and AOI22xp33 in L and the three
-arcs of NAND3xp33 in R, fresh and aged, at four points each) with and without
-it moved no delay by more than 0.2% (NAND3xp33 R aged, pin C at 5 ps and
-0.36 fF, where a stack node is held by leakage alone); that comparison script
-is not kept in the project.
 
 A fixed current tolerance of 1 pA made Newton take about 20 iterations a step
 on heavy loads of INVx8 in L, at 0.7 to 1.8 s a point. The tolerance that
@@ -96,6 +80,62 @@ follows the point's current cut those points about threefold. A one-off
 comparison of the two settings on the kit grids of INVx1 in R, NAND3xp33 in R
 aged, INVx8 in L and NOR2xp33 in SL moved no entry by more than 0.35%; that
 comparison script is not kept in the project.
+
+1.1 Operating points
+--------------------
+
+The aged BSIM-CMG netlists do not find every operating point with the plain
+settings above. The first full-library build of this issue (one DC operating
+point per deck and point, 1 TOhm ``rshunt`` on every node) left six cells of the
+aged corner out: the operating point of AOI22xp33, OAI21xp5 and MAJIxp5 in R
+with every input low, of XNOR2xp5 in R with B low, and the capacitance decks of
+OAI21xp5 and XNOR2xp5 in L. ngspice reported a singular matrix on an inner or
+device node, then failed gmin stepping, source stepping and its transient
+operating point, with node voltages of nan. Which points failed changed with
+the settings in no order: in a one-off run of one deck for every arc state and
+capacitance pin of the 27 cells at both corners (342 decks, two points each),
+5 decks failed with the plain settings, 9 with ``rshunt=1e12``, 3 with
+``reltol=1e-3`` and 3 with ``rshunt=1e10``, and no deck failed with all four.
+ngspice's own transient operating point (``optran``) with steps of 1 ps over
+1 or 10 ns failed the same 5 decks as the plain settings.
+
+So the operating point of each input vector is sought once per cell and
+corner, in four truth-table decks, one per setting, in this order:
+
+================  ==============================================
+Setting           Options beyond the plain settings
+================  ==============================================
+``plain``         none
+``rshunt 1e12``   1 TOhm from every node to ground
+``reltol 1e-3``   reltol 1e-3 in place of 1e-4
+``rshunt 1e10``   10 GOhm from every node to ground
+================  ==============================================
+
+The first setting that finds a vector's operating point gives its row of the
+truth table. Every arc and capacitance deck that starts from that vector runs
+with that setting, and gives ngspice that point's node voltages (output pins
+and inner nodes; the nodes that sources drive are left out) as ``.nodeset``,
+so its own operating point starts from the solution. A point that ngspice
+still could not run (no result line, an ngspice error, or a deck error; never a
+point that ran and did not settle) runs again with each later setting in turn;
+a point that no setting runs fails its cell. The status file of each cell
+names how many vectors each setting served and how many arc points ran again.
+
+The settings other than ``plain`` change the simulated figures a little. In
+the same one-off run, over the points that both settings ran, the largest
+change against ``plain`` was:
+
+================  =========  =========  ===========
+Setting           Delay      Slew       Capacitance
+================  =========  =========  ===========
+``rshunt 1e12``   0.20%      0.12%      1.56%
+``reltol 1e-3``   1.05%      2.07%      0.59%
+``rshunt 1e10``   2.46%      1.72%      2.32%
+================  =========  =========  ===========
+
+with medians of at most 0.23%. These settings serve only the vectors whose
+operating point the plain settings did not find. The one-off scripts that ran
+the 342 decks are not kept in the project.
 
 2 Figures of the CI sample
 ==========================

@@ -21,12 +21,12 @@ MOST_ROUNDS    = 6
 START          = 10e-12    # first input edge
 ARC_VALUES     = ("delay_first", "delay_second", "slew_first", "slew_second", "window")
 
-# Simulator settings of the cell decks. The operating point of each input vector is
-# sought with each setting in turn, because the aged BSIM-CMG netlists find some
-# of them with one setting and not another (doc/characterisation.rst). The first
-# setting that finds a vector's point gives its truth-table row, and every deck
-# that starts from that vector runs with that setting and the point's node
-# voltages as .nodeset.
+# Simulator settings of the cell decks, in the order they are tried. The aged
+# BSIM-CMG netlists find some operating points with one setting and not another
+# (doc/characterisation.rst). The first setting that finds a vector's operating
+# point gives its truth-table row and the .nodeset of every deck that starts
+# there. Every sweep starts with the first setting, and a sweep that ngspice
+# could not run moves, whole, to the next.
 SIMULATOR      = "klu method=gear reltol=1e-4 chgtol=1e-18 trtol=1 itl1=1000 itl4=100 itl6=500"
 SETTINGS       = (("plain", SIMULATOR), ("rshunt 1e12", SIMULATOR + " rshunt=1e12"),
                   ("reltol 1e-3", SIMULATOR.replace("reltol=1e-4", "reltol=1e-3")),
@@ -90,7 +90,8 @@ class Cell:
     settings:   dict = field(default_factory=dict)    # setting -> vectors whose operating point it gave
     points:     int = 0
     rounds:     int = 0                                # rounds of arc decks run, the first included
-    retried:    int = 0                                # arc points run again with a later setting
+    retried:    dict = field(default_factory=lambda: {"arcs": 0, "capacitance": 0})   # points run again
+    sweep_settings: dict = field(default_factory=dict) # sweep -> setting, where not the first
 
     @property
     def inputs(self):
@@ -160,11 +161,11 @@ def read_truth(cell, outcomes):
     cell.truth = {pin: tuple(table) for pin, table in tables.items()}
 
 
-def start(cell, vector, outputs):
-    """Simulator options and .nodeset pairs of a deck that starts at input vector `vector`: the
-    setting that found its operating point, and that point's node voltages, each output pin's
-    node renamed as `outputs` {pin: node} gives and the nodes that sources drive left out."""
-    setting, voltages = cell.operating[bits(vector, cell.inputs)]
+def nodeset(cell, vector, outputs):
+    """.nodeset pairs of a deck that starts at input vector `vector`: the node voltages of that
+    vector's operating point, each output pin's node renamed as `outputs` {pin: node} gives and
+    the nodes that sources drive left out."""
+    _, voltages = cell.operating[bits(vector, cell.inputs)]
     driven = {"vdd", "vss"} | {f"pin_{pin.lower()}" for pin in cell.inputs}
     renamed = {f"pin_{pin.lower()}": node for pin, node in outputs.items()}
     pairs = []
@@ -172,7 +173,23 @@ def start(cell, vector, outputs):
         node = key[2:-1]
         if node not in driven:
             pairs.append((renamed.get(node, node), f"{volts:.7g}"))
-    return dict(SETTINGS)[setting], pairs
+    return pairs
+
+
+def later_setting(setting):
+    """The setting tried after `setting`, None after the last."""
+    names = [name for name, _ in SETTINGS]
+    index = names.index(setting) + 1
+    return names[index] if index < len(names) else None
+
+
+def simulator_failure(reason):
+    """A point whose operating point or transient ngspice could not complete, as against one that
+    ran and failed a check (not settled, a measure missing after the last try)."""
+    if any(words in reason for words in ("no result line", "deck error", "no begin line")):
+        return True
+    return any(words in reason.lower() for words in ("op failed", "timestep too small", "could not be simulated",
+                                                     "singular matrix"))
 
 
 # ---- arcs from the truth table -----------------------------------------------
@@ -225,10 +242,9 @@ def plan_arcs(cell):
         cell.arcs.append(arc)
 
 
-def arc_deck(cell, arc, number, points, divisions=50, setting=None):
+def arc_deck(cell, arc, number, points, divisions=50, setting="plain"):
     """The deck of one side state of an arc at the given points, from that state's operating
-    point; with the setting of that point, or with `setting` when that one left points without
-    a result."""
+    point, with simulator setting `setting`."""
     side, rises = arc.states[number]
     nodes = {"VDD": "vdd", "VSS": "vss", arc.related: "in", arc.pin: "out"}
     ports = " ".join(nodes.get(port, f"side_{port}") for port in cell.ports)
@@ -243,9 +259,7 @@ def arc_deck(cell, arc, number, points, divisions=50, setting=None):
     slews = [engine.spice_number(slew * cell.time) for slew, _ in points]
     loads = [engine.spice_number(load * cell.load) for _, load in points]
     side_text = " ".join(f"{pin}={level}" for pin, level in sorted(side.items())) or "none"
-    options = dict(zip(("options", "nodeset"), start(cell, side | {arc.related: 0}, {arc.pin: "out"})))
-    if setting is not None:
-        options["options"] = dict(SETTINGS)[setting]
+    options = {"options": dict(SETTINGS)[setting], "nodeset": nodeset(cell, side | {arc.related: 0}, {arc.pin: "out"})}
     return engine.render(
         "arc.sp.j2", f"{cell.name}/{arc.related}->{arc.pin}/{side_text}", ARC_VALUES, len(points), [cell.netlist, cell.model],
         related=arc.related, output=arc.pin, side_text=side_text, side=levels, ports=ports, slews=slews,
@@ -352,9 +366,9 @@ def refine(cell, arc):
 
 # ---- pin capacitance ---------------------------------------------------------
 
-def capacitance_deck(cell, pin, side, setting=None):
-    """The deck of one pin and side state, from that state's operating point; with the setting of
-    that point, or with `setting` when that one left the deck without a result."""
+def capacitance_deck(cell, pin, side, setting="plain"):
+    """The deck of one pin and side state, from that state's operating point, with simulator
+    setting `setting`."""
     others = [name for name in cell.inputs if name != pin]
     nodes = {"VDD": "vdd", "VSS": "vss", pin: "in"}
     nodes |= {output: f"out_{output}" for output in cell.outputs}
@@ -365,9 +379,8 @@ def capacitance_deck(cell, pin, side, setting=None):
     window = slew / 0.8 + 20 * load * cell.resistance() + 100e-12
     state = sorted((other, f"{cell.vdd * level:g}") for other, level in side.items())
     side_text = " ".join(f"{other}={level}" for other, level in sorted(side.items())) or "none"
-    options, pairs = start(cell, side | {pin: 0}, {out: f"out_{out}" for out in cell.outputs})
-    if setting is not None:
-        options = dict(SETTINGS)[setting]
+    options = dict(SETTINGS)[setting]
+    pairs = nodeset(cell, side | {pin: 0}, {out: f"out_{out}" for out in cell.outputs})
     return engine.render(
         "capacitance.sp.j2", f"{cell.name}/capacitance/{pin}/{side_text}", ("cap_rise", "cap_fall"), 1,
         [cell.netlist, cell.model], pin=pin, state=state, outputs=cell.outputs, ports=ports,
@@ -376,18 +389,11 @@ def capacitance_deck(cell, pin, side, setting=None):
         options=options, nodeset=pairs, **cell.common())
 
 
-def simulator_failure(reason):
-    """A point that ngspice could not run (no operating point, an error, no output), as against
-    one that ran and did not settle."""
-    return any(words in reason for words in ("ngspice:", "no result line", "deck error", "no begin line"))
-
-
 def pin_capacitance(cells, run):
-    """Rise and fall capacitance of every input. A side state whose deck gave no result runs again
-    with each later setting of SETTINGS, in turn, until one gives it."""
-    names = [name for name, _ in SETTINGS]
+    """Rise and fall capacitance of every input. A side state that ngspice could not run goes
+    again with each later setting of SETTINGS, in turn."""
     points = {}                                          # (cell, pin, side bits) -> Point
-    todo = [(cell, pin, side, None) for cell in cells for pin in cell.inputs
+    todo = [(cell, pin, side, "plain") for cell in cells for pin in cell.inputs
             for side in logic.vectors([name for name in cell.inputs if name != pin])]
     while todo:
         decks = [(cell, pin, side, setting, capacitance_deck(cell, pin, side, setting))
@@ -396,11 +402,13 @@ def pin_capacitance(cells, run):
         todo = []
         for cell, pin, side, setting, deck in decks:
             point = results[deck.key][0]
-            used = setting or cell.operating[bits(side | {pin: 0}, cell.inputs)][0]
-            later = names[names.index(used) + 1:]
+            later = later_setting(setting)
             points[(cell.name, pin, tuple(sorted(side.items())))] = point
             if not point.ok and later and simulator_failure(point.reason):
-                todo.append((cell, pin, side, later[0]))
+                cell.retried["capacitance"] += 1
+                todo.append((cell, pin, side, later))
+            elif setting != "plain":
+                cell.sweep_settings[f"capacitance {pin} {side}"] = setting
     for cell in cells:
         for pin in cell.inputs:
             sides = logic.vectors([name for name in cell.inputs if name != pin])
@@ -484,32 +492,37 @@ def characterise(cells, cache_root, run_root, costs):
                     done = arc.simulated[number]
                     entry = wants.setdefault((cell.name, sweep_key(arc.related, arc.pin, side)), (cell, arc, number, {}))
                     entry[3].update((point, None) for point in wanted(arc, round_number) if point not in done)
-        # Points that ngspice could not run go again with each later setting, in turn.
-        names = [name for name, _ in SETTINGS]
-        todo = [(cell, arc, number, list(points), None) for cell, arc, number, points in wants.values() if points]
+        # A sweep that ngspice could not run at some point goes again, whole, with the next setting,
+        # so that every table of a side state comes from one setting.
+        todo = [(cell, arc, number, list(points)) for cell, arc, number, points in wants.values() if points]
         failed = {}
         while todo:
-            jobs = [(cell, arc, number, points, setting, arc_deck(cell, arc, number, points, setting=setting))
-                    for cell, arc, number, points, setting in todo]
-            results = run([(cell, deck) for cell, _, _, _, _, deck in jobs], f"round {round_number}")
+            jobs = []
+            for cell, arc, number, points in todo:
+                sweep = sweep_key(arc.related, arc.pin, arc.states[number][0])
+                setting = cell.sweep_settings.get(sweep, "plain")
+                jobs.append((cell, arc, number, points, sweep, setting,
+                             arc_deck(cell, arc, number, points, setting=setting)))
+            results = run([(cell, deck) for cell, _, _, _, _, _, deck in jobs], f"round {round_number}")
             todo = []
-            for cell, arc, number, points, setting, deck in jobs:
+            for cell, arc, number, points, sweep, setting, deck in jobs:
                 cell.points += len(points)
                 cell.rounds = round_number + 1
-                used = setting or cell.operating[bits(arc.states[number][0] | {arc.related: 0}, cell.inputs)][0]
-                later = names[names.index(used) + 1:]
-                again = []
-                for point, outcome in zip(points, results[deck.key]):
-                    if not outcome.ok and later and simulator_failure(outcome.reason):
-                        again.append(point)
-                        continue
+                outcomes = list(zip(points, results[deck.key]))
+                store = arc.simulated[number]
+                later = later_setting(setting)
+                if later and any(not outcome.ok and simulator_failure(outcome.reason) for _, outcome in outcomes):
+                    cell.sweep_settings[sweep] = later
+                    again = list(store) + [point for point in points if point not in store]
+                    store.clear()
+                    cell.retried["arcs"] += len(again)
+                    todo.append((cell, arc, number, again))
+                    continue
+                for point, outcome in outcomes:
                     if not outcome.ok:
-                        failed.setdefault(id(arc.simulated[number]), f"{arc.related}->{arc.pin} state {arc.states[number][0]} "
-                                                                 f"at slew {point[0]} load {point[1]}: {outcome.reason}")
-                    arc.simulated[number][point] = outcome.values
-                if again:
-                    cell.retried += len(again)
-                    todo.append((cell, arc, number, again, later[0]))
+                        failed.setdefault(id(store), f"{arc.related}->{arc.pin} state {arc.states[number][0]} "
+                                                     f"at slew {point[0]} load {point[1]} ({setting}): {outcome.reason}")
+                    store[point] = outcome.values
         pending = False
         for cell in live:
             for arc in cell.arcs:
@@ -575,7 +588,9 @@ def command(args):
         target.unlink(missing_ok=True)
         record = {"cell": cell.name, "corner": args.corner, "ok": not cell.failures, "failures": cell.failures,
                   "points": cell.points, "sweeps": len(cell.sweeps), "rounds": cell.rounds,
-                  "operating_points": cell.settings, "retried_points": cell.retried, "arcs": {arc.label: [len(arc.index_1), len(arc.index_2)] for arc in cell.arcs}}
+                  "operating_points": cell.settings, "retried_points": cell.retried,
+                  "settings": {" ".join(map(str, sweep)) if isinstance(sweep, tuple) else sweep: setting
+                               for sweep, setting in cell.sweep_settings.items()}, "arcs": {arc.label: [len(arc.index_1), len(arc.index_2)] for arc in cell.arcs}}
         if not cell.failures:
             liberty.write_cell(target, cell_model(cell), comment)
         else:

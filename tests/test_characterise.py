@@ -673,10 +673,8 @@ def test_first_setting_with_an_operating_point_serves_the_vector(served):
     name = characterise.SETTINGS[served][0]
     assert cell.operating[(1,)] == (name, {"v(pin_y)": 0.0, "v(x1.n_m0_d)": pytest.approx(0.1 * served)})
     assert cell.operating[(0,)][0] == "plain"
-    options, pairs = characterise.start(cell, {"A": 1}, {"Y": "out"})
-    assert options == characterise.SETTINGS[served][1]
     # the output pin's node takes the deck's name; the input pin, driven by a source, is left out
-    assert pairs == [("out", "0"), ("x1.n_m0_d", f"{0.1 * served:.7g}")]
+    assert characterise.nodeset(cell, {"A": 1}, {"Y": "out"}) == [("out", "0"), ("x1.n_m0_d", f"{0.1 * served:.7g}")]
 
 
 def test_no_setting_finds_the_operating_point():
@@ -694,7 +692,11 @@ def test_truth_needs_every_setting():
 
 @pytest.mark.parametrize("reason, again", [
     ("no result line", True), ("cap_rise not measured; ngspice: Error: Transient op failed", True),
+    ("delay_first not measured; ngspice: Error: Transient op failed, timestep too small; pass flag 0", True),
     ("deck error: Error: unknown subckt", True), ("pass flag 0", False), ("delay_first not measured; pass flag 0", False),
+    # a point that did not settle: the deck drops its last try, so the measures print errors
+    ("delay_first not measured; ngspice: Error: measure limited to tran, dc, sp, or ac analysis; pass flag 0", False),
+    ("ngspice: Error: measure  out_y  find(AT) : out of interval", False),
 ])
 def test_simulator_failure(reason, again):
     assert characterise.simulator_failure(reason) is again
@@ -708,6 +710,7 @@ def settled_cell(tmp_path, served="plain"):
         {"index_1": [5.0, 20.0, 80.0], "index_2": [1.44, 2.88, 5.76]}], "flavour": "R"}, dict(HEADER), netlist,
         engine.model_card("tt"), 0.7, 25, ["VSS", "VDD", "A", "Y"], PS, FF)
     cell.operating = {(0,): (served, {"v(pin_y)": 0.7}), (1,): ("plain", {"v(pin_y)": 0.0})}
+    cell.facts["area"] = 0.04374
     return cell
 
 
@@ -717,6 +720,7 @@ RC_INVERTER = ".subckt INVx1_ASAP7_75t_R VSS VDD A Y\nR1 Y VDD 1k\n.ends\n"
 @pytest.mark.parametrize("first_reason, settings_run, ok", [
     ("no result line", ["plain", "rshunt 1e12"], True),
     ("pass flag 0", ["plain"], False),
+    ("cap_rise not measured; ngspice: Error: measure limited to tran, dc, sp, or ac analysis; pass flag 0", ["plain"], False),
 ])
 def test_capacitance_runs_again_only_after_a_simulator_failure(tmp_path, first_reason, settings_run, ok):
     cell = settled_cell(tmp_path)
@@ -739,8 +743,63 @@ def test_capacitance_runs_again_only_after_a_simulator_failure(tmp_path, first_r
         assert cell.pins["A"] == {"rise": pytest.approx(0.6), "fall": pytest.approx(0.5)}
 
 
-def test_capacitance_starts_from_the_setting_of_its_vector(tmp_path):
+def test_capacitance_starts_plain_from_its_vectors_point(tmp_path):
+    # the operating point found with another setting is the first guess of a plain deck
     cell = settled_cell(tmp_path, served="reltol 1e-3")
     deck = characterise.capacitance_deck(cell, "A", {})
-    assert f".option {dict(characterise.SETTINGS)['reltol 1e-3']}\n" in deck.text
+    assert f".option {dict(characterise.SETTINGS)['plain']}\n" in deck.text
     assert ".nodeset v(out_Y)=0.7\n" in deck.text
+
+
+def test_later_setting():
+    assert characterise.later_setting("plain") == "rshunt 1e12"
+    assert characterise.later_setting("reltol 1e-3") == "rshunt 1e10"
+    assert characterise.later_setting("rshunt 1e10") is None
+
+
+# ---- a sweep that ngspice could not run moves, whole, to the next setting ------------
+
+def fake_run_decks(failing_slew_ps):
+    """Stands in for engine.run_decks: plain arc decks fail their points at one slew with an
+    operating-point error; every other deck runs, its delays a plane in slew and load."""
+    def run_decks(jobs, run_root, costs=None, workers=None, progress=None):
+        found = {}
+        for _, deck in jobs:
+            if deck.nodes:
+                found[deck.key] = [engine.Point(True, {"out_Y": level, "v(pin_y)": level}) for level in (0.7, 0.0)]
+            elif "cap_rise" in deck.names:
+                found[deck.key] = [engine.Point(True, {"cap_rise": 0.6e-15, "cap_fall": 0.5e-15})]
+            else:
+                plain = f".option {dict(characterise.SETTINGS)['plain']}\n" in deck.text
+                slews = [float(word) for word in re.search(r"compose slews values (.*) 0\n", deck.text).group(1).split()]
+                loads = [float(word) for word in re.search(r"compose loads values (.*) 0\n", deck.text).group(1).split()]
+                points = []
+                for slew, load in zip(slews, loads):
+                    if plain and abs(slew - failing_slew_ps * PS) < 1e-18:
+                        points.append(engine.Point(False, {}, "delay_first not measured; ngspice: Error: "
+                                                              "Transient op failed, timestep too small; pass flag 0"))
+                        continue
+                    values = {name: value * PS for name, value in plane(slew / PS, load / FF).items()}
+                    # the plain setting reads 1 ps slower, so a mixed table would show
+                    points.append(engine.Point(True, {name: value + (PS if plain else 0) for name, value in values.items()}))
+                found[deck.key] = points
+        return found
+    return run_decks
+
+
+@pytest.mark.parametrize("failing_slew, setting", [(20.0, "rshunt 1e12"), (1.0, "plain")])
+def test_sweep_moves_whole_to_the_next_setting(tmp_path, monkeypatch, failing_slew, setting):
+    cell = settled_cell(tmp_path)
+    cell.facts["arcs"] = [{"pin": "Y", "related_pin": "A", "when": None, "sdf_cond": None,
+                           "index_1": [5.0, 20.0, 80.0], "index_2": [1.44, 2.88, 5.76]}]
+    monkeypatch.setattr(characterise.engine, "run_decks", fake_run_decks(failing_slew))
+    characterise.characterise([cell], tmp_path / "cache", tmp_path / "run", [])
+    assert cell.failures == []
+    (arc,) = cell.arcs
+    store = arc.simulated[0]
+    assert len(store) == 25                    # the 3 x 3 grid and its midpoints
+    offset = 1.0 if setting == "plain" else 0.0
+    for (slew, load), values in store.items():
+        assert values["delay_first"] / PS == pytest.approx(plane(slew, load)["delay_first"] + offset)
+    assert cell.sweep_settings == ({} if setting == "plain" else {("A", "Y", ()): setting})
+    assert cell.retried["arcs"] == (0 if setting == "plain" else 25)

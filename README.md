@@ -17,7 +17,10 @@ Two commands do all set-up on a fresh machine, from the root of a clone:
 | `make lib`  | builds the default library at `tt` and `tt_aged` into `build/lib/<corner>/`   |
 | `make test` | installs the Python environment in `.venv` and runs the tests                 |
 
-Both create the virtual environment on first use. Other targets are
+Both create the virtual environment on first use. While a library is built,
+`kuvas characterise` prints a line on stderr for each finished deck: the stage,
+decks done of that stage's total, and the points and core-seconds simulated so
+far. Other targets are
 `make sample` (the CI sample only), `make map` (the row decoder mapped by Yosys
 with every written library), `make shift-check` (the fresh-to-aged figure of
 each flavour, at least 4), `make extract` (the device threshold study of
