@@ -112,14 +112,20 @@ Setting           Options beyond the plain settings
 ================  ==============================================
 
 The first setting that finds a vector's operating point gives its row of the
-truth table. Every arc and capacitance deck that starts from that vector runs
-with that setting, and gives ngspice that point's node voltages (output pins
-and inner nodes; the nodes that sources drive are left out) as ``.nodeset``,
-so its own operating point starts from the solution. A point that ngspice
-still could not run (no result line, an ngspice error, or a deck error; never a
-point that ran and did not settle) runs again with each later setting in turn;
-a point that no setting runs fails its cell. The status file of each cell
-names how many vectors each setting served and how many arc points ran again.
+truth table and its node voltages (output pins and inner nodes, the nodes that
+sources drive left out). Every arc sweep and capacitance deck starts from the
+vector with its related pin low, gives ngspice that point's node voltages as
+``.nodeset``, so that its own operating point starts from the solution, and
+runs with the ``plain`` setting. A sweep in which ngspice could not complete
+the operating point or the transient of some point (no result line, a deck
+error, or an ngspice message about the operating point or the time step) runs
+again, whole, with the next setting, so every table of a side state comes from
+one setting. A point that ran and failed a check (a rail not settled, a
+measure missing) is never run again, and a point that no setting runs fails
+its cell. Each cell's status file names how many vectors each setting served,
+how many arc and capacitance points ran again, and the setting of every sweep
+that is not on ``plain``. A design review of this start is entered in section 5
+of ``doc/design_review.rst``.
 
 The settings other than ``plain`` change the simulated figures a little. In
 the same one-off run, over the points that both settings ran, the largest
@@ -133,9 +139,8 @@ Setting           Delay      Slew       Capacitance
 ``rshunt 1e10``   2.46%      1.72%      2.32%
 ================  =========  =========  ===========
 
-with medians of at most 0.23%. These settings serve only the vectors whose
-operating point the plain settings did not find. The one-off scripts that ran
-the 342 decks are not kept in the project.
+with medians of at most 0.23%. The one-off scripts that ran the 342 decks are
+not kept in the project.
 
 2 Figures of the CI sample
 ==========================
@@ -181,30 +186,48 @@ test profile gives dVth_n = 120.00 mV and dVth_p = 160.04 mV.
 3 The whole default library
 ===========================
 
-``make lib`` and ``signoff run signoff/kuvas_full.toml`` were run once at
-commit bfb5aa9 on the 8-core machine, on the build of the CI sample and its
-cache. They are not part of CI. The default library holds INVx1, INVx8,
-NAND2xp33, NAND3xp33 and NOR2xp33 in R, L and SL, every one of which was
-written at both corners.
+Run R was ``make signoff-full`` in the working tree of commit ba079ed on six
+cores of the 8-core machine (``taskset -c 2-7``), on the cache of the earlier
+builds of this issue, followed by one more ``signoff run
+signoff/kuvas_full.toml`` after the four cell rows had left
+``signoff/pending``. It is not part of CI. The default library holds the nine
+cells of the specification in R, L and SL, and all 27 were written at both
+corners, 216 sweeps in all.
 
-=================================================  ==============  ============
-Figure                                             Value           Bound
-=================================================  ==============  ============
-signoff verdict                                    OPEN            PASS
-arcs items of signoff passed                       486 of 486      all
-largest arcs error, table against ngspice          3.17%, 1.00 ps  5% or 2 ps
-kit median error at ``tt``, 10,120 entries         2.40%           25%
-shift figure, R                                    8.21            at least 4
-shift figure, L                                    7.62            at least 4
-shift figure, SL                                   6.60            at least 4
-=================================================  ==============  ============
+=======================================================  ===============  ============
+Figure                                                   Value            Bound
+=======================================================  ===============  ============
+signoff verdict                                          OPEN             PASS
+arcs items of signoff passed                             2,238 of 2,238   all
+kit median error at ``tt``                               2.29%            25%
+largest error, single-state arcs                         -3.17%           5% or 2 ps
+largest error, ``when`` arcs                             -5.52%, 2.15 ps  5% or 2 ps
+largest error, default arcs                              -3.65%           5% or 2 ps
+shift figure, R (4,372 delay entries)                    8.50             at least 4
+shift figure, L (6,320 delay entries)                    8.02             at least 4
+shift figure, SL (6,690 delay entries)                   6.96             at least 4
+operating points found with ``plain``, of 336 vectors    320              none
+sweeps on a setting other than ``plain``, of 216         2                none
+capacitance states on a setting other than ``plain``     16               none
+=======================================================  ===============  ============
 
-The verdict is OPEN because the only failed items are the corners and cells
-that stand on ``signoff/pending``. The largest arcs error lies on the slew of
-NAND3xp33 in L at its fall, between grid points.
+The verdict is OPEN because the only failed items are the ``ss_aged`` and
+``ff_aged`` corners of ``signoff/pending``. The errors are those of
+``kuvas report``, a delay against the slowest value that signoff's ngspice run
+gave for the item (finding R15 of the design review). The largest lies on the
+``when`` arc of MAJIxp5 in R aged from C with A low and B high, rising, between
+grid points (30 ps, 0.54 fF): the table gives 36.73 ps, and signoff's ngspice
+gave 36.84 to 38.88 ps for that single side state, so signoff passed the item
+against its lower value. The largest on grid points is -5.42% (14.25 against
+15.07 ps, 0.82 ps), the slew of OAI21xp5 in R aged from B with A1 high and A2
+low. Both sweeps ran on the ``plain`` setting. The two sweeps on other settings
+are AOI22xp33 in R aged from A1 with A2 high and B1 and B2 low, and OAI21xp5
+in R aged from B with A1 and A2 high, both on ``rshunt 1e12``. The largest
+error of each cell kind and arc type, and the histograms, are in section 3 of
+``doc/report.rst``.
 
 4 Not run
 =========
 
-The corners ``ss_aged`` and ``ff_aged``, the cells AOI22xp33, OAI21xp5,
-MAJIxp5 and XNOR2xp5, and the steps listed on ``signoff/pending`` were not run.
+The corners ``ss_aged`` and ``ff_aged`` and the steps listed on
+``signoff/pending`` were not run.

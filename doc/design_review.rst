@@ -276,3 +276,111 @@ them.
        2 cores (60 min) binds, and the sample is never cut to fit
      - CI core-seconds, characterisation core-seconds and the 2-core wall
        time of each run, in section 2 of ``doc/characterisation.rst``
+
+5 Review of the operating-point start
+=====================================
+
+The first build of the whole library with the state-dependent cells left six
+aged cells out because ngspice found no operating point for some input vectors
+(``doc/characterisation.rst`` section 1.1). The start from operating points
+found under four simulator settings was built to mend that, and one reviewer
+with only the plan's sections 8 and 9 and a description of the change read the
+code afterwards and probed it with ngspice in its own folder, using at most two
+cores. The review came after the change, not before it. Its findings and what
+covers each are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 18 25 8 22 22
+
+   * - No.
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - O1
+     - A point that ran and did not settle was run again with other settings
+     - NAND2xp33 R at ``tt``, A to Y with B at 0 (no switching): the deck
+       drops its last try, so the measures after it print ``Error: measure
+       limited to tran``, which read as an ngspice failure
+     - serious
+     - only a missing result line, a deck error, or an ngspice message about
+       the operating point or the time step (``op failed``, ``timestep too
+       small``, ``could not be simulated``, ``singular matrix``) runs a point
+       again; a point that ran and failed a check never does
+     - ``tests/test_characterise.py::test_simulator_failure`` (both kinds of
+       message) and ``::test_capacitance_runs_again_only_after_a_simulator_failure``
+   * - O2
+     - The settings other than the first serve more vectors than the 342-deck
+       study suggests
+     - AOI22xp33 R aged: the first setting finds 10 of 16 vectors, and the
+       all-low vector only the fourth; MAJIxp5 R aged: 4 of 8. The same
+       vectors failed again on a second run, each alone and in reverse order
+     - serious
+     - not mended: the cause was not found (the singular-matrix warnings
+       name PEX nodes and the thermal node ``#t`` of BSIM-CMG devices, whose
+       SHMOD is 0). The vectors each setting serves are written to every
+       cell's status file
+     - the counts of the whole-library run in section 3 of
+       ``doc/characterisation.rst``
+   * - O3
+     - A deck took the setting of its vector's operating point and could only
+       move on from there
+     - MAJIxp5 R aged, A to Y with B low and C high, ran on the fourth setting
+       although the first, given the operating point as ``.nodeset``, runs it
+       within 0.10%
+     - minor
+     - every sweep and capacitance deck starts with the first setting and the
+       ``.nodeset`` of its vector, whichever setting found that point
+     - ``tests/test_characterise.py::test_capacitance_starts_plain_from_its_vectors_point``
+   * - O4
+     - One table could hold points of two settings
+     - NAND2xp33 R aged, A to Y with B high: the fourth setting against the
+       first moves a delay by -0.94% (0.12 ps) and a slew by +2.07% (0.96 ps),
+       so one point run again would make a kink
+     - minor
+     - a sweep that ngspice could not run at some point moves, whole, to the
+       next setting, with every point simulated so far; the status file
+       names each sweep's setting where it is not the first
+     - ``tests/test_characterise.py::test_sweep_moves_whole_to_the_next_setting``
+   * - O5
+     - The plan's rule that a failed point is never replaced no longer holds
+       as written
+     - a point whose operating point or transient ngspice could not complete
+       is simulated again with the next setting
+     - minor
+     - the project's rule is: a point is simulated with the settings in a
+       fixed order, its result comes from the first setting under which
+       ngspice completes the operating point and the transient, and a point
+       that ran and failed a check is never run again. The plan itself is
+       not changed here
+     - O1 and O4
+   * - O6
+     - The shunt settings move floating stack nodes far
+     - NOR2xp33 R aged, inner node with both inputs high: 0.702 V with the
+       first setting, 0.027 V with 1 TOhm to ground; NAND2xp33 R aged with A
+       low and B high: 0.586 V against 0.502 V with 10 GOhm
+     - minor
+     - the arc and capacitance decks start with the related pin low, so none
+       starts from an all-high vector, and since O3 a shunt setting serves a
+       sweep only where the first could not run it
+     - the settings of each sweep in the status files of the whole-library
+       run
+   * - O7
+     - ``.nodeset`` could change the operating point it starts from
+     - none found: NAND2xp33 R aged reached 0.58602 V on its inner node with
+       the found, a 0 V and a 0.7 V ``.nodeset``, and 0.58590 V with none;
+       the delay was 13.1171 ps against 13.1169 ps
+     - none
+     - none needed
+     - the reviewer's probe
+   * - O8
+     - Fresh and aged tables may come from different settings
+     - every vector of the 27 cells at ``tt`` was found with the first
+       setting; an aged sweep on another setting is compared with a fresh one
+       on the first
+     - minor
+     - the status file names the setting of every sweep that is not on the
+       first
+     - the status files of the whole-library run

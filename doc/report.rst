@@ -30,8 +30,12 @@ A bin holds its lower edge.
 
 The arc type of an item is read from the written libraries named in
 ``report.json``. A pin pair with one timing group and no ``when`` is
-single-state. Where the pair has ``when`` groups, an item whose name carries a
-condition after its edge counts as ``when`` and the others as default.
+single-state. signoff names a ``when`` item with its condition after the pins,
+as in ``AOI22xp33_ASAP7_75t_L/tt/delay/A1-Y@(A2&B1&!B2)/fall``. Such an item
+counts as ``when`` when its condition equals, over every input vector, the
+``when`` of one of the pair's timing groups, and fails the report otherwise.
+An item without a condition counts as default where the pair has ``when``
+groups, and fails the report where the pair has no group without one.
 
 The misses list every arcs item that failed, every cell whose status record
 says it was left out of its library, and every ``present`` item of the liberty
@@ -60,14 +64,13 @@ step of every later ``.ci/run`` writes the same tables to
 3 Whole library
 ===============
 
-Run J was ``make signoff-full`` in the working tree of commit ad1f8ed on the
-8-core machine: ``make lib`` built the five cells of the default library in R,
-L and SL at both corners, and ``signoff run signoff/kuvas_full.toml`` ended
-with ``SIGNOFF OPEN kuvas_full (not signed off): 4 passed; open: liberty``.
-Its arcs check passed 486 of 486 items, and the kit median error at ``tt`` was
-2.4032% over 10,120 entries. The open liberty items are the cells that are not
-characterised yet, each on ``signoff/pending``. The tables below were written
-from that output by ``make report NAME=kuvas_full`` with the report code of
-the commit that adds this file.
+Run R was ``make signoff-full`` in the working tree of commit ba079ed on the
+8-core machine (six cores): ``make lib`` built the nine cells of the default
+library in R, L and SL at both corners, and ``signoff run
+signoff/kuvas_full.toml`` ended with ``SIGNOFF OPEN kuvas_full (not signed
+off): 4 passed; open: liberty``. Its arcs check passed 2,238 of 2,238 items,
+and the kit median error at ``tt`` was 2.29%. The open liberty items are the
+``ss_aged`` and ``ff_aged`` corners of ``signoff/pending``. The tables below
+were written from that output by ``make report NAME=kuvas_full``.
 
 .. include:: report_full_tables.rst
