@@ -153,16 +153,18 @@ duty_on_shift     dVth_n of profiles/test_eol.toml is 0.0733599 V, the hand calc
 ================  ==============================================================================
 
 The shift figure of the CI sample, printed by ``make shift-check``, is given
-per flavour below.
+per flavour below from run S (a fresh clone of commit baa2115, with AOI22xp33
+in L and XNOR2xp5 in SL in the sample; run F read 7.73 in L and 6.60 in SL on
+the smaller sample). The faults check of run S passed 3 of 3 items as well.
 
 =======  =============  ==============
 Flavour  Median figure  Delay entries
 =======  =============  ==============
 R        8.23           814
-L        7.73           828
-SL       6.60           1,026
+L        8.12           3,182
+SL       6.63           1,478
 =======  =============  ==============
 
-The same run ended with ``SIGNOFF OPEN kuvas (not signed off): 6 passed;
+Both runs ended with ``SIGNOFF OPEN kuvas (not signed off): 6 passed;
 open: liberty; not applicable: spec, goals``, where the open items are the
 ``ss_aged`` and ``ff_aged`` corners of the pending list.

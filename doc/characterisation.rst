@@ -145,43 +145,81 @@ not kept in the project.
 2 Figures of the CI sample
 ==========================
 
-The figures below come from one ``bash .ci/run`` in a fresh clone of commit
-ab22e9e on an 8-core machine of the project, with an empty HOME. The CI sample
-is INVx1, NAND2xp33 and NOR2xp33 in R, L and SL, NAND3xp33 in R and INVx8 in SL,
-at ``tt`` and ``tt_aged`` with ``profiles/test_eol.toml``.
+The figures below come from run S, ``bash .ci/run`` in a fresh clone of commit
+baa2115 on the 8-core machine with CI=true and an empty HOME, and from run Q,
+the same for commit ba079ed held to two cores with ``taskset -c 0,1``. The two
+commits differ in documents and ``signoff/pending`` only. The CI sample is
+INVx1, NAND2xp33 and NOR2xp33 in R, L and SL, NAND3xp33 in R, AOI22xp33 in L,
+and INVx8 and XNOR2xp5 in SL, at ``tt`` and ``tt_aged`` with
+``profiles/test_eol.toml``, 35 sweeps a corner.
 
-=================================================  ==============  ============
-Figure                                             Value           Bound
-=================================================  ==============  ============
-kit median error at ``tt`` (signoff reference)     2.43%           25%
-arcs items of signoff passed                       342 of 342      all
-largest arcs error, table against ngspice          2.64%, 0.77 ps  5% or 2 ps
-shift figure, R                                    8.23            at least 4
-shift figure, L                                    7.73            at least 4
-shift figure, SL                                   6.60            at least 4
-step-halving study, largest change                 0.274%          0.5%
-characterisation, core-seconds                     1348            2,400
-transient points simulated                         11,808
-mean cost of one transient point                   112.9 ms        120 ms
-grid points per sweep after refinement             87
-points simulated per sweep, with midpoints         319
-peak memory of one ngspice process                 14 MB           200 MB
-whole ``.ci/run``, wall time on 8 cores            530 s           3,600 s
-whole ``.ci/run``, core-seconds                    1668            7,200
-=================================================  ==============  ============
+=================================================  ===============  ============
+Figure                                             Value            Bound
+=================================================  ===============  ============
+signoff verdict                                    OPEN             PASS
+kit median error at ``tt`` (signoff reference)     2.26%            25%
+arcs items of signoff passed                       674 of 674       all
+arcs items of AOI22xp33 L and XNOR2xp5 SL passed   320 of 320       all
+largest arcs error, table against ngspice          -3.28%, 0.31 ps  5% or 2 ps
+shift figure, R                                    8.23             at least 4
+shift figure, L                                    8.12             at least 4
+shift figure, SL                                   6.63             at least 4
+step-halving study, largest change                 0.276%           0.5%
+characterisation, core-seconds (run S)             2,705
+characterisation, core-seconds (run Q)             2,408
+transient points simulated                         21,128
+mean cost of one transient point (run S)           125.8 ms         120 ms
+mean cost of one transient point (run Q)           112.1 ms         120 ms
+grid points per sweep after refinement             84
+points simulated per sweep, with midpoints         311
+peak memory of one ngspice process                 14 MB            200 MB
+whole ``.ci/run`` on 8 cores (run S)               793 s            3,600 s
+whole ``.ci/run`` on 8 cores, core-seconds         3,321            7,200
+whole ``.ci/run`` on 2 cores (run Q)               1,566 s          3,600 s
+whole ``.ci/run`` on 2 cores, core-seconds         2,829            7,200
+=================================================  ===============  ============
 
-The same commit was run once more in a fresh clone held to two cores with
-``taskset -c 0,1``. That run took 949 s of wall time and 1562 core-seconds,
-with 1311 core-seconds of characterisation at 109.8 ms a point, and gave the
-same signoff verdict, shift figures and step-halving result.
+signoff's last line in both runs was ``SIGNOFF OPEN kuvas (not signed off):
+6 passed; open: liberty; not applicable: spec, goals``, the open items being
+the ``ss_aged`` and ``ff_aged`` corners of the pending list. The largest arcs
+error is the delay of XNOR2xp5 in SL from A with B high, rising, between grid
+points (9.23 against 9.54 ps). The mean cost of a point rose above the 120 ms
+goal in run S, where eight decks ran at once; section 12 of the plan gives 160
+to 360 ms for the new cells, and the points below cost 140 to 290 ms there.
 
-The shift figure is the median over the delay entries shared by the fresh and
-aged libraries of (aged - fresh) / max(0.05 aged, 2 ps), from
-``kuvas derate --figure``. The largest arcs error was read from the
-``table_ps`` and ``ngspice_ps`` of the arcs items in signoff's report of the
-same run. The cost of a point is the CPU time of the arc decks over their
-points, read by GNU time for each ngspice process while eight ran at once. The
-test profile gives dVth_n = 120.00 mV and dVth_p = 160.04 mV.
+Both runs printed 21,608 points, at 124.2 and 110.5 ms: ``kuvas costs`` still
+counted the 480 operating points of the truth-table decks, whose names had
+gained the setting, as transient points. The figures above were read again from
+the ``costs.json`` files of the two runs with the mended ``kuvas costs`` of the
+commit that adds them, whose test names such a deck. The points go as printed
+by ``kuvas costs`` in run S. Every cell ran its first
+round and one refinement round, except NAND2xp33, NOR2xp33 and NAND3xp33 in R
+aged, which needed no refinement.
+
+==========================  ======  ======  =======  ==========
+Cell                        Corner  Sweeps  Points   Core-sec.
+==========================  ======  ======  =======  ==========
+AOI22xp33_ASAP7_75t_L       tt      12      3,872    545.7
+AOI22xp33_ASAP7_75t_L       aged    12      3,616    618.4
+XNOR2xp5_ASAP7_75t_SL       tt      4       848      194.6
+XNOR2xp5_ASAP7_75t_SL       aged    4       984      285.7
+NAND3xp33_ASAP7_75t_R       tt      3       1,105    133.1
+NAND3xp33_ASAP7_75t_R       aged    3       507      60.1
+INVx8_ASAP7_75t_SL          tt      1       323      77.8
+INVx8_ASAP7_75t_SL          aged    1       391      122.0
+the other 9 cells           tt      15      5,117    346.0
+the other 9 cells           aged    15      4,365    321.9
+==========================  ======  ======  =======  ==========
+
+The two new cells take 1,644 of the 2,705 core-seconds. The truth-table,
+operating-point and capacitance decks take the rest that the table does not
+show. The shift figure is the median over the delay entries shared by the
+fresh and aged libraries of (aged - fresh) / max(0.05 aged, 2 ps), from
+``kuvas derate --figure``. The errors were read by ``kuvas report`` from the
+``table_ps`` and ``ngspice_ps`` of the arcs items in signoff's report of run
+S. The cost of a point is the CPU time of the arc decks over their points, read
+by GNU time for each ngspice process. The test profile gives dVth_n =
+120.00 mV and dVth_p = 160.04 mV.
 
 3 The whole default library
 ===========================

@@ -59,8 +59,8 @@ test) times their own factor.
 3 Figures
 =========
 
-The figures below come from run H, ``bash .ci/run`` in a fresh clone of commit
-419f39f with CI=true and an empty HOME on the 8-core machine, for the CI sample
+The figures below come from run S, ``bash .ci/run`` in a fresh clone of commit
+baa2115 with CI=true and an empty HOME on the 8-core machine, for the CI sample
 and the test profile (dVth_n 120.00 mV, dVth_p 160.04 mV). The ratios of each
 flavour are summarised below.
 
@@ -68,8 +68,8 @@ flavour are summarised below.
 Flavour  Least  Median  Largest  Entries  Entries < 40 ps  Largest increase < 40 ps
 =======  =====  ======  =======  =======  ===============  ========================
 R        1.424  1.746   3.083    499      315              89.36 ps
-L        1.386  1.658   2.716    431      397              76.85 ps
-SL       1.270  1.501   2.513    507      519              57.96 ps
+L        1.386  1.731   2.716    1,709    1,473            76.85 ps
+SL       1.270  1.506   2.513    680      798              57.96 ps
 =======  =====  ======  =======  =======  ===============  ========================
 
 In every flavour the largest ratios come from the slowest input slew
@@ -77,13 +77,18 @@ In every flavour the largest ratios come from the slowest input slew
 R at 320 ps and 0.36 fF. There the delay is mostly the time the input ramp
 takes to reach the shifted switching threshold. The per-cell factors therefore
 lie far above the median, and the derated decoder overstates ageing. The
-decoder's worst arrivals are given below, with the difference as run I (a
-fresh clone of commit ad1f8ed, the same arrivals) printed it.
+decoder's worst arrivals are given below.
 
-=======  ============  ============  ==========  ======  ==================================
-Flavour  Derated (ps)  Aged (ps)     Difference  Margin  Worst path, in both timings
-=======  ============  ============  ==========  ======  ==================================
-R        311.53        224.19        87.34 ps    +39.0%  address[1] to wordline[10]
-L        205.23        136.23        69.01 ps    +50.7%  address[0] to wordline[0]
-SL       156.90        103.21        53.69 ps    +52.0%  address[0] to wordline[0]
-=======  ============  ============  ==========  ======  ==================================
+=======  ============  =========  ==========  ======  ==========================================
+Flavour  Derated (ps)  Aged (ps)  Difference  Margin  Worst path, derated and aged
+=======  ============  =========  ==========  ======  ==========================================
+R        272.54        195.62     76.92 ps    +39.3%  address[1] to wordline[10], both
+L        194.25        128.80     65.46 ps    +50.8%  address[0], address[1] to wordline[0]
+SL       148.24        97.62      50.61 ps    +51.8%  address[0] to wordline[0], both
+=======  ============  =========  ==========  ======  ==========================================
+
+The arrivals fell from those of run H (311.53 and 224.19 ps in R) because the
+libraries no longer write ``rise_capacitance_range`` and
+``fall_capacitance_range``, whose upper ends OpenSTA took as the load of a
+late path (finding R10 of the design review), and because AOI22xp33 in L and
+XNOR2xp5 in SL joined the sample libraries that Yosys maps the decoder on.

@@ -23,7 +23,11 @@ library/kit        rows of ``models/reference.tt.csv``, (own - kit) / kit
 
 ``ngspice_ps`` holds the fastest and slowest value over the side states that
 signoff ran. A delay table must hold the slowest state, so a delay's error is
-taken against the slowest value. A slew's error is its distance outside that
+taken against the slowest value. An item of a ``when`` arc, which holds one side
+state, can carry two values as well: in run R (section 3), the ``when`` arc of
+MAJIxp5 in R aged from C with A low and B high read 36.84 and 38.88 ps between
+grid points. What signoff varies there is not known here, and the error is
+still taken against the larger value. A slew's error is its distance outside that
 range, and 0 inside it. Errors are signed, in percent of the ngspice or kit
 value, and counted in 1% bins from -10 to +10% with one open bin at each end.
 A bin holds its lower edge.
@@ -53,11 +57,9 @@ median of the absolute error as ``kuvas.report.read_reference`` reads it is
 2 CI sample
 ===========
 
-The tables below were written by ``kuvas report`` from the sign-off output of
-run I (a fresh clone of commit ad1f8ed, ``SIGNOFF OPEN``, arcs 342 of 342),
-with the report code of the commit that adds this file. The ``make report``
-step of every later ``.ci/run`` writes the same tables to
-``build/report/kuvas/tables.rst``.
+The tables below were written by ``make report`` in run S (a fresh clone of
+commit baa2115, ``SIGNOFF OPEN``, arcs 674 of 674) and copied from
+``build/report/kuvas/tables.rst`` of that run.
 
 .. include:: report_sample_tables.rst
 

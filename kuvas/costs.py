@@ -29,7 +29,7 @@ def summary(folder):
                           "points": record["points"], "core_s": core_s})
     if not decks:
         raise KuvasError(f"no costs.json under {folder}: nothing was simulated in this build")
-    arcs = [deck for deck in decks if "/capacitance/" not in deck["deck"] and not deck["deck"].endswith("/truth")]
+    arcs = [deck for deck in decks if deck["deck"].split("/")[1] not in ("capacitance", "truth")]
     points = sum(deck["points"] for deck in arcs)
     seconds = sum(deck["cpu_s"] for deck in arcs)
     return {"decks": len(decks), "core_seconds": sum(deck["cpu_s"] for deck in decks),

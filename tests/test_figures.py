@@ -160,7 +160,7 @@ def test_step_change_of_zero():
 def test_cost_summary_by_hand(tmp_path):
     folder = tmp_path / "cells" / "tt"
     folder.mkdir(parents=True)
-    decks = [{"deck": "X/truth", "cpu_s": 0.1, "peak_kb": 30000, "points": 2},
+    decks = [{"deck": "X/truth/plain", "cpu_s": 0.1, "peak_kb": 30000, "points": 2},
              {"deck": "X/capacitance/A", "cpu_s": 0.2, "peak_kb": 40000, "points": 1},
              {"deck": "X/A->Y/none", "cpu_s": 10.0, "peak_kb": 50000, "points": 100},
              {"deck": "X/A->Y/none", "cpu_s": 5.0, "peak_kb": 60000, "points": 20}]
