@@ -463,8 +463,9 @@ def characterise(cells, cache_root, run_root, costs):
 
         def progress(deck, cost):
             count[0] += 1
-            tally["points"] += deck.count
-            tally["core_s"] += cost["cpu_s"] if cost else 0.0
+            if cost:
+                tally["points"] += deck.count
+                tally["core_s"] += cost["cpu_s"]
             spent = "from the cache" if cost is None else f"{cost['cpu_s']:.1f} core-s"
             print(f"kuvas characterise {corner} {stage}: deck {count[0]} of {len(pairs)} done ({spent}), "
                   f"{tally['points']} points and {tally['core_s']:.1f} core-s simulated so far",

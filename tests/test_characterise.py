@@ -623,7 +623,9 @@ def test_progress_line_for_each_deck(real, tmp_path, capsys):
     again = prepared(real, "INVx1_ASAP7_75t_R")
     again.facts = cell.facts
     characterise.characterise([again], tmp_path / "cache", tmp_path / "run", [])
-    assert all("(from the cache)" in line for line in capsys.readouterr().err.splitlines())
+    lines = capsys.readouterr().err.splitlines()
+    assert all("(from the cache)" in line for line in lines)
+    assert lines[-1].endswith("done (from the cache), 0 points and 0.0 core-s simulated so far")
 
 
 # ---- real ngspice: the truth table's rail limit -------------------------------------
