@@ -374,7 +374,7 @@ covers each are listed below.
        the delay was 13.1171 ps against 13.1169 ps
      - none
      - none needed
-     - the reviewer's probe
+     - the probe of that review
    * - O8
      - Fresh and aged tables may come from different settings
      - every vector of the 27 cells at ``tt`` was found with the first
