@@ -6,6 +6,7 @@ import json
 import re
 import sys
 import time
+from collections import Counter
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -87,7 +88,6 @@ class Cell:
     pins:       dict = field(default_factory=dict)
     sweeps:     dict = field(default_factory=dict)    # (related, pin, side) -> {(slew, load): values}
     operating:  dict = field(default_factory=dict)    # input bits -> (setting, {"v(NODE)": volts}) of the truth table
-    settings:   dict = field(default_factory=dict)    # setting -> vectors whose operating point it gave
     points:     int = 0
     rounds:     int = 0                                # rounds of arc decks run, the first included
     retried:    dict = field(default_factory=lambda: {"arcs": 0, "capacitance": 0})   # points run again
@@ -146,7 +146,6 @@ def read_truth(cell, outcomes):
             cell.failures.append(f"no operating point at {vector} with any of {len(SETTINGS)} settings ({reasons})")
             return
         setting, point = found
-        cell.settings[setting] = cell.settings.get(setting, 0) + 1
         cell.operating[bits(vector, cell.inputs)] = (setting, {key: value for key, value in point.values.items()
                                                                if key.startswith("v(")})
         for pin in cell.outputs:
@@ -589,7 +588,7 @@ def command(args):
         target.unlink(missing_ok=True)
         record = {"cell": cell.name, "corner": args.corner, "ok": not cell.failures, "failures": cell.failures,
                   "points": cell.points, "sweeps": len(cell.sweeps), "rounds": cell.rounds,
-                  "operating_points": cell.settings, "retried_points": cell.retried,
+                  "operating_points": dict(Counter(setting for setting, _ in cell.operating.values())), "retried_points": cell.retried,
                   "settings": {" ".join(map(str, sweep)) if isinstance(sweep, tuple) else sweep: setting
                                for sweep, setting in cell.sweep_settings.items()}, "arcs": {arc.label: [len(arc.index_1), len(arc.index_2)] for arc in cell.arcs}}
         if not cell.failures:

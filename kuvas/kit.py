@@ -446,8 +446,7 @@ class KitReader:
             if arc[key] is None:
                 continue
             try:
-                function = reader(arc[key])
-                tables[key] = tuple(function(vector) for vector in logic.vectors(inputs))
+                tables[key] = logic.table(arc[key], inputs, reader)
             except KuvasError as error:
                 raise KuvasError(f"{where}: {key} {arc[key]!r}: {error}") from None
         if len(tables) == 1:

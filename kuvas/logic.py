@@ -89,8 +89,9 @@ def vectors(pins):
     return [dict(zip(pins, bits)) for bits in itertools.product((0, 1), repeat=len(pins))]
 
 
-def table(expression, pins):
-    function = parse(expression)
+def table(expression, pins, reader=None):
+    """The expression's output over vectors(pins); reader is parse (Liberty) unless given."""
+    function = (reader or parse)(expression)
     return tuple(function(vector) for vector in vectors(pins))
 
 

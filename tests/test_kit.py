@@ -347,6 +347,7 @@ def test_conditions_that_agree_read(tmp_path, monkeypatch, when, sdf_cond):
     ("B",    "B",       "names B, which is no input"),
     ("A",    "~A",      "differ in logic"),
     ("A",    None,      "when is given without sdf_cond"),
+    ("A",    "A && B",  "sdf_cond 'A && B': expression 'A && B' names B, which is no input"),
     (None,   "A",       "sdf_cond is given without when"),
 ])
 def test_garbled_condition_names_the_cell(tmp_path, monkeypatch, when, sdf_cond, words):
@@ -369,3 +370,10 @@ def test_state_dependent_arcs_of_the_kit(facts):
     assert [(arc["related_pin"], arc["timing_sense"], arc["when"], arc["sdf_cond"]) for arc in xnor] == [
         ("A", "positive_unate", "B", "B"), ("A", "negative_unate", "!B", "~B"),
         ("B", "positive_unate", "A", "A"), ("B", "negative_unate", "!A", "~A")]
+
+
+def test_related_pin_that_is_no_input(tmp_path, monkeypatch):
+    text = (CASES / "kit_small.lib").read_text().replace('related_pin : "A";', 'related_pin : "B";', 1)
+    library = fake_kit(tmp_path, monkeypatch, texts={family: text for family in kit.FAMILIES})
+    with pytest.raises(KuvasError, match="cell INVx1_ASAP7_75t_R: timing from B to Y: related_pin B is no input"):
+        kit.build_facts(library, ["INVx1_ASAP7_75t_R"])
