@@ -25,7 +25,7 @@ CELLS    := $(shell $(KUVAS) cells --set $(SET) --library $(LIBRARY))
 FLAVOURS := $(shell $(KUVAS) cells --set $(SET) --library $(LIBRARY) --flavours)
 endif
 
-.PHONY: libraries lib sample samples test signoff signoff-full map step-study shift-check extract derate report clean FORCE
+.PHONY: libraries lib sample samples test signoff signoff-full map path step-study shift-check extract derate report clean FORCE
 .DELETE_ON_ERROR:
 
 lib: $(PYTHON)
@@ -85,6 +85,13 @@ libraries: $(BUILD)/netlist/profile.stamp $(BUILD)/kit/facts.json \
 
 map: $(PYTHON)
 	sh synth/map.sh $(wildcard $(BUILD)/lib/*/*.lib)
+
+# The worst path of each written library, timed by OpenSTA on the decoder that
+# make map wrote, against a path deck of the same mapped design.
+path: $(PYTHON)
+	$(KUVAS) path --flavours $(FLAVOURS) --corners $(CORNERS) --lib $(BUILD)/lib --map $(BUILD)/map \
+	    --library $(LIBRARY) --facts $(BUILD)/kit/facts.json --netlists $(BUILD)/netlist \
+	    --cache $(BUILD)/cache/path --run $(BUILD)/run --out $(BUILD)/path
 
 step-study: $(PYTHON)
 	$(KUVAS) step-study --library $(LIBRARY) --facts $(BUILD)/kit/facts.json --netlists $(BUILD)/netlist \

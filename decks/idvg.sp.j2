@@ -11,7 +11,7 @@
 * each operating point falls back to gmin and source stepping.
 .option klu reltol=1e-6 vntol=1e-9 itl1=1000 itl6=500
 
-* Both benches share the gate source; a p device is swept with negative biases.
+* Both benches share the gate source; a p device is swept with mirrored biases.
 Vg  g 0 0
 Vdl dl 0 {{ sign * 0.1 }}
 Vds ds 0 {{ sign * vdd }}
@@ -19,7 +19,7 @@ X1 dl g 0 0 kuvas_device
 X2 ds g 0 0 kuvas_device
 
 .control
-dc Vg 0 {{ sign * vdd }} {{ sign * step }}
+dc Vg {{ sign * start }} {{ sign * vdd }} {{ sign * step }}
 let n = length(v(g))
 let k = 0
 while k < n

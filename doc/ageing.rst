@@ -70,7 +70,7 @@ exactly 1 leaves the netlist text as it was, so the cache still holds.
 ==============
 
 ``profiles/test_eol.toml`` is one segment of 10 years at 0.7 V, 25 C and duty
-factor 0.5, with A_n = 0.01247 V and A_p = 0.01663 V and the default
+factor 0.5, with A_n = 0.01559 V and A_p = 0.02078 V and the default
 exponents. The table below gives its shifts from the hand calculation in
 ``tests/test_ageing.py`` (decimal arithmetic at 30 digits) and from
 ``kuvas.ageing``, as asserted by
@@ -80,13 +80,25 @@ a relative 1e-9.
 =========  =====================  ================
 Shift      Hand calculation (V)   Written (mV)
 =========  =====================  ================
-dVth_n     0.120002492142661      120.00
-dVth_p     0.160035400507814      160.04
+dVth_n     0.150027173416526      150.03
+dVth_p     0.199972075920167      199.97
 =========  =====================  ================
 
 The aged library comment states the profile, the first twelve digits of its
 SHA-256 and both shifts, for example
-``profile test_eol sha256 70f12eb0b02e dVth_n 120.00 mV dVth_p 160.04 mV``.
+``profile test_eol sha256 <first twelve digits> dVth_n 150.03 mV dVth_p 199.97 mV``.
+
+The prefactors were first sized for 120 mV and 160 mV, four tolerances on the
+median delay entry. The decoder shift figure of section 4 then read 3.72 in
+SL (finding R12 of the design review), so both prefactors were scaled by
+1.25. A probe build of the aged CI sample at 150.00 mV and 200.04 mV, with the
+decoder mapped on it and timed by ``kuvas path`` against the whole-library
+fresh build, read figures of 6.34 in R, 5.37 in L and 4.71 in SL. A second
+probe at 180 mV and 240 mV read 7.35, 6.30 and 5.59. The smaller pair was
+taken, and both shifts stay well below VDD/2 = 350 mV. The whole prefactor is
+the shift divided by ``(0.5 t)^0.29 * 0.7^9`` = 238.474228 * 0.040353607 =
+9.62329528, so 0.150 V needs A_n = 0.01559 V (0.150027 V) and 0.200 V needs
+A_p = 0.02078 V (0.199972 V).
 
 Three further profiles in ``tests/cases/`` are checked against hand
 calculations in the same way. Each one covers a part of the model that the
@@ -111,6 +123,11 @@ fresh and aged libraries of a flavour share, the figure is
 ``kuvas derate --check`` (``make shift-check``) prints the median of each
 flavour and fails when one lies below 4. CI runs it on the CI sample.
 
+The decoder must move by four of its own tolerances as well. ``kuvas path``
+(``make path``, ``doc/path.rst``) times the aged library's worst path on both
+libraries through the same pins and edges and takes
+``(aged - fresh) / (0.1 aged)``, which must be at least 4 in every flavour.
+
 5 Planted faults
 ================
 
@@ -126,9 +143,9 @@ back. No fault rebuilds a library.
 ================  ==========================================  =====================================
 Fault             Patch                                       Caught on
 ================  ==========================================  =====================================
-p_sign_flipped    p-device source takes the n-device sign     source +0.160035 V against -0.160035 V
-n_m_exchanged     time and voltage exponents exchanged        dVth_n 6.81727e+71 V against 0.120002 V
-duty_on_shift     duty factor scales the prefactor            dVth_n 0.0733599 V against 0.120002 V
+p_sign_flipped    p-device source takes the n-device sign     source +0.199972 V against -0.199972 V
+n_m_exchanged     time and voltage exponents exchanged        dVth_n 8.52296e+71 V against 0.150027 V
+duty_on_shift     duty factor scales the prefactor            dVth_n 0.0917146 V against 0.150027 V
 ================  ==========================================  =====================================
 
 The duty factor of 0.5 makes the third fault visible, since it gives

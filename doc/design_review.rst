@@ -97,8 +97,8 @@ step that is not built yet, the row says so and the step stands on
        missing table is left out of its corner's library whole, and the merge
        names it
      - ``tests/test_characterise.py::test_failed_cell_is_left_out_whole`` and
-       ``::test_cell_file_missing_a_table_is_left_out``; the mapping check of
-       the decoder path belongs to ``decoder:path``
+       ``::test_cell_file_missing_a_table_is_left_out``;
+       ``tests/test_path.py::test_mapped_cell_the_library_lacks_fails``
    * - R7
      - Derate ratio blows up at small delays
      - 0.35 to 15.94 ps gives a ratio of 45
@@ -116,7 +116,7 @@ step that is not built yet, the row says so and the step stands on
        unsettled rails, never on warnings printed while the operating point is
        found
      - ``tests/test_engine.py::test_gmin_warnings_are_no_failure``; the
-       decoder path deck belongs to ``decoder:path``
+       decoder path deck reads its point through the same rule (R11)
    * - R9
      - Largest pin capacitance spends the path budget
      - STA was 8.6 to 9.3% above ngspice on the decoder path with the largest
@@ -127,8 +127,8 @@ step that is not built yet, the row says so and the step stands on
        (``kuvas.characterise.read_capacitance``); the ``_range`` attributes
        first written with the extremes are no longer written (R10)
      - ``tests/test_characterise.py::test_pin_capacitance_against_a_series_resistor``
-       (a second simulation of another kind); the path run belongs to
-       ``decoder:path``
+       (a second simulation of another kind); the decoder path check in CI
+       (R10)
 
 2 Minor findings
 ================
@@ -210,8 +210,7 @@ case that held for the plan is listed below with what covers it now.
 ==========================
 
 The findings below came from probes and a review of the changed plan after the
-first cells were built. Those whose step is built are listed with what covers
-them.
+first cells were built, each listed with what covers it.
 
 .. list-table::
    :header-rows: 1
@@ -223,6 +222,49 @@ them.
      - Severity
      - Fix
      - Covered by
+   * - R10
+     - OpenSTA times a late path with the upper end of
+       ``rise_capacitance_range`` and ``fall_capacitance_range``, so the mean
+       of R9 never reached STA
+     - a mapped three-stage path in R at ``tt`` read 2.00 fF of load from the
+       range maxima against 1.42 fF from the means and timed 63.75 ps against
+       59.20 ps in ngspice (+7.7%); over twelve worst paths of small mapped
+       designs the error was +2.3 to +10.5% with ranges and -2.6 to +4.2%
+       without
+     - serious
+     - no ``_range`` attribute is written; rise and fall capacitance stay the
+       mean over side states
+     - ``tests/test_path.py::test_opensta_times_the_sum_of_written_capacitances``
+       (the load OpenSTA reads for a rising and a falling net of three input
+       pins equals the sum of the written rise or fall capacitances); the
+       decoder path check of every flavour at both corners in CI (``make
+       path``, ``doc/path.rst``)
+   * - R11
+     - A ``.nodeset`` start does not bring an aged mapped design to its
+       operating point
+     - an aged mapped design of 21 cells in R failed gmin and source stepping
+       with ``.nodeset`` on every net
+     - serious
+     - the path deck gives every mapped net an ``.ic`` at its logic level,
+       starts with ``uic`` and starts the edge after 300 ps; a net more than
+       1% of VDD off its level before the edge or at the stop time clears the
+       pass flag
+     - the aged decoder path deck of every flavour in CI (``make path``);
+       ``tests/test_path.py::test_unsettled_deck_fails`` and
+       ``::test_deck_that_ends_without_its_value_fails``
+   * - R12
+     - The decoder shift figure failed in SL with the test profile, and it
+       compared two different paths
+     - SL aged worst path 97.62 ps timed at 61.33 ps on the fresh library
+       gives (97.62 - 61.33) / 9.76 = 3.72, below 4
+     - serious
+     - the figure is taken on the aged worst path timed on both libraries
+       through the same pins and edges; ``profiles/test_eol.toml`` is resized
+       to dVth_n = 150.03 mV and dVth_p = 199.97 mV (``doc/ageing.rst``)
+     - ``make path`` in CI, which fails below 4 in any flavour;
+       ``tests/test_path.py::test_shift_figure_hand_values`` and
+       ``::test_gate_on_the_shift_figure``;
+       ``tests/test_ageing.py::test_test_profile_shift_against_hand_calculation``
    * - R13
      - The plan's arc structure for AOI22xp33 and XNOR2xp5 contradicted the
        kit

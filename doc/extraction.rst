@@ -25,12 +25,16 @@ decks from ``decks/``.
 ==================  ============================================================
 Deck                Does
 ==================  ============================================================
-``idvg.sp.j2``      ID-VG sweeps at abs(VD) = 0.1 V and at VDD, VG from 0 to VDD
-                    in steps of 1 mV
+``idvg.sp.j2``      ID-VG sweeps at abs(VD) = 0.1 V and at VDD, VG from -150 mV
+                    to VDD in steps of 1 mV
 ``idpoint.sp.j2``   drain current at stated gate voltages, abs(VD) = 0.1 V
 ``idcc.sp.j2``      gate voltage at which an amplifier holds a stated drain
                     current at abs(VD) = 0.1 V
 ==================  ============================================================
+
+A p device is swept in mirror, from +150 mV to -VDD. The sweeps start below
+VG = 0 because the sub-threshold current of a profile state can lie below the
+fresh current at VG = 0 for the SLVT devices.
 
 The figures are defined as follows.
 

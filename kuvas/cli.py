@@ -16,6 +16,7 @@ STEPS = {
     "derate":       ("kuvas.derate",       "fresh-to-aged delay figures of the written libraries"),
     "step-study":   ("kuvas.stepstudy",    "step-halving study on a fixed sample of points"),
     "extract":      ("kuvas.extract",      "device threshold extraction: ELR, constant voltage and current"),
+    "path":         ("kuvas.path",         "decoder worst path: OpenSTA against a path deck"),
     "report":       ("kuvas.report",       "error histograms and misses of a sign-off run"),
     "cells":        ("kuvas.cells",        "list the cells of the default library or the CI sample"),
 }

@@ -18,6 +18,7 @@ from kuvas.rst import table as _table
 
 DEVICES      = ("nmos_rvt", "nmos_lvt", "nmos_slvt", "pmos_rvt", "pmos_lvt", "pmos_slvt")
 STEP         = 0.001       # V, gate step of the sweeps
+SWEEP_START  = -0.150      # V, first gate voltage of the sweeps, in the device's own sense
 VD_LIN       = 0.1         # V, drain bias of the linear sweep, the points and constant current
 SUB_OFFSET   = 0.035       # V below Vth0, recovery gate voltage on the sub-threshold side
 ABOVE_OFFSET = 0.130       # V above Vth0, recovery gate voltage above threshold
@@ -180,10 +181,18 @@ def figures(lin, sat):
 # ---- sweep assembly ----------------------------------------------------------
 
 def sweep_grid(vdd, step=STEP):
-    count = int(round(vdd / step)) + 1
-    if abs((count - 1) * step - vdd) > 1e-9:
-        raise KuvasError(f"VDD {vdd} V is not a whole number of {step} V steps")
-    return np.round(np.arange(count) * step, 9)
+    """Gate voltages of a sweep in the device's own sense, from SWEEP_START to VDD.
+
+    The sweeps start below VG = 0 because the sub-threshold current of a profile
+    state can lie below the fresh current at VG = 0, on the SLVT devices from a
+    shift of about 165 mV. Every fresh curve still rises monotonically from
+    -150 mV, and nmos_rvt has its leakage minimum near -200 mV.
+    """
+    first, last = int(round(SWEEP_START / step)), int(round(vdd / step))
+    for name, value, steps in (("sweep start", SWEEP_START, first), ("VDD", vdd, last)):
+        if abs(steps * step - value) > 1e-9:
+            raise KuvasError(f"{name} {value} V is not a whole number of {step} V steps")
+    return np.round(np.arange(first, last + 1) * step, 9)
 
 
 def curves_from_points(points, device, state, vdd, step=STEP):
@@ -210,8 +219,7 @@ def curves_from_points(points, device, state, vdd, step=STEP):
                              f"VDD has the wrong sign for a {polarity(device)} device")
         if not np.all(current > 0):
             first = vg[int(np.argmax(current <= 0))]
-            raise KuvasError(f"{where}: {bias} drain current is not positive at abs(VG) = "
-                             f"{first:.3f} V")
+            raise KuvasError(f"{where}: {bias} drain current is not positive at VG {first:.3f} V")
         curves.append(Curve(vg, current))
     return tuple(curves)
 
@@ -237,7 +245,7 @@ def sweep_deck(device, state, corner, model):
     return engine.render("idvg.sp.j2", f"{device}/{state.name}/sweep", ("vg", "id"), count, [model],
                          title=f"{device} {state.name}", model=model, temp=corner["temp"],
                          device=_device_text(device, state), sign=sign(device), vdd=corner["vdd"],
-                         step=STEP)
+                         start=SWEEP_START, step=STEP)
 
 
 def point_deck(device, state, corner, model, gates):

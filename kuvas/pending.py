@@ -8,8 +8,9 @@ from pathlib import Path
 
 from kuvas import KuvasError
 
-# signoff's checks whose items are accuracy figures: delays, slews and the kit median
-ACCURACY = ("arcs", "reference")
+# Checks whose items are accuracy figures: signoff's delays, slews and kit median,
+# and the project's timed decoder paths (decoder:path)
+ACCURACY = ("arcs", "reference", "path")
 ROW      = re.compile(r"^(\S+)\s+(\S.*)$")
 
 
@@ -33,7 +34,7 @@ def present_keys(text):
 
 
 def accuracy_rows(found):
-    """Rows whose key names an accuracy check of signoff, under any configuration name."""
+    """Rows whose key names an accuracy check, under any configuration or step name."""
     return [(key, reason) for key, reason in found if key.split(":")[1] in ACCURACY]
 
 

@@ -21,13 +21,13 @@ EOL   = ROOT / "profiles" / "test_eol.toml"
 #   t            = 10 * 365.25 * 86400             = 315576000 s
 #   (0.5 t)^0.29 = 157788000^0.29                  = 238.474228092796
 #   0.7^9                                          = 0.040353607
-#   dVth_n       = 0.01247 * 238.474228... * 0.04035... = 0.120002492142661 V
-#   dVth_p       = 0.01663 * 238.474228... * 0.04035... = 0.160035400507814 V
+#   dVth_n       = 0.01559 * 238.474228... * 0.04035... = 0.150027173416526 V
+#   dVth_p       = 0.02078 * 238.474228... * 0.04035... = 0.199972075920167 V
 # When A_n or A_p of the profile change, these literals change with them.
-EOL_A_N    = 0.01247
-EOL_A_P    = 0.01663
-EOL_DVTH_N = 0.120002492142661
-EOL_DVTH_P = 0.160035400507814
+EOL_A_N    = 0.01559
+EOL_A_P    = 0.02078
+EOL_DVTH_N = 0.150027173416526
+EOL_DVTH_P = 0.199972075920167
 # tests/cases/profile_base.toml keeps the first sizing, A_n = 0.00935 V and A_p = 0.0125 V:
 #   dVth_n       = 0.00935 * 238.474228... * 0.04035... = 0.0899778108687950 V
 #   dVth_p       = 0.0125  * 238.474228... * 0.04035... = 0.120291191001063 V
@@ -179,8 +179,8 @@ def test_describe():
     assert "\n" not in line
     assert "test_eol" in line
     assert profile.sha256[:12] in line
-    assert "120.00 mV" in line
-    assert "160.04 mV" in line
+    assert "150.03 mV" in line
+    assert "199.97 mV" in line
 
 
 # ---- segments, temperature and mobility ----------------------------------------
@@ -419,9 +419,9 @@ def test_mission_profile_over_half_supply_at_a_low_corner():
 
 # ---- half-supply limit -----------------------------------------------------------------
 
-# dVth_p of test_eol is 0.120291191 V, so the limit VDD/2 falls between 0.2405 and 0.2406 V
-JUST_ABOVE = {"vdd": 0.3201}
-JUST_BELOW = {"vdd": 0.3200}
+# dVth_p of test_eol is 0.199972076 V, so the limit VDD/2 falls between 0.3999 and 0.4000 V
+JUST_ABOVE = {"vdd": 0.4000}
+JUST_BELOW = {"vdd": 0.3999}
 
 
 def test_shift_just_under_half_supply():
@@ -436,14 +436,14 @@ def test_shift_just_over_half_supply(corners):
         ageing.check_corners(profile, corners)
     message = str(caught.value)
     assert str(EOL) in message
-    assert "dVth_p = 0.160035" in message
+    assert "dVth_p = 0.199972" in message
     assert "corner low" in message
 
 
 def test_half_supply_checks_n_as_well(tmp_path):
     # A_n and A_p exchanged, so now the n device holds the larger shift
-    profile = ageing.load_profile(variant(tmp_path, replace={"A_n": "0.01663", "A_p": "0.01247"}))
-    with pytest.raises(KuvasError, match="dVth_n = 0.160035"):
+    profile = ageing.load_profile(variant(tmp_path, replace={"A_n": "0.02078", "A_p": "0.01559"}))
+    with pytest.raises(KuvasError, match="dVth_n = 0.199972"):
         ageing.check_corners(profile, {"low": JUST_BELOW})
     ageing.check_corners(profile, {"low": JUST_ABOVE})
 

@@ -18,7 +18,8 @@ ROOT    = Path(__file__).resolve().parents[1]
 CASES   = ROOT / "tests" / "cases"
 LIBRARY = ROOT / "library.toml"
 EOL     = ROOT / "profiles" / "test_eol.toml"
-GRID    = np.round(np.arange(701) * 0.001, 9)
+GRID    = np.round(np.arange(-150, 701) * 0.001, 9)     # VG from -0.15 to 0.7 V
+ZERO    = 150                                           # index of VG = 0
 
 
 def curve(function):
@@ -120,7 +121,8 @@ def test_inversion_is_in_log_id():
     # ID = 1e-4 VG^2 and 1e-4 * 0.5005^2 between the samples 0.500 and 0.501:
     #   log ID: 0.5 + 0.001 * ln(1.001) / ln(1.002) = 0.500500249750291 V
     #   linear ID would give 0.5 + 0.001 * 0.00050025 / 0.001001 = 0.500499750 V
-    found = extract.gate_for_current(curve(lambda vg: 1e-4 * vg * vg + 1e-15), 1e-4 * 0.5005 ** 2 + 1e-15)
+    square = curve(lambda vg: 1e-4 * max(vg, 0) ** 2 + 1e-15)
+    found = extract.gate_for_current(square, 1e-4 * 0.5005 ** 2 + 1e-15)
     assert found == pytest.approx(0.500500249750291, abs=1e-10)
 
 
@@ -131,8 +133,9 @@ def test_inversion_in_the_last_interval():
 
 def test_inversion_on_a_sample_and_at_both_ends():
     fresh = curve(lambda vg: 1e-9 * 10 ** (vg / 0.06))
-    assert extract.gate_for_current(fresh, fresh.id[250]) == pytest.approx(0.25, abs=1e-12)
-    assert extract.gate_for_current(fresh, fresh.id[0]) == pytest.approx(0.0, abs=1e-12)
+    assert extract.gate_for_current(fresh, fresh.id[ZERO + 250]) == pytest.approx(0.25, abs=1e-12)
+    assert extract.gate_for_current(fresh, fresh.id[ZERO]) == pytest.approx(0.0, abs=1e-12)
+    assert extract.gate_for_current(fresh, fresh.id[0]) == pytest.approx(-0.15, abs=1e-12)
     assert extract.gate_for_current(fresh, fresh.id[-1]) == pytest.approx(0.7, abs=1e-12)
 
 
@@ -227,6 +230,17 @@ def test_study_shift_limits(shift, ok):
 
 # ---- sweep files -------------------------------------------------------------------
 
+def test_sweep_grid_from_start_to_vdd_in_whole_steps():
+    grid = extract.sweep_grid(0.7)
+    assert grid[0] == extract.SWEEP_START == -0.15
+    assert grid[ZERO] == 0 and grid[-1] == 0.7
+    assert len(grid) == 851
+    assert np.allclose(np.diff(grid), 0.001, rtol=0, atol=1e-12)
+    assert np.array_equal(grid, GRID)
+    with pytest.raises(KuvasError, match="VDD 0.7005 V is not a whole number"):
+        extract.sweep_grid(0.7005)
+
+
 def sweep_log(device, lin, sat, sign=1):
     """Log text of a sweep deck of the two curves, as ngspice prints it."""
     lines = []
@@ -253,22 +267,22 @@ def test_sweep_file_read_back():
 
 
 def test_garbled_sweep_file_fails():
-    text = sweep_log("nmos_rvt", LIN, SAT).replace("kuvas point 412 pass 1 vg=0.412 id=",
-                                                   "kuvas point 412 pass 1 vg=0.412 id=x")
+    text = sweep_log("nmos_rvt", LIN, SAT).replace("kuvas point 562 pass 1 vg=0.412 id=",
+                                                   "kuvas point 562 pass 1 vg=0.412 id=x")
     with pytest.raises(KuvasError, match=r"nmos_rvt fresh: lin sweep point at VG 0.412 V failed: id garbled"):
         extract.curves_from_points(parsed(text), "nmos_rvt", extract.FRESH, 0.7)
 
 
 def test_sweep_with_a_missing_point_fails():
     lines = sweep_log("nmos_rvt", LIN, SAT).splitlines()
-    text = "\n".join(line for line in lines if not line.startswith("kuvas point 900 "))
+    text = "\n".join(line for line in lines if not line.startswith("kuvas point 1200 "))
     with pytest.raises(KuvasError, match=r"sat sweep point at VG 0.199 V failed: no result line"):
         extract.curves_from_points(parsed(text), "nmos_rvt", extract.FRESH, 0.7)
 
 
 def test_sweep_of_wrong_length_fails():
     points = parsed(sweep_log("nmos_rvt", LIN, SAT))[:-1]
-    with pytest.raises(KuvasError, match="holds 1401 points, not 1402"):
+    with pytest.raises(KuvasError, match="holds 1701 points, not 1702"):
         extract.curves_from_points(points, "nmos_rvt", extract.FRESH, 0.7)
 
 
@@ -277,6 +291,18 @@ def test_sign_flipped_p_device_fails():
     with pytest.raises(KuvasError, match="pmos_rvt fresh: lin drain current .* has the wrong sign "
                                          "for a p device"):
         extract.curves_from_points(parsed(text), "pmos_rvt", extract.FRESH, 0.7)
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("kuvas point 1 pass 1 vg=-0.149 id=", "kuvas point 1 pass 1 vg=-0.149 id=-",
+     r"lin drain current is not positive at VG -0.149 V"),
+    ("kuvas point 851 pass 1 vg=-0.15 ", "kuvas point 851 pass 1 vg=0 ",
+     r"sat sweep point 0 lies at VG 0 V, not -0.150 V")])
+def test_sweep_point_not_positive_or_off_the_grid_fails(old, new, message):
+    text = sweep_log("nmos_rvt", LIN, SAT)
+    assert old in text
+    with pytest.raises(KuvasError, match=message):
+        extract.curves_from_points(parsed(text.replace(old, new)), "nmos_rvt", extract.FRESH, 0.7)
 
 
 # ---- device netlist -------------------------------------------------------------------
@@ -292,7 +318,7 @@ def test_aged_device_source_sign(device, value):
 
 # ==============================================================================
 # The study in ngspice: six devices, fresh, four shifts, the mobility case and the
-# test profile, about 25 core-seconds
+# test profile, about 28 core-seconds
 # ==============================================================================
 
 @pytest.fixture(scope="module")
@@ -414,10 +440,10 @@ def test_changed_shift_or_mobility_changes_the_deck_key():
 
 def test_inversion_miss_names_device_state_and_region(tmp_path):
     """A shift that leaves the fresh curve stops the study with a message naming where."""
-    # nmos_slvt: Vth0 201 mV, so the aged sub-threshold point of a 330 mV shift lies
-    # at -164 mV on the fresh curve, below its end at 0 V
-    states = [extract.FRESH, extract.State("shift 330 mV", 0.33, 0.33)]
-    with pytest.raises(KuvasError, match=r"device nmos_slvt shift 330 mV sub: log-ID inversion: .* "
+    # nmos_slvt: Vth0 201 mV, so the aged sub-threshold point of a 350 mV shift lies
+    # at -184 mV on the fresh curve, below its start at -150 mV
+    states = [extract.FRESH, extract.State("shift 350 mV", 0.35, 0.35)]
+    with pytest.raises(KuvasError, match=r"device nmos_slvt shift 350 mV sub: log-ID inversion: .* "
                                          r"lies outside the fresh curve"):
         extract.run_study(read_library(LIBRARY), states, devices=("nmos_slvt",),
                           cache=engine.Cache(tmp_path / "cache"), run_root=tmp_path / "run")

@@ -54,7 +54,7 @@ def test_older_profile_still_rebuilds_the_aged_netlist(tmp_path):
     build = tmp_path / "build"
     target = build / "netlist" / "tt_aged" / "INVx1_ASAP7_75t_R.sp"
     other = tmp_path / "other.toml"
-    other.write_text((ROOT / "profiles" / "test_eol.toml").read_text().replace("A_n  = 0.01247", "A_n  = 0.01000"))
+    other.write_text((ROOT / "profiles" / "test_eol.toml").read_text().replace("A_n  = 0.01559", "A_n  = 0.01000"))
     os.utime(other, (1.0e9, 1.0e9))
 
     def build_netlist(profile):

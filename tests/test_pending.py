@@ -18,7 +18,9 @@ def test_project_list_holds_no_accuracy_row():
 @pytest.mark.parametrize("key, code", [("kuvas:arcs:INVx1_ASAP7_75t_R/tt/delay/A-Y/fall", 1),
                                        ("kuvas_full:reference:tt/plain", 1), ("kuvas*:arcs", 1), ("kuvas:arcs", 1),
                                        ("kuvas:liberty:NAND3xp33_ASAP7_75t_R/tt_aged/present", 0),
-                                       ("decoder:path", 0), ("sample:arcsine_cell", 0), ("kuvas:logic:INVx1", 0)])
+                                       ("decoder:path", 1), ("decoder:path:SL/tt_aged", 1),
+                                       ("decoder:pathway", 0),
+                                       ("sample:arcsine_cell", 0), ("kuvas:logic:INVx1", 0)])
 def test_accuracy_rows_and_others(tmp_path, key, code):
     path = tmp_path / "pending"
     path.write_text(f"# a list\nkuvas:liberty:ss_aged/present  not built\n{key}  a reason\n")

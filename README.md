@@ -22,7 +22,9 @@ Both create the virtual environment on first use. While a library is built,
 decks done of that stage's total, and the points and core-seconds simulated so
 far. Other targets are
 `make sample` (the CI sample only), `make map` (the row decoder mapped by Yosys
-with every written library), `make shift-check` (the fresh-to-aged figure of
+with every written library), `make path` (the decoder's worst path of every
+written library, OpenSTA against a transistor-level path deck within 10%, and
+the decoder shift figure, `doc/path.rst`), `make shift-check` (the fresh-to-aged figure of
 each flavour, at least 4), `make extract` (the device threshold study of
 `doc/extraction.rst`), `make derate` (OpenSTA derate files of the aged corner,
 `doc/derate.rst`), `make signoff`, `make signoff-full` and `make report`
@@ -34,7 +36,7 @@ project and are found through `PATH`, `$PDK_ROOT` and `$FLOW_HOME`.
 | Tool          | Used for                                                          |
 |---------------|-------------------------------------------------------------------|
 | ngspice 45    | every simulation, with the kit's BSIM-CMG OSDI model              |
-| OpenSTA (sta) | the derate check of the mapped decoder                            |
+| OpenSTA (sta) | the decoder path check and the derate check of the mapped decoder |
 | tclsh         | running the derate check, which starts one OpenSTA per library    |
 | Yosys         | mapping `designs/decoder4to16.v` with each written library        |
 | `signoff`     | sign-off of the written libraries against fresh ngspice runs      |
@@ -61,7 +63,7 @@ while that list holds a row.
 | `kuvas/`             | the steps of the flow, from `kit` to `derate`                |
 | `tests/faults/`      | planted faults of the ageing model, applied by `signoff`     |
 | `designs/`, `synth/` | the row decoder and its Yosys mapping script                 |
-| `sta/`               | OpenSTA scripts of the derate check                          |
+| `sta/`               | OpenSTA scripts of the path and derate checks                |
 | `signoff/`           | sign-off configurations, locked limits and the pending list  |
 | `samples/`           | INVx1 R and XNOR2xp5 SL at `tt` and `tt_aged`, copied by `make samples` |
 | `doc/`               | design review and reports                                    |
