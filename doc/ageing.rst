@@ -154,9 +154,9 @@ The duty factor of 0.5 makes the third fault visible, since it gives
 6 Figures
 =========
 
-The figures below come from run F, ``bash .ci/run`` in a fresh clone of
-commit 01f2c30 with CI=true and an empty HOME on the 8-core machine (exit 0,
-500 s of wall time, 1,668 core-seconds).
+The figures below come from run V, ``bash .ci/run`` in a fresh clone of
+commit a60759d with CI=true and an empty HOME on two cores of the 8-core
+machine (exit 0, 2,202 s of wall time, 3,853 core-seconds).
 
 The faults check of ``signoff run signoff/kuvas.toml`` passed 3 of 3 items.
 Each patched copy made the test command exit with 1 and print the text below.
@@ -164,24 +164,24 @@ Each patched copy made the test command exit with 1 and print the text below.
 ================  ==============================================================================
 Fault             Printed by the test
 ================  ==============================================================================
-p_sign_flipped    (p device): gate source +0.160035 V, hand calculation -0.160035 V
-n_m_exchanged     dVth_n of profiles/test_eol.toml is 6.81727e+71 V, the hand calculation gives 0.120002 V
-duty_on_shift     dVth_n of profiles/test_eol.toml is 0.0733599 V, the hand calculation gives 0.120002 V
+p_sign_flipped    (p device): gate source +0.199972 V, hand calculation -0.199972 V
+n_m_exchanged     dVth_n of profiles/test_eol.toml is 8.52296e+71 V, the hand calculation gives 0.150027 V
+duty_on_shift     dVth_n of profiles/test_eol.toml is 0.0917146 V, the hand calculation gives 0.150027 V
 ================  ==============================================================================
 
-The shift figure of the CI sample, printed by ``make shift-check``, is given
-per flavour below from run S (a fresh clone of commit baa2115, with AOI22xp33
-in L and XNOR2xp5 in SL in the sample; run F read 7.73 in L and 6.60 in SL on
-the smaller sample). The faults check of run S passed 3 of 3 items as well.
+The shift figures of the CI sample are given per flavour below, the median
+over the delay entries from ``make shift-check`` and the decoder's aged worst
+path from ``make path``.
 
-=======  =============  ==============
-Flavour  Median figure  Delay entries
-=======  =============  ==============
-R        8.23           814
-L        8.12           3,182
-SL       6.63           1,478
-=======  =============  ==============
+=======  =============  ==============  ===============  ======================
+Flavour  Median figure  Delay entries   Decoder figure   Decoder, fresh to aged
+=======  =============  ==============  ===============  ======================
+R        10.14          784             6.34             92.65 to 253.26 ps
+L        9.95           2,616           5.37             72.65 to 156.88 ps
+SL       8.43           1,424           4.71             60.27 to 113.93 ps
+=======  =============  ==============  ===============  ======================
 
-Both runs ended with ``SIGNOFF OPEN kuvas (not signed off): 6 passed;
-open: liberty; not applicable: spec, goals``, where the open items are the
-``ss_aged`` and ``ff_aged`` corners of the pending list.
+With the first test profile (120.00 and 160.04 mV) run S read medians of
+8.23, 8.12 and 6.63. The run ended with ``SIGNOFF OPEN kuvas (not signed
+off): 6 passed; open: liberty; not applicable: spec, goals``, where the open
+items are the ``ss_aged`` and ``ff_aged`` corners of the pending list.

@@ -145,13 +145,12 @@ not kept in the project.
 2 Figures of the CI sample
 ==========================
 
-The figures below come from run S, ``bash .ci/run`` in a fresh clone of commit
-baa2115 on the 8-core machine with CI=true and an empty HOME, and from run Q,
-the same for commit ba079ed held to two cores with ``taskset -c 0,1``. The two
-commits differ in documents and ``signoff/pending`` only. The CI sample is
-INVx1, NAND2xp33 and NOR2xp33 in R, L and SL, NAND3xp33 in R, AOI22xp33 in L,
-and INVx8 and XNOR2xp5 in SL, at ``tt`` and ``tt_aged`` with
-``profiles/test_eol.toml``, 35 sweeps a corner.
+The figures below come from run V, ``bash .ci/run`` in a fresh clone of commit
+a60759d with CI=true and an empty HOME, held to two cores of the 8-core
+machine with ``taskset -c 0,1``. The CI sample is INVx1, NAND2xp33 and
+NOR2xp33 in R, L and SL, NAND3xp33 in R, AOI22xp33 in L, and INVx8 and
+XNOR2xp5 in SL, at ``tt`` and ``tt_aged`` with ``profiles/test_eol.toml``
+(dVth_n = 150.03 mV, dVth_p = 199.97 mV), 35 sweeps a corner.
 
 =================================================  ===============  ============
 Figure                                             Value            Bound
@@ -161,76 +160,71 @@ kit median error at ``tt`` (signoff reference)     2.26%            25%
 arcs items of signoff passed                       674 of 674       all
 arcs items of AOI22xp33 L and XNOR2xp5 SL passed   320 of 320       all
 largest arcs error, table against ngspice          -3.28%, 0.31 ps  5% or 2 ps
-shift figure, R                                    8.23             at least 4
-shift figure, L                                    8.12             at least 4
-shift figure, SL                                   6.63             at least 4
+shift figure, R                                    10.14            at least 4
+shift figure, L                                    9.95             at least 4
+shift figure, SL                                   8.43             at least 4
+decoder paths within the path deck                 6 of 6, +5.15%   10%
 step-halving study, largest change                 0.276%           0.5%
-characterisation, core-seconds (run S)             2,705
-characterisation, core-seconds (run Q)             2,408
-transient points simulated                         21,128
-mean cost of one transient point (run S)           125.8 ms         120 ms
-mean cost of one transient point (run Q)           112.1 ms         120 ms
-grid points per sweep after refinement             84
-points simulated per sweep, with midpoints         311
+characterisation, core-seconds                     3,161
+transient points simulated                         19,874
+mean cost of one transient point                   155.9 ms         120 ms
+grid points per sweep after refinement             78
+points simulated per sweep, with midpoints         297
 peak memory of one ngspice process                 14 MB            200 MB
-whole ``.ci/run`` on 8 cores (run S)               793 s            3,600 s
-whole ``.ci/run`` on 8 cores, core-seconds         3,321            7,200
-whole ``.ci/run`` on 2 cores (run Q)               1,566 s          3,600 s
-whole ``.ci/run`` on 2 cores, core-seconds         2,829            7,200
+whole ``.ci/run`` on 2 cores                       2,202 s          3,600 s
+whole ``.ci/run`` on 2 cores, core-seconds         3,853            7,200
 =================================================  ===============  ============
 
-signoff's last line in both runs was ``SIGNOFF OPEN kuvas (not signed off):
-6 passed; open: liberty; not applicable: spec, goals``, the open items being
-the ``ss_aged`` and ``ff_aged`` corners of the pending list. The largest arcs
-error is the delay of XNOR2xp5 in SL from A with B high, rising, between grid
-points (9.23 against 9.54 ps). The mean cost of a point rose above the 120 ms
-goal in run S, where eight decks ran at once; section 12 of the plan gives 160
-to 360 ms for the new cells, and the points below cost 140 to 290 ms there.
-
-Both runs printed 21,608 points, at 124.2 and 110.5 ms: ``kuvas costs`` still
-counted the 480 operating points of the truth-table decks, whose names had
-gained the setting, as transient points. The figures above were read again from
-the ``costs.json`` files of the two runs with the mended ``kuvas costs`` of the
-commit that adds them, whose test names such a deck. The points go as printed
-by ``kuvas costs`` in run S. Every cell ran its first
-round and one refinement round, except NAND2xp33, NOR2xp33 and NAND3xp33 in R
-aged, which needed no refinement.
+signoff's last line was ``SIGNOFF OPEN kuvas (not signed off): 6 passed; open:
+liberty; not applicable: spec, goals``, the open items being the ``ss_aged``
+and ``ff_aged`` corners of the pending list. The largest arcs error is the
+delay of XNOR2xp5 in SL from A with B high, rising, between grid points (9.23
+against 9.54 ps) at ``tt``, as in earlier runs. The mean cost of a point lies
+above the 120 ms goal. Section 12 of the plan gives 160 to 360 ms for
+AOI22xp33 and XNOR2xp5, and those two cells take 2,113 of the 3,161
+core-seconds here. The points go as printed by ``kuvas costs`` in run V.
 
 ==========================  ======  ======  =======  ==========
 Cell                        Corner  Sweeps  Points   Core-sec.
 ==========================  ======  ======  =======  ==========
-AOI22xp33_ASAP7_75t_L       tt      12      3,872    545.7
-AOI22xp33_ASAP7_75t_L       aged    12      3,616    618.4
-XNOR2xp5_ASAP7_75t_SL       tt      4       848      194.6
-XNOR2xp5_ASAP7_75t_SL       aged    4       984      285.7
-NAND3xp33_ASAP7_75t_R       tt      3       1,105    133.1
-NAND3xp33_ASAP7_75t_R       aged    3       507      60.1
-INVx8_ASAP7_75t_SL          tt      1       323      77.8
-INVx8_ASAP7_75t_SL          aged    1       391      122.0
-the other 9 cells           tt      15      5,117    346.0
-the other 9 cells           aged    15      4,365    321.9
+AOI22xp33_ASAP7_75t_L       tt      12      3,872    646.7
+AOI22xp33_ASAP7_75t_L       aged    12      2,852    1,007.6
+XNOR2xp5_ASAP7_75t_SL       tt      4       848      201.3
+XNOR2xp5_ASAP7_75t_SL       aged    4       968      257.7
+NAND3xp33_ASAP7_75t_R       tt      3       1,105    142.9
+NAND3xp33_ASAP7_75t_R       aged    3       507      52.6
+INVx8_ASAP7_75t_SL          tt      1       323      81.9
+INVx8_ASAP7_75t_SL          aged    1       357      105.8
+the other 9 cells           tt      15      5,117    370.3
+the other 9 cells           aged    15      3,925    294.3
 ==========================  ======  ======  =======  ==========
 
-The two new cells take 1,644 of the 2,705 core-seconds. The truth-table,
-operating-point and capacitance decks take the rest that the table does not
-show. The shift figure is the median over the delay entries shared by the
-fresh and aged libraries of (aged - fresh) / max(0.05 aged, 2 ps), from
-``kuvas derate --figure``. The errors were read by ``kuvas report`` from the
-``table_ps`` and ``ngspice_ps`` of the arcs items in signoff's report of run
-S. The cost of a point is the CPU time of the arc decks over their points, read
-by GNU time for each ngspice process. The test profile gives dVth_n =
-120.00 mV and dVth_p = 160.04 mV.
+AOI22xp33 in L aged costs 353 ms a point, against 167 ms at ``tt``. The
+truth-table, operating-point and capacitance decks take the rest of the
+core-seconds that the table does not show. The shift figure is the median over
+the delay entries shared by the fresh and aged libraries of (aged - fresh) /
+max(0.05 aged, 2 ps), from ``kuvas derate --check``. The errors were read by
+``kuvas report`` from the ``table_ps`` and ``ngspice_ps`` of the arcs items in
+signoff's report of run V. The cost of a point is the CPU time of the arc
+decks over their points, read by GNU time for each ngspice process.
+
+With the first test profile (120.00 and 160.04 mV), run Q, the same on two
+cores for commit ba079ed, took 1,566 s and 2,829 core-seconds, 2,408 of them
+in characterisation, and run S read shift figures of 8.23, 8.12 and 6.63. The
+arc decks of run V took 1,718 core-seconds at ``tt_aged`` against 1,443 at
+``tt``.
 
 3 The whole default library
 ===========================
 
-Run R was ``make signoff-full`` in the working tree of commit ba079ed on six
-cores of the 8-core machine (``taskset -c 2-7``), on the cache of the earlier
-builds of this issue, followed by one more ``signoff run
-signoff/kuvas_full.toml`` after the four cell rows had left
-``signoff/pending``. It is not part of CI. The default library holds the nine
-cells of the specification in R, L and SL, and all 27 were written at both
-corners, 216 sweeps in all.
+Run W rebuilt the aged corner of the whole library after the test profile was
+resized to dVth_n = 150.03 mV and dVth_p = 199.97 mV. It was ``make lib`` in
+the working tree of commit a60759d on the 8-core machine, on the cache of the
+earlier builds, so the fresh corner came from the cache, and then ``make
+signoff-full`` on six cores (``taskset -c 2-7``). It is not part of CI. The
+default library holds the nine cells of the specification in R, L and SL, and
+all 27 were written at both corners, 216 sweeps in all. The aged corner took
+5,997 core-seconds for 26,981 transient points.
 
 =======================================================  ===============  ============
 Figure                                                   Value            Bound
@@ -239,30 +233,36 @@ signoff verdict                                          OPEN             PASS
 arcs items of signoff passed                             2,238 of 2,238   all
 kit median error at ``tt``                               2.29%            25%
 largest error, single-state arcs                         -3.17%           5% or 2 ps
-largest error, ``when`` arcs                             -5.52%, 2.15 ps  5% or 2 ps
-largest error, default arcs                              -3.65%           5% or 2 ps
-shift figure, R (4,372 delay entries)                    8.50             at least 4
-shift figure, L (6,320 delay entries)                    8.02             at least 4
-shift figure, SL (6,690 delay entries)                   6.96             at least 4
-operating points found with ``plain``, of 336 vectors    320              none
-sweeps on a setting other than ``plain``, of 216         2                none
-capacitance states on a setting other than ``plain``     16               none
+largest error, ``when`` arcs                             -6.11%, 1.16 ps  5% or 2 ps
+largest error, default arcs                              -3.40%           5% or 2 ps
+shift figure, R (4,342 delay entries)                    10.54            at least 4
+shift figure, L (5,288 delay entries)                    9.80             at least 4
+shift figure, SL (6,438 delay entries)                   8.81             at least 4
+operating points found with ``plain``, of 336 vectors    314              none
+sweeps on a setting other than ``plain``, of 216         4                none
+capacitance states on a setting other than ``plain``     20               none
 =======================================================  ===============  ============
 
 The verdict is OPEN because the only failed items are the ``ss_aged`` and
 ``ff_aged`` corners of ``signoff/pending``. The errors are those of
 ``kuvas report``, a delay against the slowest value that signoff's ngspice run
-gave for the item (finding R15 of the design review). The largest lies on the
-``when`` arc of MAJIxp5 in R aged from C with A low and B high, rising, between
-grid points (30 ps, 0.54 fF): the table gives 36.73 ps, and signoff's ngspice
-gave 36.84 to 38.88 ps for that single side state, so signoff passed the item
-against its lower value. The largest on grid points is -5.42% (14.25 against
-15.07 ps, 0.82 ps), the slew of OAI21xp5 in R aged from B with A1 high and A2
-low. Both sweeps ran on the ``plain`` setting. The two sweeps on other settings
-are AOI22xp33 in R aged from A1 with A2 high and B1 and B2 low, and OAI21xp5
-in R aged from B with A1 and A2 high, both on ``rshunt 1e12``. The largest
-error of each cell kind and arc type, and the histograms, are in section 3 of
-``doc/report.rst``.
+gave for the item (finding R15 of the design review). The largest is the slew
+of the ``when`` arc of OAI21xp5 in R aged from B with A1 high and A2 low,
+rising, at 10 ps and 0.36 fF on grid points: the table gives 17.72 ps against
+18.88 ps. The largest delay error is again on the ``when`` arc of MAJIxp5 in R
+aged from C with A low and B high, -5.50% between grid points (45.09 ps
+against 45.27 to 47.71 ps), and -4.67% on grid points (54.08 against
+56.74 ps, 2.66 ps). The four sweeps on other settings are AOI22xp33 in L aged
+from A1 and from A2 with the other input of the pair high (``rshunt 1e12``),
+AOI22xp33 in R aged from B1 with B2 high (``reltol 1e-3``) and OAI21xp5 in R
+aged from B with A1 and A2 high (``rshunt 1e12``). Which vectors need another
+setting changed with the profile (finding O2 of the design review). The
+largest error of each cell kind and arc type, and the histograms, are in
+section 3 of ``doc/report.rst``.
+
+The figures of run R, the same build with the first test profile (120.00 and
+160.04 mV), were 2,238 of 2,238 arcs items, a kit median of 2.29%, a largest
+``when`` error of -5.52% (2.15 ps) and shift figures of 8.50, 8.02 and 6.96.
 
 4 Not run
 =========

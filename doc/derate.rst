@@ -31,8 +31,9 @@ negative-unate arc is therefore written under ``-fall``, that of a
 positive-unate arc under ``-rise``, and that of a non-unate arc under both.
 A probe of ``make derate`` on the CI sample libraries, run in the working tree
 with the factors filed by output edge and not kept, read decoder margins of
-24.0, 56.9 and 64.1% in R, L and SL, against 39.0, 50.7 and 52.0% in section
-3. The one-cell test of section 2 fails on such a file.
+24.0, 56.9 and 64.1% in R, L and SL, against 39.0, 50.7 and 52.0% with the
+factors filed by input edge, both with the first test profile. The one-cell
+test of section 2 fails on such a file.
 
 Only cells that both libraries hold are used. A cell that one of them lacks
 stops the step unless ``signoff/pending`` holds its ``present`` row at that
@@ -59,36 +60,41 @@ test) times their own factor.
 3 Figures
 =========
 
-The figures below come from run S, ``bash .ci/run`` in a fresh clone of commit
-baa2115 with CI=true and an empty HOME on the 8-core machine, for the CI sample
-and the test profile (dVth_n 120.00 mV, dVth_p 160.04 mV). The ratios of each
-flavour are summarised below.
+The figures below come from run V, ``bash .ci/run`` in a fresh clone of commit
+a60759d with CI=true and an empty HOME on two cores of the 8-core machine, for
+the CI sample and the resized test profile (dVth_n 150.03 mV, dVth_p
+199.97 mV). The ratios of each flavour are summarised below.
 
 =======  =====  ======  =======  =======  ===============  ========================
 Flavour  Least  Median  Largest  Entries  Entries < 40 ps  Largest increase < 40 ps
 =======  =====  ======  =======  =======  ===============  ========================
-R        1.424  1.746   3.083    499      315              89.36 ps
-L        1.386  1.731   2.716    1,709    1,473            76.85 ps
-SL       1.270  1.506   2.513    680      798              57.96 ps
+R        1.575  2.082   3.710    479      305              114.70 ps
+L        1.520  2.047   3.312    1,368    1,248            97.04 ps
+SL       1.381  1.734   3.091    632      792              81.29 ps
 =======  =====  ======  =======  =======  ===============  ========================
 
 In every flavour the largest ratios come from the slowest input slew
-(320 ps) at the smallest loads, for example 3.083 for cell_rise of NOR2xp33 in
-R at 320 ps and 0.36 fF. There the delay is mostly the time the input ramp
-takes to reach the shifted switching threshold. The per-cell factors therefore
-lie far above the median, and the derated decoder overstates ageing. The
-decoder's worst arrivals are given below.
+(320 ps) at light loads, for example 3.710 for cell_rise of NOR2xp33 in R from
+B at 320 ps and 0.36 fF (40.99 to 152.07 ps). There the delay is mostly the
+time the input ramp takes to reach the shifted switching threshold. The
+per-cell factors therefore lie far above the median, and the derated decoder
+overstates ageing. The decoder's worst arrivals are given below.
 
 =======  ============  =========  ==========  ======  ==========================================
 Flavour  Derated (ps)  Aged (ps)  Difference  Margin  Worst path, derated and aged
 =======  ============  =========  ==========  ======  ==========================================
-R        272.54        195.62     76.92 ps    +39.3%  address[1] to wordline[10], both
-L        194.25        128.80     65.46 ps    +50.8%  address[0], address[1] to wordline[0]
-SL       148.24        97.62      50.61 ps    +51.8%  address[0] to wordline[0], both
+R        325.70        255.67     70.04 ps    +27.4%  address[1] to wordline[10], both
+L        226.77        156.88     69.89 ps    +44.6%  address[0], address[1] to wordline[0]
+SL       175.78        113.93     61.84 ps    +54.3%  address[0], address[1] to wordline[0]
 =======  ============  =========  ==========  ======  ==========================================
 
-The arrivals fell from those of run H (311.53 and 224.19 ps in R) because the
-libraries no longer write ``rise_capacitance_range`` and
-``fall_capacitance_range``, whose upper ends OpenSTA took as the load of a
-late path (finding R10 of the design review), and because AOI22xp33 in L and
-XNOR2xp5 in SL joined the sample libraries that Yosys maps the decoder on.
+The aged arrival of R (255.67 ps) is that of the decoder mapped on the fresh
+library, which the derate check times, and differs from the 253.26 ps of the
+decoder mapped on the aged library in ``doc/path.rst``. With the first test
+profile (120.00 and 160.04 mV) run S read margins of +39.3, +50.8 and +51.8%,
+for aged arrivals of 195.62, 128.80 and 97.62 ps.
+
+Before the ``_range`` attributes were dropped (finding R10 of the design
+review), run H read 311.53 ps derated and 224.19 ps aged in R with the first
+test profile, because OpenSTA took the upper end of each range as the load of
+a late path.

@@ -34,7 +34,9 @@ Deck                Does
 
 A p device is swept in mirror, from +150 mV to -VDD. The sweeps start below
 VG = 0 because the sub-threshold current of a profile state can lie below the
-fresh current at VG = 0 for the SLVT devices.
+fresh current at VG = 0. Under the test profile that holds for pmos_slvt,
+whose aged current at its recovery gate voltage (Vth0 - 35 mV = 166 mV) is
+the fresh current near -34 mV.
 
 The figures are defined as follows.
 
@@ -78,16 +80,18 @@ method must return the applied shift within 2 mV, and abs(delta) must be at
 most 1%, in both regions. ``tests/test_extract.py::test_round_trip_gate``
 holds the bound and fails CI on a miss, and ``kuvas extract`` fails as well.
 Two further states are reported and not gated: a 50 mV shift with U0MULT 0.9,
-and the test profile ``profiles/test_eol.toml`` (dVth_n 120.00 mV, dVth_p
-160.04 mV).
+and the test profile ``profiles/test_eol.toml`` (dVth_n 150.03 mV, dVth_p
+199.97 mV).
 
 3 Figures
 =========
 
-The figures below come from run H, ``bash .ci/run`` in a fresh clone of commit
-419f39f with CI=true and an empty HOME on the 8-core machine (exit 0). Its
-``make extract`` step wrote ``build/extract/devices.csv``,
-``build/extract/roundtrip.csv`` and the tables of section 4.
+The figures below come from run V, ``bash .ci/run`` in a fresh clone of commit
+a60759d with CI=true and an empty HOME on two cores of the 8-core machine
+(exit 0). Its ``make extract`` step wrote ``build/extract/devices.csv``,
+``build/extract/roundtrip.csv`` and the tables of section 4. The gated rows and
+the mobility case read as they did in run H (commit 419f39f), before the
+sweeps started below VG = 0 and before the test profile was resized.
 
 The summary of the study is given below.
 
@@ -98,7 +102,7 @@ largest round-trip error, 48 results        0.0016 mV (nmos_slvt, 50 mV, above)
 largest abs(delta) of the round trip        0.0110% (pmos_rvt, 10 mV, above)
 mobility case, delta sub                    +0.59 to +1.27%
 mobility case, delta above                  +3.71 to +5.19%
-decks and cost of the study                 126 decks, 25.0 core-seconds
+decks and cost of the study                 126 decks, 29.1 core-seconds
 ==========================================  ==================================
 
 The fresh threshold voltage of each device is given below.
@@ -124,6 +128,6 @@ they were (``tests/test_extract.py::test_elr_moves_by_the_shift``).
 4 Tables
 ========
 
-The tables below were written by ``kuvas extract --tables`` in run H.
+The tables below were written by ``kuvas extract --tables`` in run V.
 
 .. include:: extraction_tables.rst

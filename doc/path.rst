@@ -65,6 +65,12 @@ ngspice steps gmin are not failures.
 Delays are taken between 50% crossings after the edge begins, and slews between
 10% and 90%, as the library's thresholds state.
 
+The step and the settling time were checked once on the aged R and SL paths of
+run W (section 6). Halving the largest step to 0.25 ps moved the path delays by
+0.003 and 0.004 ps (250.054 and 113.517 ps), and doubling the settling time to
+600 ps moved them by +0.185 and +0.007 ps (+0.07% and +0.01%). The script of
+that check was not kept.
+
 3 Shift figure
 ==============
 
@@ -111,3 +117,41 @@ kind: one single-cell deck per stage (``decks/arc.sp.j2``), driven at the
 stage's input slew from OpenSTA and loaded with the stage's load from OpenSTA,
 gives a sum of stage delays that must lie within 10% of the path deck. A
 swapped edge or a delay taken at twice its value moves that sum by far more.
+
+5 Figures of the CI sample
+==========================
+
+Run V was ``bash .ci/run`` in a fresh clone of commit a60759d with CI=true and
+an empty HOME, held to two cores of the 8-core machine with ``taskset -c 0,1``
+(exit 0, 2,202 s, 3,853 core-seconds). Its ``make path`` step checked the
+decoder on the CI sample libraries, where only R holds NAND3xp33. Every path
+lies within 5.2% of the path deck, and OpenSTA is above ngspice on all six.
+The largest error is +5.15% on the fresh SL path (66.49 against 63.23 ps).
+The stage decks lie within 5.2% of the path deck as well. The shift figures
+are 6.34 in R, 5.37 in L and 4.71 in SL.
+
+The fresh paths of L and SL run through NOR2xp33, NAND2xp33, INVx1, NAND2xp33
+and NOR2xp33 to a falling wordline. On them the first four stages of the deck
+are faster than OpenSTA by 0.1 to 1.8 ps, most in the first two, while the
+single-cell stage decks at OpenSTA's slews and loads agree with OpenSTA within
+0.1 ps. The difference therefore lies between a cell driving the input pins of
+its fanout in the mapped design and the same cell driving a lumped capacitance
+at a ramp, not in the tables. The tables
+below were written by that run's ``kuvas path`` and copied from
+``build/path/tables.rst``.
+
+.. include:: path_sample_tables.rst
+
+6 Figures of the whole library
+==============================
+
+Run W was ``make lib``, ``make map`` and ``make path`` in the working tree of
+commit a60759d, ``make lib`` on the 8 cores of the machine and the rest on six
+of them (``taskset -c 2-7``). The libraries hold the nine cells of the default
+library, so NAND3xp33 is in every flavour and the decoder maps to 44 cells in
+each. Every path lies within 2.3% of the path deck, and the stage decks
+within 1.7%. OpenSTA is above ngspice on all six paths. The shift figures
+are 6.34 in R, 5.62 in L and 4.90 in SL. The tables below were written by
+that run's ``kuvas path`` and copied from ``build/path/tables.rst``.
+
+.. include:: path_full_tables.rst

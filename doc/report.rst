@@ -24,8 +24,8 @@ library/kit        rows of ``models/reference.tt.csv``, (own - kit) / kit
 ``ngspice_ps`` holds the fastest and slowest value over the side states that
 signoff ran. A delay table must hold the slowest state, so a delay's error is
 taken against the slowest value. An item of a ``when`` arc, which holds one side
-state, can carry two values as well: in run R (section 3), the ``when`` arc of
-MAJIxp5 in R aged from C with A low and B high read 36.84 and 38.88 ps between
+state, can carry two values as well: in run W (section 3), the ``when`` arc of
+MAJIxp5 in R aged from C with A low and B high read 45.27 and 47.71 ps between
 grid points. What signoff varies there is not known here, and the error is
 still taken against the larger value. A slew's error is its distance outside that
 range, and 0 inside it. Errors are signed, in percent of the ngspice or kit
@@ -57,22 +57,22 @@ median of the absolute error as ``kuvas.report.read_reference`` reads it is
 2 CI sample
 ===========
 
-The tables below were written by ``make report`` in run S (a fresh clone of
-commit baa2115, ``SIGNOFF OPEN``, arcs 674 of 674) and copied from
-``build/report/kuvas/tables.rst`` of that run.
+The tables below were written by ``make report`` in run V (a fresh clone of
+commit a60759d on two cores, ``SIGNOFF OPEN``, arcs 674 of 674) and copied
+from ``build/report/kuvas/tables.rst`` of that run.
 
 .. include:: report_sample_tables.rst
 
 3 Whole library
 ===============
 
-Run R was ``make signoff-full`` in the working tree of commit ba079ed on the
-8-core machine (six cores): ``make lib`` built the nine cells of the default
-library in R, L and SL at both corners, and ``signoff run
-signoff/kuvas_full.toml`` ended with ``SIGNOFF OPEN kuvas_full (not signed
-off): 4 passed; open: liberty``. Its arcs check passed 2,238 of 2,238 items,
-and the kit median error at ``tt`` was 2.29%. The open liberty items are the
-``ss_aged`` and ``ff_aged`` corners of ``signoff/pending``. The tables below
-were written from that output by ``make report NAME=kuvas_full``.
+Run W was ``make signoff-full`` in the working tree of commit a60759d on the
+8-core machine (six cores), after ``make lib`` had built the nine cells of the
+default library in R, L and SL at both corners with the resized test profile.
+``signoff run signoff/kuvas_full.toml`` ended with ``SIGNOFF OPEN kuvas_full
+(not signed off): 4 passed; open: liberty``. Its arcs check passed 2,238 of
+2,238 items, and the kit median error at ``tt`` was 2.29%. The open liberty
+items are the ``ss_aged`` and ``ff_aged`` corners of ``signoff/pending``. The
+tables below were written from that output by ``make report NAME=kuvas_full``.
 
 .. include:: report_full_tables.rst

@@ -467,7 +467,7 @@ def read_path_point(point, path, time_unit, where):
 # ---- stage decks -------------------------------------------------------------
 
 def stage_decks(design, library, path, held, corner_name, corner, facts, netlists):
-    """[(Cell, Arc, deck)] of single-cell decks, one per stage, at the stage's input slew and load."""
+    """[(Cell, Arc)] of the single-cell decks, one per stage, with the side levels of its instance."""
     before_level = 0 if path.start_edge == "rise" else 1
     before = evaluate(design, library.cells, held | {path.start: before_level})
     instances = {instance.name: instance for instance in design.instances}
