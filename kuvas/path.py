@@ -370,9 +370,8 @@ def threshold(header, key, vdd):
 def path_deck(design, library, path, held, corner, netlists, setting="plain"):
     """The deck of the mapped design with the path's start driven and the other inputs held."""
     nets = path_nets(design, path)
-    before_level = 0 if path.start_edge == "rise" else 1
-    before = evaluate(design, library.cells, held | {path.start: before_level})
-    after = evaluate(design, library.cells, held | {path.start: 1 - before_level})
+    before, after = check_sensitised(design, library.cells, path, held)
+    before_level = before[design.net(path.start)]
     vdd, header = corner.vdd, library.header
     time_unit = characteristic_time(header)
 
@@ -468,8 +467,7 @@ def read_path_point(point, path, time_unit, where):
 
 def stage_decks(design, library, path, held, corner_name, corner, facts, netlists):
     """[(Cell, Arc)] of the single-cell decks, one per stage, with the side levels of its instance."""
-    before_level = 0 if path.start_edge == "rise" else 1
-    before = evaluate(design, library.cells, held | {path.start: before_level})
+    before, _ = check_sensitised(design, library.cells, path, held)
     instances = {instance.name: instance for instance in design.instances}
     jobs = []
     for stage in path.stages:

@@ -340,3 +340,13 @@ def test_path_deck_fails_on_an_open_cell_port(tmp_path):
              "NOR2xp33_ASAP7_75t_R": ["VSS", "VDD", "A", "B", "Y"]}
     with pytest.raises(KuvasError, match="port C of NAND2xp33_ASAP7_75t_R is not connected"):
         two_stage_deck(tmp_path, ports)
+
+
+def test_path_deck_refuses_levels_that_block_the_path(tmp_path):
+    design = path.read_mapped(CASES / "path_two_stage.v", FUNCTIONS)
+    library = path.LibraryFacts(tmp_path / "case.lib", FUNCTIONS, HEADER)
+    netlists = cell_netlists(tmp_path / "netlists", {"NAND2xp33_ASAP7_75t_R": ["VSS", "VDD", "A", "B", "Y"],
+                                                     "NOR2xp33_ASAP7_75t_R": ["VSS", "VDD", "A", "B", "Y"]})
+    with pytest.raises(KuvasError, match="u1/Y goes 1 to 1"):
+        path.path_deck(design, library, two_stage_path(), {"s1": 0, "s2": 1}, path.Corner("tt", "tt", 0.7, 25),
+                       netlists)
