@@ -583,7 +583,7 @@ def check_path(flavour, corner_name, library_toml, args, cache, facts):
     design = read_mapped(netlist, library.cells)
     path = run_sta(liberty, netlist, args.top)
     held = sensitise(design, library.cells, path)
-    where = f"{flavour} {corner_name}"
+    where = netlist.name
 
     def run(pairs):
         return engine.run_decks([(cache, deck) for _, deck in pairs], Path(args.run) / "path")
