@@ -14,6 +14,7 @@ from pathlib import Path
 from liberty.parser import parse_liberty
 
 from kuvas import KuvasError, characterise, engine, logic
+from kuvas.liberty import library_name
 from kuvas.library import read_library
 from kuvas.rst import table as rst_table
 
@@ -557,11 +558,11 @@ class Result:
 
 
 def library_file(folder, flavour, corner):
-    return Path(folder) / corner / f"asap7_kuvas_{flavour}_{corner}.lib"
+    return Path(folder) / corner / f"{library_name(flavour, corner)}.lib"
 
 
 def mapped_file(folder, flavour, corner):
-    return Path(folder) / f"asap7_kuvas_{flavour}_{corner}.v"
+    return Path(folder) / f"{library_name(flavour, corner)}.v"
 
 
 def add_arguments(parser):
