@@ -25,7 +25,7 @@ CELLS    := $(shell $(KUVAS) cells --set $(SET) --library $(LIBRARY))
 FLAVOURS := $(shell $(KUVAS) cells --set $(SET) --library $(LIBRARY) --flavours)
 endif
 
-.PHONY: libraries lib sample samples test signoff signoff-full map path step-study shift-check extract derate report clean FORCE
+.PHONY: libraries lib sample samples test signoff signoff-full map path step-study point-study midpoint-study shift-check extract derate report clean FORCE
 .DELETE_ON_ERROR:
 
 lib: $(PYTHON)
@@ -61,14 +61,15 @@ $(BUILD)/netlist/tt_aged/%.sp: $(BUILD)/netlist/profile.stamp kuvas/netlist.py k
 # the cache keeps the cost of that to the decks whose text changed.
 METHOD   := $(wildcard decks/*.j2) $(wildcard kuvas/*.py) $(LIBRARY)
 
-define corner_rules
-$(BUILD)/cells/$(1)/$(SET).done: $(BUILD)/kit/facts.json $(foreach cell,$(CELLS),$(BUILD)/netlist/$(1)/$(cell).sp) $(METHOD)
-	$(KUVAS) characterise --corner $(1) --cells $(CELLS) --library $(LIBRARY) --profile $(PROFILE) \
+# Every corner is characterised in one pool, so no core waits at the end of a corner.
+$(BUILD)/cells/$(SET).done: $(BUILD)/kit/facts.json $(foreach corner,$(CORNERS),$(foreach cell,$(CELLS),$(BUILD)/netlist/$(corner)/$(cell).sp)) $(METHOD)
+	$(KUVAS) characterise --corners $(CORNERS) --cells $(CELLS) --library $(LIBRARY) --profile $(PROFILE) \
 	    --facts $(BUILD)/kit/facts.json --netlists $(BUILD)/netlist --out $(BUILD)/cells \
 	    --cache $(BUILD)/cache --run $(BUILD)/run
-	touch $$@
+	touch $@
 
-$(foreach flavour,$(FLAVOURS),$(BUILD)/lib/$(1)/asap7_kuvas_$(flavour)_$(1).lib) &: $(BUILD)/cells/$(1)/$(SET).done
+define corner_rules
+$(foreach flavour,$(FLAVOURS),$(BUILD)/lib/$(1)/asap7_kuvas_$(flavour)_$(1).lib) &: $(BUILD)/cells/$(SET).done
 	$$(foreach flavour,$(FLAVOURS),$(KUVAS) merge --corner $(1) --flavour $$(flavour) \
 	    --cells $$(shell $(KUVAS) cells --set $(SET) --library $(LIBRARY) --flavour $$(flavour)) \
 	    --from $(BUILD)/cells --out $(BUILD)/lib \
@@ -96,6 +97,20 @@ path: $(PYTHON)
 step-study: $(PYTHON)
 	$(KUVAS) step-study --library $(LIBRARY) --facts $(BUILD)/kit/facts.json --netlists $(BUILD)/netlist \
 	    --out $(BUILD)/study/step.csv --cache $(BUILD)/cache/study --run $(BUILD)/run
+
+POINTS   := INVx1_ASAP7_75t_R NAND3xp33_ASAP7_75t_R AOI22xp33_ASAP7_75t_L
+point-study: $(PYTHON) $(BUILD)/kit/facts.json $(foreach corner,$(CORNERS),$(foreach cell,$(POINTS),$(BUILD)/netlist/$(corner)/$(cell).sp))
+	$(KUVAS) point-study --library $(LIBRARY) --facts $(BUILD)/kit/facts.json --netlists $(BUILD)/netlist \
+	    --out $(BUILD)/study/points.rst --cache $(BUILD)/cache/study --run $(BUILD)/run
+
+# The screen against every midpoint, on the CI sample and the cells of [study] in
+# library.toml: the old full midpoint sets, with the screen's choice kept beside them.
+STUDY    = $(if $(wildcard $(PYTHON)),$(shell $(KUVAS) cells --set midpoints --library $(LIBRARY)))
+midpoint-study: $(PYTHON) $(BUILD)/kit/facts.json $(foreach corner,$(CORNERS),$(foreach cell,$(STUDY),$(BUILD)/netlist/$(corner)/$(cell).sp))
+	$(KUVAS) characterise --midpoints all --corners $(CORNERS) --cells $(STUDY) --library $(LIBRARY) \
+	    --profile $(PROFILE) --facts $(BUILD)/kit/facts.json --netlists $(BUILD)/netlist \
+	    --out $(BUILD)/study/midpoints --cache $(BUILD)/cache/midpoints --run $(BUILD)/run
+	$(KUVAS) midpoint-study --cells $(BUILD)/study/midpoints --out $(BUILD)/study/midpoints.rst --run "$(RUN)"
 
 extract: $(PYTHON)
 	$(KUVAS) extract --library $(LIBRARY) --profile $(PROFILE) --out $(BUILD)/extract \

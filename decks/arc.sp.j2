@@ -54,6 +54,15 @@ while k < {{ count }}
     let tolerance = max(1e-12, 1e-6 * load * {{ vdd }} / (ramp + window))
     option abstol = $&tolerance
     tran 1e-13 $&stop 0 $&step
+{% if measure %}
+    rusage totiter traniter tranpoints accept rejected
+    let timepoints = length(time)
+    let before = mean(time lt {{ t1 }}) * timepoints
+    let first_steps = mean((time ge {{ t1 }}) & (time lt t2)) * timepoints
+    let first_quiet = mean((time ge ({{ t1 }} + ramp)) & (time lt t2) & (abs(v(out) - {{ first_rail }}) le 0.01 * {{ vdd }})) * timepoints
+    let second_quiet = mean((time ge (t2 + ramp)) & (abs(v(out) - {{ last_rail }}) le 0.01 * {{ vdd }})) * timepoints
+    echo "kuvas cost $&k try $&tries timepoints $&timepoints before $&before first $&first_steps first_quiet $&first_quiet second_quiet $&second_quiet"
+{% endif %}
     meas tran first find v(out) at=$&t2
     let last = v(out)[length(time) - 1]
     let settled = abs(first - {{ first_rail }}) <= 0.01 * {{ vdd }} & abs(last - {{ last_rail }}) <= 0.01 * {{ vdd }}

@@ -29,11 +29,14 @@ def cell_set(library, name):
         return [(base, flavour) for flavour in library["flavours"] for base in library["library"]["cells"]]
     if name == "sample":
         return [tuple(pair) for pair in library["sample"]["cells"]]
-    raise KuvasError(f"cell set {name} is neither library nor sample")
+    if name == "midpoints":
+        pairs = [tuple(pair) for pair in library["sample"]["cells"] + library.get("study", {}).get("cells", [])]
+        return list(dict.fromkeys(pairs))
+    raise KuvasError(f"cell set {name} is not library, sample or midpoints")
 
 
 def add_arguments(parser):
-    parser.add_argument("--set", dest="which", default="library", help="library or sample")
+    parser.add_argument("--set", dest="which", default="library", help="library, sample or midpoints")
     parser.add_argument("--flavour", default=None)
     parser.add_argument("--flavours", action="store_true", help="print the flavours the set holds")
     parser.add_argument("--library", default="library.toml")

@@ -10,15 +10,13 @@ from collections import Counter
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from kuvas import KuvasError, engine, liberty, logic
-from kuvas.interp import bilinear
+from kuvas import KuvasError, engine, liberty, logic, refine
 from kuvas.library import read_library
 from kuvas.liberty import TABLES
 
-TOLERANCE_PCT  = 2.0       # refinement: bilinear against a simulated midpoint
-TOLERANCE_PS   = 0.8
 MOST_POINTS    = 15        # on one axis
-MOST_ROUNDS    = 6
+MOST_ROUNDS    = 6         # refinement steps, each growing the indices once
+MIDPOINTS      = ("screen", "all")
 START          = 10e-12    # first input edge
 ARC_VALUES     = ("delay_first", "delay_second", "slew_first", "slew_second", "window")
 
@@ -92,6 +90,7 @@ class Cell:
     rounds:     int = 0                                # rounds of arc decks run, the first included
     retried:    dict = field(default_factory=lambda: {"arcs": 0, "capacitance": 0})   # points run again
     sweep_settings: dict = field(default_factory=dict) # sweep -> setting, where not the first
+    midpoints:  dict = field(default_factory=lambda: {"candidates": 0, "screened": 0, "missed": 0, "skipped": []})
 
     @property
     def inputs(self):
@@ -123,7 +122,7 @@ def truth_decks(cell):
     vectors = [sorted((pin, f"{cell.vdd * level:g}") for pin, level in vector.items())
                for vector in logic.vectors(cell.inputs)]
     names = [f"out_{pin}" for pin in cell.outputs]
-    return [engine.render("truth.sp.j2", f"{cell.name}/truth/{setting}", names, len(vectors),
+    return [engine.render("truth.sp.j2", f"{cell.corner}/{cell.name}/truth/{setting}", names, len(vectors),
                           [cell.netlist, cell.model], nodes=True, setting=setting, options=options, ports=ports,
                           inputs=cell.inputs, outputs=cell.outputs, vectors=vectors, **cell.common())
             for setting, options in SETTINGS]
@@ -206,6 +205,7 @@ class Arc:
     simulated:  dict = field(default_factory=dict) # state number -> {(slew, load): values}
     failed:     str = ""
     done:       bool = False
+    steps:      int = 0                            # times the indices grew
 
     @property
     def label(self):
@@ -241,7 +241,7 @@ def plan_arcs(cell):
         cell.arcs.append(arc)
 
 
-def arc_deck(cell, arc, number, points, divisions=50, setting="plain"):
+def arc_deck(cell, arc, number, points, divisions=50, setting="plain", measure=False):
     """The deck of one side state of an arc at the given points, from that state's operating
     point, with simulator setting `setting`."""
     side, rises = arc.states[number]
@@ -260,13 +260,13 @@ def arc_deck(cell, arc, number, points, divisions=50, setting="plain"):
     side_text = " ".join(f"{pin}={level}" for pin, level in sorted(side.items())) or "none"
     options = {"options": dict(SETTINGS)[setting], "nodeset": nodeset(cell, side | {arc.related: 0}, {arc.pin: "out"})}
     return engine.render(
-        "arc.sp.j2", f"{cell.name}/{arc.related}->{arc.pin}/{side_text}", ARC_VALUES, len(points), [cell.netlist, cell.model],
+        "arc.sp.j2", f"{cell.corner}/{cell.name}/{arc.related}->{arc.pin}/{side_text}", ARC_VALUES, len(points), [cell.netlist, cell.model],
         related=arc.related, output=arc.pin, side_text=side_text, side=levels, ports=ports, slews=slews,
         loads=loads, t1=engine.spice_number(START), resistance=f"{cell.resistance():g}", divisions=divisions,
         first_rail=cell.vdd if rises else 0, last_rail=0 if rises else cell.vdd,
         vin_mid=cell.threshold("input_threshold_pct_rise"), vout_mid=cell.threshold(f"output_threshold_pct_{first}"),
         first_edge=first, second_edge=second, first_from=span(first)[0], first_to=span(first)[1],
-        second_from=span(second)[0], second_to=span(second)[1], **options, **cell.common())
+        second_from=span(second)[0], second_to=span(second)[1], measure=measure, **options, **cell.common())
 
 
 def tables_of(arc, number, values):
@@ -301,66 +301,161 @@ def cell_model(cell):
 
 # ---- refinement --------------------------------------------------------------
 
-def key(value):
-    return round(value, 6)
+def floor(cell):
+    """The 0.8 ps floor of the interpolation bound in the cell's time unit."""
+    return refine.TOLERANCE_PS * 1e-12 / cell.time
 
 
-def midpoints(index):
-    return [key((a + b) / 2) for a, b in zip(index, index[1:])]
+def grid(arc):
+    return [(x, y) for x in arc.index_1 for y in arc.index_2]
 
 
-def candidates(arc):
-    xs, ys = arc.index_1, arc.index_2
-    wide_x, wide_y = sorted(set(xs) | set(midpoints(xs))), sorted(set(ys) | set(midpoints(ys)))
-    grid = {(x, y) for x in xs for y in ys}
-    return [(x, y) for x in wide_x for y in wide_y if (x, y) not in grid]
+def everywhere(arc, point):
+    return all(point in store for store in arc.simulated.values())
 
 
 def arc_tables(arc, cell):
     """The four tables of an arc on its present grid, the slowest state at each point."""
-    grid = [[worst(arc, cell, (x, y)) for y in arc.index_2] for x in arc.index_1]
-    return {table: [[entry[table] for entry in row] for row in grid] for table in TABLES}
+    rows = [[worst(arc, cell, (x, y)) for y in arc.index_2] for x in arc.index_1]
+    return {table: [[entry[table] for entry in row] for row in rows] for table in TABLES}
 
 
 def misses(arc, cell):
-    """Midpoints where bilinear interpolation on the present grid misses the simulation."""
-    xs, ys = arc.index_1, arc.index_2
-    tables = arc_tables(arc, cell)
-    missed = []
-    for x, y in candidates(arc):
-        simulated = worst(arc, cell, (x, y))
-        for table in TABLES:
-            guess = bilinear(xs, ys, tables[table], x, y)
-            error = abs(guess - simulated[table])
-            if error > max(TOLERANCE_PCT / 100 * abs(simulated[table]), TOLERANCE_PS * 1e-12 / cell.time):
-                missed.append((x, y, table, error))
-    return missed
+    """Simulated candidates where bilinear interpolation on the present grid misses."""
+    simulated = {point: worst(arc, cell, point) for point in refine.candidates(arc.index_1, arc.index_2)
+                 if everywhere(arc, point)}
+    return refine.misses(arc.index_1, arc.index_2, arc_tables(arc, cell), simulated, floor(cell))
 
 
-def wanted(arc, round_number):
-    points = [(x, y) for x in arc.index_1 for y in arc.index_2] if round_number == 0 else []
-    points += candidates(arc)
-    return points
+def wanted(arc, cell, midpoints="screen"):
+    """Points the arc needs next: the grid where it is not simulated, then the candidates that
+    the screen picks; with midpoints "all", the grid and every candidate at once."""
+    missing = [point for point in grid(arc) if not everywhere(arc, point)]
+    if midpoints == "all":
+        return missing + [point for point in refine.candidates(arc.index_1, arc.index_2) if not everywhere(arc, point)]
+    if missing:
+        return missing
+    return [point for point in refine.screen(arc.index_1, arc.index_2, arc_tables(arc, cell), floor(cell))
+            if not everywhere(arc, point)]
 
 
-def refine(cell, arc):
-    """Grow the arc's indices at missed midpoints. Returns True when every midpoint holds."""
+def grow(cell, arc, midpoints="screen"):
+    """Grow the arc's indices at simulated candidates that miss. Returns True when the arc is
+    done: its grid simulated, no simulated candidate missing and nothing more wanted.
+
+    With midpoints "all" every candidate is simulated, and the misses that the screen would
+    not have simulated are kept in cell.midpoints for the study."""
+    if any(not everywhere(arc, point) for point in grid(arc)):
+        return False
     missed = misses(arc, cell)
+    record = cell.midpoints
+    if midpoints == "all":
+        screened = set(refine.screen(arc.index_1, arc.index_2, arc_tables(arc, cell), floor(cell)))
+        record["candidates"] += len(refine.candidates(arc.index_1, arc.index_2))
+        record["screened"] += len(screened)
+        record["missed"] += len({(x, y) for x, y, _, _ in missed})
+        record["skipped"] += [
+            {"arc": arc.label, "slew": x, "load": y, "table": table, "error_ps": error * cell.time / 1e-12,
+             "error_pct": 100 * error / abs(worst(arc, cell, (x, y))[table])}
+            for x, y, table, error in missed if (x, y) not in screened]
     if not missed:
-        return True
+        return not wanted(arc, cell, midpoints)
     xs, ys = set(arc.index_1), set(arc.index_2)
     for x, y, _, _ in missed:
         if x not in arc.index_1:
             xs.add(x)
         if y not in arc.index_2:
             ys.add(y)
+    worst_miss = max(missed, key=lambda miss: miss[3])
+    where = f"at slew {worst_miss[0]} load {worst_miss[1]}"
     if len(xs) > MOST_POINTS or len(ys) > MOST_POINTS:
-        worst_miss = max(missed, key=lambda miss: miss[3])
-        arc.failed = (f"{arc.label} {worst_miss[2]} misses by {worst_miss[3]:.2f} ps at slew {worst_miss[0]} "
-                      f"load {worst_miss[1]} with {MOST_POINTS} points on an axis")
+        arc.failed = (f"{arc.label} {worst_miss[2]} misses by {worst_miss[3]:.2f} ps {where} "
+                      f"with {MOST_POINTS} points on an axis")
+        return True
+    arc.steps += 1
+    if arc.steps > MOST_ROUNDS:
+        arc.failed = (f"{arc.label} {worst_miss[2]} misses by {worst_miss[3]:.2f} ps {where} "
+                      f"after {MOST_ROUNDS} refinement rounds")
         return True
     arc.index_1, arc.index_2 = sorted(xs), sorted(ys)
     return False
+
+
+def sweep_groups(cell):
+    """The cell's arcs in groups that share their sweeps, each group refined on its own."""
+    groups = []
+    for arc in cell.arcs:
+        stores = {id(store) for store in arc.simulated.values()}
+        joined = [group for group in groups if stores & group[0]]
+        merged = (set(stores), [arc])
+        for group in joined:
+            groups.remove(group)
+            merged = (merged[0] | group[0], group[1] + merged[1])
+        groups.append(merged)
+    return [sorted(arcs, key=cell.arcs.index) for _, arcs in groups]
+
+
+def refinement(cell, arcs, midpoints="screen"):
+    """The rounds of one group of arcs: a flow that yields [(cell, deck)] and takes back their
+    results. One deck per sweep and round holds the points that every arc of it still wants."""
+    for round_number in range(3 * MOST_ROUNDS + 3):
+        live = [arc for arc in arcs if not arc.failed and not arc.done]
+        if not live:
+            return
+        wants = {}
+        for arc in live:
+            points = wanted(arc, cell, midpoints)
+            for number, (side, _) in enumerate(arc.states):
+                entry = wants.setdefault(sweep_key(arc.related, arc.pin, side), (arc, number, {}))
+                entry[2].update((point, None) for point in points if point not in arc.simulated[number])
+        # A sweep that ngspice could not run at some point goes again, whole, with the next setting,
+        # so that every table of a side state comes from one setting.
+        todo = [(arc, number, list(points)) for arc, number, points in wants.values() if points]
+        failed = {}
+        while todo:
+            jobs = []
+            for arc, number, points in todo:
+                sweep = sweep_key(arc.related, arc.pin, arc.states[number][0])
+                setting = cell.sweep_settings.get(sweep, "plain")
+                jobs.append((arc, number, points, sweep, setting, arc_deck(cell, arc, number, points, setting=setting)))
+            results = yield [(cell, deck) for *_, deck in jobs]
+            todo = []
+            for arc, number, points, sweep, setting, deck in jobs:
+                cell.points += len(points)
+                cell.rounds = max(cell.rounds, round_number + 1)
+                outcomes = list(zip(points, results[deck.key]))
+                store = arc.simulated[number]
+                later = later_setting(setting)
+                if later and any(not outcome.ok and simulator_failure(outcome.reason) for _, outcome in outcomes):
+                    cell.sweep_settings[sweep] = later
+                    again = list(store) + [point for point in points if point not in store]
+                    store.clear()
+                    cell.retried["arcs"] += len(again)
+                    todo.append((arc, number, again))
+                    continue
+                for point, outcome in outcomes:
+                    if not outcome.ok:
+                        failed.setdefault(id(store), f"{arc.related}->{arc.pin} state {arc.states[number][0]} "
+                                                     f"at slew {point[0]} load {point[1]} ({setting}): {outcome.reason}")
+                    store[point] = outcome.values
+        for arc in live:
+            reasons = [failed[id(store)] for store in arc.simulated.values() if id(store) in failed]
+            if reasons:
+                arc.failed = f"{arc.label}: {reasons[0]}"
+                continue
+            arc.done = grow(cell, arc, midpoints)
+    for arc in arcs:
+        if not arc.done and not arc.failed:
+            arc.failed = f"{arc.label} still wants points after {3 * MOST_ROUNDS + 3} rounds"
+
+
+def entries(cell):
+    """Written entries of every sweep: the grid points of the tables that hold its state."""
+    held = {}
+    for arc in cell.arcs:
+        for store in arc.simulated.values():
+            held.setdefault(id(store), set()).update(grid(arc))
+    return sum(len(points) for points in held.values())
 
 
 # ---- pin capacitance ---------------------------------------------------------
@@ -381,23 +476,24 @@ def capacitance_deck(cell, pin, side, setting="plain"):
     options = dict(SETTINGS)[setting]
     pairs = nodeset(cell, side | {pin: 0}, {out: f"out_{out}" for out in cell.outputs})
     return engine.render(
-        "capacitance.sp.j2", f"{cell.name}/capacitance/{pin}/{side_text}", ("cap_rise", "cap_fall"), 1,
+        "capacitance.sp.j2", f"{cell.corner}/{cell.name}/capacitance/{pin}/{side_text}", ("cap_rise", "cap_fall"), 1,
         [cell.netlist, cell.model], pin=pin, state=state, outputs=cell.outputs, ports=ports,
         slew=engine.spice_number(slew), load=engine.spice_number(load), t1=engine.spice_number(START),
         window=engine.spice_number(window), step=engine.spice_number((slew / 0.8 + window) / 100),
         options=options, nodeset=pairs, **cell.common())
 
 
-def pin_capacitance(cells, run):
-    """Rise and fall capacitance of every input. A side state that ngspice could not run goes
-    again with each later setting of SETTINGS, in turn."""
+def capacitance(cells):
+    """Rise and fall capacitance of every input: a flow that yields [(cell, deck)] and takes back
+    their results. A side state that ngspice could not run goes again with each later setting of
+    SETTINGS, in turn."""
     points = {}                                          # (cell, pin, side bits) -> Point
     todo = [(cell, pin, side, "plain") for cell in cells for pin in cell.inputs
             for side in logic.vectors([name for name in cell.inputs if name != pin])]
     while todo:
         decks = [(cell, pin, side, setting, capacitance_deck(cell, pin, side, setting))
                  for cell, pin, side, setting in todo]
-        results = run([(cell, deck) for cell, _, _, _, deck in decks])
+        results = yield [(cell, deck) for cell, _, _, _, deck in decks]
         todo = []
         for cell, pin, side, setting, deck in decks:
             point = results[deck.key][0]
@@ -412,6 +508,11 @@ def pin_capacitance(cells, run):
         for pin in cell.inputs:
             sides = logic.vectors([name for name in cell.inputs if name != pin])
             read_capacitance(cell, pin, [points[(cell.name, pin, tuple(sorted(side.items())))] for side in sides])
+
+
+def pin_capacitance(cells, run):
+    """capacitance(cells) with every round of decks run by run([(cell, deck)])."""
+    drive(capacitance(cells), run)
 
 
 def read_capacitance(cell, pin, points):
@@ -451,102 +552,100 @@ def operating_points(cells, run):
         read_truth(cell, [results[deck.key] for deck in group])
 
 
-def characterise(cells, cache_root, run_root, costs):
-    """Run every deck of the cells, stage by stage, sharing one pool."""
-    caches = {cell.name: engine.Cache(Path(cache_root) / cell.name) for cell in cells}
-    corner = cells[0].corner if cells else ""
-    tally = {"points": 0, "core_s": 0.0}
+def truth(cell):
+    """The cell's truth table and arcs: a flow like capacitance()."""
+    decks = truth_decks(cell)
+    results = yield [(cell, deck) for deck in decks]
+    read_truth(cell, [results[deck.key] for deck in decks])
+    if not cell.failures:
+        plan_arcs(cell)
 
-    def run(pairs, stage):
-        count = [0]
 
-        def progress(deck, cost):
-            count[0] += 1
-            if cost:
-                tally["points"] += deck.count
-                tally["core_s"] += cost["cpu_s"]
-            spent = "from the cache" if cost is None else f"{cost['cpu_s']:.1f} core-s"
-            print(f"kuvas characterise {corner} {stage}: deck {count[0]} of {len(pairs)} done ({spent}), "
-                  f"{tally['points']} points and {tally['core_s']:.1f} core-s simulated so far",
-                  file=sys.stderr, flush=True)
+def drive(flow, run):
+    """Run a flow to its end with run([(cell, deck)]) serving each of its rounds in turn."""
+    try:
+        pairs = next(flow)
+        while True:
+            pairs = flow.send(run(pairs))
+    except StopIteration:
+        pass
 
-        return engine.run_decks([(caches[cell.name], deck) for cell, deck in pairs], run_root, costs,
-                                progress=progress)
 
-    operating_points(cells, lambda pairs: run(pairs, "truth tables"))
+def owner(name):
+    """corner/cell of a deck name."""
+    return "/".join(name.split("/")[:2])
+
+
+def estimator(history, costs):
+    """Expected core-seconds of a deck: its points at the cost per point of the decks of the same
+    name, else of the same cell and corner, in the last build and this one."""
+    def rates(records):
+        found = {}
+        for record in records:
+            for name in (record["deck"], owner(record["deck"])):
+                spent, points = found.get(name, (0.0, 0))
+                found[name] = (spent + record["cpu_s"], points + record["points"])
+        return found
+
+    earlier = rates(history)
+
+    def estimate(deck):
+        now = rates(costs)
+        for name in (deck.name, owner(deck.name)):
+            for found in (now, earlier):
+                if found.get(name, (0, 0))[1]:
+                    spent, points = found[name]
+                    return deck.count * spent / points
+        return float(deck.count)
+    return estimate
+
+
+def characterise(cells, cache_root, run_root, costs, midpoints="screen", history=(), workers=None):
+    """Run every deck of the cells in one pool. Each cell's truth table comes first; then its pin
+    capacitance and each group of arcs that share sweeps go on by themselves, so a deck starts
+    as soon as the decks it needs are done. The cells may be of several corners."""
+    caches = {id(cell): engine.Cache(Path(cache_root) / cell.corner / cell.name) for cell in cells}
+    tally = {"points": 0, "core_s": 0.0, "decks": 0}
+
+    def progress(deck, cost):
+        tally["decks"] += 1
+        if cost:
+            tally["points"] += deck.count
+            tally["core_s"] += cost["cpu_s"]
+        spent = "from the cache" if cost is None else f"{cost['cpu_s']:.1f} core-s"
+        print(f"kuvas characterise {deck.name}: deck {tally['decks']} done ({spent}), {len(pool.waiting)} "
+              f"running or waiting, {tally['points']} points and {tally['core_s']:.1f} core-s simulated so far",
+              file=sys.stderr, flush=True)
+
+    pool = engine.Pool(run_root, costs, workers, progress, estimator(history, costs))
+
+    def start(flow, then=None):
+        def advance(results):
+            try:
+                pairs = flow.send(results)
+            except StopIteration:
+                if then:
+                    then()
+                return
+            pool.submit([(caches[id(cell)], deck) for cell, deck in pairs], advance)
+        advance(None)
+
+    def planned(cell):
+        if cell.failures:
+            return
+        start(capacitance([cell]))
+        for arcs in sweep_groups(cell):
+            start(refinement(cell, arcs, midpoints))
+
     for cell in cells:
-        if not cell.failures:
-            plan_arcs(cell)
+        start(truth(cell), lambda cell=cell: planned(cell))
+    pool.drain()
 
-    live = [cell for cell in cells if not cell.failures]
-    pin_capacitance(live, lambda pairs: run(pairs, "pin capacitance"))
-
-    for round_number in range(MOST_ROUNDS + 1):
-        # One deck per side state and round, holding the points every arc of that state still wants.
-        wants = {}
-        for cell in live:
-            for arc in cell.arcs:
-                if arc.failed or arc.done:
-                    continue
-                for number, (side, _) in enumerate(arc.states):
-                    done = arc.simulated[number]
-                    entry = wants.setdefault((cell.name, sweep_key(arc.related, arc.pin, side)), (cell, arc, number, {}))
-                    entry[3].update((point, None) for point in wanted(arc, round_number) if point not in done)
-        # A sweep that ngspice could not run at some point goes again, whole, with the next setting,
-        # so that every table of a side state comes from one setting.
-        todo = [(cell, arc, number, list(points)) for cell, arc, number, points in wants.values() if points]
-        failed = {}
-        while todo:
-            jobs = []
-            for cell, arc, number, points in todo:
-                sweep = sweep_key(arc.related, arc.pin, arc.states[number][0])
-                setting = cell.sweep_settings.get(sweep, "plain")
-                jobs.append((cell, arc, number, points, sweep, setting,
-                             arc_deck(cell, arc, number, points, setting=setting)))
-            results = run([(cell, deck) for cell, _, _, _, _, _, deck in jobs], f"round {round_number}")
-            todo = []
-            for cell, arc, number, points, sweep, setting, deck in jobs:
-                cell.points += len(points)
-                cell.rounds = round_number + 1
-                outcomes = list(zip(points, results[deck.key]))
-                store = arc.simulated[number]
-                later = later_setting(setting)
-                if later and any(not outcome.ok and simulator_failure(outcome.reason) for _, outcome in outcomes):
-                    cell.sweep_settings[sweep] = later
-                    again = list(store) + [point for point in points if point not in store]
-                    store.clear()
-                    cell.retried["arcs"] += len(again)
-                    todo.append((cell, arc, number, again))
-                    continue
-                for point, outcome in outcomes:
-                    if not outcome.ok:
-                        failed.setdefault(id(store), f"{arc.related}->{arc.pin} state {arc.states[number][0]} "
-                                                     f"at slew {point[0]} load {point[1]} ({setting}): {outcome.reason}")
-                    store[point] = outcome.values
-        pending = False
-        for cell in live:
-            for arc in cell.arcs:
-                if arc.failed or arc.done:
-                    continue
-                reasons = [failed[id(store)] for store in arc.simulated.values() if id(store) in failed]
-                if reasons:
-                    arc.failed = f"{arc.label}: {reasons[0]}"
-                    continue
-                arc.done = refine(cell, arc)
-                pending |= not arc.done
-        if not pending:
-            break
-    else:
-        for cell in live:
-            for arc in cell.arcs:
-                if not arc.done and not arc.failed:
-                    arc.failed = f"{arc.label} still misses after {MOST_ROUNDS} refinement rounds"
-
-    for cell in live:
+    for cell in cells:
         cell.failures += [arc.failed for arc in cell.arcs if arc.failed]
     for cache in caches.values():
         cache.prune()
-    return cells
+    return pool
 
 
 # ---- command -----------------------------------------------------------------
@@ -561,42 +660,61 @@ def add_input_arguments(parser, cache="build/cache"):
 
 
 def add_arguments(parser):
-    parser.add_argument("--corner", required=True)
+    parser.add_argument("--corners", nargs="+", required=True)
     parser.add_argument("--cells", nargs="+", required=True)
     parser.add_argument("--out", default="build/cells")
     parser.add_argument("--profile", default=None, help="profile of an aged corner, for the library comment")
+    parser.add_argument("--midpoints", choices=MIDPOINTS, default="screen",
+                        help="screen: simulate the midpoints the screen picks; all: every midpoint, for the study")
     add_input_arguments(parser)
+
+
+def status_record(cell):
+    return {"cell": cell.name, "corner": cell.corner, "ok": not cell.failures, "failures": cell.failures,
+            "points": cell.points, "entries": entries(cell), "sweeps": len(cell.sweeps), "rounds": cell.rounds,
+            "operating_points": dict(Counter(setting for setting, _ in cell.operating.values())),
+            "retried_points": cell.retried,
+            "settings": {" ".join(map(str, sweep)) if isinstance(sweep, tuple) else sweep: setting
+                         for sweep, setting in cell.sweep_settings.items()},
+            "arcs": {arc.label: [len(arc.index_1), len(arc.index_2)] for arc in cell.arcs},
+            "midpoints": cell.midpoints}
 
 
 def command(args):
     library = read_library(args.library)
-    corner = library.get("corner", {}).get(args.corner)
-    if corner is None:
-        raise KuvasError(f"corner {args.corner} is not in {args.library}")
     facts = load_facts(args.facts)
-    comment = liberty.corner_comment(args, library, corner)
-    cells = [prepare(name, args.corner, corner, facts, args.netlists) for name in args.cells]
-    out = Path(args.out) / args.corner
-    out.mkdir(parents=True, exist_ok=True)
+    cells, comments, history = [], {}, []
+    for name in args.corners:
+        corner = library.get("corner", {}).get(name)
+        if corner is None:
+            raise KuvasError(f"corner {name} is not in {args.library}")
+        comments[name] = liberty.corner_comment(name, args.profile, library, corner)
+        cells += [prepare(cell, name, corner, facts, args.netlists) for cell in args.cells]
+        earlier = Path(args.out) / name / "costs.json"
+        if earlier.is_file():
+            try:
+                history += json.loads(earlier.read_text())["decks"]
+            except (json.JSONDecodeError, KeyError, TypeError):
+                print(f"kuvas characterise: {earlier} can't be read; decks are ordered by points alone",
+                      file=sys.stderr)
     costs, started = [], time.time()
-    run_root = Path(args.run) / args.corner
+    run_root = Path(args.run) / "cells"
     engine.clear_run_folders(run_root)
-    characterise(cells, Path(args.cache) / args.corner, run_root, costs)
-    failed = 0
+    pool = characterise(cells, args.cache, run_root, costs, args.midpoints, history)
+    wall = time.time() - started
     for cell in cells:
+        out = Path(args.out) / cell.corner
+        out.mkdir(parents=True, exist_ok=True)
         target, status = out / f"{cell.name}.lib", out / f"{cell.name}.status.json"
         target.unlink(missing_ok=True)
-        record = {"cell": cell.name, "corner": args.corner, "ok": not cell.failures, "failures": cell.failures,
-                  "points": cell.points, "sweeps": len(cell.sweeps), "rounds": cell.rounds,
-                  "operating_points": dict(Counter(setting for setting, _ in cell.operating.values())), "retried_points": cell.retried,
-                  "settings": {" ".join(map(str, sweep)) if isinstance(sweep, tuple) else sweep: setting
-                               for sweep, setting in cell.sweep_settings.items()}, "arcs": {arc.label: [len(arc.index_1), len(arc.index_2)] for arc in cell.arcs}}
         if not cell.failures:
-            liberty.write_cell(target, cell_model(cell), comment)
+            liberty.write_cell(target, cell_model(cell), comments[cell.corner])
         else:
-            failed += 1
-            print(f"kuvas characterise: {cell.name} at {args.corner} left out: {cell.failures[0]}")
-        status.write_text(json.dumps(record, indent=1) + "\n")
-    report = {"corner": args.corner, "cells": args.cells, "wall_s": time.time() - started, "decks": costs}
-    (out / "costs.json").write_text(json.dumps(report) + "\n")
+            print(f"kuvas characterise: {cell.name} at {cell.corner} left out: {cell.failures[0]}")
+        status.write_text(json.dumps(status_record(cell), indent=1) + "\n")
+    for name in args.corners:
+        report = {"corner": name, "corners": args.corners, "cells": args.cells, "wall_s": wall,
+                  "workers": pool.workers, "midpoints": args.midpoints,
+                  "decks": [deck for deck in costs if deck["deck"].split("/")[0] == name]}
+        (Path(args.out) / name / "costs.json").write_text(json.dumps(report) + "\n")
     return 0

@@ -15,6 +15,8 @@ STEPS = {
     "merge":        ("kuvas.merge",        "merge cell Liberty files into one library"),
     "derate":       ("kuvas.derate",       "fresh-to-aged delay figures of the written libraries"),
     "step-study":   ("kuvas.stepstudy",    "step-halving study on a fixed sample of points"),
+    "point-study":  ("kuvas.pointstudy",   "where the time of one transient point goes"),
+    "midpoint-study": ("kuvas.midpointstudy", "the midpoint screen against full midpoint sets"),
     "extract":      ("kuvas.extract",      "device threshold extraction: ELR, constant voltage and current"),
     "path":         ("kuvas.path",         "decoder worst path: OpenSTA against a path deck"),
     "report":       ("kuvas.report",       "error histograms and misses of a sign-off run"),

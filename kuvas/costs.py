@@ -7,37 +7,71 @@ import sys
 from pathlib import Path
 
 from kuvas import KuvasError
+from kuvas.cells import base_and_flavour
+
+STATUS_KEYS = ("cell", "corner", "ok", "points", "entries", "arcs")
+
+
+def _read(path):
+    try:
+        return json.loads(path.read_text())
+    except (OSError, json.JSONDecodeError) as error:
+        raise KuvasError(f"{path} can't be read: {error}")
 
 
 def summary(folder):
     """Figures over every corner's costs.json and status files under a cells folder."""
-    decks, sweeps, simulated, cells = [], [], [], []
+    decks, runs, cells = [], {}, []
     for costs in sorted(Path(folder).glob("*/costs.json")):
-        spent = json.loads(costs.read_text())["decks"]
+        report = _read(costs)
+        missing = [key for key in ("decks", "wall_s", "workers") if key not in report]
+        if missing:
+            raise KuvasError(f"{costs} lacks {', '.join(missing)}")
+        spent = report["decks"]
         decks += spent
+        # corners characterised together share one wall time and one pool
+        run = runs.setdefault((tuple(report.get("corners", [report.get("corner")])), report["wall_s"]),
+                              {"wall_s": report["wall_s"], "workers": report["workers"], "core_s": 0.0})
+        run["core_s"] += sum(deck["cpu_s"] for deck in spent)
         for status in sorted(costs.parent.glob("*.status.json")):
-            record = json.loads(status.read_text())
-            missing = [key for key in ("cell", "corner", "ok", "points", "arcs") if key not in record]
+            record = _read(status)
+            missing = [key for key in STATUS_KEYS if key not in record]
             if missing:
                 raise KuvasError(f"{status} lacks {', '.join(missing)}")
-            sweeps += [rows * columns for rows, columns in record["arcs"].values()]
-            if record.get("sweeps"):
-                simulated.append(record["points"] / record["sweeps"])
-            core_s = sum(deck["cpu_s"] for deck in spent if deck["deck"].split("/")[0] == record["cell"])
-            cells.append({"cell": record["cell"], "corner": record["corner"], "ok": record["ok"],
-                          "sweeps": record.get("sweeps", 0), "rounds": record.get("rounds", 0),
-                          "points": record["points"], "core_s": core_s})
+            owner = f"{record['corner']}/{record['cell']}"
+            core_s = sum(deck["cpu_s"] for deck in spent if "/".join(deck["deck"].split("/")[:2]) == owner)
+            cells.append({"cell": record["cell"], "kind": base_and_flavour(record["cell"])[0],
+                          "corner": record["corner"], "ok": record["ok"], "sweeps": record.get("sweeps", 0),
+                          "rounds": record.get("rounds", 0), "points": record["points"],
+                          "entries": record["entries"], "core_s": core_s})
     if not decks:
         raise KuvasError(f"no costs.json under {folder}: nothing was simulated in this build")
-    arcs = [deck for deck in decks if deck["deck"].split("/")[1] not in ("capacitance", "truth")]
+    arcs = [deck for deck in decks if deck["deck"].split("/")[2] not in ("capacitance", "truth")]
     points = sum(deck["points"] for deck in arcs)
     seconds = sum(deck["cpu_s"] for deck in arcs)
+    entries = sum(cell["entries"] for cell in cells)
+    busy = sum(run["wall_s"] * run["workers"] for run in runs.values())
     return {"decks": len(decks), "core_seconds": sum(deck["cpu_s"] for deck in decks),
             "transient_points": points, "seconds_per_point": seconds / points if points else float("nan"),
             "peak_mb": max(deck["peak_kb"] for deck in decks) / 1024,
-            "grid_points_per_sweep": sum(sweeps) / len(sweeps) if sweeps else float("nan"),
-            "simulated_per_sweep": sum(simulated) / len(simulated) if simulated else float("nan"),
-            "cells": cells}
+            "simulated_points": sum(cell["points"] for cell in cells), "entries": entries,
+            "points_per_entry": sum(cell["points"] for cell in cells) / entries if entries else float("nan"),
+            "core_use": sum(run["core_s"] for run in runs.values()) / busy if busy else float("nan"),
+            "wall_s": sum(run["wall_s"] for run in runs.values()),
+            "cells": cells, "kinds": kinds(cells)}
+
+
+def kinds(cells):
+    """Points, written entries and core-seconds per cell kind and corner."""
+    found = {}
+    for cell in cells:
+        row = found.setdefault((cell["kind"], cell["corner"]), {"kind": cell["kind"], "corner": cell["corner"],
+                                                                "cells": 0, "points": 0, "entries": 0, "core_s": 0.0})
+        row["cells"] += 1
+        row["points"] += cell["points"]
+        row["entries"] += cell["entries"]
+        row["core_s"] += cell["core_s"]
+    return [found[key] for key in sorted(found)]
 
 
 def main(argv=None):
@@ -48,15 +82,20 @@ def main(argv=None):
     except KuvasError as error:
         print(f"kuvas costs: {error}", file=sys.stderr)
         return 1
-    print(f"characterisation: {found['core_seconds']:.0f} core-seconds in {found['decks']} decks (simulated in this build)")
+    print(f"characterisation: {found['core_seconds']:.0f} core-seconds in {found['decks']} decks (simulated in this "
+          f"build), {found['wall_s']:.0f} s wall, {100 * found['core_use']:.0f}% of the pool's core time used")
     print(f"transient points: {found['transient_points']}, {1000 * found['seconds_per_point']:.1f} ms each on one core")
-    print(f"grid points per sweep after refinement: {found['grid_points_per_sweep']:.0f}; "
-          f"points simulated per sweep with the tested midpoints: {found['simulated_per_sweep']:.0f}")
+    print(f"arc points simulated per written entry: {found['points_per_entry']:.2f} "
+          f"({found['simulated_points']} points for {found['entries']} entries)")
     print(f"peak memory of one ngspice process: {found['peak_mb']:.0f} MB")
-    print("where the points go (core-seconds simulated in this build; 0 where the cache served):")
-    for cell in found["cells"]:
-        print(f"  {cell['corner']:8} {cell['cell']:26} {cell['sweeps']:3} sweeps {cell['rounds']:2} rounds "
-              f"{cell['points']:6} points {cell['core_s']:8.1f} core-s" + ("" if cell["ok"] else "  left out"))
+    print("where the points go, per cell kind and corner (core-seconds simulated in this build; 0 where the cache served):")
+    for row in found["kinds"]:
+        ratio = row["points"] / row["entries"] if row["entries"] else float("nan")
+        print(f"  {row['corner']:8} {row['kind']:12} {row['cells']:2} cells {row['points']:7} points "
+              f"{row['entries']:6} entries {ratio:5.2f} per entry {row['core_s']:8.1f} core-s")
+    left = [cell for cell in found["cells"] if not cell["ok"]]
+    for cell in left:
+        print(f"  left out: {cell['cell']} at {cell['corner']}")
     return 0
 
 

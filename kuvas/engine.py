@@ -2,19 +2,24 @@
 # engine.py    Deck rendering, result cache and the ngspice pool
 # ------------------------------------------------------------------------------
 
+import collections
 import hashlib
+import heapq
+import itertools
 import json
 import math
 import os
 import re
 import shutil
 import subprocess
+import threading
+import time
+from concurrent.futures import FIRST_COMPLETED, ThreadPoolExecutor, wait
 from dataclasses import dataclass, field
 from functools import cache
 from pathlib import Path
 
 import jinja2
-from joblib import Parallel, delayed
 
 from kuvas import KuvasError
 
@@ -243,16 +248,26 @@ def cores():
     return len(os.sched_getaffinity(0))
 
 
+_thread = threading.local()
+_numbers = itertools.count()
+
+
+def worker_folder(run_root):
+    """The calling thread's own run folder under run_root."""
+    if not hasattr(_thread, "number"):
+        _thread.number = next(_numbers)
+    return Path(run_root) / f"worker{os.getpid()}-{_thread.number}"
+
+
 def _run(deck, run_root):
     """One deck in this worker's own run folder. Returns (log text, cost of that ngspice process)."""
-    folder = Path(run_root) / f"worker{os.getpid()}"
+    folder = worker_folder(run_root)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(spiceinit_text())
     (folder / "deck.sp").write_text(deck.text)
     environment = dict(os.environ, OMP_NUM_THREADS="1", SPICE_USERINIT_DIR=str(folder))
     # ngspice's -o file keeps its messages in order with the deck's own lines.
-    # GNU time reports ngspice's own CPU time and peak memory; the pool worker's
-    # memory would count in any figure taken by the worker from a child it forks.
+    # GNU time reports ngspice's own CPU time and peak memory, not the pool's.
     log, console, measured = folder / "deck.log", folder / "console.txt", folder / "cost.txt"
     for stale in (log, measured):
         stale.unlink(missing_ok=True)
@@ -271,42 +286,91 @@ def _run(deck, run_root):
     return text, cost
 
 
+@dataclass
+class _Group:
+    then:    object
+    keys:    set
+    results: dict = field(default_factory=dict)
+
+
+class Pool:
+    """Decks on one thread per core, each thread starting one ngspice at a time in its own run
+    folder. A deck starts as soon as a thread is free, the longest by estimate first, and a
+    group's callback runs once its last deck is done, so a flow can add decks while others run."""
+
+    def __init__(self, run_root, costs=None, workers=None, progress=None, estimate=None):
+        self.run_root = run_root
+        self.costs = costs
+        self.workers = workers or cores()
+        self.progress = progress
+        self.estimate = estimate or (lambda deck: deck.count)
+        self.queue = []                     # heap of (-estimate, order, key)
+        self.waiting = {}                   # key -> [cache, deck, groups]
+        self.finished = collections.deque()
+        self.order = itertools.count()
+        self.wall_s = 0.0
+
+    def submit(self, jobs, then):
+        """Run [(cache, deck)], then call then({deck key: [Point]}) from drain()."""
+        group = _Group(then, {deck.key for _, deck in jobs})
+        for cache, deck in jobs:
+            if deck.key in group.results:
+                continue
+            found = cache.get(deck.key)
+            if found is not None and len(found) == deck.count:
+                group.results[deck.key] = found
+                if self.progress:
+                    self.progress(deck, None)
+            elif deck.key in self.waiting:
+                self.waiting[deck.key][2].append(group)
+            else:
+                self.waiting[deck.key] = [cache, deck, [group]]
+                heapq.heappush(self.queue, (-self.estimate(deck), next(self.order), deck.key))
+        if len(group.results) == len(group.keys):
+            self.finished.append(group)
+
+    def drain(self):
+        """Run until every deck is done and every callback has run."""
+        started = time.monotonic()
+        with ThreadPoolExecutor(self.workers, thread_name_prefix="kuvas") as threads:
+            running = {}
+            while True:
+                while self.finished:
+                    group = self.finished.popleft()
+                    group.then(group.results)
+                while self.queue and len(running) < self.workers:
+                    _, _, key = heapq.heappop(self.queue)
+                    running[threads.submit(_run, self.waiting[key][1], self.run_root)] = key
+                if not running:
+                    break
+                done, _ = wait(running, return_when=FIRST_COMPLETED)
+                for future in done:
+                    key = running.pop(future)
+                    cache, deck, groups = self.waiting.pop(key)
+                    text, cost = future.result()
+                    points = parse_log(text, deck.names, deck.count, deck.nodes)
+                    cache.put(key, points, cost)
+                    if self.costs is not None:
+                        self.costs.append(dict(cost, deck=deck.name))
+                    if self.progress:
+                        self.progress(deck, cost)
+                    for group in groups:
+                        group.results[key] = points
+                        if len(group.results) == len(group.keys):
+                            self.finished.append(group)
+        self.wall_s += time.monotonic() - started
+
+
 def run_decks(jobs, run_root, costs=None, workers=None, progress=None):
     """{deck key: [Point]} for [(cache, deck)], from each cache or from ngspice in one pool.
 
     progress(deck, cost) is called for each deck as it is done, with cost None for a
     deck read from its cache."""
-    results, todo = {}, {}
-    for cache, deck in jobs:
-        found = cache.get(deck.key)
-        if found is not None and len(found) == deck.count:
-            results[deck.key] = found
-            if progress:
-                progress(deck, None)
-        else:
-            todo[deck.key] = (cache, deck)
-    if todo:
-        workers = min(workers or cores(), len(todo))
-        done = Parallel(n_jobs=workers, backend="loky", return_as="generator_unordered")(
-            delayed(_run_keyed)(deck, run_root) for _, deck in todo.values())
-        spent = {}
-        for key, text, cost in done:
-            cache, deck = todo[key]
-            points = parse_log(text, deck.names, deck.count, deck.nodes)
-            cache.put(deck.key, points, cost)
-            results[deck.key] = points
-            spent[key] = dict(cost, deck=deck.name)
-            if progress:
-                progress(deck, cost)
-        # the costs keep the order of the jobs, whatever order the pool finished them in
-        if costs is not None:
-            costs += [spent[key] for key in todo]
+    results = {}
+    pool = Pool(run_root, costs, workers, progress)
+    pool.submit(jobs, results.update)
+    pool.drain()
     return results
-
-
-def _run_keyed(deck, run_root):
-    text, cost = _run(deck, run_root)
-    return deck.key, text, cost
 
 
 def clear_run_folders(run_root):

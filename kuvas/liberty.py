@@ -38,12 +38,12 @@ def library_comment(text):
     return found.group(1) if found else ""
 
 
-def corner_comment(args, library, corner):
+def corner_comment(name, profile, library, corner):
     """The library comment: the corner, and for an aged corner its profile and shifts."""
-    text = f"corner {args.corner}: {corner['process']} models, {corner['vdd']} V, {corner['temp']} C"
+    text = f"corner {name}: {corner['process']} models, {corner['vdd']} V, {corner['temp']} C"
     if not corner.get("aged"):
         return text + ", fresh devices"
-    profile = ageing.load_profile(args.profile or library["profile"])
+    profile = ageing.load_profile(profile or library["profile"])
     return f"{text}, aged: {ageing.describe(profile)}"
 
 

@@ -51,9 +51,9 @@ def read_library(path):
     cells = library.get("library", {}).get("cells")
     if not isinstance(cells, list) or not all(isinstance(cell, str) for cell in cells):
         raise KuvasError(f"{path}: [library] cells must be a list of base names")
-    sample = library.get("sample", {}).get("cells", [])
-    for pair in sample:
-        if (not isinstance(pair, list) or len(pair) != 2 or not isinstance(pair[0], str)
-                or pair[1] not in FLAVOURS):
-            raise KuvasError(f"{path}: [sample] entry {pair!r} must be [base name, flavour]")
+    for group in ("sample", "study"):
+        for pair in library.get(group, {}).get("cells", []):
+            if (not isinstance(pair, list) or len(pair) != 2 or not isinstance(pair[0], str)
+                    or pair[1] not in FLAVOURS):
+                raise KuvasError(f"{path}: [{group}] entry {pair!r} must be [base name, flavour]")
     return library

@@ -12,7 +12,7 @@ from pathlib import Path
 import pytest
 from liberty.parser import parse_liberty
 
-from kuvas import KuvasError, characterise, cli, engine, kit, liberty, logic, merge, netlist
+from kuvas import KuvasError, characterise, cli, engine, kit, liberty, logic, merge, netlist, refine
 from kuvas.library import read_library
 
 ROOT    = Path(__file__).resolve().parents[1]
@@ -52,8 +52,8 @@ def synthetic_arc(index_1, index_2, states=(({}, False),)):
 
 
 def wide_grid(arc):
-    xs = sorted(set(arc.index_1) | set(characterise.midpoints(arc.index_1)))
-    ys = sorted(set(arc.index_2) | set(characterise.midpoints(arc.index_2)))
+    xs = sorted(set(arc.index_1) | set(refine.midpoints(arc.index_1)))
+    ys = sorted(set(arc.index_2) | set(refine.midpoints(arc.index_2)))
     return [(x, y) for x in xs for y in ys]
 
 
@@ -93,7 +93,7 @@ def test_exact_surface_needs_no_refinement(function):
     cell, arc = synthetic_cell(), synthetic_arc(KIT_SLEWS, KIT_LOADS)
     fill(arc, function)
     assert characterise.misses(arc, cell) == []
-    assert characterise.refine(cell, arc) is True
+    assert characterise.grow(cell, arc) is True
     assert (arc.index_1, arc.index_2, arc.failed) == (KIT_SLEWS, KIT_LOADS, "")
 
 
@@ -114,7 +114,7 @@ def refined(bumps):
     cell, arc = synthetic_cell(), synthetic_arc(SMALL_SLEWS, SMALL_LOADS)
     assert curved(15.0, 2.0)["delay_second"] == 98.0 and curved(30.0, 3.0)["slew_first"] == 10.0
     fill(arc, bumped(curved, bumps))
-    done = characterise.refine(cell, arc)
+    done = characterise.grow(cell, arc)
     return done, arc
 
 
@@ -152,7 +152,7 @@ def test_miss_names_its_table():
 def test_fifteen_points_are_allowed():
     cell, arc = synthetic_cell(), synthetic_arc([float(x) for x in range(1, 15)], [1.0, 2.0])
     fill(arc, bumped(plane, {(7.5, 1.0, "delay_first"): 5.0}))
-    assert characterise.refine(cell, arc) is False
+    assert characterise.grow(cell, arc) is False
     assert len(arc.index_1) == characterise.MOST_POINTS == 15
     assert 7.5 in arc.index_1 and arc.failed == ""
 
@@ -164,7 +164,7 @@ def test_fifteen_points_are_allowed():
 def test_sixteenth_point_fails_the_arc(first, last, table, slew):
     cell, arc = synthetic_cell(), synthetic_arc([float(x) for x in range(1, 16)], [1.0, 2.0])
     fill(arc, bumped(plane, {(1.5, 1.0, first[0]): first[1], (14.5, 1.0, last[0]): last[1]}))
-    assert characterise.refine(cell, arc) is True
+    assert characterise.grow(cell, arc) is True
     assert len(arc.index_1) == 15
     assert f"{table} misses by 7.00 ps" in arc.failed
     assert f"slew {slew} " in arc.failed
@@ -174,7 +174,7 @@ def test_sixteenth_point_fails_the_arc(first, last, table, slew):
 def test_load_axis_limit():
     cell, arc = synthetic_cell(), synthetic_arc([1.0, 2.0], [float(y) for y in range(1, 16)])
     fill(arc, bumped(plane, {(1.0, 9.5, "delay_first"): 3.0}))
-    assert characterise.refine(cell, arc) is True
+    assert characterise.grow(cell, arc) is True
     assert "cell_fall misses by 3.00 ps" in arc.failed
 
 
@@ -601,31 +601,35 @@ def test_pin_capacitance_against_a_series_resistor(real, tmp_path):
 
 # ---- real ngspice: progress on stderr ---------------------------------------------
 
+PROGRESS = re.compile(r"^kuvas characterise tt/INVx1_ASAP7_75t_R/(.+): deck (\d+) done \((.+)\), (\d+) running or "
+                      r"waiting, (\d+) points and ([\d.]+) core-s simulated so far$")
+
+
 def test_progress_line_for_each_deck(real, tmp_path, capsys):
     cell = prepared(real, "INVx1_ASAP7_75t_R")
     cell.facts = dict(cell.facts, arcs=[dict(arc, index_1=[10.0, 20.0], index_2=[1.44, 2.88])
                                         for arc in cell.facts["arcs"]], index_1=[10.0, 20.0], index_2=[1.44, 2.88])
     characterise.characterise([cell], tmp_path / "cache", tmp_path / "run", [])
     assert cell.failures == []
-    lines = capsys.readouterr().err.splitlines()
-    # one truth-table deck per simulator setting, one capacitance deck, one arc deck
+    lines = [PROGRESS.match(line) for line in capsys.readouterr().err.splitlines()]
+    assert all(lines)
+    # one truth-table deck per simulator setting first, then one capacitance deck and two arc
+    # decks: the 2 x 2 grid, then its 5 midpoints, which a two-point axis can't screen out
     settings = len(characterise.SETTINGS)
-    for number in range(settings):
-        assert lines[number].startswith(f"kuvas characterise tt truth tables: deck {number + 1} of {settings} done (")
-    assert lines[settings].startswith("kuvas characterise tt pin capacitance: deck 1 of 1 done (")
-    assert lines[settings + 1].startswith("kuvas characterise tt round 0: deck 1 of 1 done (")
-    # round 0 simulates the 2 x 2 grid and its 5 midpoints
-    found = re.search(r"done \(([\d.]+) core-s\), (\d+) points and ([\d.]+) core-s simulated so far$",
-                      lines[settings + 1])
-    assert found and int(found.group(2)) == 2 * settings + 1 + 9
-    assert float(found.group(3)) >= float(found.group(1)) > 0
+    assert sorted(line.group(1) for line in lines[:settings]) == sorted(f"truth/{name}" for name, _ in characterise.SETTINGS)
+    assert sorted(line.group(1) for line in lines[settings:]) == ["A->Y/none", "A->Y/none", "capacitance/A/none"]
+    assert [int(line.group(2)) for line in lines] == list(range(1, settings + 4))
+    assert int(lines[-1].group(4)) == 0
+    assert int(lines[-1].group(5)) == 2 * settings + 1 + 4 + 5
+    spent = [float(line.group(3).split()[0]) for line in lines]
+    assert float(lines[-1].group(6)) == pytest.approx(sum(spent), abs=0.05 * len(spent))
     # a second build reads every deck from the cache and says so
     again = prepared(real, "INVx1_ASAP7_75t_R")
     again.facts = cell.facts
     characterise.characterise([again], tmp_path / "cache", tmp_path / "run", [])
     lines = capsys.readouterr().err.splitlines()
-    assert all("(from the cache)" in line for line in lines)
-    assert lines[-1].endswith("done (from the cache), 0 points and 0.0 core-s simulated so far")
+    assert all("(from the cache)" in line for line in lines) and len(lines) == settings + 3
+    assert lines[-1].endswith("done (from the cache), 0 running or waiting, 0 points and 0.0 core-s simulated so far")
 
 
 # ---- real ngspice: the truth table's rail limit -------------------------------------
@@ -761,47 +765,123 @@ def test_later_setting():
 
 # ---- a sweep that ngspice could not run moves, whole, to the next setting ------------
 
-def fake_run_decks(failing_slew_ps):
-    """Stands in for engine.run_decks: plain arc decks fail their points at one slew with an
-    operating-point error; every other deck runs, its delays a plane in slew and load."""
-    def run_decks(jobs, run_root, costs=None, workers=None, progress=None):
-        found = {}
-        for _, deck in jobs:
-            if deck.nodes:
-                found[deck.key] = [engine.Point(True, {"out_Y": level, "v(pin_y)": level}) for level in (0.7, 0.0)]
-            elif "cap_rise" in deck.names:
-                found[deck.key] = [engine.Point(True, {"cap_rise": 0.6e-15, "cap_fall": 0.5e-15})]
-            else:
-                plain = f".option {dict(characterise.SETTINGS)['plain']}\n" in deck.text
-                slews = [float(word) for word in re.search(r"compose slews values (.*) 0\n", deck.text).group(1).split()]
-                loads = [float(word) for word in re.search(r"compose loads values (.*) 0\n", deck.text).group(1).split()]
-                points = []
-                for slew, load in zip(slews, loads):
-                    if plain and abs(slew - failing_slew_ps * PS) < 1e-18:
-                        points.append(engine.Point(False, {}, "delay_first not measured; ngspice: Error: "
-                                                              "Transient op failed, timestep too small; pass flag 0"))
-                        continue
-                    values = {name: value * PS for name, value in plane(slew / PS, load / FF).items()}
-                    # the plain setting reads 1 ps slower, so a mixed table would show
-                    points.append(engine.Point(True, {name: value + (PS if plain else 0) for name, value in values.items()}))
-                found[deck.key] = points
-        return found
-    return run_decks
+def fake_run(failing_slew_ps, surface):
+    """Stands in for engine._run: plain arc decks fail their points at one slew with an
+    operating-point error; every other deck runs, its delays and slews surface(slew, load)."""
+    def run(deck, run_root):
+        cost = {"cpu_s": 0.01, "peak_kb": 1000, "points": deck.count}
+        if deck.nodes:
+            return "".join(f"kuvas begin {k}\npin_y = {level}\nkuvas point {k} pass 1 out_Y={level}\n"
+                           for k, level in enumerate((0.7, 0.0))), cost
+        if "cap_rise" in deck.names:
+            return "kuvas begin 0\nkuvas point 0 pass 1 cap_rise=6e-16 cap_fall=5e-16\n", cost
+        plain = f".option {dict(characterise.SETTINGS)['plain']}\n" in deck.text
+        slews = [float(word) for word in re.search(r"compose slews values (.*) 0\n", deck.text).group(1).split()]
+        loads = [float(word) for word in re.search(r"compose loads values (.*) 0\n", deck.text).group(1).split()]
+        lines = []
+        for k, (slew, load) in enumerate(zip(slews, loads)):
+            lines.append(f"kuvas begin {k}")
+            if plain and abs(slew - failing_slew_ps * PS) < 1e-18:
+                lines += ["Error: Transient op failed, timestep too small",
+                          f"kuvas point {k} pass 0 delay_first=1e99 delay_second=1e99 slew_first=1e99 "
+                          f"slew_second=1e99 window=1e-10"]
+                continue
+            # the plain setting reads 1 ps slower, so a mixed table would show
+            values = {name: (value + (1.0 if plain else 0.0)) * PS for name, value in surface(slew / PS, load / FF).items()}
+            lines.append(f"kuvas point {k} pass 1 " + " ".join(f"{name}={value!r}" for name, value in values.items())
+                         + " window=1e-10")
+        return "\n".join(lines) + "\n", cost
+    return run
 
 
+@pytest.mark.parametrize("midpoints, simulated", [("all", 25), ("screen", 9)])
 @pytest.mark.parametrize("failing_slew, setting", [(20.0, "rshunt 1e12"), (1.0, "plain")])
-def test_sweep_moves_whole_to_the_next_setting(tmp_path, monkeypatch, failing_slew, setting):
+def test_sweep_moves_whole_to_the_next_setting(tmp_path, monkeypatch, failing_slew, setting, midpoints, simulated):
+    # on a plane the screen reads no curvature, so it simulates the 3 x 3 grid alone
     cell = settled_cell(tmp_path)
     cell.facts["arcs"] = [{"pin": "Y", "related_pin": "A", "when": None, "sdf_cond": None,
                            "index_1": [5.0, 20.0, 80.0], "index_2": [1.44, 2.88, 5.76]}]
-    monkeypatch.setattr(characterise.engine, "run_decks", fake_run_decks(failing_slew))
-    characterise.characterise([cell], tmp_path / "cache", tmp_path / "run", [])
+    monkeypatch.setattr(characterise.engine, "_run", fake_run(failing_slew, plane))
+    characterise.characterise([cell], tmp_path / "cache", tmp_path / "run", [], midpoints=midpoints)
     assert cell.failures == []
     (arc,) = cell.arcs
     store = arc.simulated[0]
-    assert len(store) == 25                    # the 3 x 3 grid and its midpoints
+    assert len(store) == simulated
     offset = 1.0 if setting == "plain" else 0.0
     for (slew, load), values in store.items():
         assert values["delay_first"] / PS == pytest.approx(plane(slew, load)["delay_first"] + offset)
     assert cell.sweep_settings == ({} if setting == "plain" else {("A", "Y", ()): setting})
-    assert cell.retried["arcs"] == (0 if setting == "plain" else 25)
+    assert cell.retried["arcs"] == (0 if setting == "plain" else simulated)
+
+
+def bent(x, y):
+    """A plane whose delays bend at slew 35 ps, 1 ps per ps steeper after it."""
+    values = plane(x, y)
+    values["delay_first"] += max(0.0, x - 35.0)
+    return values
+
+
+def test_screen_grows_the_grid_of_the_full_set(tmp_path, monkeypatch):
+    # On slews 10 to 50 the bend adds 0, 0, 0, 5 and 15 ps, so the chord misses by 2.5 ps
+    # at 35 and nowhere else. The quadratics through 20, 30, 40 and through 30, 40, 50 read
+    # 5 / 100 of curvature, 0.625 ps at a midpoint, and 3 * 0.625 ps passes the bound of at
+    # most 0.82 ps: the screen runs 25, 35 and 45 on the five loads of the wide grid (15
+    # points). The misses at 35 join the grid, and those between loads bring the loads 1.5
+    # and 3 with them, so 10 points fill the 6 x 5 grid. Its screen reads 0.625 ps again at
+    # 32.5 and 37.5, on 9 loads (18 points), where the chords hold. The full set runs the
+    # 9 x 5 wide grid (45 points) and then the 54 new points of the 11 x 9 one. Both end on
+    # the same grid.
+    monkeypatch.setattr(characterise.engine, "_run", fake_run(-1.0, bent))
+    grids, points = {}, {}
+    for midpoints in characterise.MIDPOINTS:
+        (tmp_path / midpoints).mkdir()
+        cell = settled_cell(tmp_path / midpoints)
+        cell.facts["arcs"] = [{"pin": "Y", "related_pin": "A", "when": None, "sdf_cond": None,
+                               "index_1": [10.0, 20.0, 30.0, 40.0, 50.0], "index_2": [1.0, 2.0, 4.0]}]
+        characterise.characterise([cell], tmp_path / midpoints / "cache", tmp_path / midpoints / "run", [],
+                                  midpoints=midpoints)
+        assert cell.failures == []
+        (arc,) = cell.arcs
+        grids[midpoints] = (arc.index_1, arc.index_2)
+        points[midpoints] = cell.points
+        assert arc.steps == 1 and characterise.misses(arc, cell) == []
+    assert grids["screen"] == grids["all"] == ([10.0, 20.0, 30.0, 35.0, 40.0, 50.0], [1.0, 1.5, 2.0, 3.0, 4.0])
+    assert points == {"all": 45 + 54, "screen": 15 + 15 + 10 + 18}
+
+
+# ---- deck order and arc groups -------------------------------------------------------
+
+def spent(name, cpu_s, points):
+    return {"deck": name, "cpu_s": cpu_s, "peak_kb": 1, "points": points}
+
+
+@pytest.mark.parametrize("swap", [False, True])
+def test_estimate_from_the_last_build(swap):
+    history = [spent("tt/X/A->Y/none", 10.0, 100), spent("tt/X/B->Y/none", 40.0, 100)]
+    if swap:
+        history.reverse()
+    estimate = characterise.estimator(history, [])
+    deck = lambda name: engine.Deck(name, name, ("value",), 50)
+    assert estimate(deck("tt/X/A->Y/none")) == pytest.approx(5.0)       # its own 0.1 s a point
+    assert estimate(deck("tt/X/B->Y/none")) == pytest.approx(20.0)
+    assert estimate(deck("tt/X/C->Y/none")) == pytest.approx(12.5)      # the cell's 50 s over 200 points
+    assert estimate(deck("tt_aged/X/A->Y/none")) == pytest.approx(50.0)  # no history: its points
+
+
+def test_estimate_from_this_build_comes_first():
+    costs = []
+    estimate = characterise.estimator([spent("tt/X/A->Y/none", 10.0, 100)], costs)
+    deck = engine.Deck("tt/X/A->Y/none", "", ("value",), 10)
+    assert estimate(deck) == pytest.approx(1.0)
+    costs.append(spent("tt/X/A->Y/none", 3.0, 10))
+    assert estimate(deck) == pytest.approx(3.0)
+
+
+def test_arcs_that_share_sweeps_are_refined_together():
+    inputs = ["A1", "A2", "B1", "B2"]
+    truth = logic.table("!((A1 & A2) | (B1 & B2))", inputs)
+    whens = ["A2 & B1 & !B2", "A2 & !B1 & B2", "A2 & !B1 & !B2", None]
+    cell = planned(truth, inputs, [("A1", when) for when in whens] + [("B1", None)])
+    groups = characterise.sweep_groups(cell)
+    assert [[arc.label for arc in group] for group in groups] == [
+        ["A1->Y when A2 & B1 & !B2", "A1->Y when A2 & !B1 & B2", "A1->Y when A2 & !B1 & !B2", "A1->Y"], ["B1->Y"]]

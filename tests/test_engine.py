@@ -6,6 +6,7 @@ import hashlib
 import json
 import os
 import shutil
+import threading
 from pathlib import Path
 
 import pytest
@@ -315,3 +316,82 @@ def test_point_without_node_voltages_fails():
     text = "kuvas begin 0\nkuvas point 0 pass 1 out_Y=0.7\n"
     (point,) = engine.parse_log(text, ["out_Y"], 1, nodes=True)
     assert not point.ok and point.reason == "no node voltages printed"
+
+
+# ---- pool ------------------------------------------------------------------------------
+
+def fake_deck(name, count):
+    return engine.Deck(name, f"* {name}\n", ("value",), count)
+
+
+def fake_log(deck):
+    return "".join(f"kuvas begin {k}\nkuvas point {k} pass 1 value={k + 1}\n" for k in range(deck.count))
+
+
+@pytest.fixture
+def started(monkeypatch):
+    """The decks the pool starts, in order, each answered with a made-up log."""
+    order = []
+
+    def run(deck, run_root):
+        order.append(deck.name)
+        return fake_log(deck), {"cpu_s": 0.5 * deck.count, "peak_kb": 1000, "points": deck.count}
+    monkeypatch.setattr(engine, "_run", run)
+    return order
+
+
+@pytest.mark.parametrize("costs", [(1.0, 3.0, 2.0), (3.0, 1.0, 2.0), (2.0, 3.0, 1.0)])
+def test_pool_starts_the_longest_deck_first(tmp_path, started, costs):
+    estimate = {f"deck{number}": cost for number, cost in enumerate(costs)}
+    pool = engine.Pool(tmp_path / "run", workers=1, estimate=lambda deck: estimate[deck.name])
+    results = {}
+    pool.submit([(engine.Cache(tmp_path / "cache"), fake_deck(name, 2)) for name in estimate], results.update)
+    pool.drain()
+    assert started == sorted(estimate, key=estimate.get, reverse=True)
+    assert len(results) == 3 and all(point.ok for points in results.values() for point in points)
+
+
+def test_pool_runs_the_decks_a_callback_adds(tmp_path, started):
+    cache = engine.Cache(tmp_path / "cache")
+    pool = engine.Pool(tmp_path / "run", workers=2)
+    seen = []
+
+    def first(results):
+        seen.append(sorted(len(points) for points in results.values()))
+        pool.submit([(cache, fake_deck("later", 1))], lambda found: seen.append(list(found.values())[0][0].values))
+
+    pool.submit([(cache, fake_deck("one", 2)), (cache, fake_deck("two", 3))], first)
+    pool.drain()
+    assert seen == [[2, 3], {"value": 1.0}]
+    assert sorted(started) == ["later", "one", "two"] and started[-1] == "later"
+
+
+def test_pool_reads_the_cache_and_runs_a_shared_deck_once(tmp_path, started):
+    cache = engine.Cache(tmp_path / "cache")
+    stored = fake_deck("stored", 1)
+    cache.put(stored.key, [engine.Point(True, {"value": 7.0})], {"cpu_s": 1.0})
+    shared = fake_deck("shared", 1)
+    pool, found = engine.Pool(tmp_path / "run", workers=2), []
+    pool.submit([(cache, stored), (cache, shared)], found.append)
+    pool.submit([(cache, shared)], found.append)
+    pool.drain()
+    assert started == ["shared"]
+    assert found[0][stored.key][0].values == {"value": 7.0}
+    assert found[1][shared.key] is found[0][shared.key]
+
+
+def test_pool_calls_back_on_an_empty_group(tmp_path, started):
+    pool, called = engine.Pool(tmp_path / "run", workers=1), []
+    pool.submit([], called.append)
+    pool.drain()
+    assert called == [{}] and started == []
+
+
+def test_each_thread_has_its_own_run_folder(tmp_path):
+    folders = set()
+    threads = [threading.Thread(target=lambda: folders.add(engine.worker_folder(tmp_path))) for _ in range(3)]
+    for thread in threads:
+        thread.start()
+    for thread in threads:
+        thread.join()
+    assert len(folders) == 3 and all(folder.parent == tmp_path for folder in folders)

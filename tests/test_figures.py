@@ -157,38 +157,83 @@ def test_step_change_of_zero():
 
 # ---- cost figures ------------------------------------------------------------
 
+def cost_files(tmp_path, corner, decks, statuses, wall_s=10.0, workers=2):
+    folder = tmp_path / "cells" / corner
+    folder.mkdir(parents=True)
+    (folder / "costs.json").write_text(json.dumps({"corner": corner, "corners": ["tt", "tt_aged"], "wall_s": wall_s,
+                                                   "workers": workers, "decks": decks}))
+    for status in statuses:
+        record = {"corner": corner, "ok": True, "rounds": 2, "sweeps": 1, "arcs": {"A->Y": [7, 7]}} | status
+        (folder / f"{status['cell']}.status.json").write_text(json.dumps(record))
+
+
+def deck(name, cpu_s, points):
+    return {"deck": name, "cpu_s": cpu_s, "peak_kb": 1000 * points, "points": points}
+
+
 def test_cost_summary_by_hand(tmp_path):
-    folder = tmp_path / "cells" / "tt"
-    folder.mkdir(parents=True)
-    decks = [{"deck": "X/truth/plain", "cpu_s": 0.1, "peak_kb": 30000, "points": 2},
-             {"deck": "X/capacitance/A", "cpu_s": 0.2, "peak_kb": 40000, "points": 1},
-             {"deck": "X/A->Y/none", "cpu_s": 10.0, "peak_kb": 50000, "points": 100},
-             {"deck": "X/A->Y/none", "cpu_s": 5.0, "peak_kb": 60000, "points": 20}]
-    (folder / "costs.json").write_text(json.dumps({"decks": decks}))
-    (folder / "X.status.json").write_text(json.dumps({"cell": "X", "corner": "tt", "ok": True, "rounds": 2,
-                                                      "arcs": {"A->Y": [9, 11], "B->Y": [7, 7]},
-                                                      "points": 300, "sweeps": 3}))
-    (folder / "XY.status.json").write_text(json.dumps({"cell": "XY", "corner": "tt", "ok": False, "rounds": 1,
-                                                       "arcs": {}, "points": 0, "sweeps": 0}))
+    # Both corners ran in one pool of 2 workers for 10 s, so the core use is
+    # 18.3 core-s / (10 s x 2) = 0.915, counted once for the two files.
+    cost_files(tmp_path, "tt", [deck("tt/INVx1_ASAP7_75t_R/truth/plain", 0.1, 2),
+                                deck("tt/INVx1_ASAP7_75t_R/capacitance/A/none", 0.2, 1),
+                                deck("tt/INVx1_ASAP7_75t_R/A->Y/none", 10.0, 100),
+                                deck("tt/INVx1_ASAP7_75t_R/A->Y/none", 5.0, 20),
+                                deck("tt/INVx1_ASAP7_75t_L/A->Y/none", 1.0, 10)],
+               [{"cell": "INVx1_ASAP7_75t_R", "points": 120, "entries": 60},
+                {"cell": "INVx1_ASAP7_75t_L", "points": 10, "entries": 0, "ok": False}])
+    cost_files(tmp_path, "tt_aged", [deck("tt_aged/INVx1_ASAP7_75t_R/A->Y/none", 2.0, 10)],
+               [{"cell": "INVx1_ASAP7_75t_R", "points": 10, "entries": 5}])
     found = costs.summary(tmp_path / "cells")
-    assert found["core_seconds"] == pytest.approx(15.3)
-    assert found["transient_points"] == 120
-    assert found["seconds_per_point"] == pytest.approx(15.0 / 120)
-    assert found["peak_mb"] == pytest.approx(60000 / 1024)
-    assert found["grid_points_per_sweep"] == pytest.approx((99 + 49) / 2)
-    assert found["simulated_per_sweep"] == pytest.approx(100)
-    # a cell's core-seconds are those of its own decks, not of a cell whose name it begins
-    assert found["cells"] == [
-        {"cell": "X", "corner": "tt", "ok": True, "sweeps": 3, "rounds": 2, "points": 300, "core_s": pytest.approx(15.3)},
-        {"cell": "XY", "corner": "tt", "ok": False, "sweeps": 0, "rounds": 1, "points": 0, "core_s": 0}]
+    assert found["core_seconds"] == pytest.approx(18.3)
+    assert found["transient_points"] == 140
+    assert found["seconds_per_point"] == pytest.approx(18.0 / 140)
+    assert found["peak_mb"] == pytest.approx(100000 / 1024)
+    assert found["points_per_entry"] == pytest.approx(140 / 65)
+    assert found["core_use"] == pytest.approx(0.915)
+    assert found["wall_s"] == pytest.approx(10.0)
+    # a cell's core-seconds are those of its own decks at its own corner
+    assert [(cell["cell"], cell["corner"], cell["core_s"]) for cell in found["cells"]] == [
+        ("INVx1_ASAP7_75t_L", "tt", pytest.approx(1.0)), ("INVx1_ASAP7_75t_R", "tt", pytest.approx(15.3)),
+        ("INVx1_ASAP7_75t_R", "tt_aged", pytest.approx(2.0))]
+    assert found["kinds"] == [
+        {"kind": "INVx1", "corner": "tt", "cells": 2, "points": 130, "entries": 60, "core_s": pytest.approx(16.3)},
+        {"kind": "INVx1", "corner": "tt_aged", "cells": 1, "points": 10, "entries": 5, "core_s": pytest.approx(2.0)}]
 
 
-def test_cost_summary_of_a_garbled_status(tmp_path):
-    folder = tmp_path / "cells" / "tt"
-    folder.mkdir(parents=True)
-    (folder / "costs.json").write_text(json.dumps({"decks": [{"deck": "X/truth", "cpu_s": 0.1, "peak_kb": 1, "points": 2}]}))
-    (folder / "X.status.json").write_text(json.dumps({"cell": "X", "ok": True, "points": 3, "arcs": {}}))
-    with pytest.raises(KuvasError, match="X.status.json lacks corner"):
+def test_core_use_of_two_separate_runs(tmp_path):
+    # corners run one after the other: (4 + 2) core-s over (10 x 2 + 5 x 4) core-s of pool time
+    cost_files(tmp_path, "tt", [deck("tt/INVx1_ASAP7_75t_R/A->Y/none", 4.0, 10)],
+               [{"cell": "INVx1_ASAP7_75t_R", "points": 10, "entries": 5}], wall_s=10.0, workers=2)
+    cost_files(tmp_path, "tt_aged", [deck("tt_aged/INVx1_ASAP7_75t_R/A->Y/none", 2.0, 10)],
+               [{"cell": "INVx1_ASAP7_75t_R", "points": 10, "entries": 5}], wall_s=5.0, workers=4)
+    assert costs.summary(tmp_path / "cells")["core_use"] == pytest.approx(6.0 / 40.0)
+
+
+@pytest.mark.parametrize("lacks", ["entries", "corner"])
+def test_cost_summary_of_a_garbled_status(tmp_path, lacks):
+    cost_files(tmp_path, "tt", [deck("tt/INVx1_ASAP7_75t_R/truth/plain", 0.1, 2)],
+               [{"cell": "INVx1_ASAP7_75t_R", "points": 3, "entries": 1}])
+    path = tmp_path / "cells" / "tt" / "INVx1_ASAP7_75t_R.status.json"
+    record = json.loads(path.read_text())
+    del record[lacks]
+    path.write_text(json.dumps(record))
+    with pytest.raises(KuvasError, match=f"INVx1_ASAP7_75t_R.status.json lacks {lacks}"):
+        costs.summary(tmp_path / "cells")
+
+
+def test_cost_summary_of_a_costs_file_without_its_pool(tmp_path):
+    cost_files(tmp_path, "tt", [deck("tt/INVx1_ASAP7_75t_R/truth/plain", 0.1, 2)],
+               [{"cell": "INVx1_ASAP7_75t_R", "points": 3, "entries": 1}])
+    path = tmp_path / "cells" / "tt" / "costs.json"
+    path.write_text(path.read_text().replace('"workers"', '"helpers"'))
+    with pytest.raises(KuvasError, match="costs.json lacks workers"):
+        costs.summary(tmp_path / "cells")
+
+
+def test_cost_summary_of_an_unreadable_costs_file(tmp_path):
+    cost_files(tmp_path, "tt", [], [])
+    (tmp_path / "cells" / "tt" / "costs.json").write_text('{"decks": [')
+    with pytest.raises(KuvasError, match="can't be read"):
         costs.summary(tmp_path / "cells")
 
 
@@ -229,7 +274,7 @@ def test_cost_of_one_deck_against_proc(tmp_path):
 def test_cost_of_one_deck_against_proc_of_the_same_process(tmp_path):
     """The pool's CPU time and peak memory of a deck against /proc read from that very process."""
     deck = engine.Deck("probe", (ROOT / "tests" / "cases" / "figures_probe.sp").read_text(), ("value",), 1)
-    folder = (tmp_path / "run" / f"worker{os.getpid()}").resolve()
+    runs = (tmp_path / "run").resolve()
     done = {}
     worker = threading.Thread(target=lambda: done.update(zip(("text", "cost"), engine._run(deck, tmp_path / "run"))))
     worker.start()
@@ -239,7 +284,7 @@ def test_cost_of_one_deck_against_proc_of_the_same_process(tmp_path):
             if not entry.name.isdigit():
                 continue
             try:
-                if (entry / "comm").read_text().strip() != "ngspice" or (entry / "cwd").resolve() != folder:
+                if (entry / "comm").read_text().strip() != "ngspice" or (entry / "cwd").resolve().parent != runs:
                     continue
                 status = (entry / "status").read_text()
                 fields = (entry / "stat").read_text().rsplit(")", 1)[1].split()

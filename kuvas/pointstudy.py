@@ -1,0 +1,140 @@
+# ------------------------------------------------------------------------------
+# pointstudy.py    Where the time of one transient point goes
+# ------------------------------------------------------------------------------
+
+import re
+from pathlib import Path
+
+from kuvas import KuvasError, engine
+from kuvas.characterise import (add_input_arguments, arc_deck, load_facts, operating_points, plan_arcs,
+                                prepare)
+from kuvas.library import read_library
+
+# POINTS in the Makefile names the same cells, for their netlists
+CELLS    = ("INVx1_ASAP7_75t_R", "NAND3xp33_ASAP7_75t_R", "AOI22xp33_ASAP7_75t_L")
+CORNERS  = ("tt", "tt_aged")
+COST     = re.compile(r"^kuvas cost (\S+) try (\S+) timepoints (\S+) before (\S+) first (\S+) "
+                      r"first_quiet (\S+) second_quiet (\S+)\s*$", re.M)
+STEPS    = ("timepoints", "before", "first", "first_quiet", "second_quiet")
+USAGE    = {"iterations": r"Total iterations = (\S+)", "transient_iterations": r"Transient iterations = (\S+)",
+            "accepted": r"Accepted timepoints = (\S+)", "rejected": r"Rejected timepoints = (\S+)"}
+
+
+def read_tries(text, count):
+    """Every try of every point of a measured deck: {point: [try figures]}. A try whose figures
+    are missing or garbled fails the study."""
+    tries = {point: [] for point in range(count)}
+    start = 0
+    for match in COST.finditer(text):
+        try:
+            point, number = int(match.group(1)), int(float(match.group(2)))
+            steps = dict(zip(STEPS, (float(match.group(index)) for index in range(3, 8))))
+        except ValueError:
+            raise KuvasError(f"garbled cost line {match.group(0)!r}")
+        if point not in tries or number != len(tries[point]):
+            raise KuvasError(f"cost line out of order: {match.group(0)!r}")
+        span = text[start:match.start()]
+        figures = {}
+        for name, pattern in USAGE.items():
+            found = re.findall(pattern, span)
+            if len(found) != 1:
+                raise KuvasError(f"point {point} try {number}: {len(found)} lines of {name} before its cost line")
+            figures[name] = float(found[0])
+        tries[point].append(figures | steps)
+        start = match.end()
+    empty = [point for point, found in tries.items() if not found]
+    if empty:
+        raise KuvasError(f"no cost line for points {empty}")
+    return tries
+
+
+def breakdown(tries, deck_cpu_s):
+    """Where the time of a point goes, per point: Newton iterations of the operating point and of
+    the transient, and the transient's time steps before the first edge, during each edge and in
+    each settled tail, all of the try that was kept; the share of iterations spent in tries run
+    again with a longer window; and the deck's core-seconds a point."""
+    kept = [found[-1] for found in tries.values()]
+    every = [figures for found in tries.values() for figures in found]
+    points = len(kept)
+
+    def mean(name):
+        return sum(figures[name] for figures in kept) / points
+
+    second = [figures["timepoints"] - figures["before"] - figures["first"] for figures in kept]
+    return {"points": points, "cpu_ms": 1000 * deck_cpu_s / points,
+            "operating_iterations": mean("iterations") - mean("transient_iterations"),
+            "transient_iterations": mean("transient_iterations"),
+            "again_pct": 100 * (1 - sum(figures["iterations"] for figures in kept)
+                                / sum(figures["iterations"] for figures in every)),
+            "again_points": sum(len(found) > 1 for found in tries.values()),
+            "timepoints": mean("timepoints"), "before": mean("before"),
+            "first_edge": mean("first") - mean("first_quiet"), "first_quiet": mean("first_quiet"),
+            "second_edge": sum(second) / points - mean("second_quiet"), "second_quiet": mean("second_quiet"),
+            "rejected": mean("rejected")}
+
+
+def study(library, facts, netlists, cache_root, run_root, cells=CELLS, corners=CORNERS):
+    """One measured deck for each cell and corner: the first state of the cell's first arc on
+    its kit grid."""
+    prepared = [prepare(name, corner, library["corner"][corner], facts, netlists) for corner in corners for name in cells]
+    caches = {id(cell): engine.Cache(Path(cache_root) / cell.corner / cell.name) for cell in prepared}
+    operating_points(prepared, lambda pairs: engine.run_decks([(caches[id(cell)], deck) for cell, deck in pairs],
+                                                              run_root))
+    decks = []
+    for cell in prepared:
+        if cell.failures:
+            raise KuvasError(f"{cell.name} at {cell.corner}: {cell.failures[0]}")
+        plan_arcs(cell)
+        arc = cell.arcs[0]
+        points = [(x, y) for x in arc.index_1 for y in arc.index_2]
+        decks.append((cell, arc, arc_deck(cell, arc, 0, points, measure=True)))
+    # Each deck's own CPU time is needed, so these decks never come from a cache, and they
+    # run one at a time.
+    texts = {deck.key: engine._run(deck, run_root) for _, _, deck in decks}
+    rows = []
+    for cell, arc, deck in decks:
+        text, cost = texts[deck.key]
+        points = engine.parse_log(text, deck.names, deck.count)
+        failed = [point.reason for point in points if not point.ok]
+        if failed:
+            raise KuvasError(f"{deck.name}: {failed[0]}")
+        rows.append({"cell": cell.name, "corner": cell.corner, "arc": arc.label, "state": arc.states[0][0]}
+                    | breakdown(read_tries(text, deck.count), cost["cpu_s"]))
+    return rows
+
+
+# ---- command -----------------------------------------------------------------
+
+COLUMNS = (("cell", "Cell", "{}"), ("corner", "Corner", "{}"), ("points", "Points", "{}"),
+           ("cpu_ms", "ms a point", "{:.1f}"), ("operating_iterations", "Op. iter.", "{:.0f}"),
+           ("transient_iterations", "Tran. iter.", "{:.0f}"), ("again_pct", "Again %", "{:.1f}"),
+           ("timepoints", "Steps", "{:.0f}"), ("before", "Before", "{:.0f}"), ("first_edge", "Edge 1", "{:.0f}"),
+           ("first_quiet", "Settled 1", "{:.0f}"), ("second_edge", "Edge 2", "{:.0f}"),
+           ("second_quiet", "Settled 2", "{:.0f}"), ("rejected", "Rejected", "{:.0f}"))
+
+
+def table(rows):
+    """The study as an RST table, figures per deck and, for steps, per point."""
+    cells = [[heading for _, heading, _ in COLUMNS]]
+    cells += [[form.format(row[name]) for name, _, form in COLUMNS] for row in rows]
+    widths = [max(len(line[column]) for line in cells) for column in range(len(COLUMNS))]
+    rule = "  ".join("=" * width for width in widths)
+    lines = [rule, "  ".join(text.ljust(width) for text, width in zip(cells[0], widths)).rstrip(), rule]
+    lines += ["  ".join(text.ljust(width) for text, width in zip(line, widths)).rstrip() for line in cells[1:]]
+    return "\n".join(lines + [rule]) + "\n"
+
+
+def add_arguments(parser):
+    parser.add_argument("--out", default="build/study/points.rst")
+    add_input_arguments(parser, cache="build/cache/study")
+
+
+def command(args):
+    library = read_library(args.library)
+    rows = study(library, load_facts(args.facts), args.netlists, args.cache, Path(args.run) / "points")
+    out = Path(args.out)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    text = ("Generated by kuvas point-study: one deck of each cell and corner on its kit grid.\n\n" + table(rows))
+    out.write_text(text)
+    print(text, end="")
+    return 0
