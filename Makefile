@@ -49,11 +49,24 @@ $(BUILD)/kit/facts.json: $(LIBRARY) kuvas/kit.py $(PYTHON)
 $(BUILD)/netlist/profile.stamp: FORCE $(PYTHON)
 	$(KUVAS) netlist --stamp $@ --library $(LIBRARY) --profile $(PROFILE)
 
+# The cells of the set are written by one command per corner, because each
+# command spends a second or two reading the kit; other cells one at a time.
+NETLIST_TT   = $(KUVAS) netlist --corner tt --library $(LIBRARY) --out $(BUILD)/netlist --cells
+NETLIST_AGED = $(KUVAS) netlist --corner tt_aged --library $(LIBRARY) --profile $(PROFILE) --out $(BUILD)/netlist --cells
+
+ifneq ($(CELLS),)
+$(foreach cell,$(CELLS),$(BUILD)/netlist/tt/$(cell).sp) &: kuvas/netlist.py $(PYTHON)
+	$(NETLIST_TT) $(CELLS)
+
+$(foreach cell,$(CELLS),$(BUILD)/netlist/tt_aged/$(cell).sp) &: $(BUILD)/netlist/profile.stamp kuvas/netlist.py kuvas/ageing.py
+	$(NETLIST_AGED) $(CELLS)
+endif
+
 $(BUILD)/netlist/tt/%.sp: kuvas/netlist.py $(PYTHON)
-	$(KUVAS) netlist --corner tt --cells $* --library $(LIBRARY) --out $(BUILD)/netlist
+	$(NETLIST_TT) $*
 
 $(BUILD)/netlist/tt_aged/%.sp: $(BUILD)/netlist/profile.stamp kuvas/netlist.py kuvas/ageing.py
-	$(KUVAS) netlist --corner tt_aged --cells $* --library $(LIBRARY) --profile $(PROFILE) --out $(BUILD)/netlist
+	$(NETLIST_AGED) $*
 
 # ---- characterisation and merge ----------------------------------------------
 

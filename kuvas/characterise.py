@@ -90,7 +90,8 @@ class Cell:
     rounds:     int = 0                                # rounds of arc decks run, the first included
     retried:    dict = field(default_factory=lambda: {"arcs": 0, "capacitance": 0})   # points run again
     sweep_settings: dict = field(default_factory=dict) # sweep -> setting, where not the first
-    midpoints:  dict = field(default_factory=lambda: {"candidates": 0, "screened": 0, "missed": 0, "skipped": []})
+    midpoints:  dict = field(default_factory=lambda: {"candidates": 0, "screened": 0, "missed": 0, "skipped": [],
+                                                      "closest": None})
 
     @property
     def inputs(self):
@@ -358,6 +359,11 @@ def grow(cell, arc, midpoints="screen"):
             {"arc": arc.label, "slew": x, "load": y, "table": table, "error_ps": error * cell.time / 1e-12,
              "error_pct": 100 * error / abs(worst(arc, cell, (x, y))[table])}
             for x, y, table, error in missed if (x, y) not in screened]
+        tables = arc_tables(arc, cell)
+        for x, y in {(x, y) for x, y, _, _ in missed}:
+            needed = refine.needed_margin(arc.index_1, arc.index_2, tables, x, y, floor(cell))
+            if record["closest"] is None or needed > record["closest"]["margin"]:
+                record["closest"] = {"arc": arc.label, "slew": x, "load": y, "margin": needed}
     if not missed:
         return not wanted(arc, cell, midpoints)
     xs, ys = set(arc.index_1), set(arc.index_2)

@@ -100,6 +100,20 @@ def predicted(index_1, index_2, values, x, y):
     return total
 
 
+def needed_margin(index_1, index_2, tables, x, y, floor):
+    """The least margin at which the screen picks a candidate: the smallest ratio over the
+    tables of the bound at the chord to the predicted miss. 0 where an axis of two points
+    picks it whatever the margin."""
+    least = float("inf")
+    for values in tables.values():
+        guess = predicted(index_1, index_2, values, x, y)
+        if guess is None:
+            return 0.0
+        if guess > 0:
+            least = min(least, bound(bilinear(index_1, index_2, values, x, y), floor) / guess)
+    return least
+
+
 def screen(index_1, index_2, tables, floor, margin=MARGIN):
     """Candidates to simulate: those where any table's predicted miss reaches its bound over the
     margin, the bound taken at the interpolated value. An axis of two points screens nothing out."""

@@ -154,3 +154,18 @@ def test_indices_that_do_not_rise_are_refused():
 def test_table_that_does_not_fit_its_indices_is_refused():
     with pytest.raises(KuvasError, match="does not fit"):
         refine.screen([1.0, 2.0, 3.0], [1.0, 2.0, 3.0], {"cell_rise": [[0.0] * 3] * 2}, FLOOR)
+
+
+# ---- least margin ------------------------------------------------------------------
+
+@pytest.mark.parametrize("order", [("cell_rise", "fall_transition"), ("fall_transition", "cell_rise")])
+def test_needed_margin_is_the_least_over_the_tables(order):
+    # The bend table reads 0.7 ps at (35, 2) against a bound of 0.806 ps: 1.151. A flat
+    # table reads nothing there and can't pick it; the least margin is the bend's.
+    tables = {order[0]: table(bend, BEND_1, BEND_2), order[1]: table(lambda x, y: x + y, BEND_1, BEND_2)}
+    assert refine.needed_margin(BEND_1, BEND_2, tables, 35.0, 2.0, FLOOR) == pytest.approx(0.806 / 0.7)
+
+
+def test_needed_margin_on_a_two_point_axis_is_zero():
+    tables = {"cell_rise": table(lambda x, y: x + y, [10.0, 20.0], BEND_2)}
+    assert refine.needed_margin([10.0, 20.0], BEND_2, tables, 15.0, 2.0, FLOOR) == 0.0

@@ -17,10 +17,14 @@ Two commands do all set-up on a fresh machine, from the root of a clone:
 | `make lib`  | builds the default library at `tt` and `tt_aged` into `build/lib/<corner>/`   |
 | `make test` | installs the Python environment in `.venv` and runs the tests                 |
 
-Both create the virtual environment on first use. While a library is built,
-`kuvas characterise` prints a line on stderr for each finished deck: the stage,
-decks done of that stage's total, and the points and core-seconds simulated so
-far. Other targets are
+Both create the virtual environment on first use. Every corner of a build is
+characterised in one pool of ngspice runs, one per core, and a deck starts as
+soon as the decks it needs are done. `kuvas characterise` prints a line on
+stderr for each finished deck: its corner, cell and sweep, the decks done and
+still running or waiting, and the points and core-seconds simulated so far.
+`python -m kuvas.costs build/cells` prints the figures of the last build (core
+use, points per written entry, cost of a point, per cell kind and corner).
+Other targets are
 `make sample` (the CI sample only), `make map` (the row decoder mapped by Yosys
 with every written library), `make path` (the decoder's worst path of every
 written library, OpenSTA against a transistor-level path deck within 10%, and
@@ -28,7 +32,10 @@ the decoder shift figure, `doc/path.rst`), `make shift-check` (the fresh-to-aged
 each flavour, at least 4), `make extract` (the device threshold study of
 `doc/extraction.rst`), `make derate` (OpenSTA derate files of the aged corner,
 `doc/derate.rst`), `make signoff`, `make signoff-full` and `make report`
-(error histograms and misses of the last sign-off run, `doc/report.rst`).
+(error histograms and misses of the last sign-off run, `doc/report.rst`), and
+the two cost studies of `doc/characterisation.rst`, `make point-study` (where
+the time of one transient point goes) and `make midpoint-study` (the midpoint
+screen against every midpoint).
 
 The flow needs the tools below, which are installed on every machine of the
 project and are found through `PATH`, `$PDK_ROOT` and `$FLOW_HOME`.
