@@ -38,7 +38,7 @@ while k < {{ count }}
   let slew = slews[k]
   let load = loads[k]
   let ramp = slew / 0.8
-  let window = 2 * ramp + 10 * load * {{ resistance }} + 20e-12
+  let window = 2 * ramp + {{ settle }} * load * {{ resistance }} + 20e-12
   let settled = 0
   let tries = 0
   while tries < 3

@@ -46,10 +46,18 @@ that serves all of them. The arcs that hold a state share its simulated
 points, so each state is swept once per round however many arcs hold it: 12
 sweeps for AOI22xp33, 6 for MAJIxp5, 5 for OAI21xp5 and 4 for XNOR2xp5.
 
-The tables start on the kit's own index_1 and index_2 of the cell. Every
-interval midpoint is then simulated, and a midpoint joins the index where
-bilinear interpolation misses it by more than 2% or 0.8 ps. This repeats until
-every midpoint holds, with at most 15 points on an axis.
+The tables start on the kit's own index_1 and index_2 of the cell. The
+candidates of a grid are the points of the grid with every interval midpoint
+inserted that are not grid points themselves: the midpoints of the edges and
+the centres of the cells. A screen reads the curvature of each table on its grid
+and picks the candidates where bilinear interpolation may miss (section 1.2).
+Every picked candidate is simulated, and one that bilinear interpolation misses
+by more than 2% or 0.8 ps joins the index with both of its coordinates. The
+points of the grown grid that were not simulated yet are then simulated, and the
+screen reads the grown grid again. This repeats until no simulated candidate
+misses and the screen picks nothing new, with at most 15 points on an axis and
+6 growth steps. The bound is proven only on simulated candidates; the screen
+decides which candidates are simulated.
 
 Pin capacitance is the charge drawn from the pin's source over each edge and its
 settling, divided by the swing, on a ramp at the middle slew index with the
@@ -141,6 +149,59 @@ Setting           Delay      Slew       Capacitance
 
 with medians of at most 0.23%. The one-off scripts that ran the 342 decks are
 not kept in the project.
+
+1.2 Midpoint screen
+-------------------
+
+Along one axis, the screen predicts the miss at the midpoint of an interval from
+the grid points around it. The quadratic through the interval and its left
+neighbour, and the quadratic through the interval and its right neighbour, each
+give a value at the midpoint, and the predicted miss is the larger distance of
+either value from the chord. For a candidate, the predicted miss is taken on
+every grid line that bounds it, the largest is kept for each axis, and the two
+axes are added. A candidate is simulated where 3 times its predicted miss in any
+of the four tables reaches the bound taken at the interpolated value. A default
+arc is screened on its written tables, the slowest state at each point. An axis
+of two points gives no prediction, so every candidate between its two points is
+simulated.
+
+A quadratic reads a smooth table's miss within a small factor, but it reads a
+kink, two straight pieces meeting between two grid points, at a quarter of its
+miss when the kink sits in the middle of the interval. The margin of 3 therefore
+lets a kink through that sits near the middle of an interval and misses by
+between the bound and four thirds of it.
+``tests/test_refine.py::test_kink_at_the_middle_of_an_interval`` holds such a
+case as a listed miss. A kink off the middle is caught
+(``test_bend_between_grid_points_is_caught``), and a plane or a bilinear table
+spends no point beyond its grid.
+
+The screen was measured against the full midpoint sets of the whole default
+library at ``tt`` and ``tt_aged`` before it replaced them (run Y, section 3).
+Counted at every growth step of every arc, the grids had 75,215 candidates, all
+simulated; 857 of them missed the bound, and the screen would have picked 22,362,
+among them every one of the 857. The miss nearest to being skipped was picked at margins of 1.61 and
+above. Where the screen picks every miss, its grids grow exactly as the full
+sets do, so the written tables are the same: the cell files of the whole
+library built with the screen (run Z) are byte for byte those of the full sets
+(run X). The per-cell counts are in ``doc/midpoint_tables.rst``, which
+``make midpoint-study`` writes for the CI sample and the cells of ``[study]`` in
+``library.toml``.
+
+1.3 Scheduling
+--------------
+
+Every corner of a build is characterised in one process, with one pool of
+threads, one per core, each starting one ngspice at a time in its own run
+folder. A cell's truth-table decks run first. Then its capacitance decks and each
+group of arcs that share sweeps (a ``when`` arc and the default arc of the same
+pin hold the same states) go on by themselves, a group's next round starting
+when its last round is done. A deck starts as soon as a thread is free, the
+longest first by estimate: its points times the cost per point of the decks of
+the same name (corner, cell and sweep) in the last build or in this one, else
+of the same cell and corner, else its point count alone. So a long deck starts
+early, and no core waits for a stage to end. ``kuvas characterise --midpoints
+all`` simulates every candidate, as before the screen, and keeps for each cell
+the misses the screen would have skipped; the midpoint study uses it.
 
 2 Figures of the CI sample
 ==========================

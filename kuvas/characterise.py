@@ -16,6 +16,9 @@ from kuvas.liberty import TABLES
 
 MOST_POINTS    = 15        # on one axis
 MOST_ROUNDS    = 6         # refinement steps, each growing the indices once
+# Rounds of decks of one group of arcs: its grid, the first screen, and for each step the
+# points of the grown grid and a screen, all well inside this count.
+MOST_DECKS     = 3 * MOST_ROUNDS + 3
 MIDPOINTS      = ("screen", "all")
 START          = 10e-12    # first input edge
 ARC_VALUES     = ("delay_first", "delay_second", "slew_first", "slew_second", "window")
@@ -242,9 +245,11 @@ def plan_arcs(cell):
         cell.arcs.append(arc)
 
 
-def arc_deck(cell, arc, number, points, divisions=50, setting="plain", measure=False):
+def arc_deck(cell, arc, number, points, divisions=50, setting="plain", measure=False, options=None, settle=10):
     """The deck of one side state of an arc at the given points, from that state's operating
-    point, with simulator setting `setting`."""
+    point, with simulator setting `setting`. The first settling window is 2 ramps and `settle`
+    time constants of the load and the cell's rough drive resistance; the largest step is
+    1/`divisions` of a ramp and its window. The studies give other options and measure points."""
     side, rises = arc.states[number]
     nodes = {"VDD": "vdd", "VSS": "vss", arc.related: "in", arc.pin: "out"}
     ports = " ".join(nodes.get(port, f"side_{port}") for port in cell.ports)
@@ -259,7 +264,8 @@ def arc_deck(cell, arc, number, points, divisions=50, setting="plain", measure=F
     slews = [engine.spice_number(slew * cell.time) for slew, _ in points]
     loads = [engine.spice_number(load * cell.load) for _, load in points]
     side_text = " ".join(f"{pin}={level}" for pin, level in sorted(side.items())) or "none"
-    options = {"options": dict(SETTINGS)[setting], "nodeset": nodeset(cell, side | {arc.related: 0}, {arc.pin: "out"})}
+    options = {"options": options or dict(SETTINGS)[setting],
+               "nodeset": nodeset(cell, side | {arc.related: 0}, {arc.pin: "out"})}
     return engine.render(
         "arc.sp.j2", f"{cell.corner}/{cell.name}/{arc.related}->{arc.pin}/{side_text}", ARC_VALUES, len(points), [cell.netlist, cell.model],
         related=arc.related, output=arc.pin, side_text=side_text, side=levels, ports=ports, slews=slews,
@@ -267,7 +273,8 @@ def arc_deck(cell, arc, number, points, divisions=50, setting="plain", measure=F
         first_rail=cell.vdd if rises else 0, last_rail=0 if rises else cell.vdd,
         vin_mid=cell.threshold("input_threshold_pct_rise"), vout_mid=cell.threshold(f"output_threshold_pct_{first}"),
         first_edge=first, second_edge=second, first_from=span(first)[0], first_to=span(first)[1],
-        second_from=span(second)[0], second_to=span(second)[1], measure=measure, **options, **cell.common())
+        second_from=span(second)[0], second_to=span(second)[1], measure=measure, settle=settle, **options,
+        **cell.common())
 
 
 def tables_of(arc, number, values):
@@ -404,7 +411,7 @@ def sweep_groups(cell):
 def refinement(cell, arcs, midpoints="screen"):
     """The rounds of one group of arcs: a flow that yields [(cell, deck)] and takes back their
     results. One deck per sweep and round holds the points that every arc of it still wants."""
-    for round_number in range(3 * MOST_ROUNDS + 3):
+    for round_number in range(MOST_DECKS):
         live = [arc for arc in arcs if not arc.failed and not arc.done]
         if not live:
             return
@@ -452,7 +459,7 @@ def refinement(cell, arcs, midpoints="screen"):
             arc.done = grow(cell, arc, midpoints)
     for arc in arcs:
         if not arc.done and not arc.failed:
-            arc.failed = f"{arc.label} still wants points after {3 * MOST_ROUNDS + 3} rounds"
+            arc.failed = f"{arc.label} still wants points after {MOST_DECKS} rounds of decks"
 
 
 def entries(cell):

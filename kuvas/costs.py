@@ -2,6 +2,7 @@
 # costs.py    Cost figures of the characterisation runs
 # ------------------------------------------------------------------------------
 
+import argparse
 import json
 import sys
 from pathlib import Path
@@ -24,14 +25,17 @@ def summary(folder):
     decks, runs, cells = [], {}, []
     for costs in sorted(Path(folder).glob("*/costs.json")):
         report = _read(costs)
-        missing = [key for key in ("decks", "wall_s", "workers") if key not in report]
+        missing = [key for key in ("corner", "decks", "wall_s") if key not in report]
         if missing:
             raise KuvasError(f"{costs} lacks {', '.join(missing)}")
-        spent = report["decks"]
+        # Builds before the one pool named decks without their corner, one corner a run, and
+        # kept no worker count.
+        spent = [deck if deck["deck"].startswith(report["corner"] + "/")
+                 else dict(deck, deck=f"{report['corner']}/{deck['deck']}") for deck in report["decks"]]
         decks += spent
         # corners characterised together share one wall time and one pool
-        run = runs.setdefault((tuple(report.get("corners", [report.get("corner")])), report["wall_s"]),
-                              {"wall_s": report["wall_s"], "workers": report["workers"], "core_s": 0.0})
+        run = runs.setdefault((tuple(report.get("corners", [report["corner"]])), report["wall_s"]),
+                              {"wall_s": report["wall_s"], "workers": report.get("workers"), "core_s": 0.0})
         run["core_s"] += sum(deck["cpu_s"] for deck in spent)
         for status in sorted(costs.parent.glob("*.status.json")):
             record = _read(status)
@@ -50,13 +54,14 @@ def summary(folder):
     points = sum(deck["points"] for deck in arcs)
     seconds = sum(deck["cpu_s"] for deck in arcs)
     entries = sum(cell["entries"] for cell in cells)
-    busy = sum(run["wall_s"] * run["workers"] for run in runs.values())
+    counted = [run for run in runs.values() if run["workers"]]
+    busy = sum(run["wall_s"] * run["workers"] for run in counted)
     return {"decks": len(decks), "core_seconds": sum(deck["cpu_s"] for deck in decks),
             "transient_points": points, "seconds_per_point": seconds / points if points else float("nan"),
             "peak_mb": max(deck["peak_kb"] for deck in decks) / 1024,
             "simulated_points": sum(cell["points"] for cell in cells), "entries": entries,
             "points_per_entry": sum(cell["points"] for cell in cells) / entries if entries else float("nan"),
-            "core_use": sum(run["core_s"] for run in runs.values()) / busy if busy else float("nan"),
+            "core_use": sum(run["core_s"] for run in counted) / busy if busy else float("nan"),
             "wall_s": sum(run["wall_s"] for run in runs.values()),
             "cells": cells, "kinds": kinds(cells)}
 
@@ -74,25 +79,49 @@ def kinds(cells):
     return [found[key] for key in sorted(found)]
 
 
+def use(found):
+    share = found["core_use"]
+    return "core use not recorded" if share != share else f"{100 * share:.0f}% of the pool's core time used"
+
+
+def ratio(row):
+    return row["points"] / row["entries"] if row["entries"] else float("nan")
+
+
 def main(argv=None):
-    argv = sys.argv[1:] if argv is None else argv
-    folder = argv[0] if argv else "build/cells"
+    parser = argparse.ArgumentParser(prog="python -m kuvas.costs")
+    parser.add_argument("cells", nargs="?", default="build/cells", help="cells folder of a build")
+    parser.add_argument("--before", help="cells folder of an earlier build, to print beside this one")
+    args = parser.parse_args(sys.argv[1:] if argv is None else argv)
     try:
-        found = summary(folder)
+        found = summary(args.cells)
+        earlier = summary(args.before) if args.before else None
     except KuvasError as error:
         print(f"kuvas costs: {error}", file=sys.stderr)
         return 1
     print(f"characterisation: {found['core_seconds']:.0f} core-seconds in {found['decks']} decks (simulated in this "
-          f"build), {found['wall_s']:.0f} s wall, {100 * found['core_use']:.0f}% of the pool's core time used")
+          f"build), {found['wall_s']:.0f} s wall, {use(found)}")
     print(f"transient points: {found['transient_points']}, {1000 * found['seconds_per_point']:.1f} ms each on one core")
     print(f"arc points simulated per written entry: {found['points_per_entry']:.2f} "
           f"({found['simulated_points']} points for {found['entries']} entries)")
     print(f"peak memory of one ngspice process: {found['peak_mb']:.0f} MB")
+    if earlier:
+        print(f"before: {earlier['core_seconds']:.0f} core-seconds, {earlier['wall_s']:.0f} s wall, {use(earlier)}, "
+              f"{earlier['points_per_entry']:.2f} points per written entry")
+        before = {(row["kind"], row["corner"]): row for row in earlier["kinds"]}
+        print("per cell kind and corner, before and after: points per written entry, core-seconds")
+        for row in found["kinds"]:
+            old = before.get((row["kind"], row["corner"]))
+            if old is None:
+                print(f"  {row['corner']:8} {row['kind']:12} not in the earlier build")
+                continue
+            print(f"  {row['corner']:8} {row['kind']:12} {ratio(old):5.2f} -> {ratio(row):5.2f} per entry "
+                  f"{old['core_s']:8.1f} -> {row['core_s']:8.1f} core-s")
+        return 0
     print("where the points go, per cell kind and corner (core-seconds simulated in this build; 0 where the cache served):")
     for row in found["kinds"]:
-        ratio = row["points"] / row["entries"] if row["entries"] else float("nan")
         print(f"  {row['corner']:8} {row['kind']:12} {row['cells']:2} cells {row['points']:7} points "
-              f"{row['entries']:6} entries {ratio:5.2f} per entry {row['core_s']:8.1f} core-s")
+              f"{row['entries']:6} entries {ratio(row):5.2f} per entry {row['core_s']:8.1f} core-s")
     left = [cell for cell in found["cells"] if not cell["ok"]]
     for cell in left:
         print(f"  left out: {cell['cell']} at {cell['corner']}")

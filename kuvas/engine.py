@@ -298,8 +298,9 @@ class Pool:
     folder. A deck starts as soon as a thread is free, the longest by estimate first, and a
     group's callback runs once its last deck is done, so a flow can add decks while others run."""
 
-    def __init__(self, run_root, costs=None, workers=None, progress=None, estimate=None):
+    def __init__(self, run_root, costs=None, workers=None, progress=None, estimate=None, logs=None):
         self.run_root = run_root
+        self.logs = logs                    # key -> (log text, cost), where a study wants them
         self.costs = costs
         self.workers = workers or cores()
         self.progress = progress
@@ -348,6 +349,8 @@ class Pool:
                     key = running.pop(future)
                     cache, deck, groups = self.waiting.pop(key)
                     text, cost = future.result()
+                    if self.logs is not None:
+                        self.logs[key] = (text, cost)
                     points = parse_log(text, deck.names, deck.count, deck.nodes)
                     cache.put(key, points, cost)
                     if self.costs is not None:

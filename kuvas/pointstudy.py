@@ -6,8 +6,8 @@ import re
 from pathlib import Path
 
 from kuvas import KuvasError, engine
-from kuvas.characterise import (add_input_arguments, arc_deck, load_facts, operating_points, plan_arcs,
-                                prepare)
+from kuvas.characterise import (SETTINGS, add_input_arguments, arc_deck, load_facts, operating_points,
+                                plan_arcs, prepare)
 from kuvas.library import read_library
 
 # POINTS in the Makefile names the same cells, for their netlists
@@ -73,9 +73,36 @@ def breakdown(tries, deck_cpu_s):
             "rejected": mean("rejected")}
 
 
-def study(library, facts, netlists, cache_root, run_root, cells=CELLS, corners=CORNERS):
-    """One measured deck for each cell and corner: the first state of the cell's first arc on
-    its kit grid."""
+# Other simulator settings of the same decks: text replaced in the options, the largest
+# step as 1/divisions of a ramp and its window, and the first window's time constants.
+VARIANTS = (("reference", {"replace": ("reltol=1e-4", "reltol=1e-5"), "divisions": 200}),
+            ("trtol 3", {"replace": ("trtol=1", "trtol=3")}),
+            ("chgtol 5e-18", {"replace": ("chgtol=1e-18", "chgtol=5e-18")}),
+            ("method trap", {"replace": ("method=gear", "method=trap")}),
+            ("divisions 25", {"divisions": 25}),
+            ("window 6 RC", {"settle": 6}))
+MEASURES = ("delay_first", "delay_second", "slew_first", "slew_second")
+
+
+def largest_change(points, against):
+    """The largest relative change in per cent of any measure of any point against the same
+    point of another run. A failed point or a measure of zero fails the study."""
+    if len(points) != len(against):
+        raise KuvasError(f"{len(points)} points against {len(against)}")
+    largest = 0.0
+    for number, (point, other) in enumerate(zip(points, against)):
+        if not (point.ok and other.ok):
+            raise KuvasError(f"point {number} failed: {point.reason or other.reason}")
+        for name in MEASURES:
+            if other.values[name] == 0:
+                raise KuvasError(f"point {number}: {name} of zero can't be compared in per cent")
+            largest = max(largest, abs(point.values[name] - other.values[name]) / abs(other.values[name]) * 100)
+    return largest
+
+
+def study(library, facts, netlists, cache_root, run_root, cells=CELLS, corners=CORNERS, variants=VARIANTS):
+    """One measured deck for each cell and corner, the first state of the cell's first arc on its
+    kit grid, and the same deck under each variant of the settings."""
     prepared = [prepare(name, corner, library["corner"][corner], facts, netlists) for corner in corners for name in cells]
     caches = {id(cell): engine.Cache(Path(cache_root) / cell.corner / cell.name) for cell in prepared}
     operating_points(prepared, lambda pairs: engine.run_decks([(caches[id(cell)], deck) for cell, deck in pairs],
@@ -87,20 +114,43 @@ def study(library, facts, netlists, cache_root, run_root, cells=CELLS, corners=C
         plan_arcs(cell)
         arc = cell.arcs[0]
         points = [(x, y) for x in arc.index_1 for y in arc.index_2]
-        decks.append((cell, arc, arc_deck(cell, arc, 0, points, measure=True)))
-    # Each deck's own CPU time is needed, so these decks never come from a cache, and they
-    # run one at a time.
-    texts = {deck.key: engine._run(deck, run_root) for _, _, deck in decks}
-    rows = []
-    for cell, arc, deck in decks:
-        text, cost = texts[deck.key]
-        points = engine.parse_log(text, deck.names, deck.count)
-        failed = [point.reason for point in points if not point.ok]
-        if failed:
-            raise KuvasError(f"{deck.name}: {failed[0]}")
-        rows.append({"cell": cell.name, "corner": cell.corner, "arc": arc.label, "state": arc.states[0][0]}
-                    | breakdown(read_tries(text, deck.count), cost["cpu_s"]))
-    return rows
+        plain = dict(SETTINGS)["plain"]
+        found = {"present": arc_deck(cell, arc, 0, points, measure=True)}
+        for name, variant in variants:
+            old, new = variant.get("replace", ("", ""))
+            if old not in plain:
+                raise KuvasError(f"variant {name}: {old!r} is not in the options {plain!r}")
+            found[name] = arc_deck(cell, arc, 0, points, measure=True, options=plain.replace(old, new),
+                                   divisions=variant.get("divisions", 50), settle=variant.get("settle", 10))
+        decks.append((cell, arc, found))
+    # The present decks run one at a time, for their own CPU time; the variants share a pool.
+    # None comes from a cache.
+    logs = {found["present"].key: engine._run(found["present"], run_root) for _, _, found in decks}
+    fresh = Path(run_root) / "fresh"
+    engine.clear_run_folders(fresh)
+    pool = engine.Pool(run_root, logs=logs)
+    pool.submit([(engine.Cache(fresh), deck) for _, _, found in decks for name, deck in found.items()
+                 if name != "present"], lambda results: None)
+    pool.drain()
+    rows, settings = [], []
+    for cell, arc, found in decks:
+        results = {}
+        for name, deck in found.items():
+            text, cost = logs[deck.key]
+            results[name] = engine.parse_log(text, deck.names, deck.count)
+            failed = [point.reason for point in results[name] if not point.ok]
+            if failed:
+                raise KuvasError(f"{deck.name} ({name}): {failed[0]}")
+            figures = breakdown(read_tries(text, deck.count), cost["cpu_s"])
+            if name == "present":
+                rows.append({"cell": cell.name, "corner": cell.corner, "arc": arc.label} | figures)
+            settings.append({"cell": cell.name, "corner": cell.corner, "variant": name,
+                             "iterations": figures["operating_iterations"] + figures["transient_iterations"],
+                             "again_points": figures["again_points"]})
+        for row in settings[-len(found):]:
+            row["change_pct"] = largest_change(results[row["variant"]], results["present"])
+            row["reference_pct"] = largest_change(results[row["variant"]], results["reference"])
+    return rows, settings
 
 
 # ---- command -----------------------------------------------------------------
@@ -113,11 +163,16 @@ COLUMNS = (("cell", "Cell", "{}"), ("corner", "Corner", "{}"), ("points", "Point
            ("second_quiet", "Settled 2", "{:.0f}"), ("rejected", "Rejected", "{:.0f}"))
 
 
-def table(rows):
-    """The study as an RST table, figures per deck and, for steps, per point."""
-    cells = [[heading for _, heading, _ in COLUMNS]]
-    cells += [[form.format(row[name]) for name, _, form in COLUMNS] for row in rows]
-    widths = [max(len(line[column]) for line in cells) for column in range(len(COLUMNS))]
+SETTING_COLUMNS = (("cell", "Cell", "{}"), ("corner", "Corner", "{}"), ("variant", "Setting", "{}"),
+                   ("iterations", "Iterations a point", "{:.0f}"), ("again_points", "Tried again", "{}"),
+                   ("change_pct", "Largest change (%)", "{:.3f}"), ("reference_pct", "Off reference (%)", "{:.3f}"))
+
+
+def table(rows, columns=COLUMNS):
+    """RST table of the rows."""
+    cells = [[heading for _, heading, _ in columns]]
+    cells += [[form.format(row[name]) for name, _, form in columns] for row in rows]
+    widths = [max(len(line[column]) for line in cells) for column in range(len(columns))]
     rule = "  ".join("=" * width for width in widths)
     lines = [rule, "  ".join(text.ljust(width) for text, width in zip(cells[0], widths)).rstrip(), rule]
     lines += ["  ".join(text.ljust(width) for text, width in zip(line, widths)).rstrip() for line in cells[1:]]
@@ -131,10 +186,14 @@ def add_arguments(parser):
 
 def command(args):
     library = read_library(args.library)
-    rows = study(library, load_facts(args.facts), args.netlists, args.cache, Path(args.run) / "points")
+    rows, settings = study(library, load_facts(args.facts), args.netlists, args.cache, Path(args.run) / "points")
     out = Path(args.out)
     out.parent.mkdir(parents=True, exist_ok=True)
-    text = ("Generated by kuvas point-study: one deck of each cell and corner on its kit grid.\n\n" + table(rows))
+    text = (".. Generated by kuvas point-study; do not edit.\n\n"
+            "One deck of each cell and corner on its kit grid, with the steps and iterations per point\n"
+            "of the try that was kept:\n\n" + table(rows)
+            + "\nThe same decks under other settings, against the present ones and against the reference:\n\n"
+            + table(settings, SETTING_COLUMNS))
     out.write_text(text)
     print(text, end="")
     return 0

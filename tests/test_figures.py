@@ -221,13 +221,43 @@ def test_cost_summary_of_a_garbled_status(tmp_path, lacks):
         costs.summary(tmp_path / "cells")
 
 
-def test_cost_summary_of_a_costs_file_without_its_pool(tmp_path):
+def test_cost_summary_of_a_costs_file_without_its_corner(tmp_path):
     cost_files(tmp_path, "tt", [deck("tt/INVx1_ASAP7_75t_R/truth/plain", 0.1, 2)],
                [{"cell": "INVx1_ASAP7_75t_R", "points": 3, "entries": 1}])
     path = tmp_path / "cells" / "tt" / "costs.json"
-    path.write_text(path.read_text().replace('"workers"', '"helpers"'))
-    with pytest.raises(KuvasError, match="costs.json lacks workers"):
+    path.write_text(path.read_text().replace('"corner"', '"place"'))
+    with pytest.raises(KuvasError, match="costs.json lacks corner"):
         costs.summary(tmp_path / "cells")
+
+
+def test_costs_file_of_a_build_before_the_one_pool(tmp_path):
+    # decks named without their corner and no worker count: the cell still gets its own
+    # decks, and the core use is not known
+    folder = tmp_path / "cells" / "tt"
+    folder.mkdir(parents=True)
+    (folder / "costs.json").write_text(json.dumps({"corner": "tt", "wall_s": 5.0, "decks": [
+        deck("INVx1_ASAP7_75t_R/A->Y/none", 4.0, 10), deck("INVx1_ASAP7_75t_L/A->Y/none", 1.0, 10)]}))
+    (folder / "INVx1_ASAP7_75t_R.status.json").write_text(json.dumps(
+        {"cell": "INVx1_ASAP7_75t_R", "corner": "tt", "ok": True, "points": 10, "entries": 4, "arcs": {}}))
+    found = costs.summary(tmp_path / "cells")
+    assert [(cell["cell"], cell["core_s"]) for cell in found["cells"]] == [("INVx1_ASAP7_75t_R", pytest.approx(4.0))]
+    assert found["core_use"] != found["core_use"]
+
+
+def test_costs_before_and_after(tmp_path, capsys):
+    cost_files(tmp_path / "after", "tt", [deck("tt/INVx1_ASAP7_75t_R/A->Y/none", 2.0, 10)],
+               [{"cell": "INVx1_ASAP7_75t_R", "points": 10, "entries": 5}])
+    cost_files(tmp_path / "before", "tt", [deck("tt/INVx1_ASAP7_75t_R/A->Y/none", 6.0, 30)],
+               [{"cell": "INVx1_ASAP7_75t_R", "points": 30, "entries": 5}], wall_s=20.0)
+    assert costs.main([str(tmp_path / "after" / "cells"), "--before", str(tmp_path / "before" / "cells")]) == 0
+    out = capsys.readouterr().out
+    assert "before: 6 core-seconds, 20 s wall, 15% of the pool's core time used, 6.00 points per written entry" in out
+    assert "tt       INVx1         6.00 ->  2.00 per entry      6.0 ->      2.0 core-s" in out
+
+
+def test_costs_of_a_missing_build(tmp_path, capsys):
+    assert costs.main([str(tmp_path / "nothing")]) == 1
+    assert "no costs.json" in capsys.readouterr().err
 
 
 def test_cost_summary_of_an_unreadable_costs_file(tmp_path):

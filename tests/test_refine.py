@@ -70,7 +70,7 @@ def test_bend_joins_the_grid_once_simulated():
 # max(0.02 * 27.5, 0.8) = 0.8 ps. Both quadratics read (31.9 - 50 + 20) / 100 = 0.019 and
 # (40.7 - 63.8 + 25) / 100 = 0.019 of curvature, 0.2375 ps, and 3 * 0.2375 = 0.7125 ps
 # lies below the bound at the chord, 0.8 ps. A kink is let through only where it sits
-# near the middle of an interval and misses by between 3 and 4 times the bound's share.
+# near the middle of an interval and misses by between the bound and four thirds of it.
 def centre_kink(x, y):
     return 10.0 + 0.5 * x if x <= 35 else 27.5 + 0.88 * (x - 35)
 

@@ -177,3 +177,30 @@ def test_midpoint_study_of_a_garbled_closest_miss_is_refused(tmp_path):
     found = record("INVx1_ASAP7_75t_R", "tt", (1, 1, 1), closest={"arc": "A->Y", "margin": 1.0})
     with pytest.raises(KuvasError, match="garbled closest miss"):
         midpointstudy.read_study(study_files(tmp_path, [found]))
+
+
+# ---- point study: other settings ------------------------------------------------------
+
+def measured(*delays):
+    return [engine.Point(True, {"delay_first": delay, "delay_second": 2.0, "slew_first": 3.0, "slew_second": 4.0})
+            for delay in delays]
+
+
+@pytest.mark.parametrize("swap", [False, True])
+def test_largest_change_of_any_point(swap):
+    # 10 -> 10.2 is 2%, 20 -> 20.1 is 0.5%; the other measures do not move
+    points, against = measured(10.2, 20.1), measured(10.0, 20.0)
+    if swap:
+        points, against = points[::-1], against[::-1]
+    assert pointstudy.largest_change(points, against) == pytest.approx(2.0)
+    # the sense is against the second run: 10.2 -> 10 is 1.96%
+    assert pointstudy.largest_change(against, points) == pytest.approx(100 * 0.2 / 10.2)
+
+
+def test_largest_change_refuses_failed_and_zero_points():
+    with pytest.raises(KuvasError, match="point 1 failed: pass flag 0"):
+        pointstudy.largest_change(measured(1.0) + [engine.Point(False, {}, "pass flag 0")], measured(1.0, 1.0))
+    with pytest.raises(KuvasError, match="delay_first of zero"):
+        pointstudy.largest_change(measured(1.0), measured(0.0))
+    with pytest.raises(KuvasError, match="1 points against 2"):
+        pointstudy.largest_change(measured(1.0), measured(1.0, 1.0))
