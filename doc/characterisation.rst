@@ -278,6 +278,75 @@ arc decks of run V took 1,718 core-seconds at ``tt_aged`` against 1,443 at
 3 The whole default library
 ===========================
 
+3.1 Cost before and after the screen
+------------------------------------
+
+Runs X and Z built the whole default library cold, ``make lib`` in fresh clones
+on the idle 8-core machine, 27 cells at ``tt`` and ``tt_aged``, 216 sweeps a
+corner. Run X was commit 7d37483, with every midpoint simulated and one corner
+after the other. Run Z was commit 1a6322d, with the screen and one pool for both
+corners. Run Y repeated run X's decks from run X's cache through ``kuvas
+characterise --midpoints all`` at commit 150312d, with no deck simulated, to
+count the written entries and the screen's choice that run X did not record.
+The core use is the core-seconds of the ngspice runs over the wall time times
+the 8 cores.
+
+=================================================  ==============  ==============
+Figure                                             Run X (before)  Run Z (after)
+=================================================  ==============  ==============
+wall time of ``make lib``                          1,775 s         692 s
+wall time of the characterisation                  1,666 s         598 s
+core-seconds of the characterisation               10,168          4,545
+core use of the characterisation                   76%             95%
+core use of the whole ``make lib``                 72%             82%
+arc points simulated                               60,823          28,753
+written entries                                    16,835          16,835
+arc points simulated per written entry             3.61            1.71
+mean cost of one arc point                         163.4 ms        150.1 ms
+cell files equal to run X's, byte for byte                         54 of 54
+=================================================  ==============  ==============
+
+Run X's characterisation used 85% of the cores at ``tt`` (736 s) and 69% at
+``tt_aged`` (930 s). Each of its stages (truth tables, capacitance, each round,
+each retry of sweeps with a later setting) waited for its last deck, and at
+``tt_aged`` the retries of round 0 ran as stages of four decks and then of one.
+Outside the characterisation, ``make lib`` wrote the 54 netlists one command at
+a time, 80 s of one core in both runs; from commit 98e1857 one command writes
+every netlist of a corner. The written entries are the grid points of every
+sweep's tables, so a default arc and a ``when`` arc that hold one state count
+that state's points once. ``python -m kuvas.costs build/cells --before
+<run X's cells>`` printed the figures below for each cell kind and corner, run
+X's from its own costs files and run Y's status files.
+
+=========  =======  ===================  ===================
+Kind       Corner   Points per entry     Core-seconds
+                    (X, Z)               (X, Z)
+=========  =======  ===================  ===================
+AOI22xp33  tt       3.58, 1.69           1,638.3, 727.4
+AOI22xp33  aged     3.81, 1.74           2,324.3, 917.8
+INVx1      tt       3.61, 1.79           44.9, 22.3
+INVx1      aged     3.57, 1.76           33.8, 18.1
+INVx8      tt       3.61, 1.75           252.0, 115.9
+INVx8      aged     3.57, 1.75           192.3, 91.5
+MAJIxp5    tt       3.58, 1.72           1,218.1, 523.7
+MAJIxp5    aged     3.54, 1.70           1,011.6, 492.9
+NAND2xp33  tt       3.60, 1.72           153.7, 76.0
+NAND2xp33  aged     3.54, 1.66           110.1, 53.4
+NAND3xp33  tt       3.59, 1.69           350.5, 159.1
+NAND3xp33  aged     3.53, 1.70           244.6, 127.1
+NOR2xp33   tt       3.59, 1.69           133.3, 66.6
+NOR2xp33   aged     3.55, 1.67           107.2, 53.4
+OAI21xp5   tt       3.60, 1.68           605.5, 260.5
+OAI21xp5   aged     3.70, 1.81           589.0, 286.3
+XNOR2xp5   tt       3.52, 1.69           609.5, 279.0
+XNOR2xp5   aged     3.48, 1.58           549.4, 273.7
+=========  =======  ===================  ===================
+
+``make signoff-full`` was not run on run Z. Its cell files are those of run X.
+
+3.2 Last whole-library sign-off
+-------------------------------
+
 Run W rebuilt the aged corner of the whole library after the test profile was
 resized to dVth_n = 150.03 mV and dVth_p = 199.97 mV. It was ``make lib`` in
 the working tree of commit a60759d on the 8-core machine, on the cache of the
@@ -325,8 +394,39 @@ The figures of run R, the same build with the first test profile (120.00 and
 160.04 mV), were 2,238 of 2,238 arcs items, a kit median of 2.29%, a largest
 ``when`` error of -5.52% (2.15 ps) and shift figures of 8.50, 8.02 and 6.96.
 
-4 Not run
+4 Cost of a point
+=================
+
+Run P, ``make point-study`` at commit 150312d on run Z's netlists, measured one
+deck of INVx1 in R, NAND3xp33 in R and AOI22xp33 in L at each corner: the first
+state of the cell's first arc on the kit grid, 49 points. Each point prints its
+Newton iterations and time steps, and the steps are split at the first edge's
+start and at the second edge. An edge's settled tail is the steps after its
+input ramp where the output lies within 1% of its rail. The same decks ran again
+under other simulator settings, and every entry was compared with a reference
+run at ``reltol=1e-5`` and 200 divisions of the largest step.
+
+.. include:: point_tables.rst
+
+A point takes 370 to 460 time steps and 1,100 to 1,550 Newton iterations. The
+operating point takes 5 to 7 iterations, and no point of these decks ran again
+with a longer window. The steps before the first edge are 4% of the total. The
+rest goes to the two edges, whose steps the local truncation error sets, and to
+the settled tails, whose steps the largest step sets. The three settings that
+took 13 to 23% fewer iterations (``trtol=3``, ``chgtol=5e-18``, ``method=trap``)
+moved entries further from the reference than the present setting in five or six
+of the six decks, by up to 0.51 percentage points, so the present setting is
+kept. Two settings held every deck as close to the reference as the present one,
+within 0.011 percentage points: a largest step of 1/25 instead of 1/50 of the
+ramp and its window, and a first window of 6 instead of 10 time constants. They
+cut 1.5 to 6.4% of the iterations. Neither is taken here: a changed deck would
+give up the identity of run Z's tables with run X's, which is the proof of the
+screen, for a saving of a few per cent. The cost cut of this work is in the
+simulated points per written entry and the idle cores.
+
+5 Not run
 =========
 
-The corners ``ss_aged`` and ``ff_aged`` and the steps listed on
-``signoff/pending`` were not run.
+The corners ``ss``, ``ff``, ``ss_aged`` and ``ff_aged`` and the steps listed on
+``signoff/pending`` were not run. ``make signoff-full`` was not run on the
+libraries of run Z.

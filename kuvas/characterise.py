@@ -94,7 +94,7 @@ class Cell:
     retried:    dict = field(default_factory=lambda: {"arcs": 0, "capacitance": 0})   # points run again
     sweep_settings: dict = field(default_factory=dict) # sweep -> setting, where not the first
     midpoints:  dict = field(default_factory=lambda: {"candidates": 0, "screened": 0, "missed": 0, "skipped": [],
-                                                      "closest": None})
+                                                      "tables": 0, "unread": 0, "closest": None})
 
     @property
     def inputs(self):
@@ -367,10 +367,13 @@ def grow(cell, arc, midpoints="screen"):
              "error_pct": 100 * error / abs(worst(arc, cell, (x, y))[table])}
             for x, y, table, error in missed if (x, y) not in screened]
         tables = arc_tables(arc, cell)
-        for x, y in {(x, y) for x, y, _, _ in missed}:
-            needed = refine.needed_margin(arc.index_1, arc.index_2, tables, x, y, floor(cell))
-            if record["closest"] is None or needed > record["closest"]["margin"]:
-                record["closest"] = {"arc": arc.label, "slew": x, "load": y, "margin": needed}
+        for x, y, table, _ in missed:
+            found = refine.readings(arc.index_1, arc.index_2, tables, x, y, floor(cell))
+            own = float("inf") if found is None else found[table]
+            record["tables"] += 1
+            record["unread"] += own < 1
+            if record["closest"] is None or own < record["closest"]["reading"]:
+                record["closest"] = {"arc": arc.label, "slew": x, "load": y, "table": table, "reading": own}
     if not missed:
         return not wanted(arc, cell, midpoints)
     xs, ys = set(arc.index_1), set(arc.index_2)
@@ -589,31 +592,41 @@ def owner(name):
     return "/".join(name.split("/")[:2])
 
 
+def arc_deck_name(name):
+    return name.split("/")[2] not in ("truth", "capacitance")
+
+
+def rates(records, earlier=None):
+    """{deck name: [core-seconds, points]} of the deck records, over those of an earlier build
+    where a name ran again."""
+    found = {name: list(pair) for name, pair in (earlier or {}).items()}
+    fresh = {}
+    for record in records:
+        spent, points = fresh.get(record["deck"], (0.0, 0))
+        fresh[record["deck"]] = [spent + record["cpu_s"], points + record["points"]]
+    return found | fresh
+
+
+DEFAULT_RATE = 0.1         # core-seconds a point, where no deck has run yet
+
+
 def estimator(history, costs):
     """Expected core-seconds of a deck: its points at the cost per point of the decks of the same
-    name, else of the same cell and corner, in the last build and this one."""
-    def rates(records):
-        found = {}
-        for record in records:
-            for name in (record["deck"], owner(record["deck"])):
-                spent, points = found.get(name, (0.0, 0))
-                found[name] = (spent + record["cpu_s"], points + record["points"])
-        return found
-
-    earlier = rates(history)
-
+    name, else of the arc decks of the same cell and corner, else of every arc deck, in this
+    build or the last (history, {deck name: [core-seconds, points]})."""
     def estimate(deck):
-        now = rates(costs)
-        for name in (deck.name, owner(deck.name)):
-            for found in (now, earlier):
-                if found.get(name, (0, 0))[1]:
-                    spent, points = found[name]
-                    return deck.count * spent / points
-        return float(deck.count)
+        known = rates(costs, history)
+        cell = [pair for name, pair in known.items() if owner(name) == owner(deck.name) and arc_deck_name(name)]
+        every = [pair for name, pair in known.items() if arc_deck_name(name)]
+        for found in ([known[deck.name]] if deck.name in known else [], cell, every):
+            spent, points = sum(pair[0] for pair in found), sum(pair[1] for pair in found)
+            if points:
+                return deck.count * spent / points
+        return deck.count * DEFAULT_RATE
     return estimate
 
 
-def characterise(cells, cache_root, run_root, costs, midpoints="screen", history=(), workers=None):
+def characterise(cells, cache_root, run_root, costs, midpoints="screen", history=None, workers=None):
     """Run every deck of the cells in one pool. Each cell's truth table comes first; then its pin
     capacitance and each group of arcs that share sweeps go on by themselves, so a deck starts
     as soon as the decks it needs are done. The cells may be of several corners."""
@@ -630,9 +643,9 @@ def characterise(cells, cache_root, run_root, costs, midpoints="screen", history
               f"running or waiting, {tally['points']} points and {tally['core_s']:.1f} core-s simulated so far",
               file=sys.stderr, flush=True)
 
-    pool = engine.Pool(run_root, costs, workers, progress, estimator(history, costs))
+    pool = engine.Pool(run_root, costs, workers, progress, estimator(history or {}, costs))
 
-    def start(flow, then=None):
+    def start(flow, then=None, first=False):
         def advance(results):
             try:
                 pairs = flow.send(results)
@@ -640,7 +653,7 @@ def characterise(cells, cache_root, run_root, costs, midpoints="screen", history
                 if then:
                     then()
                 return
-            pool.submit([(caches[id(cell)], deck) for cell, deck in pairs], advance)
+            pool.submit([(caches[id(cell)], deck) for cell, deck in pairs], advance, first)
         advance(None)
 
     def planned(cell):
@@ -650,8 +663,9 @@ def characterise(cells, cache_root, run_root, costs, midpoints="screen", history
         for arcs in sweep_groups(cell):
             start(refinement(cell, arcs, midpoints))
 
+    # A cell's truth table holds back all its other decks and costs little, so it goes first.
     for cell in cells:
-        start(truth(cell), lambda cell=cell: planned(cell))
+        start(truth(cell), lambda cell=cell: planned(cell), first=True)
     pool.drain()
 
     for cell in cells:
@@ -682,6 +696,19 @@ def add_arguments(parser):
     add_input_arguments(parser)
 
 
+def last_rates(path):
+    """The deck rates a costs file keeps, or those of its decks where it keeps none. A missing
+    file gives none; a garbled one is said and gives none, so decks are ordered by points."""
+    if not path.is_file():
+        return {}
+    try:
+        report = json.loads(path.read_text())
+        return report["rates"] if "rates" in report else rates(report["decks"])
+    except (json.JSONDecodeError, KeyError, TypeError):
+        print(f"kuvas characterise: {path} can't be read; decks are ordered by points alone", file=sys.stderr)
+        return {}
+
+
 def status_record(cell):
     return {"cell": cell.name, "corner": cell.corner, "ok": not cell.failures, "failures": cell.failures,
             "points": cell.points, "entries": entries(cell), "sweeps": len(cell.sweeps), "rounds": cell.rounds,
@@ -696,20 +723,14 @@ def status_record(cell):
 def command(args):
     library = read_library(args.library)
     facts = load_facts(args.facts)
-    cells, comments, history = [], {}, []
+    cells, comments, history = [], {}, {}
     for name in args.corners:
         corner = library.get("corner", {}).get(name)
         if corner is None:
             raise KuvasError(f"corner {name} is not in {args.library}")
         comments[name] = liberty.corner_comment(name, args.profile, library, corner)
         cells += [prepare(cell, name, corner, facts, args.netlists) for cell in args.cells]
-        earlier = Path(args.out) / name / "costs.json"
-        if earlier.is_file():
-            try:
-                history += json.loads(earlier.read_text())["decks"]
-            except (json.JSONDecodeError, KeyError, TypeError):
-                print(f"kuvas characterise: {earlier} can't be read; decks are ordered by points alone",
-                      file=sys.stderr)
+        history |= last_rates(Path(args.out) / name / "costs.json")
     costs, started = [], time.time()
     run_root = Path(args.run) / "cells"
     engine.clear_run_folders(run_root)
@@ -725,9 +746,11 @@ def command(args):
         else:
             print(f"kuvas characterise: {cell.name} at {cell.corner} left out: {cell.failures[0]}")
         status.write_text(json.dumps(status_record(cell), indent=1) + "\n")
+    known = rates(costs, history)
     for name in args.corners:
         report = {"corner": name, "corners": args.corners, "cells": args.cells, "wall_s": wall,
                   "workers": pool.workers, "midpoints": args.midpoints,
-                  "decks": [deck for deck in costs if deck["deck"].split("/")[0] == name]}
+                  "decks": [deck for deck in costs if deck["deck"].split("/")[0] == name],
+                  "rates": {deck: pair for deck, pair in known.items() if deck.split("/")[0] == name}}
         (Path(args.out) / name / "costs.json").write_text(json.dumps(report) + "\n")
     return 0

@@ -13,7 +13,6 @@ import re
 import shutil
 import subprocess
 import threading
-import time
 from concurrent.futures import FIRST_COMPLETED, ThreadPoolExecutor, wait
 from dataclasses import dataclass, field
 from functools import cache
@@ -152,6 +151,14 @@ def parse_log(text, names, count, nodes=False):
     if whole:
         return [Point(False, {}, f"deck error: {whole.group(0).strip()[:120]}") for _ in range(count)]
     begins = {match.group(1): match.end() for match in BEGIN_LINE.finditer(text)}
+    # A point that began and printed no line says why where ngspice did, up to the next point.
+    ends = sorted(begins.values()) + [len(text)]
+    for word, start in begins.items():
+        index = _integer(word)
+        if index is not None and 0 <= index < count:
+            errors = POINT_ERRORS.search(text, start, ends[ends.index(start) + 1])
+            if errors:
+                points[index] = Point(False, {}, f"no result line; ngspice: {errors.group(0).strip()[:100]}")
     for match in POINT_LINE.finditer(text):
         index = _integer(match.group(1))
         if index is None or not 0 <= index < count:
@@ -305,14 +312,14 @@ class Pool:
         self.workers = workers or cores()
         self.progress = progress
         self.estimate = estimate or (lambda deck: deck.count)
-        self.queue = []                     # heap of (-estimate, order, key)
+        self.queue = []                     # heap of (not first, -estimate, order, key)
         self.waiting = {}                   # key -> [cache, deck, groups]
         self.finished = collections.deque()
         self.order = itertools.count()
-        self.wall_s = 0.0
 
-    def submit(self, jobs, then):
-        """Run [(cache, deck)], then call then({deck key: [Point]}) from drain()."""
+    def submit(self, jobs, then, first=False):
+        """Run [(cache, deck)], then call then({deck key: [Point]}) from drain(). Decks submitted
+        first start ahead of every other deck that waits."""
         group = _Group(then, {deck.key for _, deck in jobs})
         for cache, deck in jobs:
             if deck.key in group.results:
@@ -326,13 +333,12 @@ class Pool:
                 self.waiting[deck.key][2].append(group)
             else:
                 self.waiting[deck.key] = [cache, deck, [group]]
-                heapq.heappush(self.queue, (-self.estimate(deck), next(self.order), deck.key))
+                heapq.heappush(self.queue, (not first, -self.estimate(deck), next(self.order), deck.key))
         if len(group.results) == len(group.keys):
             self.finished.append(group)
 
     def drain(self):
         """Run until every deck is done and every callback has run."""
-        started = time.monotonic()
         with ThreadPoolExecutor(self.workers, thread_name_prefix="kuvas") as threads:
             running = {}
             while True:
@@ -340,7 +346,7 @@ class Pool:
                     group = self.finished.popleft()
                     group.then(group.results)
                 while self.queue and len(running) < self.workers:
-                    _, _, key = heapq.heappop(self.queue)
+                    *_, key = heapq.heappop(self.queue)
                     running[threads.submit(_run, self.waiting[key][1], self.run_root)] = key
                 if not running:
                     break
@@ -361,7 +367,6 @@ class Pool:
                         group.results[key] = points
                         if len(group.results) == len(group.keys):
                             self.finished.append(group)
-        self.wall_s += time.monotonic() - started
 
 
 def run_decks(jobs, run_root, costs=None, workers=None, progress=None):

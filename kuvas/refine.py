@@ -9,7 +9,11 @@ from kuvas.interp import bilinear
 
 TOLERANCE_PCT  = 2.0       # bilinear against a simulated midpoint
 TOLERANCE_PS   = 0.8
-MARGIN         = 3.0       # a candidate is simulated where MARGIN times its predicted miss reaches the bound
+MARGIN         = 3.0       # a candidate is simulated where its reading, the predicted miss
+                           # times the margin, reaches the bound
+KINK_MARGIN    = 10.0      # on an interval where the input ramp ends as the output crosses 10% or 90%
+RAMP           = 0.8       # an input ramp lasts slew / RAMP (decks/arc.sp.j2)
+EDGES          = (("cell_rise", "rise_transition"), ("cell_fall", "fall_transition"))
 
 
 def key(value):
@@ -80,50 +84,99 @@ def _interval(index, value):
     return min(bisect.bisect_right(index, value) - 1, len(index) - 2)
 
 
-def predicted(index_1, index_2, values, x, y):
-    """Predicted bilinear miss of one table at a candidate: the misses of its two axes added,
-    each the largest over the grid lines that bound the candidate. None where an axis has only
-    two points."""
-    total = 0.0
+def _lines(index, value):
+    """The grid lines that bound a value: itself, or the two around it."""
+    return [index.index(value)] if value in index else [_interval(index, value), _interval(index, value) + 1]
+
+
+def parts(index_1, index_2, values, x, y):
+    """Predicted bilinear miss of one table at a candidate, per axis: the largest over the grid
+    lines that bound the candidate, 0 for an axis the candidate lies on. None where an axis of
+    two points would have to be read."""
+    found = [0.0, 0.0]
     if x not in index_1:
-        lines = [index_2.index(y)] if y in index_2 else [_interval(index_2, y), _interval(index_2, y) + 1]
-        found = [line_miss(index_1, [row[line] for row in values], _interval(index_1, x)) for line in lines]
-        if None in found:
+        misses = [line_miss(index_1, [row[line] for row in values], _interval(index_1, x)) for line in _lines(index_2, y)]
+        if None in misses:
             return None
-        total += max(found)
+        found[0] = max(misses)
     if y not in index_2:
-        lines = [index_1.index(x)] if x in index_1 else [_interval(index_1, x), _interval(index_1, x) + 1]
-        found = [line_miss(index_2, values[line], _interval(index_2, y)) for line in lines]
-        if None in found:
+        misses = [line_miss(index_2, values[line], _interval(index_2, y)) for line in _lines(index_1, x)]
+        if None in misses:
             return None
-        total += max(found)
-    return total
+        found[1] = max(misses)
+    return found
 
 
-def needed_margin(index_1, index_2, tables, x, y, floor):
-    """The least margin at which the screen picks a candidate: the smallest ratio over the
-    tables of the bound at the chord to the predicted miss. 0 where an axis of two points
-    picks it whatever the margin."""
-    least = float("inf")
-    for values in tables.values():
-        guess = predicted(index_1, index_2, values, x, y)
-        if guess is None:
-            return 0.0
-        if guess > 0:
-            least = min(least, bound(bilinear(index_1, index_2, values, x, y), floor) / guess)
-    return least
+def predicted(index_1, index_2, values, x, y):
+    """Predicted bilinear miss of one table at a candidate, the two axes added."""
+    found = parts(index_1, index_2, values, x, y)
+    return None if found is None else sum(found)
 
 
-def screen(index_1, index_2, tables, floor, margin=MARGIN):
-    """Candidates to simulate: those where any table's predicted miss reaches its bound over the
-    margin, the bound taken at the interpolated value. An axis of two points screens nothing out."""
+def end_margin(index, interval):
+    """The margin of an interval: MARGIN, and at an end of the index, which one quadratic alone
+    reads, at least 2 (1 + h_next / h_end). A kink in an end interval misses by up to that many
+    times its reading: 6 in the first interval of a grid whose steps double, 3 in the last."""
+    last = len(index) - 2
+    if interval not in (0, last) or len(index) < 3:
+        return MARGIN
+    end = index[interval + 1] - index[interval]
+    beside = index[2] - index[1] if interval == 0 else index[last] - index[last - 1]
+    return max(MARGIN, 2 * (1 + beside / end))
+
+
+def ramp_ends(index_1, index_2, tables, axis, interval, lines):
+    """True where, on one of the lines, the input ramp's end passes the output's 10% or 90%
+    crossing within the interval of the axis (0 for slews, 1 for loads). The ramp lasts
+    slew / RAMP and those crossings lie about half a transition from the 50% one, so they
+    meet the ramp's end where slew = 2 RAMP (delay +- transition / 2). A table's slope turns
+    there, which the quadratics can read at a tenth of its miss."""
+    for delay, transition in EDGES:
+        if delay not in tables or transition not in tables:
+            continue
+        for line in lines:
+            ends = []
+            for at in (interval, interval + 1):
+                row, column = (at, line) if axis == 0 else (line, at)
+                ends.append([index_1[row] - 2 * RAMP * (tables[delay][row][column] + sign * tables[transition][row][column] / 2)
+                             for sign in (1, -1)])
+            if any((first < 0) != (second < 0) for first, second in zip(*ends)):
+                return True
+    return False
+
+
+def readings(index_1, index_2, tables, x, y, floor):
+    """The screen's reading of every table at a candidate over the bound there: each axis's
+    predicted miss times its margin, added, over the bound at the interpolated value. None
+    where an axis of two points would have to be read."""
+    margins = []
+    for axis, index, other, value, beside in ((0, index_1, index_2, x, y), (1, index_2, index_1, y, x)):
+        if value in index:
+            margins.append(0.0)
+            continue
+        interval = _interval(index, value)
+        margin = end_margin(index, interval)
+        if ramp_ends(index_1, index_2, tables, axis, interval, _lines(other, beside)):
+            margin = max(margin, KINK_MARGIN)
+        margins.append(margin)
+    found = {}
+    for name, values in tables.items():
+        split = parts(index_1, index_2, values, x, y)
+        if split is None:
+            return None
+        reading = margins[0] * split[0] + margins[1] * split[1]
+        found[name] = reading / bound(bilinear(index_1, index_2, values, x, y), floor)
+    return found
+
+
+def screen(index_1, index_2, tables, floor):
+    """Candidates to simulate: those where the reading of any table reaches the bound. An axis
+    of two points screens nothing out."""
     if any(b <= a for a, b in zip(index_1, index_1[1:])) or any(b <= a for a, b in zip(index_2, index_2[1:])):
         raise KuvasError(f"indices {index_1} and {index_2} are not rising")
     chosen = []
     for x, y in candidates(index_1, index_2):
-        for values in tables.values():
-            guess = predicted(index_1, index_2, values, x, y)
-            if guess is None or margin * guess >= bound(bilinear(index_1, index_2, values, x, y), floor):
-                chosen.append((x, y))
-                break
+        found = readings(index_1, index_2, tables, x, y, floor)
+        if found is None or max(found.values()) >= 1:
+            chosen.append((x, y))
     return chosen

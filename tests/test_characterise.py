@@ -857,24 +857,50 @@ def spent(name, cpu_s, points):
 
 @pytest.mark.parametrize("swap", [False, True])
 def test_estimate_from_the_last_build(swap):
-    history = [spent("tt/X/A->Y/none", 10.0, 100), spent("tt/X/B->Y/none", 40.0, 100)]
+    # the truth-table deck is far cheaper a point than the arc decks and prices no arc deck
+    history = {"tt/X/A->Y/none": [10.0, 100], "tt/X/B->Y/none": [40.0, 100], "tt/X/truth/plain": [0.1, 100]}
     if swap:
-        history.reverse()
+        history = dict(reversed(list(history.items())))
     estimate = characterise.estimator(history, [])
     deck = lambda name: engine.Deck(name, name, ("value",), 50)
-    assert estimate(deck("tt/X/A->Y/none")) == pytest.approx(5.0)       # its own 0.1 s a point
+    assert estimate(deck("tt/X/A->Y/none")) == pytest.approx(5.0)        # its own 0.1 s a point
     assert estimate(deck("tt/X/B->Y/none")) == pytest.approx(20.0)
-    assert estimate(deck("tt/X/C->Y/none")) == pytest.approx(12.5)      # the cell's 50 s over 200 points
-    assert estimate(deck("tt_aged/X/A->Y/none")) == pytest.approx(50.0)  # no history: its points
+    assert estimate(deck("tt/X/C->Y/none")) == pytest.approx(12.5)       # the cell's arcs, 50 s over 200 points
+    assert estimate(deck("tt_aged/Y/A->Y/none")) == pytest.approx(12.5)  # every arc deck
+    assert estimate(deck("tt/X/truth/plain")) == pytest.approx(0.05)
+
+
+def test_estimate_with_nothing_run():
+    deck = engine.Deck("tt/X/A->Y/none", "", ("value",), 50)
+    assert characterise.estimator({}, [])(deck) == pytest.approx(50 * characterise.DEFAULT_RATE)
 
 
 def test_estimate_from_this_build_comes_first():
     costs = []
-    estimate = characterise.estimator([spent("tt/X/A->Y/none", 10.0, 100)], costs)
+    estimate = characterise.estimator({"tt/X/A->Y/none": [10.0, 100]}, costs)
     deck = engine.Deck("tt/X/A->Y/none", "", ("value",), 10)
     assert estimate(deck) == pytest.approx(1.0)
     costs.append(spent("tt/X/A->Y/none", 3.0, 10))
     assert estimate(deck) == pytest.approx(3.0)
+
+
+def test_rates_carry_decks_the_cache_served():
+    # a build that ran only A->Y keeps the last known rate of B->Y
+    found = characterise.rates([spent("tt/X/A->Y/none", 3.0, 10), spent("tt/X/A->Y/none", 1.0, 10)],
+                               {"tt/X/A->Y/none": [10.0, 100], "tt/X/B->Y/none": [40.0, 100]})
+    assert found == {"tt/X/A->Y/none": [4.0, 20], "tt/X/B->Y/none": [40.0, 100]}
+
+
+def test_last_rates_of_a_costs_file(tmp_path, capsys):
+    path = tmp_path / "costs.json"
+    assert characterise.last_rates(path) == {}
+    path.write_text(json.dumps({"decks": [spent("tt/X/A->Y/none", 3.0, 10)]}))
+    assert characterise.last_rates(path) == {"tt/X/A->Y/none": [3.0, 10]}
+    path.write_text(json.dumps({"decks": [], "rates": {"tt/X/A->Y/none": [4.0, 20]}}))
+    assert characterise.last_rates(path) == {"tt/X/A->Y/none": [4.0, 20]}
+    path.write_text('{"decks": [')
+    assert characterise.last_rates(path) == {}
+    assert "can't be read" in capsys.readouterr().err
 
 
 def test_arcs_that_share_sweeps_are_refined_together():

@@ -351,6 +351,15 @@ def test_pool_starts_the_longest_deck_first(tmp_path, started, costs):
     assert len(results) == 3 and all(point.ok for points in results.values() for point in points)
 
 
+def test_decks_submitted_first_start_ahead(tmp_path, started):
+    cache = engine.Cache(tmp_path / "cache")
+    pool = engine.Pool(tmp_path / "run", workers=1, estimate=lambda deck: deck.count)
+    pool.submit([(cache, fake_deck("long", 9)), (cache, fake_deck("longer", 12))], lambda found: None)
+    pool.submit([(cache, fake_deck("gate", 1)), (cache, fake_deck("gate2", 2))], lambda found: None, first=True)
+    pool.drain()
+    assert started == ["gate2", "gate", "longer", "long"]
+
+
 def test_pool_runs_the_decks_a_callback_adds(tmp_path, started):
     cache = engine.Cache(tmp_path / "cache")
     pool = engine.Pool(tmp_path / "run", workers=2)
@@ -395,3 +404,13 @@ def test_each_thread_has_its_own_run_folder(tmp_path):
     for thread in threads:
         thread.join()
     assert len(folders) == 3 and all(folder.parent == tmp_path for folder in folders)
+
+
+def test_point_that_ended_the_deck_says_why():
+    # the deck quits at a point whose transient did not reach its stop time
+    text = GOOD.split("kuvas begin 1")[0] + ("kuvas begin 1\nError: Transient op failed, timestep too small\n"
+                                             "Error: RHS \"time[length(time) - 1]\" invalid\n")
+    first, second, third = parse(text, count=3)
+    assert first.ok
+    assert second.reason == "no result line; ngspice: Error: Transient op failed, timestep too small"
+    assert third.reason == "no result line"

@@ -44,19 +44,21 @@ BEND_1, BEND_2 = [10.0, 20.0, 30.0, 40.0, 50.0], [1.0, 2.0, 4.0]
 def test_bend_between_grid_points_is_caught():
     tables = {"cell_fall": table(bend, BEND_1, BEND_2)}
     assert refine.predicted(BEND_1, BEND_2, tables["cell_fall"], 35.0, 2.0) == pytest.approx(0.7)
-    assert refine.screen(BEND_1, BEND_2, tables, FLOOR, margin=1.0) == []
+    assert refine.readings(BEND_1, BEND_2, tables, 35.0, 2.0, FLOOR)["cell_fall"] == pytest.approx(2.1 / 0.806)
     # Per slew interval: 10 to 20 reads no curvature (25, 30, 35 lie on a line); 20 to 30
-    # and 30 to 40 read 0.7 ps from the quadratic through 20, 30 and 40; 40 to 50 reads only
-    # the quadratic through 30, 40 and 50, (58.6 - 91.2 + 35) / 100 * 100 / 8 = 0.3 ps, and
-    # three times that is below the bound at its chord, max(0.02 * 52.1, 0.8) = 1.042 ps.
-    # No load interval reads any curvature.
-    expected = [(x, y) for x in (25.0, 35.0) for y in (1.0, 1.5, 2.0, 3.0, 4.0)]
+    # and 30 to 40 read 0.7 ps from the quadratic through 20, 30 and 40, three times which
+    # passes the bound; 40 to 50, the last interval, reads only the quadratic through 30, 40
+    # and 50, (58.6 - 91.2 + 35) / 100 * 100 / 8 = 0.3 ps, with the end margin of
+    # 2 (1 + 10 / 10) = 4, and 1.2 ps passes the bound at its chord, max(0.02 * 52.1, 0.8)
+    # = 1.042 ps. No load interval reads any curvature.
+    expected = [(x, y) for x in (25.0, 35.0, 45.0) for y in (1.0, 1.5, 2.0, 3.0, 4.0)]
     assert sorted(refine.screen(BEND_1, BEND_2, tables, FLOOR)) == expected
 
 
 def test_bend_joins_the_grid_once_simulated():
     tables = {"cell_fall": table(bend, BEND_1, BEND_2)}
     simulated = {point: {"cell_fall": bend(*point)} for point in refine.screen(BEND_1, BEND_2, tables, FLOOR)}
+    assert len(simulated) == 15
     found = refine.misses(BEND_1, BEND_2, tables, simulated, FLOOR)
     assert sorted({(x, y) for x, y, _, _ in found}) == [(35.0, y) for y in (1.0, 1.5, 2.0, 3.0, 4.0)]
     assert all(error == pytest.approx(1.2) for _, _, _, error in found)
@@ -86,14 +88,101 @@ def test_kink_at_the_middle_of_an_interval():
     assert (35.0, 2.0) in refine.screen(BEND_1, BEND_2, tables, FLOOR)
 
 
+# ---- kinks in the end intervals and at the ramp's end ---------------------------------
+
+SLEWS, LOADS = [5.0, 10.0, 20.0, 40.0, 80.0, 160.0, 320.0], [0.72, 1.44, 2.88]
+
+
+@pytest.mark.parametrize("index, interval, margin", [
+    (SLEWS, 0, 6.0),                         # 2 (1 + 10 / 5): steps that double
+    (SLEWS, 5, 3.0),                         # 2 (1 + 80 / 160) = 3
+    (SLEWS, 2, refine.MARGIN),               # inside
+    ([10.0, 20.0, 30.0], 0, 4.0),            # even steps, either end
+    ([10.0, 20.0, 30.0], 1, 4.0),
+    ([10.0, 15.0, 20.0, 40.0], 2, 3.0),      # 2 (1 + 5 / 20) = 2.5, below the margin
+    ([10.0, 15.0, 20.0, 40.0], 0, 4.0),
+])
+def test_end_margin(index, interval, margin):
+    assert refine.end_margin(index, interval) == pytest.approx(margin)
+
+
+@pytest.mark.parametrize("bend_at, miss", [(7.5, 1.5), (6.5, 0.9)])
+def test_kink_in_the_first_interval_of_the_kit_grid_is_caught(bend_at, miss):
+    # Flat at 10 ps, slope 1.2 after the bend. With the bend at 7.5: 10, 13 and 25 ps at 5,
+    # 10 and 20; the chord misses f(7.5) = 10 by 1.5 ps, and the quadratic through the
+    # three points reads 10 + 0.6 * 2.5 - 0.04 * 2.5 * 2.5 = 11.25 against the chord's 11.5,
+    # 0.25 ps, a sixth of the miss. With the bend at 6.5: 10, 14.2 and 26.2 ps, a miss of
+    # 0.9 ps and a reading of 0.15 ps. The first interval's margin of 6 passes the bound of
+    # 0.8 ps in both.
+    def kinked(x, y):
+        return 10.0 + 1.2 * max(0.0, x - bend_at)
+    tables = {"cell_rise": table(kinked, SLEWS, LOADS)}
+    simulated = {(7.5, 1.44): {"cell_rise": kinked(7.5, 1.44)}}
+    ((_, _, _, error),) = refine.misses(SLEWS, LOADS, tables, simulated, FLOOR)
+    assert error == pytest.approx(miss)
+    assert refine.predicted(SLEWS, LOADS, tables["cell_rise"], 7.5, 1.44) == pytest.approx(miss / 6)
+    assert (7.5, 1.44) in refine.screen(SLEWS, LOADS, tables, FLOOR)
+
+
+# Delay 10 + 0.002 (x - 20)**2 ps and a transition of 8 ps on slews 10, 20, 40 and 80: the
+# output's 90% crossing, half a transition after its 50% crossing, meets the ramp's end where
+# x = 1.6 (delay + 4), which lies between 20 (20 against 22.4) and 40 (40 against 23.68).
+# The delay is a parabola, so each quadratic reads its miss exactly, 0.002 * 20**2 / 4 =
+# 0.2 ps at 30: three times that is below the bound of 0.8 ps, ten times it is above.
+RAMP_SLEWS, RAMP_LOADS = [10.0, 20.0, 40.0, 80.0], [1.0, 2.0, 4.0]
+
+
+def ramp_tables(transition=True):
+    tables = {"cell_fall": table(lambda x, y: 10.0 + 0.002 * (x - 20.0) ** 2, RAMP_SLEWS, RAMP_LOADS)}
+    if transition:
+        tables["fall_transition"] = table(lambda x, y: 8.0, RAMP_SLEWS, RAMP_LOADS)
+    return tables
+
+
+def test_interval_where_the_ramp_ends_takes_the_kink_margin():
+    tables = ramp_tables()
+    assert refine.ramp_ends(RAMP_SLEWS, RAMP_LOADS, tables, 0, 1, [0]) is True
+    assert refine.ramp_ends(RAMP_SLEWS, RAMP_LOADS, tables, 0, 0, [0]) is False
+    assert refine.ramp_ends(RAMP_SLEWS, RAMP_LOADS, tables, 0, 2, [0]) is False
+    found = refine.readings(RAMP_SLEWS, RAMP_LOADS, tables, 30.0, 2.0, FLOOR)
+    assert found["cell_fall"] == pytest.approx(10 * 0.2 / 0.8)
+    # 20 to 40 by the ramp's end; 40 to 80, the last interval, 0.002 * 40**2 / 4 = 0.8 ps
+    # with the end margin 2 (1 + 20 / 40) = 3; 10 to 20, the first, 0.05 ps times 6
+    chosen = refine.screen(RAMP_SLEWS, RAMP_LOADS, tables, FLOOR)
+    assert sorted({x for x, _ in chosen}) == [30.0, 60.0]
+
+
+def test_without_its_transition_a_delay_takes_no_kink_margin():
+    tables = ramp_tables(transition=False)
+    assert refine.readings(RAMP_SLEWS, RAMP_LOADS, tables, 30.0, 2.0, FLOOR)["cell_fall"] == pytest.approx(3 * 0.2 / 0.8)
+    assert sorted({x for x, _ in refine.screen(RAMP_SLEWS, RAMP_LOADS, tables, FLOOR)}) == [60.0]
+
+
+def test_ramp_end_along_loads():
+    # Delay 5 + 5 y + 0.1 y**2 ps (15.4 at load 2, 26.6 at load 4) and a transition of 8 ps.
+    # Between loads 2 and 4, 1.6 (delay + 4) goes from 31.04 to 48.96, past the slew line 40
+    # (the 90% crossing), and 1.6 (delay - 4) from 18.24 to 36.16, past the line 20 (the 10%
+    # crossing); on the line 10 neither passes. Along loads each quadratic reads
+    # 0.1 * 2**2 / 4 = 0.1 ps between 2 and 4, over a bound of 0.8 ps.
+    tables = {"cell_fall": table(lambda x, y: 5.0 + 5.0 * y + 0.1 * y * y, RAMP_SLEWS, RAMP_LOADS),
+              "fall_transition": table(lambda x, y: 8.0, RAMP_SLEWS, RAMP_LOADS)}
+    assert [refine.ramp_ends(RAMP_SLEWS, RAMP_LOADS, tables, 1, 1, [line]) for line in range(4)] == [
+        False, True, True, False]
+    assert refine.ramp_ends(RAMP_SLEWS, RAMP_LOADS, tables, 1, 0, [1, 2]) is False
+    assert refine.readings(RAMP_SLEWS, RAMP_LOADS, tables, 40.0, 3.0, FLOOR)["cell_fall"] == pytest.approx(1.25)
+    assert refine.readings(RAMP_SLEWS, RAMP_LOADS, tables, 10.0, 3.0, FLOOR)["cell_fall"] == pytest.approx(0.375)
+    # a cell centre between the slew lines 10 and 20 takes the kink margin from the line 20
+    assert refine.readings(RAMP_SLEWS, RAMP_LOADS, tables, 15.0, 3.0, FLOOR)["cell_fall"] == pytest.approx(1.25)
+
+
 # ---- the floor of the bound -------------------------------------------------------
 
 @pytest.mark.parametrize("scale, chosen", [(0.95, False), (1.05, True)])
 def test_floor_decides_on_small_values(scale, chosen):
     # f = a x**2 on slews 1, 2, 3: the quadratics are exact, so the miss read at 2.5 is
-    # a * 1 / 4. Values near 5 ps put 2% at 0.1 ps, so the 0.8 ps floor decides:
-    # 3 * a / 4 = 0.8 at a = 1.0667.
-    a = 1.0667 * scale
+    # a * 1 / 4, and both intervals are end intervals of even steps, with a margin of 4.
+    # Values near 5 ps put 2% at 0.1 ps, so the 0.8 ps floor decides: 4 * a / 4 = 0.8.
+    a = 0.8 * scale
     index_1, index_2 = [1.0, 2.0, 3.0], [1.0, 2.0, 3.0]
     tables = {"fall_transition": table(lambda x, y: a * x * x, index_1, index_2)}
     assert ((2.5, 1.0) in refine.screen(index_1, index_2, tables, FLOOR)) is chosen
@@ -156,16 +245,17 @@ def test_table_that_does_not_fit_its_indices_is_refused():
         refine.screen([1.0, 2.0, 3.0], [1.0, 2.0, 3.0], {"cell_rise": [[0.0] * 3] * 2}, FLOOR)
 
 
-# ---- least margin ------------------------------------------------------------------
+# ---- readings ---------------------------------------------------------------------
 
 @pytest.mark.parametrize("order", [("cell_rise", "fall_transition"), ("fall_transition", "cell_rise")])
-def test_needed_margin_is_the_least_over_the_tables(order):
-    # The bend table reads 0.7 ps at (35, 2) against a bound of 0.806 ps: 1.151. A flat
-    # table reads nothing there and can't pick it; the least margin is the bend's.
+def test_readings_of_each_table(order):
+    # The bend table reads 3 * 0.7 ps at (35, 2) over a bound of 0.806 ps; a flat table
+    # reads nothing there.
     tables = {order[0]: table(bend, BEND_1, BEND_2), order[1]: table(lambda x, y: x + y, BEND_1, BEND_2)}
-    assert refine.needed_margin(BEND_1, BEND_2, tables, 35.0, 2.0, FLOOR) == pytest.approx(0.806 / 0.7)
+    found = refine.readings(BEND_1, BEND_2, tables, 35.0, 2.0, FLOOR)
+    assert found == {order[0]: pytest.approx(2.1 / 0.806), order[1]: pytest.approx(0.0)}
 
 
-def test_needed_margin_on_a_two_point_axis_is_zero():
+def test_readings_on_a_two_point_axis_are_none():
     tables = {"cell_rise": table(lambda x, y: x + y, [10.0, 20.0], BEND_2)}
-    assert refine.needed_margin([10.0, 20.0], BEND_2, tables, 15.0, 2.0, FLOOR) == 0.0
+    assert refine.readings([10.0, 20.0], BEND_2, tables, 15.0, 2.0, FLOOR) is None

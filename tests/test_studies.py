@@ -110,30 +110,36 @@ def miss(arc, table, error_ps):
     return {"arc": arc, "slew": 60.0, "load": 0.36, "table": table, "error_ps": error_ps, "error_pct": 3.6}
 
 
-def record(cell, corner, counts, skipped=(), ok=True, closest=None):
+def record(cell, corner, counts, skipped=(), ok=True, closest=None, tables=(0, 0)):
     return {"cell": cell, "corner": corner, "ok": ok, "failures": [] if ok else ["A->Y misses"],
             "midpoints": dict(zip(("candidates", "screened", "missed"), counts), skipped=list(skipped),
-                              closest=closest)}
+                              tables=tables[0], unread=tables[1], closest=closest)}
 
 
-def near(margin):
-    return {"arc": "B->Y", "slew": 60.0, "load": 0.36, "margin": margin}
+def near(reading):
+    return {"arc": "B->Y", "slew": 60.0, "load": 0.36, "table": "rise_transition", "reading": reading}
 
 
 def test_midpoint_summary_by_hand(tmp_path):
-    records = [record("MAJIxp5_ASAP7_75t_R", "tt", (100, 40, 5), [miss("B->Y when (!A * C)", "rise_transition", 0.863)]),
-               record("MAJIxp5_ASAP7_75t_L", "tt", (80, 30, 2), closest=near(1.6)),
+    records = [record("MAJIxp5_ASAP7_75t_R", "tt", (100, 40, 5), [miss("B->Y when (!A * C)", "rise_transition", 0.863)],
+                      closest=near(0.9), tables=(6, 2)),
+               record("MAJIxp5_ASAP7_75t_L", "tt", (80, 30, 2), closest=near(1.6), tables=(3, 0)),
                record("INVx1_ASAP7_75t_R", "tt_aged", (50, 10, 0))]
     read = midpointstudy.read_study(study_files(tmp_path, records))
     rows, skipped = midpointstudy.summary(read)
     assert rows == [
-        {"kind": "INVx1", "corner": "tt_aged", "cells": 1, "candidates": 50, "screened": 10, "missed": 0, "skipped": 0},
-        {"kind": "MAJIxp5", "corner": "tt", "cells": 2, "candidates": 180, "screened": 70, "missed": 7, "skipped": 1}]
+        {"kind": "INVx1", "corner": "tt_aged", "cells": 1, "candidates": 50, "screened": 10, "missed": 0,
+         "tables": 0, "unread": 0, "skipped": 0},
+        {"kind": "MAJIxp5", "corner": "tt", "cells": 2, "candidates": 180, "screened": 70, "missed": 7,
+         "tables": 9, "unread": 2, "skipped": 1}]
     assert [(found["cell"], found["arc"], found["error_ps"]) for found in skipped] == [
         ("MAJIxp5_ASAP7_75t_R", "B->Y when (!A * C)", 0.863)]
     text = midpointstudy.report(rows, skipped, "run X", midpointstudy.closest(read))
-    assert ("MAJIxp5_ASAP7_75t_L at tt, B->Y at slew 60 and load 0.36: the screen picks it at margins of 1.60 "
-            "and above" in " ".join(text.split()))
+    words = " ".join(text.split())
+    assert "Of the 9 tables that missed at their candidates, the screen's reading of the table itself " \
+           "reached the bound at 7; the other 2 were picked" in words
+    assert "the rise_transition of MAJIxp5_ASAP7_75t_R at tt, B->Y at slew 60 and load 0.36: its own reading " \
+           "was 0.90 of the bound" in words
     assert "Misses the screen would have skipped: 1." in text
     assert "MAJIxp5_ASAP7_75t_R  tt      B->Y when (!A * C)  60    0.36  rise_transition  0.863       3.60" in text
     assert "all               3      230         80        7       1" in text
@@ -150,6 +156,7 @@ def test_midpoint_study_of_a_failed_cell_is_refused(tmp_path):
 
 
 @pytest.mark.parametrize("damage", [lambda study: study.pop("missed"), lambda study: study.update(screened="7"),
+                                    lambda study: study.pop("unread"),
                                     lambda study: study["skipped"][0].pop("table")])
 def test_midpoint_study_of_a_garbled_status_is_refused(tmp_path, damage):
     found = record("INVx1_ASAP7_75t_R", "tt", (1, 1, 1), [miss("A->Y", "cell_rise", 1.0)])
@@ -163,18 +170,18 @@ def test_midpoint_study_of_nothing(tmp_path):
         midpointstudy.read_study(tmp_path)
 
 
-@pytest.mark.parametrize("margins", [(1.2, 0.4), (0.4, 1.2)])
-def test_closest_miss_is_the_largest_least_margin(margins):
-    records = [record("INVx1_ASAP7_75t_R", "tt", (1, 1, 1), closest=near(margins[0])),
-               record("INVx1_ASAP7_75t_L", "tt", (1, 1, 1), closest=near(margins[1])),
+@pytest.mark.parametrize("readings", [(1.2, 0.4), (0.4, 1.2)])
+def test_closest_miss_is_the_least_reading(readings):
+    records = [record("INVx1_ASAP7_75t_R", "tt", (1, 1, 1), closest=near(readings[0])),
+               record("INVx1_ASAP7_75t_L", "tt", (1, 1, 1), closest=near(readings[1])),
                record("INVx1_ASAP7_75t_SL", "tt", (1, 1, 0))]
     found = midpointstudy.closest(records)
-    assert found["margin"] == 1.2
-    assert found["cell"] == ("INVx1_ASAP7_75t_R" if margins[0] > margins[1] else "INVx1_ASAP7_75t_L")
+    assert found["reading"] == 0.4
+    assert found["cell"] == ("INVx1_ASAP7_75t_L" if readings[0] > readings[1] else "INVx1_ASAP7_75t_R")
 
 
 def test_midpoint_study_of_a_garbled_closest_miss_is_refused(tmp_path):
-    found = record("INVx1_ASAP7_75t_R", "tt", (1, 1, 1), closest={"arc": "A->Y", "margin": 1.0})
+    found = record("INVx1_ASAP7_75t_R", "tt", (1, 1, 1), closest={"arc": "A->Y", "reading": 1.0})
     with pytest.raises(KuvasError, match="garbled closest miss"):
         midpointstudy.read_study(study_files(tmp_path, [found]))
 
