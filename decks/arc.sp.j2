@@ -54,6 +54,13 @@ while k < {{ count }}
     let tolerance = max(1e-12, 1e-6 * load * {{ vdd }} / (ramp + window))
     option abstol = $&tolerance
     tran 1e-13 $&stop 0 $&step
+    * A point that ngspice could not run to its stop time ends the deck: its sweep goes
+    * again, whole, with the next setting, so the points after it would be thrown away.
+    let reached = 0
+    let reached = time[length(time) - 1]
+    if reached < 0.999 * stop
+      quit
+    end
 {% if measure %}
     rusage totiter traniter tranpoints accept rejected
     let timepoints = length(time)

@@ -911,3 +911,27 @@ def test_arcs_that_share_sweeps_are_refined_together():
     groups = characterise.sweep_groups(cell)
     assert [[arc.label for arc in group] for group in groups] == [
         ["A1->Y when A2 & B1 & !B2", "A1->Y when A2 & !B1 & B2", "A1->Y when A2 & !B1 & !B2", "A1->Y"], ["B1->Y"]]
+
+
+# ---- real ngspice: a point that can't run ends its deck ---------------------------------
+
+BROKEN_CELL = """\
+* deliberate test cell: two sources hold Y at different levels, so no operating point exists
+.subckt INVx1_ASAP7_75t_R VSS VDD A Y
+V1 Y VSS 0.3
+V2 Y VSS 0.4
+.ends
+"""
+
+
+def test_point_that_can_not_run_ends_its_deck(tmp_path):
+    cell = settled_cell(tmp_path)
+    cell.netlist.write_text(BROKEN_CELL)
+    arc = synthetic_arc([5.0, 20.0], [1.44, 2.88])
+    deck = characterise.arc_deck(cell, arc, 0, [(5.0, 1.44), (20.0, 1.44), (20.0, 2.88)])
+    text, _ = engine._run(deck, tmp_path / "run")
+    points = engine.parse_log(text, deck.names, deck.count)
+    assert "kuvas begin 1" not in text
+    assert points[0].reason.startswith("no result line; ngspice: ")
+    assert [point.reason for point in points[1:]] == ["no result line", "no result line"]
+    assert all(characterise.simulator_failure(point.reason) for point in points)
