@@ -128,7 +128,10 @@ runs with the ``plain`` setting. A sweep in which ngspice could not complete
 the operating point or the transient of some point (no result line, a deck
 error, or an ngspice message about the operating point or the time step) runs
 again, whole, with the next setting, so every table of a side state comes from
-one setting. A point that ran and failed a check (a rail not settled, a
+one setting. Such a point ends its deck at once, because the points after it
+would be thrown away (finding D2 of ``doc/design_review.rst``): the deck quits
+when a transient has not reached its stop time, and the point's reason names
+the ngspice error. A point that ran and failed a check (a rail not settled, a
 measure missing) is never run again, and a point that no setting runs fails
 its cell. Each cell's status file names how many vectors each setting served,
 how many arc and capacitance points ran again, and the setting of every sweep
@@ -157,34 +160,56 @@ Along one axis, the screen predicts the miss at the midpoint of an interval from
 the grid points around it. The quadratic through the interval and its left
 neighbour, and the quadratic through the interval and its right neighbour, each
 give a value at the midpoint, and the predicted miss is the larger distance of
-either value from the chord. For a candidate, the predicted miss is taken on
-every grid line that bounds it, the largest is kept for each axis, and the two
-axes are added. A candidate is simulated where 3 times its predicted miss in any
-of the four tables reaches the bound taken at the interpolated value. A default
-arc is screened on its written tables, the slowest state at each point. An axis
-of two points gives no prediction, so every candidate between its two points is
-simulated.
+either value from the chord. For a candidate, the predicted miss of each axis is
+the largest over the grid lines that bound it. The screen's reading is each
+axis's predicted miss times that interval's margin, the two axes added, and a
+candidate is simulated where the reading of any of the four tables reaches the
+bound taken at the interpolated value. A default arc is screened on its written
+tables, the slowest state at each point. An axis of two points gives no
+prediction, so every candidate between its two points is simulated.
 
-A quadratic reads a smooth table's miss within a small factor, but it reads a
-kink, two straight pieces meeting between two grid points, at a quarter of its
-miss when the kink sits in the middle of the interval. The margin of 3 therefore
-lets a kink through that sits near the middle of an interval and misses by
-between the bound and four thirds of it.
+The margins follow from how far a quadratic under-reads a kink, two straight
+pieces meeting between two grid points. The table below gives them.
+
+====================================================  ==================================
+Interval                                              Margin
+====================================================  ==================================
+inside the index                                      3
+an end of the index, read by one quadratic            2 (1 + h_next / h_end), at least 3
+where the input ramp ends at the output's 10% or 90%  10
+====================================================  ==================================
+
+Inside the index, the two quadratics read a kink in the middle of an interval
+at a quarter of its miss, so the margin of 3 lets a kink through that sits near
+the middle of an interval and misses by between the bound and four thirds of it.
 ``tests/test_refine.py::test_kink_at_the_middle_of_an_interval`` holds such a
-case as a listed miss. A kink off the middle is caught
-(``test_bend_between_grid_points_is_caught``), and a plane or a bilinear table
-spends no point beyond its grid.
+case as a listed miss. At an end, the one quadratic reads a kink at
+1 / (2 (1 + h_next / h_end)) of its miss: a sixth in the first interval of the
+kit's grids, whose steps double, and a third in the last. Real tables turn where
+the ramp of the input, which lasts slew / 0.8, ends just as the output crosses
+10% or 90%, about half a transition from its 50% crossing, that is where
+slew = 1.6 (delay +- transition / 2). The screen evaluates that condition at both
+ends of every interval on every bounding line, from the delay and transition
+tables of each output edge, and where it changes sign, that edge's two tables
+take a margin of 10 along that axis. The
+design review found such a turn in NAND3xp33 SL read at 8.6 times below its miss
+(finding D1 of ``doc/design_review.rst``). A kink off the middle of an inside
+interval is caught (``test_bend_between_grid_points_is_caught``), and a plane or
+a bilinear table spends no point beyond its grid.
 
 The screen was measured against the full midpoint sets of the whole default
 library at ``tt`` and ``tt_aged`` before it replaced them (run Y, section 3).
 Counted at every growth step of every arc, the grids had 75,215 candidates, all
-simulated; 857 of them missed the bound, and the screen would have picked 22,362,
-among them every one of the 857. The miss nearest to being skipped was picked at margins of 1.61 and
-above. Where the screen picks every miss, its grids grow exactly as the full
-sets do, so the written tables are the same: the cell files of the whole
-library built with the screen (run Z) are byte for byte those of the full sets
-(run X). The per-cell counts are in ``doc/midpoint_tables.rst``, which
-``make midpoint-study`` writes for the CI sample and the cells of ``[study]`` in
+simulated; 857 of them missed the bound in one table or more, and the screen
+would have picked 27,472, among them every one of the 857. Each of the 1,192
+tables that missed was read at or above the bound by itself; the one read least
+is the rise_transition of MAJIxp5 in R at ``tt`` from B with A low and C high,
+at 60 ps and 0.36 fF, read at 1.65 times the bound through the margin of its
+ramp's end. Where the screen picks every miss, its grids grow exactly as the
+full sets do, so the written tables are the same: the cell files of the whole
+library built with the screen (run Z2) are byte for byte those of the full sets
+(run X). The per-cell counts are in ``doc/midpoint_tables.rst``, which ``make
+midpoint-study`` writes for the CI sample and the cells of ``[study]`` in
 ``library.toml``.
 
 1.3 Scheduling

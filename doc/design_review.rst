@@ -426,3 +426,118 @@ covers each are listed below.
      - the status file names the setting of every sweep that is not on the
        first
      - the status files of the whole-library run
+
+6 Review of the midpoint screen and the pool
+============================================
+
+The midpoint screen, the single pool for every corner and the study of the cost
+of a point (``doc/characterisation.rst`` sections 1.2, 1.3 and 4) were reviewed
+by one reviewer with only the work item and a description of the change. It
+read the code at commit 150312d and probed it in its own folder, replaying the
+full midpoint sets of run X through the flow and simulating about 1,400
+core-seconds of its own on four cores. The review came after the change was
+built, not before it. Its findings and what covers each are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 18 25 8 22 22
+
+   * - No.
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - Kinks get past the screen
+     - on the kit's slews (5, 10, 20 ... 320 ps) a table flat at 10 ps that
+       turns to 1.2 ps/ps at 7.5 ps misses by 1.5 ps at 7.5 ps, and the one
+       quadratic of the first interval reads 0.25 ps, a sixth: every
+       candidate at 7.5 ps was skipped. Real kinks lie where the input ramp
+       ends as the output crosses 10% or 90%: NAND3xp33 SL at ``tt``, A to Y,
+       fall_transition at 0.36 fF turns at about 31 ps and was read at 8.6
+       times below its 0.61 ps miss. The one miss of MAJIxp5 R at ``tt``
+       (rise_transition at 60 ps, 0.36 fF, 0.863 ps) was picked only through
+       its cell_fall; its own table read a sixth of what the margin needed
+     - serious
+     - an end interval, which one quadratic reads, takes the margin
+       2 (1 + h_next / h_end), 6 in the first interval of the kit's grids;
+       where the ramp's end passes an output edge's 10% or 90% crossing
+       within an interval on a bounding line, that edge's delay and
+       transition tables take a margin of 10 along that axis
+       (``kuvas/refine.py``). The reviewer proposed simulating every
+       candidate of such an interval, at 1.98 points per written entry
+     - ``tests/test_refine.py::test_end_margin``,
+       ``::test_kink_in_the_first_interval_of_the_kit_grid_is_caught``,
+       ``::test_interval_where_the_ramp_ends_takes_the_kink_margin``,
+       ``::test_ramp_end_along_loads``; run Y: every one of the 1,192 missed
+       tables was read at the bound or above by itself
+       (``doc/midpoint_tables.rst``); the kink at the middle of an interval
+       stays a listed miss (``::test_kink_at_the_middle_of_an_interval``)
+   * - D2
+     - Sweeps that ngspice cannot run are run in full and thrown away
+     - AOI22xp33 L aged, A1 to Y with A2 high and B1, B2 low: four points on
+       the first setting took 7.15 core-s, each failing its operating point
+       on every window, against 0.72 core-s on ``rshunt 1e12``. Five such
+       decks at ``tt_aged`` took 321 of about 2,564 core-s of the aged arc
+       decks (12.5%), and 152.6 of 1,255 in the CI sample
+     - serious
+     - a point whose transient does not reach its stop time ends its deck
+       (``decks/arc.sp.j2``); the points after it print no line and the sweep
+       moves, whole, to the next setting as before, so no table changes. The
+       point names the ngspice error. Starting each sweep on the setting that
+       found its vector's operating point was not taken: AOI22xp33 R aged,
+       A1 to Y with A2 high and B1, B2 low, needed ``rshunt 1e12`` in the
+       truth table but runs on the first setting
+     - ``tests/test_characterise.py::test_point_that_can_not_run_ends_its_deck``,
+       ``tests/test_engine.py::test_point_that_ended_the_deck_says_why``;
+       run Z2 in ``doc/characterisation.rst`` section 3
+   * - D3
+     - The deck order is priced wrong, though the order matters little
+     - once a cell's truth tables ran, its arc decks were priced at their DC
+       rate (a NAND3xp33 R aged deck at 7.63 against about 5.45 core-s, ahead
+       of an XNOR2xp5 SL deck at 4.59 against about 10.78); a cell with
+       nothing run was priced in points, not seconds; a build served from the
+       cache wrote no costs, so the next build had none. A simulated schedule
+       of the whole library on 8 workers used 99.8% of the cores by the
+       estimate, 98.6% by point count and 97.9% shortest first
+     - minor
+     - cells and corners are priced from their arc decks only, a deck with no
+       history at the rate of every arc deck known or at 0.1 s a point, and
+       ``costs.json`` carries each deck name's last rate from build to build
+     - ``tests/test_characterise.py::test_estimate_from_the_last_build``,
+       ``::test_estimate_with_nothing_run``,
+       ``::test_rates_carry_decks_the_cache_served``,
+       ``::test_last_rates_of_a_costs_file``
+   * - D4
+     - The study's nearest miss was measured on the wrong table
+     - the least margin was taken over all four tables of the candidate, so
+       the MAJIxp5 R miss read 1.61 from its cell_fall while its own
+       rise_transition needed 6.04
+     - minor
+     - the study keeps, for every table that missed, the screen's reading of
+       that table itself, counts those that reached the bound and names the
+       one read least
+     - ``tests/test_studies.py::test_midpoint_summary_by_hand``,
+       ``::test_closest_miss_is_the_least_reading``
+
+The reviewer's cases that held are listed below.
+
+- The screen replayed on run X's full sets gave 28,753 points for 16,835
+  entries and the full sets' grids in all 54 cell files, with no miss skipped.
+- Full sets at ``tt_aged`` with the first test profile (120.00 and 160.04 mV,
+  13 cells, 831 core-s): 129 misses, none skipped.
+- Default arcs where the slowest state changes: none of 1,509 such candidates
+  missed, and the largest unscreened error was 0.54 of the bound.
+- The last interval of a grid whose steps double reads a kink at a third at
+  worst, which the margin of 3 catches.
+- Fill and screen need at most 14 rounds of decks against the limit of 21, and
+  no arc of the library grew more than once.
+- Window retries: 8 of 60,030 points of run X.
+- The point study reproduced, and a largest step of 1/25 with a first window
+  of 6 time constants cut 5 to 8% of the iterations at the same distance from
+  the reference but took 25.9 against 24.95 core-s in one run each.
+- One pool in a simulated schedule: the CI sample on 2 workers 100%, the aged
+  corner on 8 workers 99.9%.
+- A point's value does not depend on the deck it runs in (17.7994 against
+  17.799 ps, 23.6799 against 23.680 ps in decks of 5 and 8 points).

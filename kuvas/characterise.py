@@ -437,7 +437,7 @@ def refinement(cell, arcs, midpoints="screen"):
             results = yield [(cell, deck) for *_, deck in jobs]
             todo = []
             for arc, number, points, sweep, setting, deck in jobs:
-                cell.points += len(points)
+                cell.points += sum(outcome.ran for outcome in results[deck.key])
                 cell.rounds = max(cell.rounds, round_number + 1)
                 outcomes = list(zip(points, results[deck.key]))
                 store = arc.simulated[number]

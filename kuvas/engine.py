@@ -140,6 +140,14 @@ class Point:
     values: dict
     reason: str = ""
 
+    @property
+    def ran(self):
+        """False for a point the deck never began, as after a point that ended the deck."""
+        return self.reason != "no result line"
+
+
+BEGUN = "no result line after its begin line"
+
 
 def parse_log(text, names, count, nodes=False):
     """[Point] for a deck's log. A point fails on a missing line or value, an unset pass flag or an error.
@@ -157,8 +165,7 @@ def parse_log(text, names, count, nodes=False):
         index = _integer(word)
         if index is not None and 0 <= index < count:
             errors = POINT_ERRORS.search(text, start, ends[ends.index(start) + 1])
-            if errors:
-                points[index] = Point(False, {}, f"no result line; ngspice: {errors.group(0).strip()[:100]}")
+            points[index] = Point(False, {}, BEGUN + (f"; ngspice: {errors.group(0).strip()[:100]}" if errors else ""))
     for match in POINT_LINE.finditer(text):
         index = _integer(match.group(1))
         if index is None or not 0 <= index < count:
@@ -355,9 +362,10 @@ class Pool:
                     key = running.pop(future)
                     cache, deck, groups = self.waiting.pop(key)
                     text, cost = future.result()
+                    points = parse_log(text, deck.names, deck.count, deck.nodes)
+                    cost = dict(cost, points=sum(point.ran for point in points))
                     if self.logs is not None:
                         self.logs[key] = (text, cost)
-                    points = parse_log(text, deck.names, deck.count, deck.nodes)
                     cache.put(key, points, cost)
                     if self.costs is not None:
                         self.costs.append(dict(cost, deck=deck.name))

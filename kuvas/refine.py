@@ -126,11 +126,12 @@ def end_margin(index, interval):
 
 
 def ramp_ends(index_1, index_2, tables, axis, interval, lines):
-    """True where, on one of the lines, the input ramp's end passes the output's 10% or 90%
-    crossing within the interval of the axis (0 for slews, 1 for loads). The ramp lasts
-    slew / RAMP and those crossings lie about half a transition from the 50% one, so they
+    """The tables of the output edges whose 10% or 90% crossing the input ramp's end passes,
+    on one of the lines, within the interval of the axis (0 for slews, 1 for loads). The ramp
+    lasts slew / RAMP and those crossings lie about half a transition from the 50% one, so they
     meet the ramp's end where slew = 2 RAMP (delay +- transition / 2). A table's slope turns
     there, which the quadratics can read at a tenth of its miss."""
+    found = set()
     for delay, transition in EDGES:
         if delay not in tables or transition not in tables:
             continue
@@ -141,30 +142,30 @@ def ramp_ends(index_1, index_2, tables, axis, interval, lines):
                 ends.append([index_1[row] - 2 * RAMP * (tables[delay][row][column] + sign * tables[transition][row][column] / 2)
                              for sign in (1, -1)])
             if any((first < 0) != (second < 0) for first, second in zip(*ends)):
-                return True
-    return False
+                found |= {delay, transition}
+    return found
 
 
 def readings(index_1, index_2, tables, x, y, floor):
     """The screen's reading of every table at a candidate over the bound there: each axis's
     predicted miss times its margin, added, over the bound at the interpolated value. None
     where an axis of two points would have to be read."""
-    margins = []
+    margins, kinked = [], []
     for axis, index, other, value, beside in ((0, index_1, index_2, x, y), (1, index_2, index_1, y, x)):
         if value in index:
             margins.append(0.0)
+            kinked.append(set())
             continue
         interval = _interval(index, value)
-        margin = end_margin(index, interval)
-        if ramp_ends(index_1, index_2, tables, axis, interval, _lines(other, beside)):
-            margin = max(margin, KINK_MARGIN)
-        margins.append(margin)
+        margins.append(end_margin(index, interval))
+        kinked.append(ramp_ends(index_1, index_2, tables, axis, interval, _lines(other, beside)))
     found = {}
     for name, values in tables.items():
         split = parts(index_1, index_2, values, x, y)
         if split is None:
             return None
-        reading = margins[0] * split[0] + margins[1] * split[1]
+        reading = sum(max(margin, KINK_MARGIN) * miss if name in kinks else margin * miss
+                      for margin, kinks, miss in zip(margins, kinked, split))
         found[name] = reading / bound(bilinear(index_1, index_2, values, x, y), floor)
     return found
 

@@ -932,6 +932,6 @@ def test_point_that_can_not_run_ends_its_deck(tmp_path):
     text, _ = engine._run(deck, tmp_path / "run")
     points = engine.parse_log(text, deck.names, deck.count)
     assert "kuvas begin 1" not in text
-    assert points[0].reason.startswith("no result line; ngspice: ")
+    assert points[0].reason.startswith("no result line after its begin line; ngspice: ")
     assert [point.reason for point in points[1:]] == ["no result line", "no result line"]
     assert all(characterise.simulator_failure(point.reason) for point in points)

@@ -105,7 +105,7 @@ def test_ngspice_error_reason_holds_the_message():
 def test_last_point_missing():
     first, second = parse(edited(LINE_1, ""))
     assert first.ok and not second.ok
-    assert second.reason == "no result line"
+    assert second.reason == "no result line after its begin line" and second.ran
 
 
 # ---- deck-level errors ---------------------------------------------------------
@@ -412,5 +412,19 @@ def test_point_that_ended_the_deck_says_why():
                                              "Error: RHS \"time[length(time) - 1]\" invalid\n")
     first, second, third = parse(text, count=3)
     assert first.ok
-    assert second.reason == "no result line; ngspice: Error: Transient op failed, timestep too small"
+    assert second.reason == ("no result line after its begin line; ngspice: Error: Transient op failed, "
+                             "timestep too small")
     assert third.reason == "no result line"
+    assert [point.ran for point in (first, second, third)] == [True, True, False]
+
+
+def test_pool_counts_the_points_a_deck_ran(tmp_path, monkeypatch):
+    # the deck ends after its first point, so its cost holds one point of three
+    def run(deck, run_root):
+        return "kuvas begin 0\nkuvas point 0 pass 1 value=1\n", {"cpu_s": 0.5, "peak_kb": 1, "points": deck.count}
+    monkeypatch.setattr(engine, "_run", run)
+    costs = []
+    pool = engine.Pool(tmp_path / "run", costs, workers=1)
+    pool.submit([(engine.Cache(tmp_path / "cache"), fake_deck("short", 3))], lambda found: None)
+    pool.drain()
+    assert costs[0]["points"] == 1

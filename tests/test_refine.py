@@ -141,9 +141,9 @@ def ramp_tables(transition=True):
 
 def test_interval_where_the_ramp_ends_takes_the_kink_margin():
     tables = ramp_tables()
-    assert refine.ramp_ends(RAMP_SLEWS, RAMP_LOADS, tables, 0, 1, [0]) is True
-    assert refine.ramp_ends(RAMP_SLEWS, RAMP_LOADS, tables, 0, 0, [0]) is False
-    assert refine.ramp_ends(RAMP_SLEWS, RAMP_LOADS, tables, 0, 2, [0]) is False
+    assert refine.ramp_ends(RAMP_SLEWS, RAMP_LOADS, tables, 0, 1, [0]) == {"cell_fall", "fall_transition"}
+    assert refine.ramp_ends(RAMP_SLEWS, RAMP_LOADS, tables, 0, 0, [0]) == set()
+    assert refine.ramp_ends(RAMP_SLEWS, RAMP_LOADS, tables, 0, 2, [0]) == set()
     found = refine.readings(RAMP_SLEWS, RAMP_LOADS, tables, 30.0, 2.0, FLOOR)
     assert found["cell_fall"] == pytest.approx(10 * 0.2 / 0.8)
     # 20 to 40 by the ramp's end; 40 to 80, the last interval, 0.002 * 40**2 / 4 = 0.8 ps
@@ -158,6 +158,20 @@ def test_without_its_transition_a_delay_takes_no_kink_margin():
     assert sorted({x for x, _ in refine.screen(RAMP_SLEWS, RAMP_LOADS, tables, FLOOR)}) == [60.0]
 
 
+@pytest.mark.parametrize("edges", [("rise", "fall"), ("fall", "rise")])
+def test_kink_margin_goes_to_the_edge_whose_crossing_the_ramp_passes(edges):
+    # The first edge's delay crosses as above; the second edge's, near 100 ps, puts
+    # 1.6 (delay +- 4) beyond every slew, so its tables keep the margin of 3 (its bound is
+    # 2% of about 100 ps, 2.0 ps).
+    crossing, other = edges
+    curve = lambda base: table(lambda x, y: base + 0.002 * (x - 20.0) ** 2, RAMP_SLEWS, RAMP_LOADS)
+    tables = {f"cell_{crossing}": curve(10.0), f"{crossing}_transition": table(lambda x, y: 8.0, RAMP_SLEWS, RAMP_LOADS),
+              f"cell_{other}": curve(100.0), f"{other}_transition": table(lambda x, y: 8.0, RAMP_SLEWS, RAMP_LOADS)}
+    found = refine.readings(RAMP_SLEWS, RAMP_LOADS, tables, 30.0, 2.0, FLOOR)
+    assert found[f"cell_{crossing}"] == pytest.approx(10 * 0.2 / 0.8)
+    assert found[f"cell_{other}"] == pytest.approx(3 * 0.2 / (0.02 * 100.4))   # chord 100 to 100.8 at 30
+
+
 def test_ramp_end_along_loads():
     # Delay 5 + 5 y + 0.1 y**2 ps (15.4 at load 2, 26.6 at load 4) and a transition of 8 ps.
     # Between loads 2 and 4, 1.6 (delay + 4) goes from 31.04 to 48.96, past the slew line 40
@@ -166,9 +180,9 @@ def test_ramp_end_along_loads():
     # 0.1 * 2**2 / 4 = 0.1 ps between 2 and 4, over a bound of 0.8 ps.
     tables = {"cell_fall": table(lambda x, y: 5.0 + 5.0 * y + 0.1 * y * y, RAMP_SLEWS, RAMP_LOADS),
               "fall_transition": table(lambda x, y: 8.0, RAMP_SLEWS, RAMP_LOADS)}
-    assert [refine.ramp_ends(RAMP_SLEWS, RAMP_LOADS, tables, 1, 1, [line]) for line in range(4)] == [
+    assert [bool(refine.ramp_ends(RAMP_SLEWS, RAMP_LOADS, tables, 1, 1, [line])) for line in range(4)] == [
         False, True, True, False]
-    assert refine.ramp_ends(RAMP_SLEWS, RAMP_LOADS, tables, 1, 0, [1, 2]) is False
+    assert refine.ramp_ends(RAMP_SLEWS, RAMP_LOADS, tables, 1, 0, [1, 2]) == set()
     assert refine.readings(RAMP_SLEWS, RAMP_LOADS, tables, 40.0, 3.0, FLOOR)["cell_fall"] == pytest.approx(1.25)
     assert refine.readings(RAMP_SLEWS, RAMP_LOADS, tables, 10.0, 3.0, FLOOR)["cell_fall"] == pytest.approx(0.375)
     # a cell centre between the slew lines 10 and 20 takes the kink margin from the line 20
