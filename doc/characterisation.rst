@@ -201,7 +201,7 @@ The screen was measured against the full midpoint sets of the whole default
 library at ``tt`` and ``tt_aged`` before it replaced them (run Y, section 3).
 Counted at every growth step of every arc, the grids had 75,215 candidates, all
 simulated; 857 of them missed the bound in one table or more, and the screen
-would have picked 27,472, among them every one of the 857. Each of the 1,192
+would have picked 26,670, among them every one of the 857. Each of the 1,192
 tables that missed was read at or above the bound by itself; the one read least
 is the rise_transition of MAJIxp5 in R at ``tt`` from B with A low and C high,
 at 60 ps and 0.36 fF, read at 1.65 times the bound through the margin of its
