@@ -207,7 +207,7 @@ is the rise_transition of MAJIxp5 in R at ``tt`` from B with A low and C high,
 at 60 ps and 0.36 fF, read at 1.65 times the bound through the margin of its
 ramp's end. Where the screen picks every miss, its grids grow exactly as the
 full sets do, so the written tables are the same: the cell files of the whole
-library built with the screen (run Z2) are byte for byte those of the full sets
+library built with the screen (run Z) are byte for byte those of the full sets
 (run X). The per-cell counts are in ``doc/midpoint_tables.rst``, which ``make
 midpoint-study`` writes for the CI sample and the cells of ``[study]`` in
 ``library.toml``.

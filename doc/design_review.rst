@@ -491,7 +491,7 @@ built, not before it. Its findings and what covers each are listed below.
        truth table but runs on the first setting
      - ``tests/test_characterise.py::test_point_that_can_not_run_ends_its_deck``,
        ``tests/test_engine.py::test_point_that_ended_the_deck_says_why``;
-       run Z2 in ``doc/characterisation.rst`` section 3
+       run Z in ``doc/characterisation.rst`` section 3
    * - D3
      - The deck order is priced wrong, though the order matters little
      - once a cell's truth tables ran, its arc decks were priced at their DC

@@ -636,7 +636,7 @@ def characterise(cells, cache_root, run_root, costs, midpoints="screen", history
     def progress(deck, cost):
         tally["decks"] += 1
         if cost:
-            tally["points"] += deck.count
+            tally["points"] += cost["points"]
             tally["core_s"] += cost["cpu_s"]
         spent = "from the cache" if cost is None else f"{cost['cpu_s']:.1f} core-s"
         print(f"kuvas characterise {deck.name}: deck {tally['decks']} done ({spent}), {len(pool.waiting)} "
