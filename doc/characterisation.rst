@@ -217,88 +217,93 @@ midpoint-study`` writes for the CI sample and the cells of ``[study]`` in
 
 Every corner of a build is characterised in one process, with one pool of
 threads, one per core, each starting one ngspice at a time in its own run
-folder. A cell's truth-table decks run first. Then its capacitance decks and each
-group of arcs that share sweeps (a ``when`` arc and the default arc of the same
-pin hold the same states) go on by themselves, a group's next round starting
-when its last round is done. A deck starts as soon as a thread is free, the
-longest first by estimate: its points times the cost per point of the decks of
-the same name (corner, cell and sweep) in the last build or in this one, else
-of the same cell and corner, else its point count alone. So a long deck starts
-early, and no core waits for a stage to end. ``kuvas characterise --midpoints
-all`` simulates every candidate, as before the screen, and keeps for each cell
-the misses the screen would have skipped; the midpoint study uses it.
+folder. A cell's truth-table decks run first, ahead of every other deck that
+waits, because they hold back the rest of the cell and cost little. Then its
+capacitance decks and each group of arcs that share sweeps (a ``when`` arc and
+the default arc of the same pin hold the same states) go on by themselves, a
+group's next round starting when its last round is done. A deck starts as soon
+as a thread is free, the longest first by estimate: its points times the cost
+per point of the deck of the same name (corner, cell and sweep) in this build or
+the last one, else of the arc decks of the same cell and corner, else of every
+arc deck, else 0.1 core-seconds a point. Each corner's ``costs.json`` carries
+the cost per point of every deck name from build to build, also of decks the
+cache served. So a long deck starts early, and no core waits for a stage to end.
+The order itself gains little (finding D3 of ``doc/design_review.rst``); the
+single pool does the work. ``kuvas characterise --midpoints all`` simulates
+every candidate, as before the screen, and keeps for each cell the misses the
+screen would have skipped and its reading of each missed table; the midpoint
+study uses it.
 
 2 Figures of the CI sample
 ==========================
 
-The figures below come from run V, ``bash .ci/run`` in a fresh clone of commit
-a60759d with CI=true and an empty HOME, held to two cores of the 8-core
-machine with ``taskset -c 0,1``. The CI sample is INVx1, NAND2xp33 and
-NOR2xp33 in R, L and SL, NAND3xp33 in R, AOI22xp33 in L, and INVx8 and
-XNOR2xp5 in SL, at ``tt`` and ``tt_aged`` with ``profiles/test_eol.toml``
-(dVth_n = 150.03 mV, dVth_p = 199.97 mV), 35 sweeps a corner.
+The figures below come from run T, ``bash .ci/run`` in a fresh clone of commit
+3621de7 with CI=true and an empty HOME, held to two cores of the 8-core machine
+with ``taskset -c 0,1``, and from run V, the same for commit a60759d before the
+screen and the single pool. The CI sample is INVx1, NAND2xp33 and NOR2xp33 in R,
+L and SL, NAND3xp33 in R, AOI22xp33 in L, and INVx8 and XNOR2xp5 in SL, at
+``tt`` and ``tt_aged`` with ``profiles/test_eol.toml`` (dVth_n = 150.03 mV,
+dVth_p = 199.97 mV), 35 sweeps a corner.
 
-=================================================  ===============  ============
-Figure                                             Value            Bound
-=================================================  ===============  ============
-signoff verdict                                    OPEN             PASS
-kit median error at ``tt`` (signoff reference)     2.26%            25%
-arcs items of signoff passed                       674 of 674       all
-arcs items of AOI22xp33 L and XNOR2xp5 SL passed   320 of 320       all
-largest arcs error, table against ngspice          -3.28%, 0.31 ps  5% or 2 ps
-shift figure, R                                    10.14            at least 4
-shift figure, L                                    9.95             at least 4
-shift figure, SL                                   8.43             at least 4
-decoder paths within the path deck                 6 of 6, +5.15%   10%
-step-halving study, largest change                 0.276%           0.5%
-characterisation, core-seconds                     3,161
-transient points simulated                         19,874
-mean cost of one transient point                   155.9 ms         120 ms
-grid points per sweep after refinement             78
-points simulated per sweep, with midpoints         297
-peak memory of one ngspice process                 14 MB            200 MB
-whole ``.ci/run`` on 2 cores                       2,202 s          3,600 s
-whole ``.ci/run`` on 2 cores, core-seconds         3,853            7,200
-=================================================  ===============  ============
+=================================================  ===============  ===============  ============
+Figure                                             Run V (before)   Run T (after)    Bound
+=================================================  ===============  ===============  ============
+signoff verdict                                    OPEN             OPEN             PASS
+kit median error at ``tt`` (signoff reference)     2.26%            2.26%            25%
+arcs items of signoff passed                       674 of 674       674 of 674       all
+largest arcs error, table against ngspice          -3.28%, 0.31 ps  -3.28%, 0.31 ps  5% or 2 ps
+shift figure, R                                    10.14            10.14            at least 4
+shift figure, L                                    9.95             9.95             at least 4
+shift figure, SL                                   8.43             8.43             at least 4
+decoder paths within the path deck                 6 of 6, +5.15%   6 of 6, +5.15%   10%
+step-halving study, largest change                 0.276%           0.276%           0.5%
+characterisation, core-seconds                     3,161            1,285
+characterisation, core use of the 2 cores                           95%
+arc points simulated                               19,874           10,286
+arc points simulated per written entry             3.63             1.88             2
+mean cost of one arc point                         155.9 ms         118.1 ms         120 ms
+peak memory of one ngspice process                 14 MB            14 MB            200 MB
+whole ``.ci/run`` on 2 cores                       2,202 s          1,142 s          3,600 s
+whole ``.ci/run`` on 2 cores, core-seconds         3,853            1,895            7,200
+=================================================  ===============  ===============  ============
 
-signoff's last line was ``SIGNOFF OPEN kuvas (not signed off): 6 passed; open:
-liberty; not applicable: spec, goals``, the open items being the ``ss_aged``
-and ``ff_aged`` corners of the pending list. The largest arcs error is the
-delay of XNOR2xp5 in SL from A with B high, rising, between grid points (9.23
-against 9.54 ps) at ``tt``, as in earlier runs. The mean cost of a point lies
-above the 120 ms goal. Section 12 of the plan gives 160 to 360 ms for
-AOI22xp33 and XNOR2xp5, and those two cells take 2,113 of the 3,161
-core-seconds here. The points go as printed by ``kuvas costs`` in run V.
+signoff's last line in run T was ``SIGNOFF OPEN kuvas (not signed off): 6
+passed; open: liberty; not applicable: spec, goals``, the open items being the
+``ss``, ``ff``, ``ss_aged`` and ``ff_aged`` corners of the pending list. The
+libraries of both runs are the same, so every figure that judges them is too.
+Run V kept no written entries; its 3.63 points per entry are run Y's count for
+the cells of the CI sample, whose points equal run V's. Of the cell kinds of the
+CI sample in run T, only INVx8, which the sample holds in SL alone, took more
+than 2 points per written entry: 2.06 at both corners, 185 and 204 points for
+90 and 99 entries. The shift figure is the median over the delay entries shared
+by the fresh and aged libraries of (aged - fresh) / max(0.05 aged, 2 ps), from
+``kuvas derate --check``. The errors were read by ``kuvas report`` from the
+``table_ps`` and ``ngspice_ps`` of the arcs items in signoff's report. The cost
+of a point is the CPU time of the arc decks over the points they ran, read by
+GNU time for each ngspice process. ``python -m kuvas.costs build/cells`` in run
+T printed the figures below.
 
-==========================  ======  ======  =======  ==========
-Cell                        Corner  Sweeps  Points   Core-sec.
-==========================  ======  ======  =======  ==========
-AOI22xp33_ASAP7_75t_L       tt      12      3,872    646.7
-AOI22xp33_ASAP7_75t_L       aged    12      2,852    1,007.6
-XNOR2xp5_ASAP7_75t_SL       tt      4       848      201.3
-XNOR2xp5_ASAP7_75t_SL       aged    4       968      257.7
-NAND3xp33_ASAP7_75t_R       tt      3       1,105    142.9
-NAND3xp33_ASAP7_75t_R       aged    3       507      52.6
-INVx8_ASAP7_75t_SL          tt      1       323      81.9
-INVx8_ASAP7_75t_SL          aged    1       357      105.8
-the other 9 cells           tt      15      5,117    370.3
-the other 9 cells           aged    15      3,925    294.3
-==========================  ======  ======  =======  ==========
+=========  =======  ======  =======  =================  ===========
+Kind       Corner   Points  Entries  Points per entry   Core-sec.
+=========  =======  ======  =======  =================  ===========
+AOI22xp33  tt       2,015   1,079    1.87               292.6
+AOI22xp33  aged     1,343   718      1.87               223.9
+INVx1      tt       582     297      1.96               29.0
+INVx1      aged     478     247      1.94               21.7
+INVx8      tt       185     90       2.06               38.4
+INVx8      aged     204     99       2.06               48.0
+NAND2xp33  tt       1,096   576      1.90               86.2
+NAND2xp33  aged     774     426      1.82               67.1
+NAND3xp33  tt       558     306      1.82               67.6
+NAND3xp33  aged     246     147      1.67               40.9
+NOR2xp33   tt       1,017   549      1.85               70.9
+NOR2xp33   aged     795     432      1.84               68.3
+XNOR2xp5   tt       466     242      1.93               88.0
+XNOR2xp5   aged     527     274      1.92               142.5
+=========  =======  ======  =======  =================  ===========
 
-AOI22xp33 in L aged costs 353 ms a point, against 167 ms at ``tt``. The
-truth-table, operating-point and capacitance decks take the rest of the
-core-seconds that the table does not show. The shift figure is the median over
-the delay entries shared by the fresh and aged libraries of (aged - fresh) /
-max(0.05 aged, 2 ps), from ``kuvas derate --check``. The errors were read by
-``kuvas report`` from the ``table_ps`` and ``ngspice_ps`` of the arcs items in
-signoff's report of run V. The cost of a point is the CPU time of the arc
-decks over their points, read by GNU time for each ngspice process.
-
-With the first test profile (120.00 and 160.04 mV), run Q, the same on two
-cores for commit ba079ed, took 1,566 s and 2,829 core-seconds, 2,408 of them
-in characterisation, and run S read shift figures of 8.23, 8.12 and 6.63. The
-arc decks of run V took 1,718 core-seconds at ``tt_aged`` against 1,443 at
-``tt``.
+The truth-table and capacitance decks take the rest of the core-seconds that
+the table does not show.
 
 3 The whole default library
 ===========================
@@ -309,25 +314,25 @@ arc decks of run V took 1,718 core-seconds at ``tt_aged`` against 1,443 at
 Runs X and Z built the whole default library cold, ``make lib`` in fresh clones
 on the idle 8-core machine, 27 cells at ``tt`` and ``tt_aged``, 216 sweeps a
 corner. Run X was commit 7d37483, with every midpoint simulated and one corner
-after the other. Run Z was commit 1a6322d, with the screen and one pool for both
-corners. Run Y repeated run X's decks from run X's cache through ``kuvas
-characterise --midpoints all`` at commit 150312d, with no deck simulated, to
-count the written entries and the screen's choice that run X did not record.
-The core use is the core-seconds of the ngspice runs over the wall time times
-the 8 cores.
+after the other. Run Z was commit aa6f45d, with the screen, one pool for both
+corners and the netlists of a corner written by one command. Run Y repeated run
+X's decks from run X's cache through ``kuvas characterise --midpoints all``,
+with no deck simulated, to count the written entries and the screen's choice
+that run X did not record. The core use is the core-seconds of the ngspice runs
+over the wall time times the 8 cores.
 
 =================================================  ==============  ==============
 Figure                                             Run X (before)  Run Z (after)
 =================================================  ==============  ==============
-wall time of ``make lib``                          1,775 s         692 s
-wall time of the characterisation                  1,666 s         598 s
-core-seconds of the characterisation               10,168          4,545
-core use of the characterisation                   76%             95%
-core use of the whole ``make lib``                 72%             82%
-arc points simulated                               60,823          28,753
+wall time of ``make lib``                          1,775 s         614 s
+wall time of the characterisation                  1,666 s         578 s
+core-seconds of the characterisation               10,168          4,302
+core use of the characterisation                   76%             93%
+core use of the whole ``make lib``                 72%             88%
+arc points simulated                               60,823          31,768
 written entries                                    16,835          16,835
-arc points simulated per written entry             3.61            1.71
-mean cost of one arc point                         163.4 ms        150.1 ms
+arc points simulated per written entry             3.61            1.89
+mean cost of one arc point                         163.4 ms        128.6 ms
 cell files equal to run X's, byte for byte                         54 of 54
 =================================================  ==============  ==============
 
@@ -335,36 +340,38 @@ Run X's characterisation used 85% of the cores at ``tt`` (736 s) and 69% at
 ``tt_aged`` (930 s). Each of its stages (truth tables, capacitance, each round,
 each retry of sweeps with a later setting) waited for its last deck, and at
 ``tt_aged`` the retries of round 0 ran as stages of four decks and then of one.
-Outside the characterisation, ``make lib`` wrote the 54 netlists one command at
-a time, 80 s of one core in both runs; from commit 98e1857 one command writes
-every netlist of a corner. The written entries are the grid points of every
+Outside the characterisation, run X wrote the 54 netlists one command at a time.
+The mean cost of a point fell because a sweep that ngspice can't run on a
+setting now ends at its first such point (finding D2 of
+``doc/design_review.rst``); the review counted 1,108 core-seconds of run X at
+``tt_aged`` in five such decks. The written entries are the grid points of every
 sweep's tables, so a default arc and a ``when`` arc that hold one state count
-that state's points once. ``python -m kuvas.costs build/cells --before
-<run X's cells>`` printed the figures below for each cell kind and corner, run
-X's from its own costs files and run Y's status files.
+that state's points once. ``python -m kuvas.costs build/cells --before <run X's
+cells>`` printed the figures below for each cell kind and corner, run X's from
+its own costs files and run Y's status files.
 
 =========  =======  ===================  ===================
 Kind       Corner   Points per entry     Core-seconds
                     (X, Z)               (X, Z)
 =========  =======  ===================  ===================
-AOI22xp33  tt       3.58, 1.69           1,638.3, 727.4
-AOI22xp33  aged     3.81, 1.74           2,324.3, 917.8
-INVx1      tt       3.61, 1.79           44.9, 22.3
-INVx1      aged     3.57, 1.76           33.8, 18.1
-INVx8      tt       3.61, 1.75           252.0, 115.9
-INVx8      aged     3.57, 1.75           192.3, 91.5
-MAJIxp5    tt       3.58, 1.72           1,218.1, 523.7
-MAJIxp5    aged     3.54, 1.70           1,011.6, 492.9
-NAND2xp33  tt       3.60, 1.72           153.7, 76.0
-NAND2xp33  aged     3.54, 1.66           110.1, 53.4
-NAND3xp33  tt       3.59, 1.69           350.5, 159.1
-NAND3xp33  aged     3.53, 1.70           244.6, 127.1
-NOR2xp33   tt       3.59, 1.69           133.3, 66.6
-NOR2xp33   aged     3.55, 1.67           107.2, 53.4
-OAI21xp5   tt       3.60, 1.68           605.5, 260.5
-OAI21xp5   aged     3.70, 1.81           589.0, 286.3
-XNOR2xp5   tt       3.52, 1.69           609.5, 279.0
-XNOR2xp5   aged     3.48, 1.58           549.4, 273.7
+AOI22xp33  tt       3.58, 1.89           1,638.3, 785.5
+AOI22xp33  aged     3.81, 1.83           2,324.3, 664.5
+INVx1      tt       3.61, 1.96           44.9, 22.6
+INVx1      aged     3.57, 1.94           33.8, 20.0
+INVx8      tt       3.61, 1.93           252.0, 118.3
+INVx8      aged     3.57, 1.94           192.3, 107.4
+MAJIxp5    tt       3.58, 1.97           1,218.1, 575.9
+MAJIxp5    aged     3.54, 1.93           1,011.6, 471.5
+NAND2xp33  tt       3.60, 1.90           153.7, 68.5
+NAND2xp33  aged     3.54, 1.82           110.1, 51.7
+NAND3xp33  tt       3.59, 1.86           350.5, 168.2
+NAND3xp33  aged     3.53, 1.84           244.6, 123.9
+NOR2xp33   tt       3.59, 1.85           133.3, 57.2
+NOR2xp33   aged     3.55, 1.84           107.2, 51.9
+OAI21xp5   tt       3.60, 1.87           605.5, 281.1
+OAI21xp5   aged     3.70, 1.93           589.0, 225.0
+XNOR2xp5   tt       3.52, 1.93           609.5, 277.3
+XNOR2xp5   aged     3.48, 1.80           549.4, 231.2
 =========  =======  ===================  ===================
 
 ``make signoff-full`` was not run on run Z. Its cell files are those of run X.
@@ -422,14 +429,15 @@ The figures of run R, the same build with the first test profile (120.00 and
 4 Cost of a point
 =================
 
-Run P, ``make point-study`` at commit 150312d on run Z's netlists, measured one
-deck of INVx1 in R, NAND3xp33 in R and AOI22xp33 in L at each corner: the first
-state of the cell's first arc on the kit grid, 49 points. Each point prints its
-Newton iterations and time steps, and the steps are split at the first edge's
-start and at the second edge. An edge's settled tail is the steps after its
-input ramp where the output lies within 1% of its rail. The same decks ran again
-under other simulator settings, and every entry was compared with a reference
-run at ``reltol=1e-5`` and 200 divisions of the largest step.
+Run P, ``kuvas point-study`` at commit 3621de7 on run Z's netlists, on two cores
+while other runs used the rest, measured one deck of INVx1 in R, NAND3xp33 in R
+and AOI22xp33 in L at each corner: the first state of the cell's first arc on
+the kit grid, 49 points. Each point prints its Newton iterations and time steps,
+and the steps are split at the first edge's start and at the second edge. An
+edge's settled tail is the steps after its input ramp where the output lies
+within 1% of its rail. The same decks ran again under other simulator settings,
+and every entry was compared with a reference run at ``reltol=1e-5`` and 200
+divisions of the largest step.
 
 .. include:: point_tables.rst
 
