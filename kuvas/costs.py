@@ -9,6 +9,7 @@ from pathlib import Path
 
 from kuvas import KuvasError
 from kuvas.cells import base_and_flavour
+from kuvas.characterise import arc_deck_name, owner
 
 STATUS_KEYS = ("cell", "corner", "ok", "points", "entries", "arcs")
 
@@ -42,15 +43,15 @@ def summary(folder):
             missing = [key for key in STATUS_KEYS if key not in record]
             if missing:
                 raise KuvasError(f"{status} lacks {', '.join(missing)}")
-            owner = f"{record['corner']}/{record['cell']}"
-            core_s = sum(deck["cpu_s"] for deck in spent if "/".join(deck["deck"].split("/")[:2]) == owner)
+            mine = f"{record['corner']}/{record['cell']}"
+            core_s = sum(deck["cpu_s"] for deck in spent if owner(deck["deck"]) == mine)
             cells.append({"cell": record["cell"], "kind": base_and_flavour(record["cell"])[0],
                           "corner": record["corner"], "ok": record["ok"], "sweeps": record.get("sweeps", 0),
                           "rounds": record.get("rounds", 0), "points": record["points"],
                           "entries": record["entries"], "core_s": core_s})
     if not decks:
         raise KuvasError(f"no costs.json under {folder}: nothing was simulated in this build")
-    arcs = [deck for deck in decks if deck["deck"].split("/")[2] not in ("capacitance", "truth")]
+    arcs = [deck for deck in decks if arc_deck_name(deck["deck"])]
     points = sum(deck["points"] for deck in arcs)
     seconds = sum(deck["cpu_s"] for deck in arcs)
     entries = sum(cell["entries"] for cell in cells)
