@@ -358,7 +358,8 @@ def grow(cell, arc, midpoints="screen"):
     missed = misses(arc, cell)
     record = cell.midpoints
     if midpoints == "all":
-        screened = set(refine.screen(arc.index_1, arc.index_2, arc_tables(arc, cell), floor(cell)))
+        tables = arc_tables(arc, cell)
+        screened = set(refine.screen(arc.index_1, arc.index_2, tables, floor(cell)))
         record["candidates"] += len(refine.candidates(arc.index_1, arc.index_2))
         record["screened"] += len(screened)
         record["missed"] += len({(x, y) for x, y, _, _ in missed})
@@ -366,7 +367,6 @@ def grow(cell, arc, midpoints="screen"):
             {"arc": arc.label, "slew": x, "load": y, "table": table, "error_ps": error * cell.time / 1e-12,
              "error_pct": 100 * error / abs(worst(arc, cell, (x, y))[table])}
             for x, y, table, error in missed if (x, y) not in screened]
-        tables = arc_tables(arc, cell)
         for x, y, table, _ in missed:
             found = refine.readings(arc.index_1, arc.index_2, tables, x, y, floor(cell))
             own = float("inf") if found is None else found[table]

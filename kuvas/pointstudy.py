@@ -9,6 +9,7 @@ from kuvas import KuvasError, engine, rst
 from kuvas.characterise import (SETTINGS, add_input_arguments, arc_deck, load_facts, operating_points,
                                 plan_arcs, prepare)
 from kuvas.library import read_library
+from kuvas.stepstudy import MEASURES, change
 
 # POINTS in the Makefile names the same cells, for their netlists
 CELLS    = ("INVx1_ASAP7_75t_R", "NAND3xp33_ASAP7_75t_R", "AOI22xp33_ASAP7_75t_L")
@@ -81,7 +82,6 @@ VARIANTS = (("reference", {"replace": ("reltol=1e-4", "reltol=1e-5"), "divisions
             ("method trap", {"replace": ("method=gear", "method=trap")}),
             ("divisions 25", {"divisions": 25}),
             ("window 6 RC", {"settle": 6}))
-MEASURES = ("delay_first", "delay_second", "slew_first", "slew_second")
 
 
 def largest_change(points, against):
@@ -94,9 +94,10 @@ def largest_change(points, against):
         if not (point.ok and other.ok):
             raise KuvasError(f"point {number} failed: {point.reason or other.reason}")
         for name in MEASURES:
-            if other.values[name] == 0:
-                raise KuvasError(f"point {number}: {name} of zero can't be compared in per cent")
-            largest = max(largest, abs(point.values[name] - other.values[name]) / abs(other.values[name]) * 100)
+            try:
+                largest = max(largest, change(other.values[name], point.values[name]))
+            except KuvasError as error:
+                raise KuvasError(f"point {number}, {name}: {error}")
     return largest
 
 

@@ -2,10 +2,8 @@
 # refine.py    Table refinement: midpoint screen and misses
 # ------------------------------------------------------------------------------
 
-import bisect
-
 from kuvas import KuvasError
-from kuvas.interp import bilinear
+from kuvas.interp import bilinear, interval
 
 TOLERANCE_PCT  = 2.0       # bilinear against a simulated midpoint
 TOLERANCE_PS   = 0.8
@@ -81,7 +79,7 @@ def line_miss(index, values, interval):
 
 
 def _interval(index, value):
-    return min(bisect.bisect_right(index, value) - 1, len(index) - 2)
+    return interval(index, value, "index")[0]
 
 
 def _lines(index, value):

@@ -207,7 +207,7 @@ def test_largest_change_of_any_point(swap):
 def test_largest_change_refuses_failed_and_zero_points():
     with pytest.raises(KuvasError, match="point 1 failed: pass flag 0"):
         pointstudy.largest_change(measured(1.0) + [engine.Point(False, {}, "pass flag 0")], measured(1.0, 1.0))
-    with pytest.raises(KuvasError, match="delay_first of zero"):
+    with pytest.raises(KuvasError, match="point 0, delay_first: a measure of zero"):
         pointstudy.largest_change(measured(1.0), measured(0.0))
     with pytest.raises(KuvasError, match="1 points against 2"):
         pointstudy.largest_change(measured(1.0), measured(1.0, 1.0))
