@@ -25,7 +25,7 @@ CELLS    := $(shell $(KUVAS) cells --set $(SET) --library $(LIBRARY))
 FLAVOURS := $(shell $(KUVAS) cells --set $(SET) --library $(LIBRARY) --flavours)
 endif
 
-.PHONY: libraries lib sample samples test signoff signoff-full map path step-study point-study midpoint-study shift-check extract derate report clean FORCE
+.PHONY: libraries lib sample samples test signoff signoff-full map path start-check step-study point-study midpoint-study shift-check extract derate report clean FORCE
 .DELETE_ON_ERROR:
 
 lib: $(PYTHON)
@@ -107,6 +107,13 @@ path: $(PYTHON)
 	    --library $(LIBRARY) --facts $(BUILD)/kit/facts.json --netlists $(BUILD)/netlist \
 	    --cache $(BUILD)/cache/path --run $(BUILD)/run --out $(BUILD)/path
 
+# Edges from explicit starts, each run through its history in one transient,
+# against the cell files of this set.
+start-check: $(PYTHON)
+	$(KUVAS) start-check --cases starts.toml --cells $(CELLS) --corners $(CORNERS) --library $(LIBRARY) \
+	    --from $(BUILD)/cells --facts $(BUILD)/kit/facts.json --netlists $(BUILD)/netlist \
+	    --cache $(BUILD)/cache/starts --run $(BUILD)/run --out $(BUILD)/starts/$(SET)
+
 step-study: $(PYTHON)
 	$(KUVAS) step-study --library $(LIBRARY) --facts $(BUILD)/kit/facts.json --netlists $(BUILD)/netlist \
 	    --out $(BUILD)/study/step.csv --cache $(BUILD)/cache/study --run $(BUILD)/run
@@ -156,7 +163,8 @@ signoff: sample
 
 # The report runs after a failed sign-off too, to list its misses.
 signoff-full: lib
-	status=0; signoff run signoff/kuvas_full.toml || status=$$?; \
+	status=0; $(MAKE) start-check SET=library || status=1; \
+	signoff run signoff/kuvas_full.toml || status=$$?; \
 	$(MAKE) report NAME=kuvas_full && exit $$status
 
 # Histograms and misses of the last sign-off run of signoff/$(NAME).toml

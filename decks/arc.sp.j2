@@ -7,55 +7,71 @@
 .include "{{ model }}"
 .include "{{ netlist }}"
 .temp {{ temp }}
-.param vdd={{ vdd }} slew=10p load=1f t2=100p
+.param vdd={{ vdd }} slew=10p load=1f vfrom=0 vto=0
+{% for node in free %}
+.param ic_{{ loop.index0 }}=0
+{% endfor %}
 .option {{ options }}
 
-* The operating point of the starting input vector, from the truth-table deck, is
-* the first guess of every operating point this deck finds.
-{% for node, volts in nodeset %}
-.nodeset v({{ node }})={{ volts }}
-{% endfor %}
-
 * ---- stimulus ----------------------------------------------------------------
-* The related pin rises at t1 and falls at t2; both ramps run rail to rail over slew/0.8.
+* Each run is one edge of the related pin, from low to high over slew/0.8, and
+* starts from explicit levels on every node (.ic), those of its starting vector.
 Vvdd vdd 0 {vdd}
 Vvss vss 0 0
-Vin in 0 PWL(0 0 {{ t1 }} 0 {{ '{' }}{{ t1 }}+slew/0.8{{ '}' }} {vdd} {t2} {vdd} {t2+slew/0.8} 0)
+Vin {{ input }} 0 PWL(0 {vfrom} {{ t1 }} {vfrom} {{ '{' }}{{ t1 }}+slew/0.8{{ '}' }} {vto})
 {% for pin, level in side %}
-Vside_{{ pin }} side_{{ pin }} 0 {{ level }}
+Vside_{{ pin }} pin_{{ pin }} 0 {{ level }}
 {% endfor %}
 X1 {{ ports }} {{ cell }}
-Cload out 0 {load}
+Cload {{ out }} 0 {load}
+{% for node in free %}
+.ic v({{ node }})={ic_{{ loop.index0 }}}
+{% endfor %}
 
 .control
-save v(in) v(out)
-* A trailing zero keeps a deck of one point a vector, which ngspice can index.
+save v({{ input }}) v({{ out }})
+* A trailing zero keeps a table of one run a vector, which ngspice can index.
 compose slews values {{ slews | join(' ') }} 0
 compose loads values {{ loads | join(' ') }} 0
+compose rising values {{ rising | join(' ') }} 0
+compose starts values {{ starts | join(' ') }} 0
+{% for node in free %}
+compose table_{{ loop.index0 }} values {{ table[loop.index0] | join(' ') }} 0
+{% endfor %}
 let k = 0
 while k < {{ count }}
   echo "kuvas begin $&k"
   let slew = slews[k]
   let load = loads[k]
+  let rises = rising[k]
+  let start = starts[k]
+{% for node in free %}
+  let level = table_{{ loop.index0 }}[start]
+  alterparam ic_{{ loop.index0 }} = $&level
+{% endfor %}
+  let low = (1 - rises) * {{ vdd }}
+  let high = rises * {{ vdd }}
+  let begun = rises * {{ rail_before_rise }} + (1 - rises) * {{ rail_before_fall }}
+  let final = rises * {{ rail_after_rise }} + (1 - rises) * {{ rail_after_fall }}
+  alterparam vfrom = $&low
+  alterparam vto = $&high
   let ramp = slew / 0.8
   let window = 2 * ramp + {{ settle }} * load * {{ resistance }} + 20e-12
   let settled = 0
   let tries = 0
   while tries < 3
-    let t2 = {{ t1 }} + ramp + window
-    let stop = t2 + ramp + window
+    let stop = {{ t1 }} + ramp + window
     let step = (ramp + window) / {{ divisions }}
     alterparam slew = $&slew
     alterparam load = $&load
-    alterparam t2 = $&t2
     reset
     * Newton's current tolerance follows the point's own current, because a
     * fixed 1 pA made heavy loads of large cells iterate some 20 times a step.
     let tolerance = max(1e-12, 1e-6 * load * {{ vdd }} / (ramp + window))
     option abstol = $&tolerance
     tran 1e-13 $&stop 0 $&step
-    * A point that ngspice could not run to its stop time ends the deck: its sweep goes
-    * again, whole, with the next setting, so the points after it would be thrown away.
+    * A run that ngspice could not take to its stop time ends the deck: its sweep goes
+    * again, whole, with the next setting, so the runs after it would be thrown away.
     let reached = 0
     let reached = time[length(time) - 1]
     if reached < 0.999 * stop
@@ -65,14 +81,13 @@ while k < {{ count }}
     rusage totiter traniter tranpoints accept rejected
     let timepoints = length(time)
     let before = mean(time lt {{ t1 }}) * timepoints
-    let first_steps = mean((time ge {{ t1 }}) & (time lt t2)) * timepoints
-    let first_quiet = mean((time ge ({{ t1 }} + ramp)) & (time lt t2) & (abs(v(out) - {{ first_rail }}) le 0.01 * {{ vdd }})) * timepoints
-    let second_quiet = mean((time ge (t2 + ramp)) & (abs(v(out) - {{ last_rail }}) le 0.01 * {{ vdd }})) * timepoints
-    echo "kuvas cost $&k try $&tries timepoints $&timepoints before $&before first $&first_steps first_quiet $&first_quiet second_quiet $&second_quiet"
+    let edge = mean(time ge {{ t1 }}) * timepoints
+    let quiet = mean((time ge ({{ t1 }} + ramp)) & (abs(v({{ out }}) - final) le 0.01 * {{ vdd }})) * timepoints
+    echo "kuvas cost $&k try $&tries timepoints $&timepoints before $&before first $&edge first_quiet $&quiet second_quiet 0"
 {% endif %}
-    meas tran first find v(out) at=$&t2
-    let last = v(out)[length(time) - 1]
-    let settled = abs(first - {{ first_rail }}) <= 0.01 * {{ vdd }} & abs(last - {{ last_rail }}) <= 0.01 * {{ vdd }}
+    meas tran first find v({{ out }}) at={{ t1 }}
+    let last = v({{ out }})[length(time) - 1]
+    let settled = abs(first - begun) <= 0.01 * {{ vdd }} & abs(last - final) <= 0.01 * {{ vdd }}
     if settled
       break
     end
@@ -80,15 +95,16 @@ while k < {{ count }}
     let window = 2 * window
     let tries = tries + 1
   end
-  let delay_first = {{ unset }}
-  let delay_second = {{ unset }}
-  let slew_first = {{ unset }}
-  let slew_second = {{ unset }}
-  meas tran delay_first trig v(in) val={{ vin_mid }} rise=1 targ v(out) val={{ vout_mid }} {{ first_edge }}=1
-  meas tran delay_second trig v(in) val={{ vin_mid }} fall=1 targ v(out) val={{ vout_mid }} {{ second_edge }}=1
-  meas tran slew_first trig v(out) val={{ first_from }} {{ first_edge }}=1 targ v(out) val={{ first_to }} {{ first_edge }}=1
-  meas tran slew_second trig v(out) val={{ second_from }} {{ second_edge }}=1 targ v(out) val={{ second_to }} {{ second_edge }}=1
-  echo "kuvas point $&k pass $&settled delay_first=$&delay_first delay_second=$&delay_second slew_first=$&slew_first slew_second=$&slew_second window=$&window"
+  let delay = {{ unset }}
+  let transition = {{ unset }}
+  if rises
+    meas tran delay trig v({{ input }}) val={{ vin_mid }} rise=1 targ v({{ out }}) val={{ vout_mid_rise }} {{ edge_rise }}=1
+    meas tran transition trig v({{ out }}) val={{ from_rise }} {{ edge_rise }}=1 targ v({{ out }}) val={{ to_rise }} {{ edge_rise }}=1
+  else
+    meas tran delay trig v({{ input }}) val={{ vin_mid }} fall=1 targ v({{ out }}) val={{ vout_mid_fall }} {{ edge_fall }}=1
+    meas tran transition trig v({{ out }}) val={{ from_fall }} {{ edge_fall }}=1 targ v({{ out }}) val={{ to_fall }} {{ edge_fall }}=1
+  end
+  echo "kuvas point $&k pass $&settled delay=$&delay slew=$&transition window=$&window"
   destroy all
   let k = k + 1
 end

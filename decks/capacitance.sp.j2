@@ -1,4 +1,5 @@
 * kuvas pin capacitance {{ cell }} pin {{ pin }} corner {{ corner }} side {% for other, level in state %}{{ other }}={{ level }} {% endfor %}
+
 {% for stamp in stamps %}
 * {{ stamp }}
 {% endfor %}
@@ -7,49 +8,58 @@
 .include "{{ model }}"
 .include "{{ netlist }}"
 .temp {{ temp }}
-.param vdd={{ vdd }} slew={{ slew }} load={{ load }} t2=100p
+.param vdd={{ vdd }} slew={{ slew }} load={{ load }} vfrom=0 vto=0
+{% for node in free %}
+.param ic_{{ loop.index0 }}=0
+{% endfor %}
 
 .option {{ options }}
 
-* The operating point of the starting input vector, from the truth-table deck, is
-* the first guess of every operating point this deck finds.
-{% for node, volts in nodeset %}
-.nodeset v({{ node }})={{ volts }}
-{% endfor %}
-
 * ---- stimulus ----------------------------------------------------------------
-* The pin rises at t1 and falls at t2; the charge drawn from its source over
-* each edge and its settling, over the swing, is the pin capacitance.
+* The pin rises in the first run and falls in the second, each from the held
+* levels of its starting vector (.ic); the charge drawn from its source over the
+* edge and its settling, over the swing, is the pin capacitance.
 Vvdd vdd 0 {vdd}
 Vvss vss 0 0
-Vin in 0 PWL(0 0 {{ t1 }} 0 {{ '{' }}{{ t1 }}+slew/0.8{{ '}' }} {vdd} {t2} {vdd} {t2+slew/0.8} 0)
+Vin {{ input }} 0 PWL(0 {vfrom} {{ t1 }} {vfrom} {{ '{' }}{{ t1 }}+slew/0.8{{ '}' }} {vto})
 {% for other, level in state %}
-Vside_{{ other }} side_{{ other }} 0 {{ level }}
+Vside_{{ other }} pin_{{ other }} 0 {{ level }}
 {% endfor %}
 X1 {{ ports }} {{ cell }}
 {% for output in outputs %}
-Cload_{{ output }} out_{{ output }} 0 {load}
+Cload_{{ output }} pin_{{ output }} 0 {load}
+{% endfor %}
+{% for node in free %}
+.ic v({{ node }})={ic_{{ loop.index0 }}}
 {% endfor %}
 
 .control
-save v(in) i(Vin) v(out_{{ outputs[0] }})
-echo "kuvas begin 0"
-let t2 = {{ t1 }} + {{ window }}
-let stop = 2 * t2
-alterparam t2 = $&t2
-reset
-tran 1e-13 $&stop 0 {{ step }}
-let charge_rise = {{ unset }}
-let charge_fall = {{ unset }}
-meas tran charge_rise integ i(Vin) from={{ t1 }} to=$&t2
-meas tran charge_fall integ i(Vin) from=$&t2 to=$&stop
-let cap_rise = -charge_rise / {{ vdd }}
-let cap_fall = charge_fall / {{ vdd }}
-* The output must have settled at a rail before each window closes.
-meas tran first find v(out_{{ outputs[0] }}) at=$&t2
-let last = v(out_{{ outputs[0] }})[length(time) - 1]
-let settled = (abs(first) <= 0.01 * {{ vdd }} | abs(first - {{ vdd }}) <= 0.01 * {{ vdd }}) & (abs(last) <= 0.01 * {{ vdd }} | abs(last - {{ vdd }}) <= 0.01 * {{ vdd }})
-echo "kuvas point 0 pass $&settled cap_rise=$&cap_rise cap_fall=$&cap_fall"
+save v({{ input }}) i(Vin) v(pin_{{ outputs[0] }})
+let stop = {{ t1 }} + {{ window }}
+let k = 0
+while k < 2
+  echo "kuvas begin $&k"
+{% for node in free %}
+  let level = k * {{ table[loop.index0][1] }} + (1 - k) * {{ table[loop.index0][0] }}
+  alterparam ic_{{ loop.index0 }} = $&level
+{% endfor %}
+  let low = k * {{ vdd }}
+  let high = (1 - k) * {{ vdd }}
+  alterparam vfrom = $&low
+  alterparam vto = $&high
+  reset
+  tran 1e-13 $&stop 0 {{ step }}
+  let charge = {{ unset }}
+  meas tran charge integ i(Vin) from={{ t1 }} to=$&stop
+  let cap = (2 * k - 1) * charge / {{ vdd }}
+  * The output must start and end at a rail.
+  meas tran first find v(pin_{{ outputs[0] }}) at={{ t1 }}
+  let last = v(pin_{{ outputs[0] }})[length(time) - 1]
+  let settled = (abs(first) <= 0.01 * {{ vdd }} | abs(first - {{ vdd }}) <= 0.01 * {{ vdd }}) & (abs(last) <= 0.01 * {{ vdd }} | abs(last - {{ vdd }}) <= 0.01 * {{ vdd }})
+  echo "kuvas point $&k pass $&settled cap=$&cap"
+  destroy all
+  let k = k + 1
+end
 quit
 .endc
 .end

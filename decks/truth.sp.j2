@@ -9,10 +9,9 @@
 .temp {{ temp }}
 .param vdd={{ vdd }}{% for pin in inputs %} level_{{ pin }}=0{% endfor %}
 
-* The DC operating point of every input vector gives the truth table, and its
-* node voltages are the .nodeset of each deck that starts from that vector.
-* Several settings are rendered as separate decks; the first that finds a
-* vector's operating point serves it (doc/characterisation.rst).
+* The DC operating point of every input vector. A point found without a shunt
+* gives the vector's held levels; the others are a first guess of the hold that
+* takes their place (doc/characterisation.rst section 1.1).
 .option {{ options }}
 
 Vvdd vdd 0 {vdd}

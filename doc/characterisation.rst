@@ -15,21 +15,22 @@ corner uses the converted kit netlist, and the aged corner adds one DC source
 in series with every gate, +dVth_n for an n device and -dVth_p for a p device.
 
 The related pin is driven by a straight ramp from rail to rail lasting
-slew / 0.8, first rising and then falling, so one transient gives both output
-edges. The side inputs are held at each sensitising state found by a
-truth-table run of the netlist. Delay is measured from 50% of the input to 50%
-of the output, and slew from 10% to 90% of the output. The largest internal
-step is 1/50 of the ramp plus the expected output window, and the ramp corners
-are breakpoints of the PWL source. The output must settle within 1% of its
-rail before the second edge and at the stop time, otherwise the window is
-doubled in the deck, at most three times, and then the point fails.
+slew / 0.8. Each edge, rising and falling, is a transient of its own that starts
+from explicit levels of every node of its starting vector (section 1.1), so no
+edge depends on the edge before it. The side inputs are held at each sensitising
+state found in the truth table. Delay is measured from 50% of the input to 50%
+of the output, and slew from 10% to 90% of the output. The largest internal step
+is 1/50 of the ramp plus the expected output window, and the ramp corners are
+breakpoints of the PWL source. The output must lie within 1% of its rail when
+the edge begins and within 1% of its other rail at the stop time, otherwise the
+window is doubled in the deck, at most three times, and then the point fails.
 
-The truth table is a DC operating point of every input vector, with the
-inputs at 0 and VDD. Each output must lie within 10% of a rail. The
-``function`` of each output is a minimal sum of products of that table, and
+The truth table is the held level of every output for every input vector
+(section 1.1), with the inputs at 0 and VDD. Each output must lie within 10% of
+a rail. The ``function`` of each output is a minimal sum of products of that
+table, and
 ``tests/test_characterise.py::test_truth_tables_and_arcs_match_the_kit``
 compares it with the kit's function over every input vector for all 27 cells.
-The same operating points start every other deck of the cell (section 1.1).
 
 The arcs are the kit's own timing groups of each cell, read by ``kuvas kit``
 with their ``when`` and ``sdf_cond``; a ``when`` or ``sdf_cond`` that does not
@@ -50,7 +51,7 @@ The tables start on the kit's own index_1 and index_2 of the cell. The
 candidates of a grid are the points of the grid with every interval midpoint
 inserted that are not grid points themselves: the midpoints of the edges and
 the centres of the cells. A screen reads the curvature of each table on its grid
-and picks the candidates where bilinear interpolation may miss (section 1.2).
+and picks the candidates where bilinear interpolation may miss (section 1.3).
 Every picked candidate is simulated, and one that bilinear interpolation misses
 by more than 2% or 0.8 ps joins the index with both of its coordinates. The
 points of the grown grid that were not simulated yet are then simulated, and the
@@ -61,7 +62,8 @@ decides which candidates are simulated.
 
 Pin capacitance is the charge drawn from the pin's source over each edge and its
 settling, divided by the swing, on a ramp at the middle slew index with the
-middle load index on the output. ``rise_capacitance`` and ``fall_capacitance``
+middle load index on the output. Each edge runs from the held levels of its
+starting vector. ``rise_capacitance`` and ``fall_capacitance``
 are the mean over the side states, and ``capacitance`` is the larger of the
 two. No ``rise_capacitance_range`` or ``fall_capacitance_range`` is written,
 because OpenSTA takes the upper end of a range in late analysis (finding R10 of
@@ -89,26 +91,20 @@ comparison of the two settings on the kit grids of INVx1 in R, NAND3xp33 in R
 aged, INVx8 in L and NOR2xp33 in SL moved no entry by more than 0.35%; that
 comparison script is not kept in the project.
 
-1.1 Operating points
+1.1 Start of an edge
 --------------------
 
-The aged BSIM-CMG netlists do not find every operating point with the plain
-settings above. The first full-library build of this issue (one DC operating
-point per deck and point, 1 TOhm ``rshunt`` on every node) left six cells of the
-aged corner out: the operating point of AOI22xp33, OAI21xp5 and MAJIxp5 in R
-with every input low, of XNOR2xp5 in R with B low, and the capacitance decks of
-OAI21xp5 and XNOR2xp5 in L. ngspice reported a singular matrix on an inner or
-device node, then failed gmin stepping, source stepping and its transient
-operating point, with node voltages of nan. Which points failed changed with
-the settings in no order: in a one-off run of one deck for every arc state and
-capacitance pin of the 27 cells at both corners (342 decks, two points each),
-5 decks failed with the plain settings, 9 with ``rshunt=1e12``, 3 with
-``reltol=1e-3`` and 3 with ``rshunt=1e10``, and no deck failed with all four.
-ngspice's own transient operating point (``optran``) with steps of 1 ps over
-1 or 10 ns failed the same 5 decks as the plain settings.
+Every edge starts from explicit levels on every node: the transient's
+``.ic`` sets each node at the level of the edge's starting vector, and ngspice
+solves the start with those nodes held, so the device models' internal nodes
+start settled too. An edge after the opposite edge or after an operating point
+that the deck finds for itself does not: an inner node that no input drives can
+hold many levels, and the edge that follows depends on it (findings R17 and H1
+to H5 of ``doc/design_review.rst``). The levels of every vector are found once
+per cell and corner and kept in the cell's status file.
 
-So the operating point of each input vector is sought once per cell and
-corner, in four truth-table decks, one per setting, in this order:
+Held levels come from the operating point of the vector, sought in four
+truth-table decks, one per simulator setting, in this order:
 
 ================  ==============================================
 Setting           Options beyond the plain settings
@@ -119,28 +115,60 @@ Setting           Options beyond the plain settings
 ``rshunt 1e10``   10 GOhm from every node to ground
 ================  ==============================================
 
-The first setting that finds a vector's operating point gives its row of the
-truth table and its node voltages (output pins and inner nodes, the nodes that
-sources drive left out). Every arc sweep and capacitance deck starts from the
-vector with its related pin low, gives ngspice that point's node voltages as
-``.nodeset``, so that its own operating point starts from the solution, and
-runs with the ``plain`` setting. A sweep in which ngspice could not complete
-the operating point or the transient of some point (no result line, a deck
-error, or an ngspice message about the operating point or the time step) runs
-again, whole, with the next setting, so every table of a side state comes from
-one setting. Such a point ends its deck at once, because the points after it
-would be thrown away (finding D2 of ``doc/design_review.rst``): the deck quits
-when a transient has not reached its stop time, and the point's reason names
-the ngspice error. A point that ran and failed a check (a rail not settled, a
-measure missing) is never run again, and a point that no setting runs fails
-its cell. Each cell's status file names how many vectors each setting served,
-how many arc and capacitance points ran again, and the setting of every sweep
-that is not on ``plain``. A design review of this start is entered in section 5
-of ``doc/design_review.rst``.
+A point found by ``plain`` or ``reltol 1e-3`` gives the held levels. A point
+found only with a shunt never does, because the shunt pulls a floating node
+toward ground (finding H2). Such a vector, or one that no setting finds, is held
+in transients instead: first 1 ns with small steps from the shunted point, a
+guess and nothing more, and then 1 ms and 10 ms from where that left it, each
+with a largest step of 1/1000 of its length and reltol 1e-3. Every node that the
+vector drives must agree between the two holds within 0.1% of VDD, or the
+vector fails its cell. A floating node's level still drifts by millivolts after
+10 ms (finding B3), so it takes both levels into its range, and the 10 ms level
+is its held level.
 
-The settings other than ``plain`` change the simulated figures a little. In
-the same one-off run, over the points that both settings ran, the largest
-change against ``plain`` was:
+A node floats in a vector when no conducting path joins it to VDD, VSS or an
+input. Resistors and voltage sources conduct, and a transistor conducts where
+its gate lies more than VDD/2 past its source terminal on the held levels (the
+lower terminal of an n device, the higher of a p device). The netlist is read
+flattened, with the node names that ngspice gives it.
+
+The reachable range of a floating node starts at its held level. Two passes
+then enter every vector by every single-input edge from its neighbours: the
+first pass from each neighbour's held levels, the second from both ends of the
+neighbour's range, every floating node at its lowest or every floating node at
+its highest. An entry is a ramp at the cell's fastest slew index, and the levels
+are read 150 ps after the ramp ends. A node that the vector drives keeps its
+held level. An edge whose starting vector spans less than 20 mV on every node
+runs from the held levels. Otherwise it runs twice, from the lowest and from the
+highest end of every range, and each of the four tables holds the slower value
+at every point, so the delay and the slew of one edge may come from different
+starts. The refinement judges its candidates on these written values. No min
+tables are written, so OpenSTA's early analysis reads the same max tables. Pin
+capacitance runs from the held levels of each edge's starting vector.
+
+No ``.ic`` is set on the nodes that the deck's sources drive, nor on the second
+node of a voltage source inside the cell (the gate sources of the ageing
+shift), because ngspice starts a pair of nodes joined by a source off their
+levels when both carry an ``.ic`` (finding B2). The transient runs without
+``uic``: under ``uic`` the device models' internal nodes start at 0 V and need
+steps near 1e-18 s, which the largest step of a hold refuses (finding B1).
+
+No arc deck solves an operating point any more. A sweep in which ngspice could
+not complete a transient (no result line, a deck error, or an ngspice message
+about the time step) still runs again, whole, with the next setting, so every
+table of a side state comes from one setting; such a point ends its deck at
+once (finding D2). Each cell's status file names how many vectors were held by
+an operating point and how many by a hold, the range and the held level of every
+floating node, how many arc and capacitance points ran again, and the setting
+of every sweep that is not on ``plain``.
+
+The aged BSIM-CMG netlists do not find every operating point with the plain
+settings. ngspice reports a singular matrix on an inner or device node, then
+fails gmin stepping, source stepping and its transient operating point, with
+node voltages of nan. Which vectors fail changes with the settings in no order
+that was found. In a one-off run of the earlier decks, which started from an
+operating point, over the points that both settings ran, the largest change
+against ``plain`` was:
 
 ================  =========  =========  ===========
 Setting           Delay      Slew       Capacitance
@@ -150,10 +178,26 @@ Setting           Delay      Slew       Capacitance
 ``rshunt 1e10``   2.46%      1.72%      2.32%
 ================  =========  =========  ===========
 
-with medians of at most 0.23%. The one-off scripts that ran the 342 decks are
+with medians of at most 0.23%. The one-off scripts that ran those 342 decks are
 not kept in the project.
 
-1.2 Midpoint screen
+1.2 Start check
+---------------
+
+``signoff`` judges a delay against the slowest side state that its ``when``
+allows and accepts either of the values it takes for one state, so the start of
+an edge is the project's own to check. ``make start-check`` runs the fixed cases
+of ``starts.toml``. Each case is one transient from the held levels of a begin
+vector, through a history of single-input edges 500 ps apart, to the measured
+edge at the case's slew and load. The written table, read between its points as
+OpenSTA reads it, fails when it is faster than the run by more than 5% or 2 ps,
+whichever is larger; a slower table passes (finding H4). A failed or unread run
+fails the check, and a case whose cell was left out passes only under that
+cell's ``present`` row on ``signoff/pending``. It is an accuracy gate: a miss
+fails CI, and ``kuvas.pending`` refuses an ``edge:start`` row. CI runs it on the
+CI sample and ``make signoff-full`` on the whole library.
+
+1.3 Midpoint screen
 -------------------
 
 Along one axis, the screen predicts the miss at the midpoint of an interval from
@@ -212,7 +256,7 @@ library built with the screen (run Z) are byte for byte those of the full sets
 midpoint-study`` writes for the CI sample and the cells of ``[study]`` in
 ``library.toml``.
 
-1.3 Scheduling
+1.4 Scheduling
 --------------
 
 Every corner of a build is characterised in one process, with one pool of

@@ -541,3 +541,123 @@ The reviewer's cases that held are listed below.
   corner on 8 workers 99.9%.
 - A point's value does not depend on the deck it runs in (17.7994 against
   17.799 ps, 23.6799 against 23.680 ps in decks of 5 and 8 points).
+
+7 Start of an edge
+==================
+
+Finding R17 of a random off-grid draw of the aged libraries and the review of
+the start rule that followed it (findings H1 to H5) changed the plan's start of
+an edge: every edge now runs from explicit node levels, from the lowest and the
+highest level of each floating inner node, and a start check on fixed cases
+stands beside the arcs check (``doc/characterisation.rst`` sections 1.1 and 1.2). The
+findings and what covers each are listed below. Findings B1 to B4 came up while
+the rule was built and changed how it was built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 18 25 8 22 22
+
+   * - No.
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R17
+     - An edge that follows the opposite edge starts from an inner-node level
+       that a held input would not leave
+     - MAJIxp5 R ``tt_aged``, B falling with A low and C high, 12.91 ps and
+       0.55 fF: the table gave 36.91 ps of ``cell_rise`` against 41.14 ps
+       from the held start (-10.3%); at ``tt`` 15.21 against 15.90 ps
+     - serious
+     - every edge is its own transient from explicit levels of its starting
+       vector, from both ends of the inner nodes' ranges, the slower kept
+     - start check cases ``maji_r_aged_held_delay`` and
+       ``maji_r_tt_held_delay`` in ``starts.toml``, run by CI
+       (``make start-check``)
+   * - H1
+     - The slower of two starts does not bound the edge, because a side input
+       can enter the vector and leave an inner node at a third level
+     - the same arc entered by A falling after B rose: 46.34 ps of
+       ``rise_transition`` against 43.29 ps for the slower of two starts
+     - serious
+     - reachable ranges from every single-input entry over two passes, both
+       ends run
+     - start check case ``maji_r_aged_entered_slew``;
+       ``tests/test_levels.py::test_reachable_range_by_hand``,
+       ``::test_reachable_range_with_falling_entries``
+   * - H2
+     - A level taken from a shunted operating point is no level the circuit
+       reaches
+     - the MAJIxp5 inner node at 0.9 mV (R, ``rshunt 1e10``) against 0.73 V
+       after a hold
+     - serious
+     - held levels only from an operating point without a shunt, else from a
+       hold that takes the shunted point as a first guess only
+     - ``tests/test_levels.py::test_a_shunted_level_is_never_a_node_level``
+   * - H3
+     - A hold reaches the held level only after 100 us to 1 ms
+     - delay 37.48 ps after a hold of 0.6 ns, 41.14 ps after 1 ms and 10 ms
+     - serious
+     - holds of 1 ms and 10 ms with their own step limit (1/1000 of the
+       hold), run once per vector, the driven nodes within 0.1% of VDD
+     - ``tests/test_levels.py::test_hold_of_a_driven_node_must_agree``
+   * - H4
+     - A two-sided check against the held start fails a correct max table
+     - C rising with A high and B low, 320 ps, 0.36 fF: 37.81 ps of slew from
+       the held start against 40.91 ps after the fall
+     - minor
+     - the start check fails only a table faster than the run
+     - ``tests/test_levels.py::test_start_gate``
+   * - H5
+     - Two starts for every state take CI past its budget
+     - 1.25 to 1.27 times the first start's cost on the base grid
+     - minor
+     - one start where every inner node spans less than 20 mV; no operating
+       point is solved in an arc deck, so no sweep runs again for one
+     - ``tests/test_levels.py::test_two_starts_from_20_mV``; the CI
+       core-seconds on 2 cores in ``doc/characterisation.rst`` section 2
+   * - B1
+     - Under ``uic`` a hold fails at once
+     - every device's internal nodes start at 0 V under ``uic``, and the
+       first femtoseconds need steps near 1e-18 s; with the hold's largest
+       step of 1 us ngspice stopped with a time step too small at 1 fs (MAJIxp5
+       R ``tt_aged``, A low, B and C high), while a 200 ps run took 1e-18 s
+       steps and passed
+     - serious
+     - ``.ic`` without ``uic``: ngspice solves the start with every named
+       node held at its level, so the internal nodes start settled too; the
+       200 ps run then began with 1 fs steps
+     - every hold, entry, arc and capacitance deck of CI and of the whole
+       library (runs in ``doc/characterisation.rst``)
+   * - B2
+     - ``.ic`` on both nodes of a voltage source starts the pair off their
+       levels
+     - MAJIxp5 R ``tt_aged``, B falling with A high and C low: with ``.ic``
+       on a gate and on its ageing source's other node, ngspice started the
+       gate at 0.425 V instead of 0.7 V and the output moved 37 mV off its
+       rail within 1 ps, so the run never settled
+     - serious
+     - no ``.ic`` on the second node of a voltage source in the cell, nor on
+       the nodes that the deck's sources drive
+     - ``tests/test_levels.py::test_source_tied_nodes_get_no_start``
+   * - B3
+     - A floating node's held level is not settled to 0.1% of VDD by any
+       hold that was tried
+     - MAJIxp5 R ``tt_aged``, A low, B and C high, the node between the B
+       and C p devices: 0.7352 V after 1 ms and 0.7333 V after 10 ms
+       (0.27%); 0.711 to 0.741 V under other step limits, tolerances and
+       integration methods, at 4 to 73 s a run; a 100 ms hold took 9 minutes
+     - serious
+     - the 0.1% agreement is demanded of the nodes that the vector drives; a
+       floating node takes both hold levels into its range, and its start
+       covers both
+     - ``tests/test_levels.py::test_hold_of_a_driven_node_must_agree``
+   * - B4
+     - Deck parameters named ``low`` and ``high`` did not change under
+       ``alterparam``
+     - the falling run of an arc deck started from the rising run's input
+       level
+     - serious
+     - renamed ``vfrom`` and ``vto``
+     - the falling-edge start check cases

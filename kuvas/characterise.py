@@ -10,7 +10,7 @@ from collections import Counter
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from kuvas import KuvasError, engine, liberty, logic, refine
+from kuvas import KuvasError, engine, levels, liberty, logic, refine
 from kuvas.library import read_library
 from kuvas.liberty import TABLES
 
@@ -22,17 +22,22 @@ MOST_DECKS     = 3 * MOST_ROUNDS + 3
 MIDPOINTS      = ("screen", "all")
 START          = 10e-12    # first input edge
 ARC_VALUES     = ("delay_first", "delay_second", "slew_first", "slew_second", "window")
+RUN_VALUES     = ("delay", "slew", "window")
 
 # Simulator settings of the cell decks, in the order they are tried. The aged
 # BSIM-CMG netlists find some operating points with one setting and not another
-# (doc/characterisation.rst). The first setting that finds a vector's operating
-# point gives its truth-table row and the .nodeset of every deck that starts
-# there. Every sweep starts with the first setting, and a sweep that ngspice
-# could not run moves, whole, to the next.
+# (doc/characterisation.rst). Only the first, which has no shunt, gives held
+# levels; a vector it can't serve is held in a transient instead, and the others
+# give that transient its first guess. Every sweep starts with the first setting,
+# and a sweep that ngspice could not run moves, whole, to the next.
 SIMULATOR      = "klu method=gear reltol=1e-4 chgtol=1e-18 trtol=1 itl1=1000 itl4=100 itl6=500"
 SETTINGS       = (("plain", SIMULATOR), ("rshunt 1e12", SIMULATOR + " rshunt=1e12"),
                   ("reltol 1e-3", SIMULATOR.replace("reltol=1e-4", "reltol=1e-3")),
                   ("rshunt 1e10", SIMULATOR + " rshunt=1e10"))
+SHUNTLESS      = ("plain", "reltol 1e-3")     # settings whose operating points give held levels
+# Holds run at reltol 1e-3: at 1e-4 a floating node's millivolt drift held the step
+# near its limit, and one hold of AOI22xp33 L aged took over 8 minutes against 5 s.
+HOLD_OPTIONS   = SIMULATOR.replace("reltol=1e-4", "reltol=1e-3")
 
 
 # ---- set-up ------------------------------------------------------------------
@@ -88,7 +93,10 @@ class Cell:
     arcs:       list = field(default_factory=list)
     pins:       dict = field(default_factory=dict)
     sweeps:     dict = field(default_factory=dict)    # (related, pin, side) -> {(slew, load): values}
-    operating:  dict = field(default_factory=dict)    # input bits -> (setting, {"v(NODE)": volts}) of the truth table
+    operating:  dict = field(default_factory=dict)    # input bits -> (setting, {"v(NODE)": volts}), first setting found
+    nodes:      list = field(default_factory=list)    # nodes that no source drives
+    ranges:     dict = field(default_factory=dict)    # input bits -> {"held", "low", "high": {node: volts}}
+    held_by:    dict = field(default_factory=dict)    # input bits -> "operating point" or "hold"
     points:     int = 0
     rounds:     int = 0                                # rounds of arc decks run, the first included
     retried:    dict = field(default_factory=lambda: {"arcs": 0, "capacitance": 0})   # points run again
@@ -136,46 +144,129 @@ def bits(vector, pins):
     return tuple(vector[pin] for pin in pins)
 
 
-def read_truth(cell, outcomes):
-    """Truth table and operating points from the points of truth_decks(cell), in SETTINGS order."""
+def read_operating(cell, outcomes):
+    """The operating point of every vector from the points of truth_decks(cell): the first
+    setting, in SETTINGS order, that found it."""
     if len(outcomes) != len(SETTINGS):
         raise KuvasError(f"{cell.name}: {len(outcomes)} truth-table decks read, {len(SETTINGS)} expected")
-    tables = {pin: [] for pin in cell.outputs}
     for number, vector in enumerate(logic.vectors(cell.inputs)):
         found = next(((setting, points[number]) for (setting, _), points in zip(SETTINGS, outcomes)
                       if points[number].ok), None)
-        if found is None:
-            reasons = "; ".join(f"{setting}: {points[number].reason}" for (setting, _), points in zip(SETTINGS, outcomes))
-            cell.failures.append(f"no operating point at {vector} with any of {len(SETTINGS)} settings ({reasons})")
-            return
-        setting, point = found
-        cell.operating[bits(vector, cell.inputs)] = (setting, {key: value for key, value in point.values.items()
-                                                               if key.startswith("v(")})
+        if found:
+            setting, point = found
+            cell.operating[bits(vector, cell.inputs)] = (setting, {key: value for key, value in point.values.items()
+                                                                   if key.startswith("v(")})
+
+
+def read_truth(cell):
+    """The truth table from the held level of every output."""
+    tables = {pin: [] for pin in cell.outputs}
+    for vector in logic.vectors(cell.inputs):
+        held = cell.ranges[bits(vector, cell.inputs)]["held"]
         for pin in cell.outputs:
-            level = point.values[f"out_{pin}"]
+            level = held[f"pin_{pin.lower()}"]
             if level >= 0.9 * cell.vdd:
                 tables[pin].append(1)
             elif level <= 0.1 * cell.vdd:
                 tables[pin].append(0)
             else:
-                cell.failures.append(f"output {pin} at {level:.3f} V for {vector} is no rail")
+                cell.failures.append(f"output {pin} held at {level:.3f} V for {vector} is no rail")
                 return
     cell.truth = {pin: tuple(table) for pin, table in tables.items()}
 
 
-def nodeset(cell, vector, outputs):
-    """.nodeset pairs of a deck that starts at input vector `vector`: the node voltages of that
-    vector's operating point, each output pin's node renamed as `outputs` {pin: node} gives and
-    the nodes that sources drive left out."""
-    _, voltages = cell.operating[bits(vector, cell.inputs)]
-    driven = {"vdd", "vss"} | {f"pin_{pin.lower()}" for pin in cell.inputs}
-    renamed = {f"pin_{pin.lower()}": node for pin, node in outputs.items()}
-    pairs = []
-    for key, volts in sorted(voltages.items()):
-        node = key[2:-1]
-        if node not in driven:
-            pairs.append((renamed.get(node, node), f"{volts:.7g}"))
-    return pairs
+def entry_ramp(cell):
+    """The ramp of an entry edge: the cell's fastest slew index, over 0.8."""
+    slews = list(cell.facts.get("index_1", [])) + [slew for arc in cell.facts["arcs"] for slew in arc["index_1"]]
+    if not slews:
+        raise KuvasError(f"{cell.name}: the kit facts give no slew index")
+    return min(float(slew) for slew in slews) * cell.time / 0.8
+
+
+def node_levels(cell):
+    """Held levels and reachable ranges of every vector: a flow like truth()."""
+    if not cell.operating:
+        cell.failures.append(f"no operating point of any vector with any of {len(SETTINGS)} settings, "
+                             "so the nodes are not known")
+        return
+    ports = {port: {"VDD": "vdd", "VSS": "vss"}.get(port, f"pin_{port}") for port in cell.ports}
+    try:
+        elements = levels.circuit(Path(cell.netlist).read_text(), cell.name, ports)
+    except (OSError, KuvasError) as error:
+        cell.failures.append(f"can't read the conducting elements of {cell.netlist}: {error}")
+        return
+    _, found = next(iter(cell.operating.values()))
+    cell.nodes = levels.free_nodes(levels.node_names(found), cell.inputs, elements)
+    sources = ["vdd", "vss"] + [f"pin_{pin.lower()}" for pin in cell.inputs]
+
+    def loose(vector, held):
+        every = held | {"vdd": cell.vdd, "vss": 0.0} | levels.pin_levels(cell, vector)
+        return [node for node in levels.floating(elements, every, sources, cell.vdd) if node in held]
+
+    start = {}
+    try:
+        for vector, (setting, volts) in cell.operating.items():
+            if setting in SHUNTLESS:
+                held = {node: volts[f"v({node})"] for node in cell.nodes}
+                start[vector] = levels.settled(held, loose(vector, held))
+                cell.held_by[vector] = "operating point"
+    except KuvasError as error:
+        cell.failures.append(str(error))
+        return
+    every = [bits(vector, cell.inputs) for vector in logic.vectors(cell.inputs)]
+    missing = [vector for vector in every if vector not in start]
+    if missing:
+        guesses = {}
+        for vector in missing:
+            guess = cell.operating.get(vector, (None, {}))[1]
+            guesses[vector] = {node: guess.get(f"v({node})", 0.0) for node in cell.nodes}
+        # A shunted guess is no start of the unshunted circuit, and its first femtoseconds need
+        # steps that a hold's step limit refuses, so a short hold with small steps goes first.
+        decks = {vector: levels.hold_deck(cell, [vector], cell.nodes, guesses, HOLD_OPTIONS, (levels.SETTLE,))
+                 for vector in missing}
+        results = yield [(cell, deck) for deck in decks.values()]
+        for vector in missing:
+            (point,) = results[decks[vector].key]
+            if not point.ok:
+                cell.failures.append(f"settling hold of {dict(zip(cell.inputs, vector))}: {point.reason}")
+                return
+            guesses[vector] = levels.read_levels(point, cell.nodes)
+        # one deck a vector, because a hold of a floating node can take a minute
+        decks = {vector: levels.hold_deck(cell, [vector], cell.nodes, guesses, HOLD_OPTIONS) for vector in missing}
+        results = yield [(cell, deck) for deck in decks.values()]
+        for vector in missing:
+            named = dict(zip(cell.inputs, vector))
+            short, long = results[decks[vector].key]
+            failed = next((point for point in (short, long) if not point.ok), None)
+            if failed:
+                cell.failures.append(f"hold of {named}: {failed.reason}")
+                return
+            try:
+                long_levels = levels.read_levels(long, cell.nodes)
+                start[vector] = levels.read_hold(named, levels.read_levels(short, cell.nodes), long_levels, cell.vdd,
+                                                 loose(vector, long_levels))
+            except KuvasError as error:
+                cell.failures.append(str(error))
+                return
+            cell.held_by[vector] = "hold"
+    flow, number = levels.reach(start), 1
+    runs = next(flow)
+    while True:
+        deck = levels.entry_deck(cell, runs, cell.nodes, entry_ramp(cell), number, SIMULATOR)
+        results = yield [(cell, deck)]
+        points = results[deck.key]
+        failed = next(((run, point) for run, point in zip(runs, points) if not point.ok), None)
+        if failed:
+            (vector, pin, neighbour, name, _), point = failed
+            cell.failures.append(f"entry into {dict(zip(cell.inputs, vector))} by {cell.inputs[pin]} from the "
+                                 f"{name} levels of {dict(zip(cell.inputs, neighbour))}: {point.reason}")
+            return
+        try:
+            runs = flow.send([levels.read_levels(point, cell.nodes) for point in points])
+            number += 1
+        except StopIteration as done:
+            cell.ranges = done.value
+            return
 
 
 def later_setting(setting):
@@ -246,35 +337,86 @@ def plan_arcs(cell):
 
 
 def arc_deck(cell, arc, number, points, divisions=50, setting="plain", measure=False, options=None, settle=10):
-    """The deck of one side state of an arc at the given points, from that state's operating
-    point, with simulator setting `setting`. The first settling window is 2 ramps and `settle`
-    time constants of the load and the cell's rough drive resistance; the largest step is
-    1/`divisions` of a ramp and its window. The studies give other options and measure points."""
+    """The deck of one side state of an arc at the given points, with simulator setting `setting`.
+    Each point runs the rising and the falling edge of the related pin, each from every start of
+    its starting vector (levels.starts). The first settling window is 2 ramps and `settle` time
+    constants of the load and the cell's rough drive resistance; the largest step is
+    1/`divisions` of a ramp and its window. The studies give other options and measure runs."""
     side, rises = arc.states[number]
-    nodes = {"VDD": "vdd", "VSS": "vss", arc.related: "in", arc.pin: "out"}
-    ports = " ".join(nodes.get(port, f"side_{port}") for port in cell.ports)
-    levels = [(pin, f"{cell.vdd * level:g}") for pin, level in sorted(side.items())]
-    first, second = ("rise", "fall") if rises else ("fall", "rise")
+    ports = " ".join({"VDD": "vdd", "VSS": "vss"}.get(port, f"pin_{port}") for port in cell.ports)
+    levels_ = [(pin, f"{cell.vdd * level:g}") for pin, level in sorted(side.items())]
     lower = {edge: cell.threshold(f"slew_lower_threshold_pct_{edge}") for edge in ("rise", "fall")}
     upper = {edge: cell.threshold(f"slew_upper_threshold_pct_{edge}") for edge in ("rise", "fall")}
+    out_rise, out_fall = ("rise", "fall") if rises else ("fall", "rise")
 
     def span(edge):
         return (lower[edge], upper[edge]) if edge == "rise" else (upper[edge], lower[edge])
 
-    slews = [engine.spice_number(slew * cell.time) for slew, _ in points]
-    loads = [engine.spice_number(load * cell.load) for _, load in points]
+    # starts of the rising edge, then of the falling edge
+    table, named = [], {}
+    for edge, level in (("first", 0), ("second", 1)):
+        entry = cell.ranges[bits(side | {arc.related: level}, cell.inputs)]
+        named[edge] = []
+        for name, start in levels.starts(entry):
+            named[edge].append((name, len(table)))
+            table.append(start)
+    runs, layout = [], []
+    for slew, load in points:
+        layout.append([])
+        for edge in ("first", "second"):
+            for name, index in named[edge]:
+                runs.append((engine.spice_number(slew * cell.time), engine.spice_number(load * cell.load),
+                             int(edge == "first"), index))
+                layout[-1].append((edge, name))
     side_text = " ".join(f"{pin}={level}" for pin, level in sorted(side.items())) or "none"
-    options = {"options": options or dict(SETTINGS)[setting],
-               "nodeset": nodeset(cell, side | {arc.related: 0}, {arc.pin: "out"})}
     return engine.render(
-        "arc.sp.j2", f"{cell.corner}/{cell.name}/{arc.related}->{arc.pin}/{side_text}", ARC_VALUES, len(points), [cell.netlist, cell.model],
-        related=arc.related, output=arc.pin, side_text=side_text, side=levels, ports=ports, slews=slews,
-        loads=loads, t1=engine.spice_number(START), resistance=f"{cell.resistance():g}", divisions=divisions,
-        first_rail=cell.vdd if rises else 0, last_rail=0 if rises else cell.vdd,
-        vin_mid=cell.threshold("input_threshold_pct_rise"), vout_mid=cell.threshold(f"output_threshold_pct_{first}"),
-        first_edge=first, second_edge=second, first_from=span(first)[0], first_to=span(first)[1],
-        second_from=span(second)[0], second_to=span(second)[1], measure=measure, settle=settle, **options,
-        **cell.common())
+        "arc.sp.j2", f"{cell.corner}/{cell.name}/{arc.related}->{arc.pin}/{side_text}", RUN_VALUES, len(runs),
+        [cell.netlist, cell.model], fold=lambda outcomes: fold_runs(layout, outcomes),
+        related=arc.related, output=arc.pin, side_text=side_text, side=levels_, ports=ports,
+        input=f"pin_{arc.related.lower()}", out=f"pin_{arc.pin.lower()}", free=cell.nodes,
+        table=[[f"{start[node]:.7g}" for start in table] for node in cell.nodes],
+        slews=[run[0] for run in runs], loads=[run[1] for run in runs], rising=[str(run[2]) for run in runs],
+        starts=[str(run[3]) for run in runs], t1=engine.spice_number(START), resistance=f"{cell.resistance():g}",
+        divisions=divisions, rail_before_rise=0 if rises else cell.vdd, rail_after_rise=cell.vdd if rises else 0,
+        rail_before_fall=cell.vdd if rises else 0, rail_after_fall=0 if rises else cell.vdd,
+        vin_mid=cell.threshold("input_threshold_pct_rise"),
+        vout_mid_rise=cell.threshold(f"output_threshold_pct_{out_rise}"),
+        vout_mid_fall=cell.threshold(f"output_threshold_pct_{out_fall}"), edge_rise=out_rise, edge_fall=out_fall,
+        from_rise=span(out_rise)[0], to_rise=span(out_rise)[1], from_fall=span(out_fall)[0], to_fall=span(out_fall)[1],
+        measure=measure, settle=settle, options=options or dict(SETTINGS)[setting], **cell.common())
+
+
+def fold_runs(layout, runs):
+    """Points from the runs of an arc deck. Each table takes the slowest start of its edge; a
+    point records how many of its edges took delay and slew from different starts ("split") and
+    the largest difference between starts of one figure, relative to the slower ("spread")."""
+    points, position = [], 0
+    for order in layout:
+        chunk = runs[position:position + len(order)]
+        position += len(order)
+        failed = next(((named, run) for named, run in zip(order, chunk) if not run.ok), None)
+        if failed:
+            (edge, name), run = failed
+            began = any(run.ran for run in chunk)
+            points.append(engine.Point(False, {}, f"{edge} edge from the {name} start: {run.reason}" if began
+                                       else run.reason))
+            continue
+        values = {"window": max(run.values["window"] for run in chunk), "split": 0, "spread": 0.0,
+                  "runs": len(chunk)}
+        for edge in ("first", "second"):
+            own = [(run.values, name) for (side, name), run in zip(order, chunk) if side == edge]
+            slowest = {figure: max(own, key=lambda pair: pair[0][figure]) for figure in ("delay", "slew")}
+            values[f"delay_{edge}"] = slowest["delay"][0]["delay"]
+            values[f"slew_{edge}"] = slowest["slew"][0]["slew"]
+            values["split"] += slowest["delay"][1] != slowest["slew"][1]
+            for figure in ("delay", "slew"):
+                found = [pair[0][figure] for pair in own]
+                if max(found) > 0:
+                    values["spread"] = max(values["spread"], (max(found) - min(found)) / max(found))
+        points.append(engine.Point(True, values))
+    if position != len(runs):
+        raise KuvasError(f"{len(runs)} runs for a layout of {position}")
+    return points
 
 
 def tables_of(arc, number, values):
@@ -477,26 +619,35 @@ def entries(cell):
 # ---- pin capacitance ---------------------------------------------------------
 
 def capacitance_deck(cell, pin, side, setting="plain"):
-    """The deck of one pin and side state, from that state's operating point, with simulator
-    setting `setting`."""
-    others = [name for name in cell.inputs if name != pin]
-    nodes = {"VDD": "vdd", "VSS": "vss", pin: "in"}
-    nodes |= {output: f"out_{output}" for output in cell.outputs}
-    ports = " ".join(nodes.get(port, f"side_{port}") for port in cell.ports)
+    """The deck of one pin and side state, with simulator setting `setting`: a rising and a
+    falling edge of the pin, each from the held levels of its starting vector."""
+    ports = " ".join({"VDD": "vdd", "VSS": "vss"}.get(port, f"pin_{port}") for port in cell.ports)
     first = cell.facts["arcs"][0]
     slew = first["index_1"][len(first["index_1"]) // 2] * cell.time
     load = first["index_2"][len(first["index_2"]) // 2] * cell.load
     window = slew / 0.8 + 20 * load * cell.resistance() + 100e-12
     state = sorted((other, f"{cell.vdd * level:g}") for other, level in side.items())
     side_text = " ".join(f"{other}={level}" for other, level in sorted(side.items())) or "none"
-    options = dict(SETTINGS)[setting]
-    pairs = nodeset(cell, side | {pin: 0}, {out: f"out_{out}" for out in cell.outputs})
+    held = [cell.ranges[bits(side | {pin: level}, cell.inputs)]["held"] for level in (0, 1)]
     return engine.render(
-        "capacitance.sp.j2", f"{cell.corner}/{cell.name}/capacitance/{pin}/{side_text}", ("cap_rise", "cap_fall"), 1,
-        [cell.netlist, cell.model], pin=pin, state=state, outputs=cell.outputs, ports=ports,
+        "capacitance.sp.j2", f"{cell.corner}/{cell.name}/capacitance/{pin}/{side_text}", ("cap",), 2,
+        [cell.netlist, cell.model], fold=fold_capacitance, pin=pin, state=state, outputs=cell.outputs, ports=ports,
+        input=f"pin_{pin.lower()}", free=cell.nodes, table=[[f"{start[node]:.7g}" for start in held]
+                                                             for node in cell.nodes],
         slew=engine.spice_number(slew), load=engine.spice_number(load), t1=engine.spice_number(START),
         window=engine.spice_number(window), step=engine.spice_number((slew / 0.8 + window) / 100),
-        options=options, nodeset=pairs, **cell.common())
+        options=dict(SETTINGS)[setting], **cell.common())
+
+
+def fold_capacitance(runs):
+    """One point from the rising and the falling run of a capacitance deck."""
+    if len(runs) != 2:
+        raise KuvasError(f"a capacitance deck gave {len(runs)} runs, 2 expected")
+    failed = next(((edge, run) for edge, run in zip(("rising", "falling"), runs) if not run.ok), None)
+    if failed:
+        edge, run = failed
+        return [engine.Point(False, {}, f"{edge} edge: {run.reason}" if any(run.ran for run in runs) else run.reason)]
+    return [engine.Point(True, {"cap_rise": runs[0].values["cap"], "cap_fall": runs[1].values["cap"]})]
 
 
 def capacitance(cells):
@@ -561,18 +712,33 @@ def prepare(name, corner_name, corner, facts, netlists):
 
 
 def operating_points(cells, run):
-    """Truth tables and operating points of the cells; run([(cell, deck)]) gives {key: [Point]}."""
-    decks = [(cell, truth_decks(cell)) for cell in cells]
-    results = run([(cell, deck) for cell, group in decks for deck in group])
-    for cell, group in decks:
-        read_truth(cell, [results[deck.key] for deck in group])
+    """Node levels, truth tables and arcs of the cells; run([(cell, deck)]) gives {key: [Point]}.
+    The cells' flows go round by round together, so each round is one call of run."""
+    flows = {id(cell): truth(cell) for cell in cells}
+    asked = {}
+    for key, flow in list(flows.items()):
+        try:
+            asked[key] = next(flow)
+        except StopIteration:
+            del flows[key]
+    while asked:
+        results = run([pair for pairs in asked.values() for pair in pairs])
+        for key in list(asked):
+            try:
+                asked[key] = flows[key].send(results)
+            except StopIteration:
+                del asked[key]
 
 
 def truth(cell):
-    """The cell's truth table and arcs: a flow like capacitance()."""
+    """The cell's operating points, node levels, truth table and arcs: a flow like capacitance()."""
     decks = truth_decks(cell)
     results = yield [(cell, deck) for deck in decks]
-    read_truth(cell, [results[deck.key] for deck in decks])
+    read_operating(cell, [results[deck.key] for deck in decks])
+    yield from node_levels(cell)
+    if cell.failures:
+        return
+    read_truth(cell)
     if not cell.failures:
         plan_arcs(cell)
 
@@ -593,7 +759,7 @@ def owner(name):
 
 
 def arc_deck_name(name):
-    return name.split("/")[2] not in ("truth", "capacitance")
+    return name.split("/")[2] not in ("truth", "capacitance", "levels")
 
 
 def rates(records, earlier=None):
@@ -717,7 +883,38 @@ def status_record(cell):
             "settings": {" ".join(map(str, sweep)) if isinstance(sweep, tuple) else sweep: setting
                          for sweep, setting in cell.sweep_settings.items()},
             "arcs": {arc.label: [len(arc.index_1), len(arc.index_2)] for arc in cell.arcs},
-            "midpoints": cell.midpoints}
+            "midpoints": cell.midpoints, "starts": start_record(cell), "levels": level_record(cell)}
+
+
+def level_record(cell):
+    """Held levels of every vector and the range of each floating node, as the status file keeps them."""
+    record = {}
+    for vector, entry in sorted(cell.ranges.items()):
+        record["".join(map(str, vector))] = {
+            "inputs": " ".join(cell.inputs), "held_by": cell.held_by.get(vector),
+            "span_mV": round(1e3 * levels.span(entry["low"], entry["high"]), 3),
+            "floating": {node: [round(entry["low"][node], 6), round(entry["held"][node], 6), round(entry["high"][node], 6)]
+                         for node in entry["floating"]},
+            "held": {node: round(volts, 6) for node, volts in sorted(entry["held"].items())}}
+    return record
+
+
+def start_record(cell):
+    """How the starts of the cell's sweeps differ: states run from two starts, points whose delay
+    and slew of one edge came from different starts, and the largest difference between starts."""
+    two, split, points, largest = 0, 0, 0, None
+    for (related, pin, side), store in cell.sweeps.items():
+        if not store:
+            continue
+        runs = max(values.get("runs", 2) for values in store.values())
+        two += runs > 2
+        for point, values in store.items():
+            points += 1
+            split += int(values.get("split", 0))
+            if largest is None or values.get("spread", 0) > largest["spread"]:
+                largest = {"arc": f"{related}->{pin}", "side": dict(side), "slew": point[0], "load": point[1],
+                           "spread": values.get("spread", 0)}
+    return {"sweeps": len(cell.sweeps), "two_starts": two, "points": points, "split": split, "largest": largest}
 
 
 def command(args):

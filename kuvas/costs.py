@@ -102,7 +102,8 @@ def main(argv=None):
         return 1
     print(f"characterisation: {found['core_seconds']:.0f} core-seconds in {found['decks']} decks (simulated in this "
           f"build), {found['wall_s']:.0f} s wall, {use(found)}")
-    print(f"transient points: {found['transient_points']}, {1000 * found['seconds_per_point']:.1f} ms each on one core")
+    print(f"arc deck runs (one transient each, an edge from one start): {found['transient_points']}, "
+          f"{1000 * found['seconds_per_point']:.1f} ms each on one core")
     print(f"arc points simulated per written entry: {found['points_per_entry']:.2f} "
           f"({found['simulated_points']} points for {found['entries']} entries)")
     print(f"peak memory of one ngspice process: {found['peak_mb']:.0f} MB")

@@ -106,10 +106,14 @@ class Deck:
     names:  tuple
     count:  int
     nodes:  bool = False         # each point also prints its node voltages (print all after op)
+    fold:   object = None        # runs -> points, where a point takes several runs of the deck
     key:    str = field(init=False)
 
     def __post_init__(self):
         self.key = hashlib.sha256(self.text.encode()).hexdigest()
+
+    def points(self, runs):
+        return self.fold(runs) if self.fold else runs
 
 
 @cache
@@ -118,14 +122,14 @@ def _templates():
                               keep_trailing_newline=True, trim_blocks=True, lstrip_blocks=True)
 
 
-def render(template, name, names, count, reads, nodes=False, **values):
+def render(template, name, names, count, reads, nodes=False, fold=None, **values):
     """A deck from a template. Every file it reads is hashed into its text, so the cache key follows them."""
     reads = [Path(path).resolve() for path in reads] + [osdi_file()]
     stamps = [f"sha256 {file_hash(path)} {path.name}" for path in reads]
     stamps.append(f"sha256 {hashlib.sha256(spiceinit_text().encode()).hexdigest()} .spiceinit")
     stamps.append(f"simulator {ngspice_version()}")
     text = _templates().get_template(template).render(stamps=stamps, names=names, count=count, **values)
-    return Deck(name, text, tuple(names), count, nodes)
+    return Deck(name, text, tuple(names), count, nodes, fold)
 
 
 def spice_number(value):
@@ -333,7 +337,7 @@ class Pool:
                 continue
             found = cache.get(deck.key)
             if found is not None and len(found) == deck.count:
-                group.results[deck.key] = found
+                group.results[deck.key] = deck.points(found)
                 if self.progress:
                     self.progress(deck, None)
             elif deck.key in self.waiting:
@@ -372,7 +376,7 @@ class Pool:
                     if self.progress:
                         self.progress(deck, cost)
                     for group in groups:
-                        group.results[key] = points
+                        group.results[key] = deck.points(points)
                         if len(group.results) == len(group.keys):
                             self.finished.append(group)
 

@@ -9,8 +9,8 @@ from pathlib import Path
 from kuvas import KuvasError
 
 # Checks whose items are accuracy figures: signoff's delays, slews and kit median,
-# and the project's timed decoder paths (decoder:path)
-ACCURACY = ("arcs", "reference", "path")
+# the project's timed decoder paths (decoder:path) and its start check (edge:start)
+ACCURACY = ("arcs", "reference", "path", "start")
 ROW      = re.compile(r"^(\S+)\s+(\S.*)$")
 
 

@@ -7,7 +7,7 @@ from pathlib import Path
 
 from kuvas import KuvasError, engine, rst
 from kuvas.characterise import (SETTINGS, add_input_arguments, arc_deck, load_facts, operating_points,
-                                plan_arcs, prepare)
+                                prepare)
 from kuvas.library import read_library
 from kuvas.stepstudy import MEASURES, change
 
@@ -112,7 +112,6 @@ def study(library, facts, netlists, cache_root, run_root, cells=CELLS, corners=C
     for cell in prepared:
         if cell.failures:
             raise KuvasError(f"{cell.name} at {cell.corner}: {cell.failures[0]}")
-        plan_arcs(cell)
         arc = cell.arcs[0]
         points = [(x, y) for x in arc.index_1 for y in arc.index_2]
         plain = dict(SETTINGS)["plain"]

@@ -7,7 +7,7 @@ from pathlib import Path
 
 from kuvas import KuvasError, engine
 from kuvas.library import read_library
-from kuvas.characterise import (add_input_arguments, arc_deck, load_facts, operating_points, plan_arcs,
+from kuvas.characterise import (add_input_arguments, arc_deck, load_facts, operating_points,
                                 prepare)
 
 BOUND_PCT = 0.5
@@ -38,7 +38,6 @@ def study(cells, cache_root, run_root):
     for cell in cells:
         if cell.failures:
             raise KuvasError(f"{cell.name}: {cell.failures[0]}")
-        plan_arcs(cell)
     jobs = []
     for cell in cells:
         arc = cell.arcs[0]

@@ -12,7 +12,7 @@ from pathlib import Path
 import pytest
 from liberty.parser import parse_liberty
 
-from kuvas import KuvasError, characterise, cli, engine, kit, liberty, logic, merge, netlist, refine
+from kuvas import KuvasError, characterise, cli, engine, kit, levels, liberty, logic, merge, netlist, refine
 from kuvas.library import read_library
 
 ROOT    = Path(__file__).resolve().parents[1]
@@ -484,8 +484,6 @@ def test_truth_tables_and_arcs_match_the_kit(every_cell, tmp_path):
                                                                         tmp_path / "run"))
     for cell in cells:
         assert cell.failures == [], cell.name
-        characterise.plan_arcs(cell)
-        assert cell.failures == [], cell.name
         for pin in cell.outputs:
             derived = logic.sum_of_products(cell.inputs, cell.truth[pin])
             kit_table = logic.table(cell.facts["kit_function"][pin], cell.inputs)
@@ -613,14 +611,18 @@ def test_progress_line_for_each_deck(real, tmp_path, capsys):
     assert cell.failures == []
     lines = [PROGRESS.match(line) for line in capsys.readouterr().err.splitlines()]
     assert all(lines)
-    # one truth-table deck per simulator setting first, then one capacitance deck and two arc
-    # decks: the 2 x 2 grid, then its 5 midpoints, which a two-point axis can't screen out
+    # one truth-table deck per simulator setting first, then the two passes of entries, then
+    # one capacitance deck and two arc decks: the 2 x 2 grid, then its 5 midpoints, which a
+    # two-point axis can't screen out
     settings = len(characterise.SETTINGS)
     assert sorted(line.group(1) for line in lines[:settings]) == sorted(f"truth/{name}" for name, _ in characterise.SETTINGS)
-    assert sorted(line.group(1) for line in lines[settings:]) == ["A->Y/none", "A->Y/none", "capacitance/A/none"]
-    assert [int(line.group(2)) for line in lines] == list(range(1, settings + 4))
+    assert [line.group(1) for line in lines[settings:settings + 2]] == ["levels/entry1", "levels/entry2"]
+    assert sorted(line.group(1) for line in lines[settings + 2:]) == ["A->Y/none", "A->Y/none", "capacitance/A/none"]
+    assert [int(line.group(2)) for line in lines] == list(range(1, settings + 6))
     assert int(lines[-1].group(4)) == 0
-    assert int(lines[-1].group(5)) == 2 * settings + 1 + 4 + 5
+    # runs: 2 vectors a truth deck, one entry into each vector a pass, a rising and a falling
+    # capacitance run, and a rising and a falling run at each of 4 + 5 points (no inner node)
+    assert int(lines[-1].group(5)) == 2 * settings + 2 + 2 + 2 + 2 * (4 + 5)
     spent = [float(line.group(3).split()[0]) for line in lines]
     assert float(lines[-1].group(6)) == pytest.approx(sum(spent), abs=0.05 * len(spent))
     # a second build reads every deck from the cache and says so
@@ -628,7 +630,7 @@ def test_progress_line_for_each_deck(real, tmp_path, capsys):
     again.facts = cell.facts
     characterise.characterise([again], tmp_path / "cache", tmp_path / "run", [])
     lines = capsys.readouterr().err.splitlines()
-    assert all("(from the cache)" in line for line in lines) and len(lines) == settings + 3
+    assert all("(from the cache)" in line for line in lines) and len(lines) == settings + 5
     assert lines[-1].endswith("done (from the cache), 0 running or waiting, 0 points and 0.0 core-s simulated so far")
 
 
@@ -648,7 +650,9 @@ def test_truth_table_rail_limit(tmp_path, share, row):
     # An output within 10% of a rail reads as that rail; one just past 10% fails the cell.
     netlist = tmp_path / "DIVIDER.sp"
     netlist.write_text(DIVIDER_CELL.format(share=share, upper=f"{(1 - share) * 1e6:g}", lower=f"{share * 1e6:g}"))
-    cell = characterise.Cell("DIVIDER", "tt", {"inputs": ["A"], "outputs": ["Y"]}, dict(HEADER), netlist,
+    cell = characterise.Cell("DIVIDER", "tt", {"inputs": ["A"], "outputs": ["Y"], "arcs": [],
+                                                 "index_1": [5.0, 20.0]},
+                             dict(HEADER), netlist,
                              engine.model_card("tt"), 0.7, 25, ["VSS", "VDD", "A", "Y"], PS, FF)
     cache = engine.Cache(tmp_path / "cache")
     characterise.operating_points([cell], lambda pairs: engine.run_decks([(cache, deck) for _, deck in pairs],
@@ -674,26 +678,24 @@ def test_first_setting_with_an_operating_point_serves_the_vector(served):
     cell = synthetic_cell()
     outcomes = [[op_point(0.7, 0.1 * number), op_point(0.0, 0.1 * number, ok=number >= served)]
                 for number in range(len(characterise.SETTINGS))]
-    characterise.read_truth(cell, outcomes)
-    assert cell.failures == [] and cell.truth == {"Y": (1, 0)}
+    characterise.read_operating(cell, outcomes)
+    assert cell.failures == []
     name = characterise.SETTINGS[served][0]
     assert cell.operating[(1,)] == (name, {"v(pin_y)": 0.0, "v(x1.n_m0_d)": pytest.approx(0.1 * served)})
     assert cell.operating[(0,)][0] == "plain"
-    # the output pin's node takes the deck's name; the input pin, driven by a source, is left out
-    assert characterise.nodeset(cell, {"A": 1}, {"Y": "out"}) == [("out", "0"), ("x1.n_m0_d", f"{0.1 * served:.7g}")]
 
 
 def test_no_setting_finds_the_operating_point():
+    # the vector is left to a hold transient
     cell = synthetic_cell()
     outcomes = [[op_point(0.7), op_point(0.0, ok=False)] for _ in characterise.SETTINGS]
-    characterise.read_truth(cell, outcomes)
-    assert len(cell.failures) == 1
-    assert cell.failures[0].startswith("no operating point at {'A': 1} with any of 4 settings (plain: out_Y missing")
+    characterise.read_operating(cell, outcomes)
+    assert cell.failures == [] and list(cell.operating) == [(0,)]
 
 
 def test_truth_needs_every_setting():
     with pytest.raises(KuvasError, match="1 truth-table decks read, 4 expected"):
-        characterise.read_truth(synthetic_cell(), [[op_point(0.7), op_point(0.0)]])
+        characterise.read_operating(synthetic_cell(), [[op_point(0.7), op_point(0.0)]])
 
 
 @pytest.mark.parametrize("reason, again", [
@@ -716,6 +718,8 @@ def settled_cell(tmp_path, served="plain"):
         {"index_1": [5.0, 20.0, 80.0], "index_2": [1.44, 2.88, 5.76]}], "flavour": "R"}, dict(HEADER), netlist,
         engine.model_card("tt"), 0.7, 25, ["VSS", "VDD", "A", "Y"], PS, FF)
     cell.operating = {(0,): (served, {"v(pin_y)": 0.7}), (1,): ("plain", {"v(pin_y)": 0.0})}
+    cell.nodes = ["pin_y"]
+    cell.ranges = {(0,): levels.settled({"pin_y": 0.7}), (1,): levels.settled({"pin_y": 0.0})}
     cell.facts["area"] = 0.04374
     return cell
 
@@ -738,8 +742,8 @@ def test_capacitance_runs_again_only_after_a_simulator_failure(tmp_path, first_r
             setting = next(name for name, options in characterise.SETTINGS if f".option {options}\n" in deck.text)
             seen.append(setting)
             good = setting != "plain"
-            found[deck.key] = [engine.Point(good, {"cap_rise": 0.6e-15, "cap_fall": 0.5e-15} if good else {},
-                                            "" if good else first_reason)]
+            found[deck.key] = deck.points([engine.Point(good, {"cap": cap} if good else {}, "" if good else first_reason)
+                                           for cap in (0.6e-15, 0.5e-15)])
         return found
 
     characterise.pin_capacitance([cell], run)
@@ -749,12 +753,13 @@ def test_capacitance_runs_again_only_after_a_simulator_failure(tmp_path, first_r
         assert cell.pins["A"] == {"rise": pytest.approx(0.6), "fall": pytest.approx(0.5)}
 
 
-def test_capacitance_starts_plain_from_its_vectors_point(tmp_path):
-    # the operating point found with another setting is the first guess of a plain deck
+def test_capacitance_starts_plain_from_held_levels(tmp_path):
+    # the rising run starts from the held levels of A=0 and the falling run from those of A=1
     cell = settled_cell(tmp_path, served="reltol 1e-3")
     deck = characterise.capacitance_deck(cell, "A", {})
     assert f".option {dict(characterise.SETTINGS)['plain']}\n" in deck.text
-    assert ".nodeset v(out_Y)=0.7\n" in deck.text
+    assert ".ic v(pin_y)={ic_0}\n" in deck.text
+    assert "let level = k * 0 + (1 - k) * 0.7\n" in deck.text
 
 
 def test_later_setting():
@@ -766,30 +771,34 @@ def test_later_setting():
 # ---- a sweep that ngspice could not run moves, whole, to the next setting ------------
 
 def fake_run(failing_slew_ps, surface):
-    """Stands in for engine._run: plain arc decks fail their points at one slew with an
+    """Stands in for engine._run: plain arc decks fail their runs at one slew with an
     operating-point error; every other deck runs, its delays and slews surface(slew, load)."""
     def run(deck, run_root):
         cost = {"cpu_s": 0.01, "peak_kb": 1000, "points": deck.count}
         if deck.nodes:
             return "".join(f"kuvas begin {k}\npin_y = {level}\nkuvas point {k} pass 1 out_Y={level}\n"
                            for k, level in enumerate((0.7, 0.0))), cost
-        if "cap_rise" in deck.names:
-            return "kuvas begin 0\nkuvas point 0 pass 1 cap_rise=6e-16 cap_fall=5e-16\n", cost
+        if "/levels/" in deck.name:
+            return "".join(f"kuvas begin {k}\nkuvas point {k} pass 1 l0=0.35\n" for k in range(deck.count)), cost
+        if deck.names == ("cap",):
+            return "kuvas begin 0\nkuvas point 0 pass 1 cap=6e-16\nkuvas begin 1\nkuvas point 1 pass 1 cap=5e-16\n", cost
         plain = f".option {dict(characterise.SETTINGS)['plain']}\n" in deck.text
-        slews = [float(word) for word in re.search(r"compose slews values (.*) 0\n", deck.text).group(1).split()]
-        loads = [float(word) for word in re.search(r"compose loads values (.*) 0\n", deck.text).group(1).split()]
+
+        def column(name):
+            return [float(word) for word in re.search(rf"compose {name} values (.*) 0\n", deck.text).group(1).split()]
+
         lines = []
-        for k, (slew, load) in enumerate(zip(slews, loads)):
+        for k, (slew, load, rising) in enumerate(zip(column("slews"), column("loads"), column("rising"))):
             lines.append(f"kuvas begin {k}")
             if plain and abs(slew - failing_slew_ps * PS) < 1e-18:
                 lines += ["Error: Transient op failed, timestep too small",
-                          f"kuvas point {k} pass 0 delay_first=1e99 delay_second=1e99 slew_first=1e99 "
-                          f"slew_second=1e99 window=1e-10"]
+                          f"kuvas point {k} pass 0 delay=1e99 slew=1e99 window=1e-10"]
                 continue
             # the plain setting reads 1 ps slower, so a mixed table would show
+            edge = "first" if rising else "second"
             values = {name: (value + (1.0 if plain else 0.0)) * PS for name, value in surface(slew / PS, load / FF).items()}
-            lines.append(f"kuvas point {k} pass 1 " + " ".join(f"{name}={value!r}" for name, value in values.items())
-                         + " window=1e-10")
+            lines.append(f"kuvas point {k} pass 1 delay={values['delay_' + edge]!r} slew={values['slew_' + edge]!r} "
+                         "window=1e-10")
         return "\n".join(lines) + "\n", cost
     return run
 
@@ -930,8 +939,12 @@ def test_point_that_can_not_run_ends_its_deck(tmp_path):
     arc = synthetic_arc([5.0, 20.0], [1.44, 2.88])
     deck = characterise.arc_deck(cell, arc, 0, [(5.0, 1.44), (20.0, 1.44), (20.0, 2.88)])
     text, _ = engine._run(deck, tmp_path / "run")
-    points = engine.parse_log(text, deck.names, deck.count)
+    runs = engine.parse_log(text, deck.names, deck.count)
     assert "kuvas begin 1" not in text
-    assert points[0].reason.startswith("no result line after its begin line; ngspice: ")
+    assert runs[0].reason.startswith("no result line after its begin line; ngspice: ")
+    assert [run.reason for run in runs[1:]] == ["no result line"] * 5
+    # the point that began says why; the two after it never ran
+    points = deck.points(runs)
+    assert points[0].reason.startswith("first edge from the held start: no result line after its begin line")
     assert [point.reason for point in points[1:]] == ["no result line", "no result line"]
     assert all(characterise.simulator_failure(point.reason) for point in points)

@@ -74,23 +74,24 @@ def test_measured_steps_against_the_simulator(tmp_path):
     cache = engine.Cache(tmp_path / "cache")
     characterise.operating_points([cell], lambda pairs: engine.run_decks([(cache, deck) for _, deck in pairs],
                                                                          tmp_path / "run"))
-    characterise.plan_arcs(cell)
     arc = cell.arcs[0]
     deck = characterise.arc_deck(cell, arc, 0, [(10.0, 1.44), (80.0, 11.52)], measure=True)
     text, spent = engine._run(deck, tmp_path / "run")
-    assert all(point.ok for point in engine.parse_log(text, deck.names, deck.count))
-    tries = pointstudy.read_tries(text, 2)
+    assert all(run.ok for run in engine.parse_log(text, deck.names, deck.count))
+    # each run is one edge: its steps before the edge and from the edge on add up
+    tries = pointstudy.read_tries(text, deck.count)
     for found in tries.values():
         for figures in found:
             assert figures["timepoints"] == figures["accepted"]
             assert 0 < figures["before"] < figures["first"] < figures["timepoints"]
-            assert figures["first_quiet"] < figures["first"] - figures["before"]
+            assert figures["before"] + figures["first"] == figures["timepoints"]
+            assert figures["first_quiet"] < figures["first"]
     assert pointstudy.breakdown(tries, spent["cpu_s"])["cpu_ms"] > 0
     # the measures do not change what the deck prints for a point
     plain = characterise.arc_deck(cell, arc, 0, [(10.0, 1.44), (80.0, 11.52)])
     assert "rusage" not in plain.text and "rusage" in deck.text
     again = engine.run_decks([(cache, plain)], tmp_path / "run")[plain.key]
-    measured = engine.parse_log(text, deck.names, deck.count)
+    measured = deck.points(engine.parse_log(text, deck.names, deck.count))
     assert [point.values for point in again] == [point.values for point in measured]
 
 

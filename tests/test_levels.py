@@ -1,0 +1,286 @@
+# ------------------------------------------------------------------------------
+# test_levels.py    Held levels, reachable ranges, starts and the start check
+# ------------------------------------------------------------------------------
+
+from pathlib import Path
+
+import pytest
+
+from kuvas import KuvasError, characterise, engine, levels, pending, startcheck, startfigures
+
+PS = 1e-12
+
+
+# ---- reachable ranges ----------------------------------------------------------
+
+def two_vector_flow(into_one, into_zero):
+    """Entries on one input: into vector 1 the node ends at into_one(start), into 0 at
+    into_zero(start); the node floats in both vectors."""
+    held = {(0,): levels.settled({"n": 0.1}, ["n"]), (1,): levels.settled({"n": 0.5}, ["n"])}
+    seen = []
+
+    def simulate(runs):
+        seen.append([(vector, name, start["n"]) for vector, _, _, name, start in runs])
+        return [{"n": (into_one if vector == (1,) else into_zero)(start["n"])} for vector, *_, start in runs]
+
+    return levels.drive_reach(held, simulate), seen
+
+
+def test_reachable_range_by_hand():
+    # Pass 1 enters each vector from the other's held level: into 1 from 0.1 gives
+    # 0.5 * 0.1 + 0.3 = 0.35, into 0 from 0.5 gives 0.25. Pass 2 enters from both ends of
+    # the pass-1 ranges, [0.1, 0.25] and [0.35, 0.5]: into 1 gives 0.35 and 0.425, into 0
+    # gives 0.175 and 0.25. So vector 0 spans 0.1 to 0.25 and vector 1 0.35 to 0.5.
+    ranges, seen = two_vector_flow(lambda v: 0.5 * v + 0.3, lambda v: 0.5 * v)
+    assert seen[0] == [((0,), "held", 0.5), ((1,), "held", 0.1)]
+    assert seen[1] == [((0,), "low", 0.35), ((0,), "high", 0.5), ((1,), "low", 0.1), ((1,), "high", 0.25)]
+    assert ranges[(0,)]["low"]["n"] == pytest.approx(0.1) and ranges[(0,)]["high"]["n"] == pytest.approx(0.25)
+    assert ranges[(1,)]["low"]["n"] == pytest.approx(0.35) and ranges[(1,)]["high"]["n"] == pytest.approx(0.5)
+    assert ranges[(0,)]["held"]["n"] == 0.1
+
+
+def test_reachable_range_with_falling_entries():
+    # entries that end below the start: into 1 gives 0.9 - 0.5 v, into 0 gives 0.2 - 0.5 v
+    # pass 1: into 1 from 0.1 -> 0.85, into 0 from 0.5 -> -0.05
+    # pass 2: into 1 from -0.05 and 0.1 -> 0.925 and 0.85; into 0 from 0.5 and 0.85 -> -0.05, -0.225
+    ranges, _ = two_vector_flow(lambda v: 0.9 - 0.5 * v, lambda v: 0.2 - 0.5 * v)
+    assert ranges[(1,)]["low"]["n"] == pytest.approx(0.5) and ranges[(1,)]["high"]["n"] == pytest.approx(0.925)
+    assert ranges[(0,)]["low"]["n"] == pytest.approx(-0.225) and ranges[(0,)]["high"]["n"] == pytest.approx(0.1)
+
+
+def test_driven_node_keeps_its_held_level():
+    held = {(0,): levels.settled({"n": 0.0, "out": 0.7}, ["n"]), (1,): levels.settled({"n": 0.7, "out": 0.0}, ["n"])}
+    ranges = levels.drive_reach(held, lambda runs: [{"n": 0.3, "out": 0.35} for _ in runs])
+    assert ranges[(0,)]["low"]["out"] == ranges[(0,)]["high"]["out"] == 0.7
+    assert ranges[(0,)]["low"]["n"] == 0.0 and ranges[(0,)]["high"]["n"] == 0.3
+
+
+def test_entry_result_count_must_match():
+    held = {(0,): levels.settled({"n": 0.1}, ["n"]), (1,): levels.settled({"n": 0.5}, ["n"])}
+    with pytest.raises(KuvasError, match="1 entry results for 2 runs"):
+        levels.drive_reach(held, lambda runs: [{"n": 0.2}])
+
+
+@pytest.mark.parametrize("high, count", [(0.1199, 1), (0.1201, 2)])
+def test_two_starts_from_20_mV(high, count):
+    entry = {"held": {"n": 0.1}, "low": {"n": 0.1}, "high": {"n": high}, "floating": ["n"]}
+    found = levels.starts(entry)
+    assert len(found) == count
+    if count == 2:
+        assert found == [("low", {"n": 0.1}), ("high", {"n": high})]
+
+
+# ---- held levels -------------------------------------------------------------
+
+def test_hold_of_a_driven_node_must_agree():
+    # 0.1% of 0.7 V is 0.7 mV; a floating node may move and takes both levels
+    short, long = {"out": 0.7, "n": 0.30}, {"out": 0.7, "n": 0.36}
+    found = levels.read_hold("A=1", short, long, 0.7, ["n"])
+    assert found["held"] == long and found["low"]["n"] == 0.30 and found["high"]["n"] == 0.36
+    assert levels.read_hold("A=1", {"out": 0.6993}, {"out": 0.7}, 0.7, [])["held"]["out"] == 0.7
+    with pytest.raises(KuvasError, match="driven node out at 0.6992 V after 1 ms and 0.7 V after 10 ms"):
+        levels.read_hold("A=1", {"out": 0.6992}, {"out": 0.7}, 0.7, [])
+
+
+def test_a_shunted_level_is_never_a_node_level(tmp_path):
+    # vector A=1 was found only with rshunt 1e12, so its levels come from a hold, which
+    # starts from the shunted point as a guess and nothing more
+    netlist = tmp_path / "INVx1_ASAP7_75t_R.sp"
+    netlist.write_text(".subckt INVx1_ASAP7_75t_R VSS VDD A Y\nR1 Y VDD 1k\n.ends\n")
+    cell = characterise.Cell("INVx1_ASAP7_75t_R", "tt", {"inputs": ["A"], "outputs": ["Y"], "arcs": [],
+                                                         "index_1": [5.0]}, {}, netlist, engine.model_card("tt"),
+                             0.7, 25, ["VSS", "VDD", "A", "Y"], PS, 1e-15)
+    cell.operating = {(0,): ("plain", {"v(pin_y)": 0.7}), (1,): ("rshunt 1e12", {"v(pin_y)": 0.0123})}
+    flow = characterise.node_levels(cell)
+    ((_, deck),) = next(flow)
+    assert deck.name == "tt/INVx1_ASAP7_75t_R/levels/settle/1"
+    assert "compose table_0 values 0.0123 0\n" in deck.text and "compose stops values 1e-09 0\n" in deck.text
+    assert cell.held_by == {(0,): "operating point"}
+    ((_, deck),) = flow.send({deck.key: [engine.Point(True, {"l0": 0.0004})]})
+    assert deck.name == "tt/INVx1_ASAP7_75t_R/levels/hold/1"
+    assert "compose table_0 values 0.0004 0\n" in deck.text and "compose stops values 0.001 0.01 0\n" in deck.text
+    # with no setting but a shunt, the hold is all there is; a failed hold fails the cell
+    failed = [engine.Point(False, {}, "no result line after its begin line")] * 2
+    with pytest.raises(StopIteration):
+        flow.send({deck.key: failed})
+    assert cell.failures == ["hold of {'A': 1}: no result line after its begin line"]
+
+
+# ---- which nodes float -------------------------------------------------------
+
+NAND2 = """\
+.subckt NAND2 VSS VDD A B Y
+MN1 Y A MID VSS nmos_rvt
+MN2 MID B VSS VSS nmos_rvt
+MP1 Y A VDD VDD pmos_rvt
+MP2 Y B VDD VDD pmos_rvt
+R1 MID mid2 0.1
+.ends
+"""
+
+
+@pytest.mark.parametrize("a, b, loose", [(1, 0, []), (0, 1, []), (0, 0, ["x1.mid", "x1.mid2"]), (1, 1, [])])
+def test_floating_stack_node(a, b, loose):
+    # With both inputs low the stack node between the n devices has no conducting path.
+    # With A high it reaches Y through the upper n device, whose gate is 0.4 V above the
+    # node at 0.3 V, and with B high it is at VSS.
+    ports = {"VSS": "vss", "VDD": "vdd", "A": "pin_a", "B": "pin_b", "Y": "pin_y"}
+    elements = levels.circuit(NAND2, "NAND2", ports)
+    y = 0.0 if a and b else 0.7
+    found = {"vdd": 0.7, "vss": 0.0, "pin_a": 0.7 * a, "pin_b": 0.7 * b, "pin_y": y, "x1.mid": 0.3, "x1.mid2": 0.3}
+    assert levels.floating(elements, found, ["vdd", "vss", "pin_a", "pin_b"], 0.7) == loose
+
+
+def test_floating_needs_every_gate_level():
+    elements = levels.circuit(NAND2, "NAND2", {"VSS": "vss", "VDD": "vdd", "A": "pin_a", "B": "pin_b", "Y": "pin_y"})
+    with pytest.raises(KuvasError, match="no level of node 'pin_b'"):
+        levels.floating(elements, {"vdd": 0.7, "vss": 0, "pin_a": 0, "pin_y": 0.7, "x1.mid": 0, "x1.mid2": 0},
+                        ["vdd", "vss"], 0.7)
+
+
+def test_source_tied_nodes_get_no_start():
+    text = ".subckt C VSS VDD A Y\nVAGE_N0 A g_aged DC 0.15\nMN0 Y g_aged VSS VSS nmos_rvt\n.ends\n"
+    elements = levels.circuit(text, "C", {"VSS": "vss", "VDD": "vdd", "A": "pin_a", "Y": "pin_y"})
+    assert ("source", "pin_a", "x1.g_aged", 0.15) in elements
+    assert levels.free_nodes(["pin_a", "pin_y", "x1.g_aged"], ["A"], elements) == ["pin_y"]
+
+
+# ---- the slower start --------------------------------------------------------
+
+def run(delay, slew):
+    return engine.Point(True, {"delay": delay * PS, "slew": slew * PS, "window": 1e-10})
+
+
+@pytest.mark.parametrize("swap", [False, True])
+def test_each_table_takes_the_slower_start(swap):
+    # rising edge: low start 30 ps / 12 ps, high start 28 ps / 15 ps, so delay from low and
+    # slew from high; falling edge from one start
+    order = [("first", "low"), ("first", "high"), ("second", "held")]
+    runs = [run(30, 12), run(28, 15), run(20, 9)]
+    if swap:
+        order[0], order[1], runs[0], runs[1] = order[1], order[0], runs[1], runs[0]
+    (point,) = characterise.fold_runs([order], runs)
+    assert point.values["delay_first"] == pytest.approx(30 * PS) and point.values["slew_first"] == pytest.approx(15 * PS)
+    assert point.values["delay_second"] == pytest.approx(20 * PS) and point.values["slew_second"] == pytest.approx(9 * PS)
+    assert point.values["split"] == 1
+    assert point.values["spread"] == pytest.approx(3 / 15)
+
+
+def test_a_failed_start_fails_the_point():
+    order = [("first", "low"), ("first", "high"), ("second", "held")]
+    runs = [run(30, 12), engine.Point(False, {}, "pass flag 0"), run(20, 9)]
+    (point,) = characterise.fold_runs([order], runs)
+    assert not point.ok and point.reason == "first edge from the high start: pass flag 0"
+    with pytest.raises(KuvasError, match="2 runs for a layout of 3"):
+        characterise.fold_runs([order], runs[:2])
+
+
+# ---- start check -------------------------------------------------------------
+
+@pytest.mark.parametrize("table, run_ps, ok", [
+    (94.99, 100.0, False), (95.01, 100.0, True),     # 5% of 100 ps is 5 ps
+    (17.99, 20.0, False), (18.01, 20.0, True),       # 2 ps is more than 5% of 20 ps
+    (130.0, 100.0, True),                            # a slower table passes
+])
+def test_start_gate(table, run_ps, ok):
+    assert startcheck.judge(table, run_ps)[0] is ok
+
+
+CASE = """\
+[[case]]
+name    = "c1"
+why     = "test"
+cell    = "MAJIxp5_ASAP7_75t_R"
+corner  = "tt_aged"
+pin     = "Y"
+related = "B"
+edge    = "fall"
+side    = {A = 0, C = 1}
+begin   = {A = 1, B = 0, C = 1}
+history = ["B rise", "A fall"]
+slew    = 12.91
+load    = 0.55
+table   = "rise_transition"
+"""
+
+
+def test_case_history(tmp_path):
+    path = tmp_path / "starts.toml"
+    path.write_text(CASE)
+    (case,) = startcheck.read_cases(path)
+    assert startcheck.sequence(case) == [{"A": 1, "B": 0, "C": 1}, {"A": 1, "B": 1, "C": 1}, {"A": 0, "B": 1, "C": 1}]
+
+
+@pytest.mark.parametrize("change, message", [
+    (('history = ["B rise", "A fall"]', 'history = ["B rise"]'), "ends at .* not at"),
+    (('history = ["B rise", "A fall"]', 'history = ["B fall", "A fall"]'), "B can't fall from 0"),
+    (('history = ["B rise", "A fall"]', 'history = ["B up"]'), "is no 'PIN rise|fall'"),
+    (('table   = "rise_transition"', 'table   = "rise"'), "can't be read"),
+    (('slew    = 12.91', 'slew    = -1'), "positive numbers"),
+    (('why     = "test"\n', ''), "missing why"),
+    (('why     = "test"', 'because = "test"'), "unknown key because"),
+])
+def test_garbled_case_fails(tmp_path, change, message):
+    path = tmp_path / "starts.toml"
+    path.write_text(CASE.replace(*change))
+    with pytest.raises(KuvasError, match=message):
+        startcheck.read_cases(path)
+
+
+def test_missing_cases_fail(tmp_path):
+    with pytest.raises(KuvasError, match="can't read start cases"):
+        startcheck.read_cases(tmp_path / "none.toml")
+    (tmp_path / "empty.toml").write_text("")
+    with pytest.raises(KuvasError, match="must hold"):
+        startcheck.read_cases(tmp_path / "empty.toml")
+
+
+def test_left_out_cell_passes_only_under_a_present_row():
+    case = {"name": "c1", "cell": "MAJIxp5_ASAP7_75t_R", "corner": "tt_aged"}
+    built = [[case, None, None, "left out: hold failed"]]
+    rows, passed = startcheck.check(built, "kuvas:liberty:MAJIxp5_ASAP7_75t_R/tt_aged/present  held level unproven\n")
+    assert passed and rows[0]["verdict"] == "left out, pending"
+    rows, passed = startcheck.check(built, "")
+    assert not passed
+    rows, passed = startcheck.check([[case, None, None, "can't read the status file"]],
+                                    "kuvas:liberty:MAJIxp5_ASAP7_75t_R/tt_aged/present  x\n")
+    assert not passed
+    assert startcheck.check([], "")[1] is False
+
+
+def test_start_rows_may_not_wait():
+    assert pending.accuracy_rows([("edge:start", "one case misses")]) == [("edge:start", "one case misses")]
+
+
+def test_written_cases_read():
+    cases = startcheck.read_cases(Path(__file__).resolve().parents[1] / "starts.toml")
+    assert {case["cell"] for case in cases} >= {"MAJIxp5_ASAP7_75t_R", "AOI22xp33_ASAP7_75t_L"}
+
+
+# ---- tables of the starts ----------------------------------------------------
+
+def status(cell, spread, span, held_by="operating point"):
+    return {"cell": cell, "corner": "tt", "ok": True,
+            "starts": {"sweeps": 2, "two_starts": 1, "points": 10, "split": 3,
+                       "largest": {"arc": "A->Y", "side": {"B": 1}, "slew": 5.0, "load": 0.36, "spread": spread}},
+            "levels": {"00": {"held_by": held_by, "span_mV": span}, "01": {"held_by": "hold", "span_mV": 1.0}}}
+
+
+@pytest.mark.parametrize("swap", [False, True])
+def test_start_figures_take_the_largest(swap):
+    records = [status("NAND2xp33_ASAP7_75t_R", 0.04, 400.0), status("NAND2xp33_ASAP7_75t_L", 0.02, 500.0)]
+    rows = startfigures.kind_rows(records[::-1] if swap else records)
+    row = rows[("NAND2xp33", "tt")]
+    assert row["cells"] == 2 and row["held"] == 2 and row["vectors"] == 4 and row["span"] == 500.0
+    assert row["two"] == 2 and row["sweeps"] == 4 and row["split"] == 6 and row["edges"] == 40
+    assert row["largest"]["spread"] == 0.04 and row["largest"]["cell"] == "NAND2xp33_ASAP7_75t_R"
+    assert startfigures.where(row["largest"]) == "R A->Y B=1, 5 ps 0.36 fF"
+
+
+def test_start_figures_need_their_status(tmp_path):
+    with pytest.raises(KuvasError, match="no status file"):
+        startfigures.read_status(tmp_path)
+    (tmp_path / "tt").mkdir()
+    (tmp_path / "tt" / "X.status.json").write_text('{"cell": "X"}')
+    with pytest.raises(KuvasError, match="holds no starts or levels"):
+        startfigures.read_status(tmp_path)

@@ -28,7 +28,10 @@ Other targets are
 `make sample` (the CI sample only), `make map` (the row decoder mapped by Yosys
 with every written library), `make path` (the decoder's worst path of every
 written library, OpenSTA against a transistor-level path deck within 10%, and
-the decoder shift figure, `doc/path.rst`), `make shift-check` (the fresh-to-aged figure of
+the decoder shift figure, `doc/path.rst`), `make start-check` (the cases of
+`starts.toml`, each edge run from explicit node levels through its history in
+one transient, against the written tables, `doc/characterisation.rst` section
+1.2), `make shift-check` (the fresh-to-aged figure of
 each flavour, at least 4), `make extract` (the device threshold study of
 `doc/extraction.rst`), `make derate` (OpenSTA derate files of the aged corner,
 `doc/derate.rst`), `make signoff`, `make signoff-full` and `make report`
@@ -65,6 +68,7 @@ while that list holds a row.
 | Path                 | Holds                                                        |
 |----------------------|--------------------------------------------------------------|
 | `library.toml`       | flavours, corners, the default library and the CI sample     |
+| `starts.toml`        | the fixed cases of the start check                           |
 | `profiles/`          | stress profiles of the ageing model (`doc/ageing.rst`)       |
 | `decks/`             | ngspice deck templates                                       |
 | `kuvas/`             | the steps of the flow, from `kit` to `derate`                |
