@@ -25,7 +25,7 @@ CELLS    := $(shell $(KUVAS) cells --set $(SET) --library $(LIBRARY))
 FLAVOURS := $(shell $(KUVAS) cells --set $(SET) --library $(LIBRARY) --flavours)
 endif
 
-.PHONY: libraries lib sample samples test signoff signoff-full map path start-check step-study point-study midpoint-study shift-check extract derate report clean FORCE
+.PHONY: libraries lib sample samples test signoff signoff-full map path start-check start-figures step-study point-study midpoint-study shift-check extract derate report clean FORCE
 .DELETE_ON_ERROR:
 
 lib: $(PYTHON)
@@ -113,6 +113,11 @@ start-check: $(PYTHON)
 	$(KUVAS) start-check --cases starts.toml --cells $(CELLS) --corners $(CORNERS) --library $(LIBRARY) \
 	    --from $(BUILD)/cells --facts $(BUILD)/kit/facts.json --netlists $(BUILD)/netlist \
 	    --cache $(BUILD)/cache/starts --run $(BUILD)/run --out $(BUILD)/starts/$(SET)
+
+# Tables of the starts of this set's build for doc/characterisation.rst, named by RUN.
+start-figures: $(PYTHON)
+	$(KUVAS) start-figures --cells $(BUILD)/cells --check "$(SET)=$(BUILD)/starts/$(SET)/report.json" \
+	    --run "$(RUN)" --out $(BUILD)/starts/$(SET)/tables.rst
 
 step-study: $(PYTHON)
 	$(KUVAS) step-study --library $(LIBRARY) --facts $(BUILD)/kit/facts.json --netlists $(BUILD)/netlist \
