@@ -374,7 +374,7 @@ def arc_deck(cell, arc, number, points, divisions=50, setting="plain", measure=F
         [cell.netlist, cell.model], fold=lambda outcomes: fold_runs(layout, outcomes),
         related=arc.related, output=arc.pin, side_text=side_text, side=levels_, ports=ports,
         input=f"pin_{arc.related.lower()}", out=f"pin_{arc.pin.lower()}", free=cell.nodes,
-        table=[[f"{start[node]:.7g}" for start in table] for node in cell.nodes],
+        table=[[engine.control_word(start[node]) for start in table] for node in cell.nodes],
         slews=[run[0] for run in runs], loads=[run[1] for run in runs], rising=[str(run[2]) for run in runs],
         starts=[str(run[3]) for run in runs], t1=engine.spice_number(START), resistance=f"{cell.resistance():g}",
         divisions=divisions, rail_before_rise=0 if rises else cell.vdd, rail_after_rise=cell.vdd if rises else 0,
@@ -632,7 +632,7 @@ def capacitance_deck(cell, pin, side, setting="plain"):
     return engine.render(
         "capacitance.sp.j2", f"{cell.corner}/{cell.name}/capacitance/{pin}/{side_text}", ("cap",), 2,
         [cell.netlist, cell.model], fold=fold_capacitance, pin=pin, state=state, outputs=cell.outputs, ports=ports,
-        input=f"pin_{pin.lower()}", free=cell.nodes, table=[[f"{start[node]:.7g}" for start in held]
+        input=f"pin_{pin.lower()}", free=cell.nodes, table=[[engine.control_word(start[node]) for start in held]
                                                              for node in cell.nodes],
         slew=engine.spice_number(slew), load=engine.spice_number(load), t1=engine.spice_number(START),
         window=engine.spice_number(window), step=engine.spice_number((slew / 0.8 + window) / 100),

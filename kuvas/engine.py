@@ -136,6 +136,12 @@ def spice_number(value):
     return f"{value:.9g}"
 
 
+def control_word(value):
+    """A level as a word of a .control list or expression. ngspice reads "0.2 -0.3" in a
+    compose list as one value, 0.2 - 0.3, so a negative level goes in parentheses."""
+    return f"({value:.7g})" if value < 0 else f"{value:.7g}"
+
+
 # ---- parsing -----------------------------------------------------------------
 
 @dataclass

@@ -119,9 +119,9 @@ def level_deck(cell, purpose, nodes, table, runs, divisions, options):
     its first to its second level: runs [(start, {pin: (from, to)}, ramp s, stop s)]. Each run
     prints every node's level at its stop."""
     ports = " ".join({"VDD": "vdd", "VSS": "vss"}.get(port, f"pin_{port}") for port in cell.ports)
-    columns = [[f"{start[node]:.7g}" for start in table] for node in nodes]
-    levels = {pin: ([f"{run[1][pin][0]:g}" for run in runs], [f"{run[1][pin][1]:g}" for run in runs])
-              for pin in cell.inputs}
+    columns = [[engine.control_word(start[node]) for start in table] for node in nodes]
+    levels = {pin: ([engine.control_word(run[1][pin][0]) for run in runs],
+                    [engine.control_word(run[1][pin][1]) for run in runs]) for pin in cell.inputs}
     return engine.render(
         "levels.sp.j2", f"{cell.corner}/{cell.name}/levels/{purpose}", [f"l{i}" for i in range(len(nodes))],
         len(runs), [cell.netlist, cell.model], purpose=purpose, inputs=cell.inputs, free=nodes, ports=ports,
@@ -169,22 +169,26 @@ def circuit(text, cell, ports):
     gate is the last field. ports maps the cell's ports to the deck's nodes."""
     from kuvas.netlist import _joined, _statements, _subcircuits
     blocks = _subcircuits("cell netlist", text.splitlines())
-    named = {name.lower(): lines for name, lines in blocks.items()}
+    named, ports_of = {}, {}
+    for name, lines in blocks.items():
+        statements = _statements(lines)
+        named[name.lower()] = [_joined(statement) for statement in statements[1:-1]]
+        # ports can go on + lines of the header
+        ports_of[name.lower()] = [word.lower() for word in _joined(statements[0]).split()[2:]]
     if cell.lower() not in named:
         raise KuvasError(f"netlist has no subcircuit {cell}")
     elements = []
 
     def walk(name, prefix, outside):
-        lines = named[name]
-        formal = [word.lower() for word in lines[0].split()[2:]]
+        formal = ports_of[name]
 
         def node(word):
             word = word.lower()
             return outside[word] if word in outside else f"{prefix}{word}" if word != "0" else "0"
 
         outside = dict(zip(formal, outside))
-        for statement in _statements(lines[1:-1]):
-            words = _joined(statement).split()
+        for statement in named[name]:
+            words = statement.split()
             if not words or words[0].startswith("*"):
                 continue
             kind = words[0][0].lower()
@@ -205,7 +209,8 @@ def circuit(text, cell, ports):
                     raise KuvasError(f"netlist: instance {words[0]} of unknown subcircuit {words[-1]}")
                 walk(inner, f"{prefix}{words[0].lower()}.", [node(word) for word in words[1:-1]])
 
-    walk(cell.lower(), "x1.", [ports[port].lower() for port in named[cell.lower()][0].split()[2:]])
+    lowered = {port.lower(): node.lower() for port, node in ports.items()}
+    walk(cell.lower(), "x1.", [lowered[port] for port in ports_of[cell.lower()]])
     return elements
 
 

@@ -284,3 +284,37 @@ def test_start_figures_need_their_status(tmp_path):
     (tmp_path / "tt" / "X.status.json").write_text('{"cell": "X"}')
     with pytest.raises(KuvasError, match="holds no starts or levels"):
         startfigures.read_status(tmp_path)
+
+
+def test_table_of_the_when_arc_off_the_grid():
+    # A->Y when B, cell_rise, at 240 ps and 17.28 fF: the middle of the last interval of
+    # both axes, between 46.8082, 80.7656, 43.2614 and 78.4333 ps, which average 62.317125
+    path = Path(__file__).resolve().parent / "cases" / "start_table_XNOR2xp5_SL.lib"
+    case = {"name": "c", "cell": "XNOR2xp5_ASAP7_75t_SL", "pin": "Y", "related": "A", "side": {"B": 1},
+            "slew": 240.0, "load": 17.28, "table": "cell_rise"}
+    assert startcheck.table_value(path, case) == pytest.approx(62.317125, abs=1e-6)
+    assert startcheck.table_value(path, dict(case, side={"B": 0})) != pytest.approx(62.317125, abs=1e-3)
+    with pytest.raises(KuvasError, match="holds no cell"):
+        startcheck.table_value(path, dict(case, cell="NAND2xp33_ASAP7_75t_R"))
+    with pytest.raises(KuvasError, match="can't read"):
+        startcheck.table_value(path.with_name("none.lib"), case)
+
+
+def test_ports_on_continuation_lines():
+    # the second port line of a header carries wires too
+    text = ".subckt TOP VSS VDD\n+ A Y\nX1 A Y VSS INNER\n.ends\n.subckt INNER in\n+ out gnd\nR1 in out 1\n.ends\n"
+    elements = levels.circuit(text, "TOP", {"VSS": "vss", "VDD": "vdd", "A": "pin_a", "Y": "pin_y"})
+    assert elements == [("wire", "pin_a", "pin_y", None)]
+
+
+def test_negative_levels_keep_their_place(tmp_path):
+    # ngspice reads "0.2 -0.3" in a compose list as 0.2 - 0.3, one value
+    assert [engine.control_word(value) for value in (0.2, -0.3, 0.0)] == ["0.2", "(-0.3)", "0"]
+    deck = tmp_path / "list.sp"
+    deck.write_text("* test deck\nV1 a 0 1\nR1 a 0 1\n.control\ncompose table values 0.2 "
+                    + " ".join(engine.control_word(value) for value in (-0.3, 0.4)) + " 0\n"
+                    + "let count = length(table)\nlet second = table[1]\necho \"count $&count second $&second\"\n"
+                    + "quit\n.endc\n.end\n")
+    import subprocess
+    done = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, cwd=tmp_path)
+    assert "count 4 second -0.3" in done.stdout, done.stdout[-500:]
