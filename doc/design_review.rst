@@ -549,9 +549,14 @@ Finding R17 of a random off-grid draw of the aged libraries and the review of
 the start rule that followed it (findings H1 to H5) changed the plan's start of
 an edge: every edge now runs from explicit node levels, from the lowest and the
 highest level of each floating inner node, and a start check on fixed cases
-stands beside the arcs check (``doc/characterisation.rst`` sections 1.1 and 1.2). The
-findings and what covers each are listed below. Findings B1 to B4 came up while
-the rule was built and changed how it was built.
+stands beside the arcs check (``doc/characterisation.rst`` sections 1.1 and
+1.2). Findings B1 to B4 came up while the rule was built and changed how it was
+built. One reviewer with only the requirement, the plan's section 8, findings
+R17 and H1 to H5 and a description of the design as built then worked cases on
+this machine in its own folder, on two cores (findings G1 to G4). The review came
+after the first build, and G1 and G2 were mended before the runs of
+``doc/characterisation.rst``. The findings and what covers each are listed
+below.
 
 .. list-table::
    :header-rows: 1
@@ -661,3 +666,59 @@ the rule was built and changed how it was built.
      - serious
      - renamed ``vfrom`` and ``vto``
      - the falling-edge start check cases
+   * - G1
+     - Negative levels shifted the start tables of the decks
+     - ngspice reads ``0.2 -0.3`` in a ``compose`` list as one value, 0.2 -
+       0.3, so every level after a negative one moved to another run: 38 of
+       42 runs of the second entry pass of NAND3xp33 R ``tt_aged`` started from
+       other levels, up to 1.15 V off; MAJIxp5 R ``tt_aged`` B rising with A
+       high and C low, entered by B falling and A rising, gave a
+       ``fall_transition`` of 19.06 ps against 18.12 ps in the table (-4.9%)
+     - serious
+     - every level of a ``.control`` list or expression is written in
+       parentheses when it is negative
+     - ``tests/test_levels.py::test_negative_levels_keep_their_place``; start
+       check case ``maji_r_aged_entered_fall_slew``
+   * - G2
+     - Ports on the continuation lines of a ``.subckt`` header lost their
+       wires, so driven nodes were called floating
+     - INVx8 R: the gates on A and the drains on Y of the later fingers
+     - minor
+     - the header is read as one statement
+     - ``tests/test_levels.py::test_ports_on_continuation_lines``
+   * - G3
+     - A floating node's 10 ms level is called held though it has not
+       settled, and its 1 ms level comes from the shunted first guess
+     - MAJIxp5 R ``tt_aged``, every input high: 0.431, 0.6945 and 0.6614 V
+       after 1, 10 and 100 ms; with A low and B, C high about 7 mV of
+       numerical spread between holds. Driven nodes agreed to 0.000 mV
+     - minor
+     - not changed: both hold levels join the node's range, and the entries
+       widen it further
+     - open: no test holds a hold from a 0 V and a VDD first guess
+   * - G4
+     - Two passes of entries do not always reach a fixed point
+     - NAND3xp33 R ``tt_aged``: one stack node's highest level rose from
+       0.531 to 0.561 V in passes 3 and 4, in a vector that starts no arc;
+       no arc's starting vector moved in MAJIxp5, AOI22xp33, OAI21xp5 or
+       XNOR2xp5
+     - minor
+     - not changed: the rule runs two passes
+     - open: no third pass is run as a check
+
+The reviewer's cases that held are listed below.
+
+- ``.ic`` without ``uic`` starts every node exactly at its level; with a
+  quiet input it drifts at most 2 mV in the 10 ps before the ramp. Under
+  ``uic`` one inner node of MAJIxp5 R ``tt_aged`` jumped from 0.406 to 0.727 V
+  within 1 ps.
+- The rule for a conducting transistor agreed with a kick test of 0.1 V on 606
+  net and vector pairs over all nine cell kinds, except the nodes of G2. It can
+  only err towards calling a driven node floating, which costs starts but
+  hides no range.
+- Wider histories (two inputs at once, entries at 320 ps, levels read 20 ps or
+  1 ns after the ramp, mixed ends of two floating nets) made no MAJIxp5 or
+  AOI22xp33 arc more than 0.1% slower at three points.
+- Read 20 ps after an entry, a MAJIxp5 inner node started where its n device
+  conducts and the output sagged before the edge; read after 150 ps it did
+  not, and reading after 1 ns moved no edge.
