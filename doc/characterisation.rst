@@ -281,73 +281,83 @@ study uses it.
 2 Figures of the CI sample
 ==========================
 
-The figures below come from run T, ``bash .ci/run`` in a fresh clone of commit
-3621de7 with CI=true and an empty HOME, held to two cores of the 8-core machine
-with ``taskset -c 0,1``, and from run V, the same for commit a60759d before the
-screen and the single pool. The CI sample is INVx1, NAND2xp33 and NOR2xp33 in R,
-L and SL, NAND3xp33 in R, AOI22xp33 in L, and INVx8 and XNOR2xp5 in SL, at
-``tt`` and ``tt_aged`` with ``profiles/test_eol.toml`` (dVth_n = 150.03 mV,
-dVth_p = 199.97 mV), 35 sweeps a corner.
+The figures below come from run C, ``bash .ci/run`` in a fresh clone of commit
+b6d752d with CI=true and an empty HOME, held to two cores of the 8-core machine
+with ``taskset -c 0,1`` while run L used the other six, and from run T, the same
+for commit 3621de7, whose decks started each point from an operating point and
+ran its falling edge after its rising edge. The CI sample is INVx1, NAND2xp33
+and NOR2xp33 in R, L and SL, NAND3xp33 and MAJIxp5 in R, AOI22xp33 in L, and
+INVx8 and XNOR2xp5 in SL, at ``tt`` and ``tt_aged`` with
+``profiles/test_eol.toml`` (dVth_n = 150.03 mV, dVth_p = 199.97 mV). Run T's
+sample did not hold MAJIxp5.
 
 =================================================  ===============  ===============  ============
-Figure                                             Run V (before)   Run T (after)    Bound
+Figure                                             Run T (before)   Run C (after)    Bound
 =================================================  ===============  ===============  ============
 signoff verdict                                    OPEN             OPEN             PASS
-kit median error at ``tt`` (signoff reference)     2.26%            2.26%            25%
-arcs items of signoff passed                       674 of 674       674 of 674       all
-largest arcs error, table against ngspice          -3.28%, 0.31 ps  -3.28%, 0.31 ps  5% or 2 ps
-shift figure, R                                    10.14            10.14            at least 4
-shift figure, L                                    9.95             9.95             at least 4
+kit median error at ``tt`` (signoff reference)     2.26%            2.32%            25%
+arcs items of signoff passed                       674 of 674       824 of 824       all
+largest arcs error, table against ngspice          -3.28%, 0.31 ps  +3.94%           5% or 2 ps
+start check cases passed                                            7 of 7           all
+shift figure, R                                    10.14            10.32            at least 4
+shift figure, L                                    9.95             9.98             at least 4
 shift figure, SL                                   8.43             8.43             at least 4
 decoder paths within the path deck                 6 of 6, +5.15%   6 of 6, +5.15%   10%
-step-halving study, largest change                 0.276%           0.276%           0.5%
-characterisation, core-seconds                     3,161            1,285
-characterisation, core use of the 2 cores                           95%
-arc points simulated                               19,874           10,286
-arc points simulated per written entry             3.63             1.88             2
-mean cost of one arc point                         155.9 ms         118.1 ms         120 ms
-peak memory of one ngspice process                 14 MB            14 MB            200 MB
-whole ``.ci/run`` on 2 cores                       2,202 s          1,142 s          3,600 s
-whole ``.ci/run`` on 2 cores, core-seconds         3,853            1,895            7,200
+step-halving study, largest change                 0.276%           0.230%           0.5%
+vectors held by a hold, of 68 at ``tt_aged``                        8
+sweeps and capacitance states run again            4 and 20         0 and 0
+characterisation, core-seconds                     1,285            3,191
+characterisation, core use of the 2 cores          95%              95%
+arc points simulated per written entry             1.88             1.88             2
+transient runs, cost of one                        118.1 ms         80.9 ms          120 ms
+peak memory of one ngspice process                 14 MB            30 MB            200 MB
+whole ``.ci/run`` on 2 cores                       1,142 s          2,146 s          3,600 s
+whole ``.ci/run`` on 2 cores, core-seconds         1,895            3,966            7,200
 =================================================  ===============  ===============  ============
 
-signoff's last line in run T was ``SIGNOFF OPEN kuvas (not signed off): 6
+signoff's last line in run C was ``SIGNOFF OPEN kuvas (not signed off): 6
 passed; open: liberty; not applicable: spec, goals``, the open items being the
-``ss``, ``ff``, ``ss_aged`` and ``ff_aged`` corners of the pending list. The
-libraries of both runs are the same, so every figure that judges them is too.
-Run V kept no written entries; its 3.63 points per entry are run Y's count for
-the cells of the CI sample, whose points equal run V's. Of the cell kinds of the
-CI sample in run T, only INVx8, which the sample holds in SL alone, took more
-than 2 points per written entry: 2.06 at both corners, 185 and 204 points for
-90 and 99 entries. The shift figure is the median over the delay entries shared
-by the fresh and aged libraries of (aged - fresh) / max(0.05 aged, 2 ps), from
-``kuvas derate --check``. The errors were read by ``kuvas report`` from the
-``table_ps`` and ``ngspice_ps`` of the arcs items in signoff's report. The cost
-of a point is the CPU time of the arc decks over the points they ran, read by
-GNU time for each ngspice process. ``python -m kuvas.costs build/cells`` in run
-T printed the figures below.
+``ss``, ``ff``, ``ss_aged`` and ``ff_aged`` corners of the pending list. A
+transient run of run T was a point with both edges, one of run C is one edge
+from one start, so their costs differ in kind. The runs again of run T are
+those of the whole library in run W. The largest arcs error is now positive: a
+table that holds the slower start reads above signoff's own run, which starts
+elsewhere. The start check's cases and figures are those of run L in section
+3.3, which run C gave equally.
+
+Run C's characterisation took 3,191 core-seconds against run T's 1,285. Of the
+1,906 added, 814 are MAJIxp5 R, which run T did not hold, and the rest is the
+second start and the holds: AOI22xp33 L rose from 517 to 1,140 core-seconds,
+XNOR2xp5 SL from 231 to 512 and NAND3xp33 R from 109 to 168, while the
+inverters, which have no floating node, stayed within 15% of run T. The 338
+points that AOI22xp33 L aged ran again on a later setting in run V, and the
+sweeps and capacitance states of run W, are gone: no arc deck solves an
+operating point. ``python -m kuvas.costs build/cells`` in run C printed the
+figures below.
 
 =========  =======  ======  =======  =================  ===========
 Kind       Corner   Points  Entries  Points per entry   Core-sec.
 =========  =======  ======  =======  =================  ===========
-AOI22xp33  tt       2,015   1,079    1.87               292.6
-AOI22xp33  aged     1,343   718      1.87               223.9
-INVx1      tt       582     297      1.96               29.0
-INVx1      aged     478     247      1.94               21.7
-INVx8      tt       185     90       2.06               38.4
-INVx8      aged     204     99       2.06               48.0
-NAND2xp33  tt       1,096   576      1.90               86.2
-NAND2xp33  aged     774     426      1.82               67.1
-NAND3xp33  tt       558     306      1.82               67.6
-NAND3xp33  aged     246     147      1.67               40.9
-NOR2xp33   tt       1,017   549      1.85               70.9
-NOR2xp33   aged     795     432      1.84               68.3
-XNOR2xp5   tt       466     242      1.93               88.0
-XNOR2xp5   aged     527     274      1.92               142.5
+AOI22xp33  tt       2,001   1,070    1.87               582.4
+AOI22xp33  aged     1,340   718      1.87               557.7
+INVx1      tt       581     297      1.96               28.6
+INVx1      aged     479     247      1.94               23.0
+INVx8      tt       185     90       2.06               41.3
+INVx8      aged     204     99       2.06               46.2
+MAJIxp5    tt       1,111   567      1.96               487.9
+MAJIxp5    aged     637     339      1.88               326.3
+NAND2xp33  tt       1,096   576      1.90               123.9
+NAND2xp33  aged     776     426      1.82               89.7
+NAND3xp33  tt       572     315      1.82               110.9
+NAND3xp33  aged     247     147      1.68               57.2
+NOR2xp33   tt       1,014   549      1.85               109.6
+NOR2xp33   aged     797     432      1.84               94.1
+XNOR2xp5   tt       465     242      1.92               241.7
+XNOR2xp5   aged     529     274      1.93               270.5
 =========  =======  ======  =======  =================  ===========
 
-The truth-table and capacitance decks take the rest of the core-seconds that
-the table does not show.
+The truth-table, hold, entry and capacitance decks take the rest of the
+core-seconds that the table does not show.
 
 3 The whole default library
 ===========================
@@ -470,8 +480,60 @@ The figures of run R, the same build with the first test profile (120.00 and
 160.04 mV), were 2,238 of 2,238 arcs items, a kit median of 2.29%, a largest
 ``when`` error of -5.52% (2.15 ps) and shift figures of 8.50, 8.02 and 6.96.
 
+3.3 Starts of the whole library
+-------------------------------
+
+Run L built the whole default library at ``tt`` and ``tt_aged`` with every
+edge from explicit levels: ``make lib`` at commit 7cc5f1d in a build folder of
+its own with an empty cache, on six cores of the 8-core machine
+(``taskset -c 2-7``), while CI ran on the other two. ``make start-check`` and
+``make start-figures`` then ran on its cell files. The status files were written
+again from the cache after the largest difference between starts was taken
+against 2 ps at least (the figures of the tables did not change; the cell files
+are byte for byte those of the first write). All 27 cells were written at both
+corners.
+
+.. include:: start_tables.rst
+
+A vector is held by a hold where ngspice found its operating point only with a
+shunt or not at all: 19 of the 168 vectors of the aged corner, none at ``tt``.
+Every written range lies between -0.32 and 1.32 V, because an edge couples a
+floating node past the rails and nothing restores it within 150 ps. The inverters have no
+floating node. Cells with a stack run most of their states from two starts, and
+where they do, 30 to 90% of the edges take delay and slew from different starts.
+The largest difference between starts is in NAND3xp33 (15.7% at ``tt_aged``,
+12.1% at ``tt``) and MAJIxp5 (13.0% and 8.3%), at light loads. No sweep and no
+capacitance state of run L ran again on a later setting, against 4 sweeps and
+20 capacitance states in run W, whose decks still found their own operating
+points.
+
+The cost of run L against run Z, the last whole-library build with the start
+from an operating point, is given below. Both started from an empty cache.
+
+=================================================  ==============  ==============
+Figure                                             Run Z           Run L
+=================================================  ==============  ==============
+cores                                              8               6
+characterisation, wall time                        614 s           1,821 s
+characterisation, core-seconds                     4,302           10,181
+core use of the pool                               93%             93%
+arc points simulated per written entry             1.89            1.89
+transient runs, cost of one                        each a point    100,030, 92.6 ms
+=================================================  ==============  ==============
+
+The points per written entry do not change, because the refinement is the same.
+A point now runs each edge as a transient of its own and, where the starting
+vector's nodes span 20 mV or more, from two starts, so the core-seconds grow by
+2.4 times. The holds of the aged corner took 394 core-seconds of run L, and the
+two passes of entries 154 at ``tt`` and 145 at ``tt_aged``.
+
 4 Cost of a point
 =================
+
+Run P measured the deck that ran both edges of a point in one transient from an
+operating point, before every edge got its own transient from explicit levels
+(section 1.1). ``make point-study`` now measures each run of an edge, so its
+columns of the second edge stay empty.
 
 Run P, ``kuvas point-study`` at commit 3621de7 on run Z's netlists, on two cores
 while other runs used the rest, measured one deck of INVx1 in R, NAND3xp33 in R
@@ -505,5 +567,7 @@ simulated points per written entry and the idle cores.
 =========
 
 The corners ``ss``, ``ff``, ``ss_aged`` and ``ff_aged`` and the steps listed on
-``signoff/pending`` were not run. ``make signoff-full`` was not run on the
-libraries of run Z.
+``signoff/pending`` were not run. The decoder path check and the derate files
+were not run on the libraries of run L. The path deck still starts every inner
+node of the mapped decoder at 0 V and settles for 300 ps; it does not yet start
+them at the held levels of each instance's input vector.

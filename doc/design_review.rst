@@ -656,7 +656,10 @@ below.
      - serious
      - the 0.1% agreement is demanded of the nodes that the vector drives; a
        floating node takes both hold levels into its range, and its start
-       covers both
+       covers both. Holds run at reltol 1e-3 after 1 ns of small steps from
+       the guess: at reltol 1e-4 one hold of AOI22xp33 L aged took over 8
+       minutes against 5 s, and from the shunted guess straight away another
+       stopped with a time step too small at 1 fs
      - ``tests/test_levels.py::test_hold_of_a_driven_node_must_agree``
    * - B4
      - Deck parameters named ``low`` and ``high`` did not change under

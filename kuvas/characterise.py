@@ -23,6 +23,7 @@ MIDPOINTS      = ("screen", "all")
 START          = 10e-12    # first input edge
 ARC_VALUES     = ("delay_first", "delay_second", "slew_first", "slew_second", "window")
 RUN_VALUES     = ("delay", "slew", "window")
+SPREAD_FLOOR   = 2e-12     # s; starts that differ by less than this within 2 ps read small
 
 # Simulator settings of the cell decks, in the order they are tried. The aged
 # BSIM-CMG netlists find some operating points with one setting and not another
@@ -389,7 +390,8 @@ def arc_deck(cell, arc, number, points, divisions=50, setting="plain", measure=F
 def fold_runs(layout, runs):
     """Points from the runs of an arc deck. Each table takes the slowest start of its edge; a
     point records how many of its edges took delay and slew from different starts ("split") and
-    the largest difference between starts of one figure, relative to the slower ("spread")."""
+    the largest difference between starts of one figure, relative to the slower or to 2 ps,
+    whichever is larger ("spread")."""
     points, position = [], 0
     for order in layout:
         chunk = runs[position:position + len(order)]
@@ -411,8 +413,8 @@ def fold_runs(layout, runs):
             values["split"] += slowest["delay"][1] != slowest["slew"][1]
             for figure in ("delay", "slew"):
                 found = [pair[0][figure] for pair in own]
-                if max(found) > 0:
-                    values["spread"] = max(values["spread"], (max(found) - min(found)) / max(found))
+                # relative to the slower value, but never to less than 2 ps, as the bounds read
+                values["spread"] = max(values["spread"], (max(found) - min(found)) / max(max(found), SPREAD_FLOOR))
         points.append(engine.Point(True, values))
     if position != len(runs):
         raise KuvasError(f"{len(runs)} runs for a layout of {position}")

@@ -70,7 +70,8 @@ def report(records, checks, run):
         f"The starts of run {run} are given below per cell kind and corner: the vectors held by a "
         "hold transient, the widest reachable range of a floating node, the sweeps with two starts, the "
         "edges whose delay and slew came from different starts, and the largest difference between "
-        "the starts of one figure, relative to the slower, with where it was.", 80)
+        "the starts of one figure, relative to the slower value or to 2 ps, whichever is larger, with "
+        "where it was.", 80)
     table_rows = [(kind, corner, row["cells"], f"{row['held']} of {row['vectors']}", f"{row['span']:.0f}",
                    f"{row['two']} of {row['sweeps']}", f"{row['split']} of {row['edges']}",
                    f"{100 * row['largest']['spread']:.1f}" if row["largest"] else "0.0", where(row["largest"]))

@@ -318,3 +318,10 @@ def test_negative_levels_keep_their_place(tmp_path):
     import subprocess
     done = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, cwd=tmp_path)
     assert "count 4 second -0.3" in done.stdout, done.stdout[-500:]
+
+
+def test_spread_is_read_against_2_ps():
+    # delays of 0.06 and 0.18 ps differ by 0.12 ps, 6% of 2 ps and not 67% of 0.18 ps
+    order = [("first", "low"), ("first", "high"), ("second", "held")]
+    (point,) = characterise.fold_runs([order], [run(0.06, 58.9), run(0.18, 59.6), run(39.2, 62.5)])
+    assert point.values["spread"] == pytest.approx(max(0.12 / 2.0, 0.7 / 59.6))
