@@ -315,6 +315,11 @@ whole ``.ci/run`` on 2 cores                       1,142 s          2,146 s     
 whole ``.ci/run`` on 2 cores, core-seconds         1,895            3,966            7,200
 =================================================  ===============  ===============  ============
 
+Run F, the same at commit b6aa506 with the other cores idle, gave the same
+libraries and checks in 1,872 s and 3,424 core-seconds, 2,712 of them in the
+characterisation (1,429 s at 95% core use). Run C's times are longer because
+run L used the other six cores of the machine at the same time.
+
 signoff's last line in run C was ``SIGNOFF OPEN kuvas (not signed off): 6
 passed; open: liberty; not applicable: spec, goals``, the open items being the
 ``ss``, ``ff``, ``ss_aged`` and ``ff_aged`` corners of the pending list. A

@@ -57,22 +57,30 @@ median of the absolute error as ``kuvas.report.read_reference`` reads it is
 2 CI sample
 ===========
 
-The tables below were written by ``make report`` in run V (a fresh clone of
-commit a60759d on two cores, ``SIGNOFF OPEN``, arcs 674 of 674) and copied
-from ``build/report/kuvas/tables.rst`` of that run.
+The tables below were written by ``make report`` in run F (a fresh clone of
+commit b6aa506 on two cores, ``SIGNOFF OPEN``, arcs 824 of 824, kit median
+2.32%) and copied from ``build/report/kuvas/tables.rst`` of that run. The CI
+sample now holds MAJIxp5 in R, and every edge runs from explicit levels.
 
 .. include:: report_sample_tables.rst
 
 3 Whole library
 ===============
 
-Run W was ``make signoff-full`` in the working tree of commit a60759d on the
-8-core machine (six cores), after ``make lib`` had built the nine cells of the
-default library in R, L and SL at both corners with the resized test profile.
-``signoff run signoff/kuvas_full.toml`` ended with ``SIGNOFF OPEN kuvas_full
-(not signed off): 4 passed; open: liberty``. Its arcs check passed 2,238 of
-2,238 items, and the kit median error at ``tt`` was 2.29%. The open liberty
-items are the ``ss_aged`` and ``ff_aged`` corners of ``signoff/pending``. The
-tables below were written from that output by ``make report NAME=kuvas_full``.
+Run L (``doc/characterisation.rst`` section 3.3) built the nine cells of the
+default library in R, L and SL at both corners with every edge from explicit
+levels, at commit 7cc5f1d in a build folder of its own. ``signoff run
+signoff/kuvas_full.toml`` on its libraries, on six cores, ended with ``SIGNOFF
+OPEN kuvas_full (not signed off): 4 passed; open: liberty``. Its arcs check
+passed 2,238 of 2,238 items, and the kit median error at ``tt`` was 2.31%. The
+open liberty items are the ``ss``, ``ff``, ``ss_aged`` and ``ff_aged`` corners
+of ``signoff/pending``. The tables below were written from that output by
+``make report NAME=kuvas_full`` and copied from
+``build/report/kuvas_full/tables.rst``. The largest errors against ngspice are
+now positive, +5.64% for NAND3xp33 in SL at ``tt`` and +5.31% for a ``when``
+arc of MAJIxp5 in L at ``tt_aged``, both within 2 ps, as signoff passed them,
+because a table holds the slower of two starts and signoff runs from its own
+start. Run W's figures, from decks that started at an operating point, were
+a kit median of 2.29% and errors that were mostly negative.
 
 .. include:: report_full_tables.rst

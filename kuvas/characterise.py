@@ -27,9 +27,9 @@ SPREAD_FLOOR   = 2e-12     # s; starts that differ by less than this within 2 ps
 
 # Simulator settings of the cell decks, in the order they are tried. The aged
 # BSIM-CMG netlists find some operating points with one setting and not another
-# (doc/characterisation.rst). Only the first, which has no shunt, gives held
-# levels; a vector it can't serve is held in a transient instead, and the others
-# give that transient its first guess. Every sweep starts with the first setting,
+# (doc/characterisation.rst). Only a setting without a shunt gives held levels;
+# a vector that none of those can serve is held in a transient instead, and a
+# shunted point gives that transient its first guess. Every sweep starts with the first setting,
 # and a sweep that ngspice could not run moves, whole, to the next.
 SIMULATOR      = "klu method=gear reltol=1e-4 chgtol=1e-18 trtol=1 itl1=1000 itl4=100 itl6=500"
 SETTINGS       = (("plain", SIMULATOR), ("rshunt 1e12", SIMULATOR + " rshunt=1e12"),
