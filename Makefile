@@ -3,6 +3,7 @@
 # ------------------------------------------------------------------------------
 
 SET      ?= library
+FLAVOUR  ?=
 LIBRARY  ?= library.toml
 CORNERS  := tt tt_aged
 PROFILE  ?= $(shell sed -n 's/^profile *= *"\(.*\)"/\1/p' $(LIBRARY))
@@ -20,12 +21,18 @@ $(PYTHON): pyproject.toml
 	touch $@
 
 # Cell lists need the package, so they are read only once it is installed.
-ifneq ($(wildcard $(PYTHON)),)
-CELLS    := $(shell $(KUVAS) cells --set $(SET) --library $(LIBRARY))
-FLAVOURS := $(shell $(KUVAS) cells --set $(SET) --library $(LIBRARY) --flavours)
-endif
+# Moment tables at the aged corners: the sigma sample of library.toml in the CI
+# sample, none in make lib, every cell in make sigma.
+SIGMA_SET ?= $(if $(filter sample,$(SET)),sigma)
 
-.PHONY: libraries lib sample samples test signoff signoff-full map path start-check start-figures step-study point-study midpoint-study shift-check extract derate report clean FORCE
+ifneq ($(wildcard $(PYTHON)),)
+CELLS    := $(shell $(KUVAS) cells --set $(SET) --library $(LIBRARY) $(if $(FLAVOUR),--flavour $(FLAVOUR)))
+FLAVOURS := $(shell $(KUVAS) cells --set $(SET) --library $(LIBRARY) --flavours $(if $(FLAVOUR),--flavour $(FLAVOUR)))
+SIGMA_CELLS := $(if $(SIGMA_SET),$(filter $(CELLS),$(shell $(KUVAS) cells --set $(SIGMA_SET) --library $(LIBRARY))))
+endif
+DONE     := $(BUILD)/cells/$(SET)$(if $(SIGMA_SET),-$(SIGMA_SET))$(if $(FLAVOUR),-$(FLAVOUR)).done
+
+.PHONY: libraries lib sample sigma sigma-check samples test signoff signoff-full map path start-check start-figures step-study point-study midpoint-study shift-check extract derate report clean FORCE
 .DELETE_ON_ERROR:
 
 lib: $(PYTHON)
@@ -33,6 +40,11 @@ lib: $(PYTHON)
 
 sample: $(PYTHON)
 	$(MAKE) libraries SET=sample
+
+# The whole library with moment tables at the aged corners; FLAVOUR=R and
+# CORNERS=tt_aged narrow it.
+sigma: $(PYTHON)
+	$(MAKE) libraries SET=library SIGMA_SET=library
 
 test: $(PYTHON)
 	$(PYTHON) -m pytest -q -rxX
@@ -75,16 +87,16 @@ $(BUILD)/netlist/tt_aged/%.sp: $(BUILD)/netlist/profile.stamp kuvas/netlist.py k
 METHOD   := $(wildcard decks/*.j2) $(wildcard kuvas/*.py) $(LIBRARY)
 
 # Every corner is characterised in one pool, so no core waits at the end of a corner.
-$(BUILD)/cells/$(SET).done: $(BUILD)/kit/facts.json $(foreach corner,$(CORNERS),$(foreach cell,$(CELLS),$(BUILD)/netlist/$(corner)/$(cell).sp)) $(METHOD)
+$(DONE): $(BUILD)/kit/facts.json $(foreach corner,$(CORNERS),$(foreach cell,$(CELLS),$(BUILD)/netlist/$(corner)/$(cell).sp)) $(METHOD)
 	$(KUVAS) characterise --corners $(CORNERS) --cells $(CELLS) --library $(LIBRARY) --profile $(PROFILE) \
 	    --facts $(BUILD)/kit/facts.json --netlists $(BUILD)/netlist --out $(BUILD)/cells \
-	    --cache $(BUILD)/cache --run $(BUILD)/run
+	    --cache $(BUILD)/cache --run $(BUILD)/run --sigma $(SIGMA_CELLS)
 	touch $@
 
 define corner_rules
-$(foreach flavour,$(FLAVOURS),$(BUILD)/lib/$(1)/asap7_kuvas_$(flavour)_$(1).lib) &: $(BUILD)/cells/$(SET).done
+$(foreach flavour,$(FLAVOURS),$(BUILD)/lib/$(1)/asap7_kuvas_$(flavour)_$(1).lib) &: $(DONE)
 	$$(foreach flavour,$(FLAVOURS),$(KUVAS) merge --corner $(1) --flavour $$(flavour) \
-	    --cells $$(shell $(KUVAS) cells --set $(SET) --library $(LIBRARY) --flavour $$(flavour)) \
+	    --cells $$(filter $$(shell $(KUVAS) cells --set $(SET) --library $(LIBRARY) --flavour $$(flavour)),$(CELLS)) \
 	    --from $(BUILD)/cells --out $(BUILD)/lib \
 	    $(if $(filter tt_aged,$(1)),--stamp $(BUILD)/netlist/profile.stamp) &&) true
 endef
@@ -113,6 +125,14 @@ start-check: $(PYTHON)
 	$(KUVAS) start-check --cases starts.toml --cells $(CELLS) --corners $(CORNERS) --library $(LIBRARY) \
 	    --from $(BUILD)/cells --facts $(BUILD)/kit/facts.json --netlists $(BUILD)/netlist \
 	    --cache $(BUILD)/cache/starts --run $(BUILD)/run --out $(BUILD)/starts/$(SET)
+
+# Moment tables against 1,000 draws of every device's shift at the fixed points
+# of sigma.toml that lie in this set.
+sigma-check: $(PYTHON)
+	$(KUVAS) sigma --check --points sigma.toml --cells $(CELLS) --corners $(filter %_aged,$(CORNERS)) \
+	    --library $(LIBRARY) --from $(BUILD)/cells --facts $(BUILD)/kit/facts.json --netlists $(BUILD)/netlist \
+	    --cache $(BUILD)/cache --check-cache $(BUILD)/cache/montecarlo --run $(BUILD)/run --out $(BUILD)/sigma/$(SET) \
+	    --tables $(BUILD)/sigma/$(SET)/tables.rst --run-name "$(RUN)"
 
 # Tables of the starts of this set's build for doc/characterisation.rst, named by RUN.
 start-figures: $(PYTHON)
@@ -167,8 +187,9 @@ signoff: sample
 	signoff run signoff/kuvas.toml
 
 # The report runs after a failed sign-off too, to list its misses.
-signoff-full: lib
+signoff-full: sigma
 	status=0; $(MAKE) start-check SET=library || status=1; \
+	$(MAKE) sigma-check SET=library || status=1; \
 	signoff run signoff/kuvas_full.toml || status=$$?; \
 	$(MAKE) report NAME=kuvas_full && exit $$status
 

@@ -38,9 +38,21 @@ compose starts values {{ starts | join(' ') }} 0
 {% for node in free %}
 compose table_{{ loop.index0 }} values {{ table[loop.index0] | join(' ') }} 0
 {% endfor %}
+{% if devices %}
+* Every entry runs once for each set of device shifts, shift_N[variant] being
+* the value of the gate source of device N.
+{% for device in devices %}
+compose shift_{{ loop.index0 }} values {{ shifts[loop.index0] | join(' ') }} 0
+{% endfor %}
+let run = 0
+{% endif %}
 let k = 0
-while k < {{ count }}
-  echo "kuvas begin $&k"
+while k < {{ entries }}
+{% if devices %}
+let variant = 0
+while variant < {{ variants }}
+{% endif %}
+  echo "kuvas begin $&{{ counter }}"
   let slew = slews[k]
   let load = loads[k]
   let rises = rising[k]
@@ -65,6 +77,10 @@ while k < {{ count }}
     alterparam slew = $&slew
     alterparam load = $&load
     reset
+{% for device in devices %}
+    let shift = shift_{{ loop.index0 }}[variant]
+    alter @v.x1.{{ device | lower }}[dc] = $&shift
+{% endfor %}
     * Newton's current tolerance follows the point's own current, because a
     * fixed 1 pA made heavy loads of large cells iterate some 20 times a step.
     let tolerance = max(1e-12, 1e-6 * load * {{ vdd }} / (ramp + window))
@@ -83,7 +99,7 @@ while k < {{ count }}
     let before = mean(time lt {{ t1 }}) * timepoints
     let edge = mean(time ge {{ t1 }}) * timepoints
     let quiet = mean((time ge ({{ t1 }} + ramp)) & (abs(v({{ out }}) - final) le 0.01 * {{ vdd }})) * timepoints
-    echo "kuvas cost $&k try $&tries timepoints $&timepoints before $&before first $&edge first_quiet $&quiet second_quiet 0"
+    echo "kuvas cost $&{{ counter }} try $&tries timepoints $&timepoints before $&before first $&edge first_quiet $&quiet second_quiet 0"
 {% endif %}
     meas tran first find v({{ out }}) at={{ t1 }}
     let last = v({{ out }})[length(time) - 1]
@@ -104,8 +120,13 @@ while k < {{ count }}
     meas tran delay trig v({{ input }}) val={{ vin_mid }} fall=1 targ v({{ out }}) val={{ vout_mid_fall }} {{ edge_fall }}=1
     meas tran transition trig v({{ out }}) val={{ from_fall }} {{ edge_fall }}=1 targ v({{ out }}) val={{ to_fall }} {{ edge_fall }}=1
   end
-  echo "kuvas point $&k pass $&settled delay=$&delay slew=$&transition window=$&window"
+  echo "kuvas point $&{{ counter }} pass $&settled delay=$&delay slew=$&transition window=$&window"
   destroy all
+{% if devices %}
+  let run = run + 1
+  let variant = variant + 1
+end
+{% endif %}
   let k = k + 1
 end
 quit

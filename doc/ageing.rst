@@ -39,28 +39,34 @@ days and k is 8.617333262e-5 eV/K.
 
 A profile is a TOML file under ``profiles/``. Its keys are listed below.
 
-===========  =========  ==========================================  ===============
-Key          Unit       Meaning                                     Default
-===========  =========  ==========================================  ===============
-name                    profile name, written to every aged file    required
-A_n, A_p     V          prefactors of the n and p devices at T_ref  required
-n                       time exponent, above 0                      0.29
-m                       voltage exponent                            9
-Ea           eV         activation energy of the prefactors         0
-T_ref        C          temperature at which A_n and A_p hold       required if Ea > 0
-mobility                U0MULT of every aged device, above 0, <= 1  1 (not written)
-years        year       segment length, above 0                     required
-vdd          V          segment supply, above 0                     required
-temp         C          segment temperature, above -273.15          required
-duty                    segment duty factor, 0 to 1                 required
-===========  =========  ==========================================  ===============
+==============  =========  ==========================================  ======================
+Key             Unit       Meaning                                     Default
+==============  =========  ==========================================  ======================
+name                       profile name, written to every aged file    required
+A_n, A_p        V          prefactors of the n and p devices at T_ref  required
+n                          time exponent, above 0                      0.29
+m                          voltage exponent                            9
+Ea              eV         activation energy of the prefactors         0
+T_ref           C          temperature at which A_n and A_p hold       required if Ea > 0
+mobility                   U0MULT of every aged device, above 0, <= 1  1 (not written)
+s_n, s_p        V^0.45     sigma prefactors of the n and p devices,    none (no sigma tables)
+                           above 0
+sigma_exponent             exponent of sigma against the mean shift    0.55
+nfin_ref                   fin count at which s_n and s_p hold,        3
+                           above 0
+years           year       segment length, above 0                     required
+vdd             V          segment supply, above 0                     required
+temp            C          segment temperature, above -273.15          required
+duty                       segment duty factor, 0 to 1                 required
+==============  =========  ==========================================  ======================
 
 The last four keys belong to each ``[[segment]]`` table. A profile is
 rejected, and no netlist, cell file or library is written, when a key is
-missing or unknown, a value is negative, not a number or out of its range, or
-a shift exceeds VDD/2 at any corner of ``library.toml``. Every message names
-the file, the key (with its segment) and the value. ``tests/test_ageing.py``
-holds a case just inside and just past each limit.
+missing or unknown, a value is negative, not a number or out of its range, a
+shift exceeds VDD/2 at any corner of ``library.toml``, or the tail of section 4
+reaches VDD/2 of an aged corner. Every message names the file, the key (with
+its segment) and the value. ``tests/test_ageing.py`` holds a case just inside
+and just past each limit.
 
 A mobility ratio below 1 is written as ``u0mult`` on every device of the aged
 netlist and named in the netlist header and the library comment. A ratio of
@@ -89,7 +95,7 @@ SHA-256 and both shifts, for example
 ``profile test_eol sha256 <first twelve digits> dVth_n 150.03 mV dVth_p 199.97 mV``.
 
 The prefactors were first sized for 120 mV and 160 mV, four tolerances on the
-median delay entry. The decoder shift figure of section 4 then read 3.72 in
+median delay entry. The decoder shift figure of section 5 then read 3.72 in
 SL (finding R12 of the design review), so both prefactors were scaled by
 1.25. A probe build of the aged CI sample at 150.00 mV and 200.04 mV, with the
 decoder mapped on it and timed by ``kuvas path`` against the whole-library
@@ -113,7 +119,70 @@ profile_mission.toml        four segments, Ea, own n and m, mobility,   0.141082
                             one segment at duty 0
 ==========================  ==========================================  =====================
 
-4 Shift figure
+4 Shift distribution
+====================
+
+A profile that gives s_n and s_p lets every device of an aged cell draw its
+own threshold shift from the defect-centric distribution of "Hot-Carrier
+Ageing under Use Bias", section Statistic HCA. The number of defects is
+Poisson with mean N, and each defect shifts the threshold by an exponentially
+distributed amount with mean eta. The shift then has the mean N eta and the
+variance 2 N eta^2. The mean is the shift dVth of the device's polarity from
+section 1, and the standard deviation follows it as a power law that falls
+with the square root of the fin count.
+
+.. code-block:: text
+
+   sigma_i = s_pol * dVth_pol^sigma_exponent * sqrt(nfin_ref / nfin_i)
+
+   eta_i   = sigma_i^2 / (2 dVth_pol)
+   N_i     = 2 dVth_pol^2 / sigma_i^2
+
+``kuvas.defects`` draws shifts from seeds that follow from one base seed and
+the cell, arc, point and draw index, so a draw repeats from run to run. It
+also builds the Gauss rule of a device's own distribution from its cumulants
+``N k! eta^k`` (Golub and Welsch, at least five nodes), which integrates
+polynomials of the shift up to degree 2 * nodes - 1 exactly.
+
+A profile without s_n and s_p gives every device exactly dVth, and the aged
+library then carries no sigma tables, which its comment states. One of s_n
+and s_p without the other is refused, and so are sigma_exponent and nfin_ref
+without the pair, since they would have no effect.
+
+The draws must stay clear of half the supply, as the mean shift must. A
+profile is refused when the 99.9th percentile of a one-fin device of either
+polarity reaches half the lowest VDD among the aged corners of
+``library.toml``, whether or not the corner is listed for building. The
+one-fin device has the widest distribution, so it sets the limit, which is
+0.315 V for ``ss_aged`` at 0.63 V. The percentile is the exact quantile of
+the Poisson mixture of gamma distributions, found by bisection to 1e-12 V.
+
+The test profile sets s_n = 0.0341 and s_p = 0.0388 V^0.45, which is
+0.08 dVth^0.45 rounded to three figures, so a three-fin device has a sigma of
+8% of its mean shift. The table below gives its devices from the hand
+calculation at the top of ``tests/test_defects.py``, and the percentiles from
+``kuvas.defects.percentile``.
+
+======  ====  ===========  =======  ==========  ==========================
+Device  nfin  sigma (mV)   N        eta (mV)    99.9th percentile (V)
+======  ====  ===========  =======  ==========  ==========================
+n       1     20.807       103.98   1.4428      0.22042
+n       3     12.013       311.94   0.48095     0.18919
+p       1     27.728       104.02   1.9224      0.29378
+p       3     16.009       312.06   0.64081     0.25216
+======  ====  ===========  =======  ==========  ==========================
+
+The one-fin p device stays 21 mV below the limit of 0.315 V. A Cornish-Fisher
+estimate to the fourth cumulant gives 0.293774 V for it in
+``tests/test_ageing.py``, within 0.01 mV of the exact quantile. The tests
+hold the limit with s_p = 0.0467, which passes at 0.31484 V, and s_p = 0.0468,
+which is refused at 0.31511 V. A three-fin p device at s_p = 0.0468 reaches
+only 0.26360 V, so the one-fin device is the one that is refused.
+
+The library comment gives the distribution in one phrase, for example
+``s_n 0.0341 s_p 0.0388 V^0.45, exponent 0.55, nfin_ref 3``.
+
+5 Shift figure
 ==============
 
 The shift must stand well clear of the arc tolerance, so that a library built
@@ -128,7 +197,7 @@ The decoder must move by four of its own tolerances as well. ``kuvas path``
 libraries through the same pins and edges and takes
 ``(aged - fresh) / (0.1 aged)``, which must be at least 4 in every flavour.
 
-5 Planted faults
+6 Planted faults
 ================
 
 A patched netlist and the Liberty built from it agree with each other, so the
@@ -151,7 +220,7 @@ duty_on_shift     duty factor scales the prefactor            dVth_n 0.0917146 V
 The duty factor of 0.5 makes the third fault visible, since it gives
 0.5 / 0.5^0.29 = 0.61 of the right shift.
 
-6 Figures
+7 Figures
 =========
 
 The figures below come from run V, ``bash .ci/run`` in a fresh clone of

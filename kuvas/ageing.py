@@ -8,6 +8,7 @@ import tomllib
 from dataclasses import dataclass
 
 from kuvas import KuvasError
+from kuvas import defects
 
 # ---- model constants ---------------------------------------------------------
 
@@ -16,8 +17,12 @@ BOLTZMANN_EV     = 8.617333262e-5      # eV/K
 ZERO_CELSIUS     = 273.15              # K
 DEFAULT_N        = 0.29
 DEFAULT_M        = 9.0
+DEFAULT_EXPONENT = 0.55                # sigma against the mean shift
+DEFAULT_NFIN_REF = 3.0
+TAIL_PROBABILITY = 0.999
 
-PROFILE_KEYS = {"name", "A_n", "A_p", "n", "m", "Ea", "T_ref", "mobility", "segment"}
+PROFILE_KEYS = {"name", "A_n", "A_p", "n", "m", "Ea", "T_ref", "mobility",
+                "s_n", "s_p", "sigma_exponent", "nfin_ref", "segment"}
 SEGMENT_KEYS = {"years", "vdd", "temp", "duty"}
 
 
@@ -31,17 +36,21 @@ class Segment:
 
 @dataclass(frozen=True)
 class Profile:
-    name:     str
-    path:     str
-    sha256:   str
-    n:        float
-    m:        float
-    A_n:      float
-    A_p:      float
-    Ea:       float
-    T_ref:    float
-    mobility: float
-    segments: tuple
+    name:           str
+    path:           str
+    sha256:         str
+    n:              float
+    m:              float
+    A_n:            float
+    A_p:            float
+    Ea:             float
+    T_ref:          float
+    mobility:       float
+    segments:       tuple
+    s_n:            float | None = None
+    s_p:            float | None = None
+    sigma_exponent: float        = DEFAULT_EXPONENT
+    nfin_ref:       float        = DEFAULT_NFIN_REF
 
 
 # ---- profile reading ---------------------------------------------------------
@@ -89,6 +98,8 @@ def load_profile(path):
         raise KuvasError(f"profile {path}: mobility = {mobility!r} lies outside "
                          f"0 (excluded) to 1")
 
+    s_n, s_p, sigma_exponent, nfin_ref = _spread(path, table)
+
     segments = table["segment"]
     if not isinstance(segments, list) or not all(isinstance(item, dict) for item in segments):
         raise KuvasError(f"profile {path}: segment must be written as [[segment]] tables")
@@ -98,7 +109,37 @@ def load_profile(path):
     return Profile(name=name, path=path, sha256=hashlib.sha256(data).hexdigest(),
                    n=n, m=m, A_n=A_n, A_p=A_p, Ea=Ea, T_ref=T_ref, mobility=mobility,
                    segments=tuple(_segment(path, index, item)
-                                  for index, item in enumerate(segments, 1)))
+                                  for index, item in enumerate(segments, 1)),
+                   s_n=s_n, s_p=s_p, sigma_exponent=sigma_exponent, nfin_ref=nfin_ref)
+
+
+def _spread(path, table):
+    """s_n, s_p, sigma_exponent and nfin_ref, the last two allowed only beside the pair."""
+    given = [key for key in ("s_n", "s_p") if key in table]
+    if len(given) == 1:
+        missing = "s_p" if given == ["s_n"] else "s_n"
+        raise KuvasError(f"profile {path}: missing key {missing!r}, needed with "
+                         f"{given[0]} = {table[given[0]]!r}")
+    if not given:
+        for key in ("sigma_exponent", "nfin_ref"):
+            if key in table:
+                raise KuvasError(f"profile {path}: {key} = {table[key]!r} is given without "
+                                 f"s_n and s_p, so it would have no effect")
+        return None, None, DEFAULT_EXPONENT, DEFAULT_NFIN_REF
+
+    # A zero prefactor would give a zero sigma and so an infinite defect count.
+    prefactors = []
+    for key in ("s_n", "s_p"):
+        value = _number(path, key, table[key])
+        if value == 0:
+            raise KuvasError(f"profile {path}: {key} = {value!r} must be above 0")
+        prefactors.append(value)
+
+    exponent = _number(path, "sigma_exponent", table.get("sigma_exponent", DEFAULT_EXPONENT))
+    nfin_ref = _number(path, "nfin_ref", table.get("nfin_ref", DEFAULT_NFIN_REF))
+    if nfin_ref == 0:
+        raise KuvasError(f"profile {path}: nfin_ref = {nfin_ref!r} must be above 0")
+    return prefactors[0], prefactors[1], exponent, nfin_ref
 
 
 def _check_keys(path, table, allowed, required, where):
@@ -201,6 +242,47 @@ def check_corners(profile, corners):
                                  f"exceeds VDD/2 = {vdd / 2:.6g} V at corner {corner}")
 
 
+def has_sigma(profile):
+    """True when the profile gives a shift distribution (s_n and s_p)."""
+    return profile.s_n is not None and profile.s_p is not None
+
+
+def check_tail(profile, corners):
+    """Reject a one-fin 99.9th percentile at or above half the lowest aged supply.
+
+    corners maps a name to {"vdd": V, "aged": bool}. Only aged corners count,
+    and with none of them there is no limit.
+    """
+    if not has_sigma(profile):
+        return
+    aged = {}
+    for corner, conditions in corners.items():
+        flag = conditions.get("aged") if isinstance(conditions, dict) else None
+        if not isinstance(flag, bool):
+            raise KuvasError(f"corner {corner}: aged = {flag!r} is not true or false")
+        if not flag:
+            continue
+        vdd = conditions.get("vdd")
+        if isinstance(vdd, bool) or not isinstance(vdd, (int, float)) or not vdd > 0:
+            raise KuvasError(f"corner {corner}: vdd = {vdd!r} is not a positive number")
+        aged[corner] = vdd
+    if not aged:
+        return
+
+    lowest = min(aged, key=aged.get)
+    limit = aged[lowest] / 2
+    for polarity in ("n", "p"):
+        mean = shift(profile, polarity)
+        if mean == 0:
+            continue
+        tail = defects.percentile(defects.device_distribution(profile, polarity, mean, 1),
+                                  TAIL_PROBABILITY)
+        if tail >= limit:
+            raise KuvasError(f"profile {profile.path}: one-fin dVth_{polarity} 99.9th "
+                             f"percentile = {tail:.6g} V reaches VDD/2 = {limit:.6g} V "
+                             f"at corner {lowest}")
+
+
 def describe(profile):
     """One line for Liberty and netlist comments."""
     line = (f"profile {profile.name} sha256 {profile.sha256[:12]} "
@@ -209,3 +291,12 @@ def describe(profile):
     if profile.mobility != 1:
         line += f" U0MULT {profile.mobility:.6g}"
     return line
+
+
+def describe_sigma(profile):
+    """Phrase on the shift distribution for library comments."""
+    if not has_sigma(profile):
+        return "no s_n and s_p, no sigma tables"
+    unit = 1 - profile.sigma_exponent
+    return (f"s_n {profile.s_n:.6g} s_p {profile.s_p:.6g} V^{unit:.6g}, "
+            f"exponent {profile.sigma_exponent:.6g}, nfin_ref {profile.nfin_ref:.6g}")

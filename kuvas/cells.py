@@ -24,28 +24,30 @@ def base_and_flavour(cell):
 
 
 def cell_set(library, name):
-    """[(base, flavour)] of the default library or the CI sample."""
+    """[(base, flavour)] of the default library, the CI sample, its sigma sample or the midpoint study."""
     if name == "library":
         return [(base, flavour) for flavour in library["flavours"] for base in library["library"]["cells"]]
     if name == "sample":
         return [tuple(pair) for pair in library["sample"]["cells"]]
+    if name == "sigma":
+        return [tuple(pair) for pair in library.get("sigma", {}).get("cells", [])]
     if name == "midpoints":
         pairs = [tuple(pair) for pair in library["sample"]["cells"] + library.get("study", {}).get("cells", [])]
         return list(dict.fromkeys(pairs))
-    raise KuvasError(f"cell set {name} is not library, sample or midpoints")
+    raise KuvasError(f"cell set {name} is not library, sample, sigma or midpoints")
 
 
 def add_arguments(parser):
-    parser.add_argument("--set", dest="which", default="library", help="library, sample or midpoints")
+    parser.add_argument("--set", dest="which", default="library", help="library, sample, sigma or midpoints")
     parser.add_argument("--flavour", default=None)
     parser.add_argument("--flavours", action="store_true", help="print the flavours the set holds")
     parser.add_argument("--library", default="library.toml")
 
 
 def command(args):
-    pairs = cell_set(read_library(args.library), args.which)
+    pairs = [pair for pair in cell_set(read_library(args.library), args.which) if args.flavour in (None, pair[1])]
     if args.flavours:
         print(" ".join(dict.fromkeys(flavour for _, flavour in pairs)))
         return 0
-    print(" ".join(full_name(base, flavour) for base, flavour in pairs if args.flavour in (None, flavour)))
+    print(" ".join(full_name(base, flavour) for base, flavour in pairs))
     return 0

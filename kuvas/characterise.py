@@ -10,7 +10,7 @@ from collections import Counter
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from kuvas import KuvasError, engine, levels, liberty, logic, refine
+from kuvas import KuvasError, ageing, engine, levels, liberty, logic, refine
 from kuvas.library import read_library
 from kuvas.liberty import TABLES
 
@@ -104,6 +104,8 @@ class Cell:
     sweep_settings: dict = field(default_factory=dict) # sweep -> setting, where not the first
     midpoints:  dict = field(default_factory=lambda: {"candidates": 0, "screened": 0, "missed": 0, "skipped": [],
                                                       "tables": 0, "unread": 0, "closest": None})
+    moments:    dict = field(default_factory=dict)    # sweep -> {(slew, load): {figure: moments}}, aged with sigma
+    sigma:      dict = field(default_factory=dict)    # what the sigma decks ran, for the status file
 
     @property
     def inputs(self):
@@ -298,6 +300,9 @@ class Arc:
     index_1:    list
     index_2:    list
     states:     list                               # [(side vector, output rises with the input)]
+    base_1:     list = field(default_factory=list) # the kit's own indices
+    base_2:     list = field(default_factory=list)
+    moments:    dict = field(default_factory=dict) # written on the base indices, where the cell has them
     simulated:  dict = field(default_factory=dict) # state number -> {(slew, load): values}
     failed:     str = ""
     done:       bool = False
@@ -330,8 +335,9 @@ def plan_arcs(cell):
             cell.failures.append(f"{named}: the condition admits no sensitising state" if when else
                                  f"{named}: {related} never moves {pin} in the truth table, so the arc has no state")
             continue
-        arc = Arc(pin, related, logic.sense_of(states), when, kit.get("sdf_cond"),
-                  [float(x) for x in kit["index_1"]], [float(x) for x in kit["index_2"]], states)
+        base = [float(x) for x in kit["index_1"]], [float(x) for x in kit["index_2"]]
+        arc = Arc(pin, related, logic.sense_of(states), when, kit.get("sdf_cond"), list(base[0]), list(base[1]),
+                  states, *base)
         for number, (side, _) in enumerate(states):
             arc.simulated[number] = cell.sweeps.setdefault(sweep_key(related, pin, side), {})
         cell.arcs.append(arc)
@@ -343,7 +349,39 @@ def arc_deck(cell, arc, number, points, divisions=50, setting="plain", measure=F
     its starting vector (levels.starts). The first settling window is 2 ramps and `settle` time
     constants of the load and the cell's rough drive resistance; the largest step is
     1/`divisions` of a ramp and its window. The studies give other options and measure runs."""
+    named = state_starts(cell, arc, number)[1]
+    runs, layout = [], []
+    for slew, load in points:
+        layout.append([])
+        for edge in ("first", "second"):
+            for name, index in named[edge]:
+                runs.append((slew, load, edge, index))
+                layout[-1].append((edge, name))
+    return state_deck(cell, arc, number, runs, "", lambda outcomes: fold_runs(layout, outcomes), divisions=divisions,
+                      setting=setting, measure=measure, options=options, settle=settle)
+
+
+def state_starts(cell, arc, number):
+    """Starting levels of one side state's edges: [levels] and {"first"|"second": [(start name,
+    index into the levels)]}, the first edge rising."""
+    side, _ = arc.states[number]
+    table, named = [], {}
+    for edge, level in (("first", 0), ("second", 1)):
+        entry = cell.ranges[bits(side | {arc.related: level}, cell.inputs)]
+        named[edge] = []
+        for name, start in levels.starts(entry):
+            named[edge].append((name, len(table)))
+            table.append(start)
+    return table, named
+
+
+def state_deck(cell, arc, number, runs, kind, fold=None, devices=(), shifts=(), divisions=50, setting="plain",
+               measure=False, options=None, settle=10):
+    """A deck of one side state: runs [(slew, load, "first"|"second", start index)] in Liberty
+    units. With devices (gate source names), each run repeats for every set of shifts, shifts[N]
+    holding device N's source values; `kind` names such decks apart."""
     side, rises = arc.states[number]
+    table, _ = state_starts(cell, arc, number)
     ports = " ".join({"VDD": "vdd", "VSS": "vss"}.get(port, f"pin_{port}") for port in cell.ports)
     levels_ = [(pin, f"{cell.vdd * level:g}") for pin, level in sorted(side.items())]
     lower = {edge: cell.threshold(f"slew_lower_threshold_pct_{edge}") for edge in ("rise", "fall")}
@@ -353,31 +391,22 @@ def arc_deck(cell, arc, number, points, divisions=50, setting="plain", measure=F
     def span(edge):
         return (lower[edge], upper[edge]) if edge == "rise" else (upper[edge], lower[edge])
 
-    # starts of the rising edge, then of the falling edge
-    table, named = [], {}
-    for edge, level in (("first", 0), ("second", 1)):
-        entry = cell.ranges[bits(side | {arc.related: level}, cell.inputs)]
-        named[edge] = []
-        for name, start in levels.starts(entry):
-            named[edge].append((name, len(table)))
-            table.append(start)
-    runs, layout = [], []
-    for slew, load in points:
-        layout.append([])
-        for edge in ("first", "second"):
-            for name, index in named[edge]:
-                runs.append((engine.spice_number(slew * cell.time), engine.spice_number(load * cell.load),
-                             int(edge == "first"), index))
-                layout[-1].append((edge, name))
+    variants = len(shifts[0]) if devices else 1
+    if devices and (len(shifts) != len(devices) or any(len(values) != variants for values in shifts)):
+        raise KuvasError(f"{cell.name}: {len(devices)} devices but shifts for {len(shifts)}, or of unequal counts")
     side_text = " ".join(f"{pin}={level}" for pin, level in sorted(side.items())) or "none"
+    name = f"{cell.corner}/{cell.name}/" + (f"{kind}/" if kind else "") + f"{arc.related}->{arc.pin}/{side_text}"
     return engine.render(
-        "arc.sp.j2", f"{cell.corner}/{cell.name}/{arc.related}->{arc.pin}/{side_text}", RUN_VALUES, len(runs),
-        [cell.netlist, cell.model], fold=lambda outcomes: fold_runs(layout, outcomes),
+        "arc.sp.j2", name, RUN_VALUES, len(runs) * variants, [cell.netlist, cell.model], fold=fold,
         related=arc.related, output=arc.pin, side_text=side_text, side=levels_, ports=ports,
         input=f"pin_{arc.related.lower()}", out=f"pin_{arc.pin.lower()}", free=cell.nodes,
         table=[[engine.control_word(start[node]) for start in table] for node in cell.nodes],
-        slews=[run[0] for run in runs], loads=[run[1] for run in runs], rising=[str(run[2]) for run in runs],
-        starts=[str(run[3]) for run in runs], t1=engine.spice_number(START), resistance=f"{cell.resistance():g}",
+        slews=[engine.spice_number(run[0] * cell.time) for run in runs],
+        loads=[engine.spice_number(run[1] * cell.load) for run in runs],
+        rising=[str(int(run[2] == "first")) for run in runs], starts=[str(run[3]) for run in runs],
+        entries=len(runs), counter="run" if devices else "k", devices=list(devices), variants=variants,
+        shifts=[[engine.control_word(value) for value in values] for values in shifts],
+        t1=engine.spice_number(START), resistance=f"{cell.resistance():g}",
         divisions=divisions, rail_before_rise=0 if rises else cell.vdd, rail_after_rise=cell.vdd if rises else 0,
         rail_before_fall=cell.vdd if rises else 0, rail_after_fall=0 if rises else cell.vdd,
         vin_mid=cell.threshold("input_threshold_pct_rise"),
@@ -410,6 +439,8 @@ def fold_runs(layout, runs):
             slowest = {figure: max(own, key=lambda pair: pair[0][figure]) for figure in ("delay", "slew")}
             values[f"delay_{edge}"] = slowest["delay"][0]["delay"]
             values[f"slew_{edge}"] = slowest["slew"][0]["slew"]
+            values[f"start_delay_{edge}"] = slowest["delay"][1]
+            values[f"start_slew_{edge}"] = slowest["slew"][1]
             values["split"] += slowest["delay"][1] != slowest["slew"][1]
             for figure in ("delay", "slew"):
                 found = [pair[0][figure] for pair in own]
@@ -421,29 +452,41 @@ def fold_runs(layout, runs):
     return points
 
 
-def tables_of(arc, number, values):
-    """The four Liberty tables' entries (ps) from one state's point."""
+def table_figures(arc, number):
+    """{Liberty table: point value} of one state, the first edge rising."""
     _, rises = arc.states[number]
     first, second = ("rise", "fall") if rises else ("fall", "rise")
-    return {f"cell_{first}": values["delay_first"], f"cell_{second}": values["delay_second"],
-            f"{first}_transition": values["slew_first"], f"{second}_transition": values["slew_second"]}
+    return {f"cell_{first}": "delay_first", f"cell_{second}": "delay_second",
+            f"{first}_transition": "slew_first", f"{second}_transition": "slew_second"}
+
+
+def tables_of(arc, number, values):
+    """The four Liberty tables' entries (s) from one state's point."""
+    return {table: values[figure] for table, figure in table_figures(arc, number).items()}
+
+
+def holders(arc, point):
+    """{table: the state whose value the table holds at one point}: the slowest, the first
+    state where two are equal."""
+    found, held = {}, {}
+    for number in range(len(arc.states)):
+        for table, value in tables_of(arc, number, arc.simulated[number][point]).items():
+            if table not in found or value > found[table]:
+                found[table], held[table] = value, number
+    return held
 
 
 def worst(arc, cell, point):
     """The slowest state at one point, table by table, in Liberty units."""
-    found = {}
-    for number in range(len(arc.states)):
-        entries = tables_of(arc, number, arc.simulated[number][point])
-        for table, value in entries.items():
-            value /= cell.time
-            found[table] = max(found.get(table, value), value)
-    return found
+    return {table: tables_of(arc, number, arc.simulated[number][point])[table] / cell.time
+            for table, number in holders(arc, point).items()}
 
 
 def cell_model(cell):
     """The writer's view of a characterised cell: functions from the truth table, tables as data."""
     timing = {pin: [liberty.Timing(arc.related, arc.sense, arc.when, arc.sdf_cond, list(arc.index_1),
-                                   list(arc.index_2), arc_tables(arc, cell))
+                                   list(arc.index_2), arc_tables(arc, cell), arc.moments or None, list(arc.base_1),
+                                   list(arc.base_2))
                     for arc in cell.arcs if arc.pin == pin] for pin in cell.outputs}
     return liberty.CellModel(cell.name, cell.corner, cell.facts["flavour"], cell.facts["area"], cell.header,
                              {pin: dict(cell.pins[pin]) for pin in cell.inputs},
@@ -761,7 +804,7 @@ def owner(name):
 
 
 def arc_deck_name(name):
-    return name.split("/")[2] not in ("truth", "capacitance", "levels")
+    return name.split("/")[2] not in ("truth", "capacitance", "levels", "sigma")
 
 
 def rates(records, earlier=None):
@@ -794,11 +837,19 @@ def estimator(history, costs):
     return estimate
 
 
-def characterise(cells, cache_root, run_root, costs, midpoints="screen", history=None, workers=None):
+def characterise(cells, cache_root, run_root, costs, midpoints="screen", history=None, workers=None, after=None):
     """Run every deck of the cells in one pool. Each cell's truth table comes first; then its pin
     capacitance and each group of arcs that share sweeps go on by themselves, so a deck starts
-    as soon as the decks it needs are done. The cells may be of several corners."""
+    as soon as the decks it needs are done. The cells may be of several corners. after(cell), where
+    given, is a flow that runs once every arc of the cell is done, or None."""
     caches = {id(cell): engine.Cache(Path(cache_root) / cell.corner / cell.name) for cell in cells}
+    # Sigma decks keep a cache of their own, so a build without them prunes none.
+    own = {}
+
+    def cache_of(cell, deck):
+        if deck.name.split("/")[2] != "sigma":
+            return caches[id(cell)]
+        return own.setdefault(id(cell), engine.Cache(Path(cache_root) / cell.corner / cell.name / "sigma"))
     tally = {"points": 0, "core_s": 0.0, "decks": 0}
 
     def progress(deck, cost):
@@ -821,15 +872,26 @@ def characterise(cells, cache_root, run_root, costs, midpoints="screen", history
                 if then:
                     then()
                 return
-            pool.submit([(caches[id(cell)], deck) for cell, deck in pairs], advance, first)
+            pool.submit([(cache_of(cell, deck), deck) for cell, deck in pairs], advance, first)
         advance(None)
 
     def planned(cell):
         if cell.failures:
             return
         start(capacitance([cell]))
-        for arcs in sweep_groups(cell):
-            start(refinement(cell, arcs, midpoints))
+        groups = sweep_groups(cell)
+        left = [len(groups)]
+
+        def finished():
+            left[0] -= 1
+            if left[0] or not after or any(arc.failed for arc in cell.arcs):
+                return
+            flow = after(cell)
+            if flow:
+                start(flow)
+
+        for arcs in groups:
+            start(refinement(cell, arcs, midpoints), finished)
 
     # A cell's truth table holds back all its other decks and costs little, so it goes first.
     for cell in cells:
@@ -838,7 +900,7 @@ def characterise(cells, cache_root, run_root, costs, midpoints="screen", history
 
     for cell in cells:
         cell.failures += [arc.failed for arc in cell.arcs if arc.failed]
-    for cache in caches.values():
+    for cache in list(caches.values()) + list(own.values()):
         cache.prune()
     return pool
 
@@ -861,6 +923,8 @@ def add_arguments(parser):
     parser.add_argument("--profile", default=None, help="profile of an aged corner, for the library comment")
     parser.add_argument("--midpoints", choices=MIDPOINTS, default="screen",
                         help="screen: simulate the midpoints the screen picks; all: every midpoint, for the study")
+    parser.add_argument("--sigma", nargs="*", default=[], metavar="CELL",
+                        help="cells that get moment tables at the aged corners")
     add_input_arguments(parser)
 
 
@@ -885,7 +949,8 @@ def status_record(cell):
             "settings": {" ".join(map(str, sweep)) if isinstance(sweep, tuple) else sweep: setting
                          for sweep, setting in cell.sweep_settings.items()},
             "arcs": {arc.label: [len(arc.index_1), len(arc.index_2)] for arc in cell.arcs},
-            "midpoints": cell.midpoints, "starts": start_record(cell), "levels": level_record(cell)}
+            "midpoints": cell.midpoints, "starts": start_record(cell), "levels": level_record(cell),
+            "sigma": cell.sigma}
 
 
 def level_record(cell):
@@ -920,20 +985,33 @@ def start_record(cell):
 
 
 def command(args):
+    from kuvas import sigma
+
     library = read_library(args.library)
     facts = load_facts(args.facts)
+    unknown = sorted(set(args.sigma) - set(args.cells))
+    if unknown:
+        raise KuvasError(f"--sigma names cells that are not characterised here: {', '.join(unknown)}")
+    profile = ageing.load_profile(args.profile or library["profile"])
     cells, comments, history = [], {}, {}
     for name in args.corners:
         corner = library.get("corner", {}).get(name)
         if corner is None:
             raise KuvasError(f"corner {name} is not in {args.library}")
-        comments[name] = liberty.corner_comment(name, args.profile, library, corner)
+        text = liberty.corner_comment(name, args.profile, library, corner)
+        for cell in args.cells:
+            comments[(name, cell)] = f"{text}; {sigma.comment(profile, cell in args.sigma)}" if corner["aged"] else text
         cells += [prepare(cell, name, corner, facts, args.netlists) for cell in args.cells]
         history |= last_rates(Path(args.out) / name / "costs.json")
     costs, started = [], time.time()
     run_root = Path(args.run) / "cells"
     engine.clear_run_folders(run_root)
-    pool = characterise(cells, args.cache, run_root, costs, args.midpoints, history)
+
+    def after(cell):
+        aged = library["corner"][cell.corner]["aged"]
+        return sigma.flow(cell, profile) if aged and cell.name in args.sigma and ageing.has_sigma(profile) else None
+
+    pool = characterise(cells, args.cache, run_root, costs, args.midpoints, history, after=after)
     wall = time.time() - started
     for cell in cells:
         out = Path(args.out) / cell.corner
@@ -941,7 +1019,7 @@ def command(args):
         target, status = out / f"{cell.name}.lib", out / f"{cell.name}.status.json"
         target.unlink(missing_ok=True)
         if not cell.failures:
-            liberty.write_cell(target, cell_model(cell), comments[cell.corner])
+            liberty.write_cell(target, cell_model(cell), comments[(cell.corner, cell.name)])
         else:
             print(f"kuvas characterise: {cell.name} at {cell.corner} left out: {cell.failures[0]}")
         status.write_text(json.dumps(status_record(cell), indent=1) + "\n")

@@ -19,6 +19,7 @@ STEPS = {
     "midpoint-study": ("kuvas.midpointstudy", "the midpoint screen against full midpoint sets"),
     "extract":      ("kuvas.extract",      "device threshold extraction: ELR, constant voltage and current"),
     "path":         ("kuvas.path",         "decoder worst path: OpenSTA against a path deck"),
+    "sigma":        ("kuvas.sigma",        "moment tables of aged cells, and their Monte Carlo check"),
     "start-check":  ("kuvas.startcheck",   "edges from explicit starts against the written tables"),
     "start-figures": ("kuvas.startfigures", "tables of the starts of a build"),
     "report":       ("kuvas.report",       "error histograms and misses of a sign-off run"),

@@ -44,14 +44,16 @@ def summary(folder):
             if missing:
                 raise KuvasError(f"{status} lacks {', '.join(missing)}")
             mine = f"{record['corner']}/{record['cell']}"
-            core_s = sum(deck["cpu_s"] for deck in spent if owner(deck["deck"]) == mine)
+            core_s = sum(deck["cpu_s"] for deck in spent if owner(deck["deck"]) == mine and not sigma_deck(deck["deck"]))
+            moments = sum(deck["cpu_s"] for deck in spent if owner(deck["deck"]) == mine and sigma_deck(deck["deck"]))
             cells.append({"cell": record["cell"], "kind": base_and_flavour(record["cell"])[0],
                           "corner": record["corner"], "ok": record["ok"], "sweeps": record.get("sweeps", 0),
                           "rounds": record.get("rounds", 0), "points": record["points"],
-                          "entries": record["entries"], "core_s": core_s})
+                          "entries": record["entries"], "core_s": core_s, "sigma_core_s": moments})
     if not decks:
         raise KuvasError(f"no costs.json under {folder}: nothing was simulated in this build")
     arcs = [deck for deck in decks if arc_deck_name(deck["deck"])]
+    moments = [deck for deck in decks if sigma_deck(deck["deck"])]
     points = sum(deck["points"] for deck in arcs)
     seconds = sum(deck["cpu_s"] for deck in arcs)
     entries = sum(cell["entries"] for cell in cells)
@@ -64,7 +66,15 @@ def summary(folder):
             "points_per_entry": sum(cell["points"] for cell in cells) / entries if entries else float("nan"),
             "core_use": sum(run["core_s"] for run in counted) / busy if busy else float("nan"),
             "wall_s": sum(run["wall_s"] for run in runs.values()),
+            "sigma": {"decks": len(moments), "runs": sum(deck["points"] for deck in moments),
+                      "pair_runs": sum(deck["points"] for deck in moments if "/sigma/pairs-" in deck["deck"]),
+                      "core_s": sum(deck["cpu_s"] for deck in moments),
+                      "peak_mb": max((deck["peak_kb"] for deck in moments), default=0) / 1024},
             "cells": cells, "kinds": kinds(cells)}
+
+
+def sigma_deck(name):
+    return name.split("/")[2] == "sigma"
 
 
 def kinds(cells):
@@ -72,11 +82,13 @@ def kinds(cells):
     found = {}
     for cell in cells:
         row = found.setdefault((cell["kind"], cell["corner"]), {"kind": cell["kind"], "corner": cell["corner"],
-                                                                "cells": 0, "points": 0, "entries": 0, "core_s": 0.0})
+                                                                "cells": 0, "points": 0, "entries": 0, "core_s": 0.0,
+                                                                "sigma_core_s": 0.0})
         row["cells"] += 1
         row["points"] += cell["points"]
         row["entries"] += cell["entries"]
         row["core_s"] += cell["core_s"]
+        row["sigma_core_s"] += cell.get("sigma_core_s", 0.0)
     return [found[key] for key in sorted(found)]
 
 
@@ -107,6 +119,13 @@ def main(argv=None):
     print(f"arc points simulated per written entry: {found['points_per_entry']:.2f} "
           f"({found['simulated_points']} points for {found['entries']} entries)")
     print(f"peak memory of one ngspice process: {found['peak_mb']:.0f} MB")
+    moments = found["sigma"]
+    if moments["decks"]:
+        print(f"sigma decks: {moments['decks']}, {moments['runs']} runs ({moments['pair_runs']} of device pairs), "
+              f"{moments['core_s']:.0f} core-seconds, {1000 * moments['core_s'] / max(moments['runs'], 1):.1f} ms a run, "
+              f"peak {moments['peak_mb']:.0f} MB")
+    else:
+        print("sigma decks: none simulated in this build")
     if earlier:
         print(f"before: {earlier['core_seconds']:.0f} core-seconds, {earlier['wall_s']:.0f} s wall, {use(earlier)}, "
               f"{earlier['points_per_entry']:.2f} points per written entry")
@@ -123,7 +142,8 @@ def main(argv=None):
     print("where the points go, per cell kind and corner (core-seconds simulated in this build; 0 where the cache served):")
     for row in found["kinds"]:
         print(f"  {row['corner']:8} {row['kind']:12} {row['cells']:2} cells {row['points']:7} points "
-              f"{row['entries']:6} entries {ratio(row):5.2f} per entry {row['core_s']:8.1f} core-s")
+              f"{row['entries']:6} entries {ratio(row):5.2f} per entry {row['core_s']:8.1f} core-s"
+              + (f", sigma {row['sigma_core_s']:8.1f} core-s" if row["sigma_core_s"] else ""))
     left = [cell for cell in found["cells"] if not cell["ok"]]
     for cell in left:
         print(f"  left out: {cell['cell']} at {cell['corner']}")

@@ -17,6 +17,9 @@ THRESHOLDS = ("input_threshold_pct_fall", "input_threshold_pct_rise", "output_th
               "slew_lower_threshold_pct_rise", "slew_upper_threshold_pct_fall", "slew_upper_threshold_pct_rise")
 NOMINAL = ("nom_process", "nom_temperature", "nom_voltage")
 TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+MOMENTS = (("ocv_mean_shift", "mean_shift"), ("ocv_std_dev", "std_dev"), ("ocv_skewness", "skewness"),
+           ("ocv_sigma", "std_dev"))
+DRAWN = "per-device shift draws"      # a cell comment's phrase where moment tables are written
 QUOTED = ("time_unit", "voltage_unit", "current_unit", "pulling_resistance_unit", "leakage_power_unit")
 
 
@@ -91,9 +94,11 @@ def header(name, facts_header, comment, max_transition, templates):
     return lines
 
 
-def table_lines(name, index_1, index_2, values):
-    lines = [f"        {name} ({template_name(index_1, index_2)}) {{",
-             f"          index_1 ({quoted_list(index_1)});",
+def table_lines(name, index_1, index_2, values, sigma_type=None):
+    lines = [f"        {name} ({template_name(index_1, index_2)}) {{"]
+    if sigma_type:
+        lines.append(f"          sigma_type : {sigma_type};")
+    lines += [f"          index_1 ({quoted_list(index_1)});",
              f"          index_2 ({quoted_list(index_2)});",
              "          values ( \\"]
     rows = [f"            {quoted_list(row)}" for row in values]
@@ -111,6 +116,15 @@ class Timing:
     index_1:    list
     index_2:    list
     tables:     dict          # {table name: rows over index_1, each over index_2}
+    moments:    dict | None = None    # {table name: {moment: rows}} on the base indices
+    base_1:     list | None = None
+    base_2:     list | None = None
+
+    def grids(self):
+        found = [(tuple(self.index_1), tuple(self.index_2))]
+        if self.moments:
+            found.append((tuple(self.base_1), tuple(self.base_2)))
+        return found
 
 
 @dataclass
@@ -153,6 +167,9 @@ def cell_lines(model):
                 lines.append(f'        sdf_cond : "{group.sdf_cond}";')
             for table in TABLES:
                 lines += table_lines(table, group.index_1, group.index_2, group.tables[table])
+                for prefix, moment in MOMENTS if group.moments else ():
+                    lines += table_lines(f"{prefix}_{table}", group.base_1, group.base_2,
+                                         group.moments[table][moment], "early_and_late")
             lines.append("      }")
         lines.append("    }")
     lines.append("  }")
@@ -162,7 +179,7 @@ def cell_lines(model):
 def write_cell(target, model, comment):
     """One complete Liberty file for one cell at one corner, readable on its own."""
     groups = [group for pin in model.functions for group in model.timing[pin]]
-    templates = list(dict.fromkeys((tuple(group.index_1), tuple(group.index_2)) for group in groups))
+    templates = list(dict.fromkeys(grid for group in groups for grid in group.grids()))
     longest = max(group.index_1[-1] for group in groups)
     lines = header(library_name(model.flavour, model.corner), model.header, comment, longest, templates)
     lines += cell_lines(model) + ["}"]

@@ -9,6 +9,7 @@ from pathlib import Path
 from kuvas import KuvasError, liberty
 
 MAX_TRANSITION = re.compile(r"^  default_max_transition : (\S+);$")
+COMMENT        = re.compile(r'^  comment : "(.*?)(; moment tables: (.*))?";$')
 TIMING         = re.compile(r"(?ms)^      timing \(\) \{\n.*?^      \}\n")
 
 
@@ -18,17 +19,35 @@ def missing_tables(text):
     groups = TIMING.findall(text)
     if not groups:
         return ["every timing group"]
+    comment = next((COMMENT.match(line) for line in text.split("\n") if COMMENT.match(line)), None)
+    moments = bool(comment and comment.group(3) and comment.group(3).startswith(liberty.DRAWN))
     for group in groups:
         related = re.search(r'related_pin : "(\S+)"', group)
         for table in liberty.TABLES:
-            if not re.search(rf"^        {table} \(", group, re.M):
-                missing.append(f"{table} of {related.group(1) if related else 'an arc'}")
+            names = [table] + ([f"{prefix}_{table}" for prefix, _ in liberty.MOMENTS] if moments else [])
+            for name in names:
+                if not re.search(rf"^        {name} \(", group, re.M):
+                    missing.append(f"{name} of {related.group(1) if related else 'an arc'}")
     return missing
 
 
+def moment_comment(phrases):
+    """The library's phrase on moment tables from each cell's ({cell: phrase}), None where no
+    cell file has one."""
+    if not phrases:
+        return None
+    grouped = {}
+    for cell, phrase in phrases.items():
+        grouped.setdefault(phrase, []).append(cell)
+    if len(grouped) == 1:
+        return next(iter(grouped))
+    return "; ".join(f"{phrase} for {', '.join(cells)}" for phrase, cells in grouped.items())
+
+
 def merge(sources, name, target, profile_hash=None):
-    """Write one library of the given cell files. Returns the cells written."""
-    head, templates, cells = None, {}, {}
+    """Write one library of the given cell files. Returns the cells written. The cells' phrases
+    on moment tables are gathered into the library comment."""
+    head, templates, cells, phrases = None, {}, {}, {}
     longest = 0.0
     for source in sources:
         text = Path(source).read_text()
@@ -37,9 +56,13 @@ def merge(sources, name, target, profile_hash=None):
             raise KuvasError(f"{source} was not built with the selected profile (sha256 {profile_hash[:12]})")
         kept = []
         for line in lines:
-            match = MAX_TRANSITION.match(line)
+            match, comment = MAX_TRANSITION.match(line), COMMENT.match(line)
             if match:
                 longest = max(longest, float(match.group(1)))
+            elif comment and comment.group(2):
+                kept.append(f'  comment : "{comment.group(1)}";')
+                for cell in found_cells:
+                    phrases[cell] = comment.group(3)
             else:
                 kept.append(re.sub(r"^library \(\S+\) \{$", f"library ({name}) {{", line))
         if head is None:
@@ -56,6 +79,11 @@ def merge(sources, name, target, profile_hash=None):
             cells[key] = block
     if head is None:
         raise KuvasError(f"no cell file for {name}")
+    phrase = moment_comment(phrases)
+    if phrase is not None:
+        if len(phrases) != len(cells):
+            raise KuvasError(f"some cell files of {name} say nothing of moment tables")
+        head = [re.sub(r'";$', f'; moment tables: {phrase}";', line) if COMMENT.match(line) else line for line in head]
     lines = head + [f"  default_max_transition : {liberty.number(longest)};"]
     text = "\n".join(lines) + "\n" + "".join(templates.values()) + "".join(cells.values()) + "}\n"
     target = Path(target)

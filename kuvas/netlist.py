@@ -76,6 +76,10 @@ def _checked_profile(path, library):
     profile = ageing.load_profile(path)
     corners = {name: library["corner"][name] for name in library["corners"]}
     ageing.check_corners(profile, corners)
+
+    # Every aged table counts for the tail, so a corner defined but not yet built
+    # still sets the limit.
+    ageing.check_tail(profile, library["corner"])
     return profile
 
 

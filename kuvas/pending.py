@@ -8,9 +8,11 @@ from pathlib import Path
 
 from kuvas import KuvasError
 
-# Checks whose items are accuracy figures: signoff's delays, slews and kit median,
-# the project's timed decoder paths (decoder:path) and its start check (edge:start)
-ACCURACY = ("arcs", "reference", "path", "start")
+# Checks whose items are accuracy figures: signoff's delays, slews and kit median
+# under any configuration name, and the project's own gates by step and check:
+# timed decoder paths, the start check and the moment tables against Monte Carlo
+ACCURACY = ("arcs", "reference")
+GATES    = ("decoder:path", "edge:start", "sigma:check")
 ROW      = re.compile(r"^(\S+)\s+(\S.*)$")
 
 
@@ -35,7 +37,8 @@ def present_keys(text):
 
 def accuracy_rows(found):
     """Rows whose key names an accuracy check, under any configuration or step name."""
-    return [(key, reason) for key, reason in found if key.split(":")[1] in ACCURACY]
+    return [(key, reason) for key, reason in found
+            if key.split(":")[1] in ACCURACY or ":".join(key.split(":")[:2]) in GATES]
 
 
 def main(argv=None):

@@ -9,6 +9,7 @@ import pytest
 
 from kuvas import KuvasError
 from kuvas import ageing
+from kuvas import defects
 
 ROOT  = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
@@ -66,6 +67,31 @@ ARRHENIUS_DVTH_P = 0.263014615550442
 #   dVth_p = the same with A_p = 0.013                         = 0.183406972817179 V
 MISSION_DVTH_N = 0.141082286782445
 MISSION_DVTH_P = 0.183406972817179
+#
+# One-fin 99.9th percentiles of the shift draw, by the Cornish-Fisher
+# expansion to the fourth cumulant, which comes within 0.02 mV of the exact
+# quantile at these defect counts:
+#   sigma_1 = s dVth_p^0.55 sqrt(3),  dVth_p^0.55 = 0.412603725764034
+#   N       = 2 dVth_p^2 / sigma_1^2,  skewness g1 = 3 / sqrt(2 N),  excess g2 = 6 / N
+#   z       = 3.09023230616781 (normal 99.9th percentile)
+#   w       = z + (z^2 - 1) g1/6 + (z^3 - 3z) g2/24 - (2z^3 - 5z) g1^2/36
+#   q       = dVth_p + w sigma_1
+#
+#   s_p     sigma_1 (V)          N                  w                  q (V)
+#   0.0388  0.0277284439169222   104.020205952495   3.38289183753275   0.293774402514208
+#   0.0467  0.0333741837866049   71.8037951703774   3.44156968453209   0.314831655086149
+#   0.0468  0.0334456488482464   71.4972691801466   3.44231046871247   0.315102383083367
+#
+# The limit is VDD/2 = 0.315 V of ss_aged at 0.63 V, so s_p = 0.0467 passes and
+# 0.0468 is refused. A three-fin device at s_p = 0.0468 has sigma_3 = 0.0193098543657568 V,
+# N = 214.491807540440, w = 3.29482308092077 and q = 0.263594629773681 V, well
+# below the limit.
+EOL_TAIL_P  = 0.293774402514208
+INSIDE_S_P  = "0.0467"
+INSIDE_TAIL = 0.314831655086149
+PAST_S_P    = "0.0468"
+PAST_TAIL   = 0.315102383083367
+PAST_TAIL_3 = 0.263594629773681
 # ==============================================================================
 
 TIGHT = 1e-9
@@ -461,3 +487,179 @@ def test_half_supply_from_prefactor(tmp_path):
 def test_corner_without_supply():
     with pytest.raises(KuvasError, match="corner tt: vdd = None"):
         ageing.check_corners(ageing.load_profile(EOL), {"tt": {"temp": 25}})
+
+
+# ---- shift distribution keys -------------------------------------------------
+
+PAIR = ["s_n = 0.0341", "s_p = 0.0388"]
+
+
+def test_profile_without_spread():
+    profile = ageing.load_profile(CASES / "profile_base.toml")
+    assert not ageing.has_sigma(profile)
+    assert (profile.s_n, profile.s_p) == (None, None)
+    assert (profile.sigma_exponent, profile.nfin_ref) == (0.55, 3)
+    assert "no sigma tables" in ageing.describe_sigma(profile)
+
+
+def test_test_profile_spread():
+    profile = ageing.load_profile(EOL)
+    assert ageing.has_sigma(profile)
+    assert (profile.s_n, profile.s_p, profile.sigma_exponent, profile.nfin_ref) == \
+        (0.0341, 0.0388, 0.55, 3)
+    assert ageing.describe_sigma(profile) == \
+        "s_n 0.0341 s_p 0.0388 V^0.45, exponent 0.55, nfin_ref 3"
+    assert "s_n" not in ageing.describe(profile)
+
+
+def test_stated_exponent_and_fin_count(tmp_path):
+    profile = ageing.load_profile(variant(tmp_path, add_top=PAIR + ["sigma_exponent = 0.5",
+                                                                    "nfin_ref = 2"]))
+    assert (profile.sigma_exponent, profile.nfin_ref) == (0.5, 2)
+    assert ageing.describe_sigma(profile).endswith("V^0.5, exponent 0.5, nfin_ref 2")
+
+
+@pytest.mark.parametrize("given, missing", [("s_n = 0.0341", "s_p"), ("s_p = 0.0388", "s_n")])
+def test_half_given_pair(tmp_path, given, missing):
+    rejected(variant(tmp_path, add_top=[given]), f"missing key {missing!r}", given)
+
+
+@pytest.mark.parametrize("line", ["sigma_exponent = 0.55", "nfin_ref = 3"])
+def test_spread_options_without_pair(tmp_path, line):
+    rejected(variant(tmp_path, add_top=[line]), line.split()[0], "without s_n and s_p")
+
+
+@pytest.mark.parametrize("line", ["s_n = -0.0341", "s_p = -1e-06", "sigma_exponent = -0.55",
+                                  "nfin_ref = -3"])
+def test_spread_negative(tmp_path, line):
+    key, _, value = line.split()
+    lines = [item for item in PAIR if not item.startswith(key)] + [line]
+    rejected(variant(tmp_path, add_top=lines), key, value, "negative")
+
+
+@pytest.mark.parametrize("line, shown", [('s_n = "wide"', "s_n = 'wide'"),
+                                         ("s_p = true", "s_p = True"),
+                                         ("sigma_exponent = [0.55]", "sigma_exponent = [0.55]"),
+                                         ('nfin_ref = "3"', "nfin_ref = '3'")])
+def test_spread_garbled(tmp_path, line, shown):
+    key = line.split()[0]
+    lines = [item for item in PAIR if not item.startswith(key)] + [line]
+    rejected(variant(tmp_path, add_top=lines), shown, "not a number")
+
+
+@pytest.mark.parametrize("line, shown", [("s_n = nan", "s_n = nan"), ("s_p = inf", "s_p = inf"),
+                                         ("sigma_exponent = inf", "sigma_exponent = inf"),
+                                         ("nfin_ref = nan", "nfin_ref = nan")])
+def test_spread_not_finite(tmp_path, line, shown):
+    key = line.split()[0]
+    lines = [item for item in PAIR if not item.startswith(key)] + [line]
+    rejected(variant(tmp_path, add_top=lines), shown, "not finite")
+
+
+@pytest.mark.parametrize("line", ["s_n = 0.0", "s_p = 0", "nfin_ref = 0"])
+def test_spread_zero_rejected(tmp_path, line):
+    key = line.split()[0]
+    lines = [item for item in PAIR if not item.startswith(key)] + [line]
+    rejected(variant(tmp_path, add_top=lines), f"{key} = 0.0", "above 0")
+
+
+@pytest.mark.parametrize("line", ["s_n = 1e-06", "s_p = 1e-06", "nfin_ref = 1e-06",
+                                  "sigma_exponent = 0"])
+def test_spread_lowest_accepted(tmp_path, line):
+    key, _, value = line.split()
+    lines = [item for item in PAIR if not item.startswith(key)] + [line]
+    assert getattr(ageing.load_profile(variant(tmp_path, add_top=lines)), key) == float(value)
+
+
+# ---- tail limit --------------------------------------------------------------
+
+AGED_CORNERS = {"ss_aged": {"vdd": 0.63, "aged": True}, "tt_aged": {"vdd": 0.7, "aged": True},
+                "tt": {"vdd": 0.7, "aged": False}}
+REVERSED_CORNERS = dict(reversed(list(AGED_CORNERS.items())))
+
+
+def spread_variant(tmp_path, s_p, exchanged=False):
+    """profiles/test_eol.toml with another s_p, or with the n and p keys exchanged."""
+    values = {"s_p": s_p}
+    if exchanged:
+        values = {"A_n": "0.02078", "A_p": "0.01559", "s_n": s_p, "s_p": "0.0341"}
+    text = re.sub(r"^(\w+)(\s*=\s*)(\S+)",
+                  lambda found: found[1] + found[2] + values.get(found[1], found[3]),
+                  EOL.read_text(), flags=re.MULTILINE)
+    path = tmp_path / "spread.toml"
+    path.write_text(text)
+    return ageing.load_profile(path)
+
+
+def one_fin_tail(profile, polarity, nfin=1):
+    mean = ageing.shift(profile, polarity)
+    return defects.percentile(defects.device_distribution(profile, polarity, mean, nfin), 0.999)
+
+
+def test_test_profile_tail_passes():
+    profile = ageing.load_profile(EOL)
+    assert one_fin_tail(profile, "p") == pytest.approx(EOL_TAIL_P, abs=5e-5)
+    ageing.check_tail(profile, AGED_CORNERS)
+
+
+def test_tail_just_inside(tmp_path):
+    profile = spread_variant(tmp_path, INSIDE_S_P)
+    assert one_fin_tail(profile, "p") == pytest.approx(INSIDE_TAIL, abs=5e-5)
+    assert one_fin_tail(profile, "p") < 0.315
+    ageing.check_tail(profile, AGED_CORNERS)
+
+
+@pytest.mark.parametrize("corners", [AGED_CORNERS, REVERSED_CORNERS])
+def test_tail_just_past(tmp_path, corners):
+    profile = spread_variant(tmp_path, PAST_S_P)
+    assert one_fin_tail(profile, "p") == pytest.approx(PAST_TAIL, abs=5e-5)
+    with pytest.raises(KuvasError) as caught:
+        ageing.check_tail(profile, corners)
+    message = str(caught.value)
+    assert profile.path in message
+    assert "one-fin dVth_p 99.9th percentile = 0.3151" in message
+    assert "VDD/2 = 0.315 V at corner ss_aged" in message
+
+
+def test_tail_set_by_one_fin_device(tmp_path):
+    profile = spread_variant(tmp_path, PAST_S_P)
+    three_fins = one_fin_tail(profile, "p", nfin=3)
+    assert three_fins == pytest.approx(PAST_TAIL_3, abs=5e-5)
+    assert three_fins < 0.315 <= one_fin_tail(profile, "p")
+
+
+def test_tail_checks_n_as_well(tmp_path):
+    # A_n, A_p and s_n, s_p exchanged, so the n device carries the wide tail
+    profile = spread_variant(tmp_path, PAST_S_P, exchanged=True)
+    assert (profile.s_n, profile.s_p) == (0.0468, 0.0341)
+    with pytest.raises(KuvasError, match="one-fin dVth_n 99.9th percentile = 0.3151"):
+        ageing.check_tail(profile, AGED_CORNERS)
+    ageing.check_tail(spread_variant(tmp_path, INSIDE_S_P, exchanged=True), AGED_CORNERS)
+
+
+def test_tail_ignores_fresh_corners(tmp_path):
+    # the fresh corner at 0.5 V would set 0.25 V, the aged one at 0.7 V sets 0.35 V
+    profile = spread_variant(tmp_path, PAST_S_P)
+    corners = {"low": {"vdd": 0.5, "aged": False}, "tt_aged": {"vdd": 0.7, "aged": True}}
+    ageing.check_tail(profile, corners)
+    ageing.check_tail(profile, dict(reversed(list(corners.items()))))
+    ageing.check_tail(profile, {"tt": {"vdd": 0.7, "aged": False}})
+    ageing.check_tail(profile, {})
+
+
+def test_tail_of_profile_without_spread():
+    ageing.check_tail(ageing.load_profile(CASES / "profile_base.toml"),
+                      {"low": {"vdd": 0.1, "aged": True}})
+
+
+@pytest.mark.parametrize("conditions, words", [({"vdd": 0.63}, "aged = None"),
+                                               ({"vdd": 0.63, "aged": "yes"}, "aged = 'yes'"),
+                                               ({"aged": True}, "vdd = None"),
+                                               ({"vdd": -0.63, "aged": True}, "vdd = -0.63"),
+                                               ("ss", "aged = None")])
+def test_tail_garbled_corner(conditions, words):
+    with pytest.raises(KuvasError) as caught:
+        ageing.check_tail(ageing.load_profile(EOL), {"tt": {"vdd": 0.7, "aged": True},
+                                                     "ss_aged": conditions})
+    assert "corner ss_aged" in str(caught.value)
+    assert words in str(caught.value)

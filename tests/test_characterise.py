@@ -429,6 +429,71 @@ def test_fresh_cell_in_an_aged_merge_is_refused(tmp_path):
         merge.command(merge_arguments(tmp_path, ["INVx1_ASAP7_75t_R"], "tt_aged", stamp(tmp_path)))
 
 
+# ---- merge of moment-table phrases -----------------------------------------------
+
+DRAWN_PHRASE = "per-device shift draws, s_n 0.0341 s_p 0.0388 V^0.45, exponent 0.55, nfin_ref 3, 5-node quadrature"
+OUTSIDE      = "none, the cell is outside the sigma set of this build"
+
+
+def with_moments(path):
+    """A written cell file given every moment table beside each of its four tables, as the sigma step writes."""
+    text = path.read_text()
+    for table in liberty.TABLES:
+        block = re.search(rf"(?ms)^        {table} \(.*?^        \}}\n", text).group(0)
+        extra = "".join(block.replace(f"        {table} (", f"        {prefix}_{table} (", 1)
+                        for prefix, _ in liberty.MOMENTS)
+        text = text.replace(block, block + extra)
+    path.write_text(text)
+
+
+@pytest.mark.parametrize("first", ["INVx1_ASAP7_75t_R", "INVx8_ASAP7_75t_R"])
+def test_moment_phrases_gather_in_the_library_comment(tmp_path, first):
+    for name in ("INVx1_ASAP7_75t_R", "INVx8_ASAP7_75t_R"):
+        phrase = DRAWN_PHRASE if name == first else OUTSIDE
+        path = written_cell(tmp_path / "cells", name, [5.0, 320.0], corner="tt_aged",
+                            comment=f"{aged_comment(SELECTED)}; moment tables: {phrase}")
+        if name == first:
+            with_moments(path)
+    merge.command(merge_arguments(tmp_path, ["INVx1_ASAP7_75t_R", "INVx8_ASAP7_75t_R"], "tt_aged", stamp(tmp_path)))
+    path, library = merged(tmp_path, "tt_aged")
+    other = "INVx8_ASAP7_75t_R" if first == "INVx1_ASAP7_75t_R" else "INVx1_ASAP7_75t_R"
+    comment = liberty.library_comment(path.read_text())
+    assert comment.startswith(aged_comment(SELECTED) + "; moment tables: ")
+    assert f"{DRAWN_PHRASE} for {first}" in comment and f"{OUTSIDE} for {other}" in comment
+    assert path.read_text().count("ocv_std_dev_cell_rise") == 1
+
+
+def test_one_moment_phrase_stands_alone(tmp_path):
+    for name in ("INVx1_ASAP7_75t_R", "INVx8_ASAP7_75t_R"):
+        written_cell(tmp_path / "cells", name, [5.0, 320.0], corner="tt_aged",
+                     comment=f"{aged_comment(SELECTED)}; moment tables: {OUTSIDE}")
+    merge.command(merge_arguments(tmp_path, ["INVx1_ASAP7_75t_R", "INVx8_ASAP7_75t_R"], "tt_aged", stamp(tmp_path)))
+    path, _ = merged(tmp_path, "tt_aged")
+    assert liberty.library_comment(path.read_text()) == f"{aged_comment(SELECTED)}; moment tables: {OUTSIDE}"
+
+
+def test_cell_silent_on_moment_tables_is_refused(tmp_path):
+    written_cell(tmp_path / "cells", "INVx1_ASAP7_75t_R", [5.0, 320.0], corner="tt_aged",
+                 comment=f"{aged_comment(SELECTED)}; moment tables: {OUTSIDE}")
+    written_cell(tmp_path / "cells", "INVx8_ASAP7_75t_R", [5.0, 320.0], corner="tt_aged", comment=aged_comment(SELECTED))
+    with pytest.raises(KuvasError, match="say nothing of moment tables"):
+        merge.command(merge_arguments(tmp_path, ["INVx1_ASAP7_75t_R", "INVx8_ASAP7_75t_R"], "tt_aged",
+                                      stamp(tmp_path)))
+
+
+def test_cell_without_the_moment_tables_it_claims_is_left_out(tmp_path, capsys):
+    for name in ("INVx1_ASAP7_75t_R", "INVx8_ASAP7_75t_R"):
+        path = written_cell(tmp_path / "cells", name, [5.0, 320.0], corner="tt_aged",
+                            comment=f"{aged_comment(SELECTED)}; moment tables: {DRAWN_PHRASE}")
+        with_moments(path)
+    damaged = tmp_path / "cells" / "tt_aged" / "INVx8_ASAP7_75t_R.lib"
+    damaged.write_text(re.sub(r"(?ms)^        ocv_skewness_fall_transition \(.*?^        \}\n", "", damaged.read_text()))
+    merge.command(merge_arguments(tmp_path, ["INVx1_ASAP7_75t_R", "INVx8_ASAP7_75t_R"], "tt_aged", stamp(tmp_path)))
+    _, library = merged(tmp_path, "tt_aged")
+    assert [group.args[0] for group in library.get_groups("cell")] == ["INVx1_ASAP7_75t_R"]
+    assert "ocv_skewness_fall_transition of A" in capsys.readouterr().out
+
+
 # ---- real ngspice: truth tables and arcs -------------------------------------------
 
 @pytest.fixture(scope="module")

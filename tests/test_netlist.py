@@ -304,6 +304,24 @@ def test_profile_past_half_supply(tmp_path):
             expect=[str(strong), "dVth_p = 0.350288", "VDD/2"])
 
 
+def test_profile_tail_past_an_unbuilt_aged_corner(tmp_path):
+    # s_p = 0.0468 puts the one-fin p 99.9th percentile at 0.3151 V (tests/test_ageing.py),
+    # inside VDD/2 = 0.35 V of tt_aged but past 0.315 V of ss_aged, which is not built
+    library = CASES / "netlist_library_unbuilt_aged.toml"
+    for s_p in ("0.0467", "0.0468"):
+        profile = tmp_path / f"wide_{s_p}.toml"
+        profile.write_text(EOL.read_text().replace("s_p  = 0.0388", f"s_p  = {s_p}"))
+    run("--library", library, "--stamp", tmp_path / "profile.stamp",
+        "--profile", tmp_path / "wide_0.0467.toml")
+
+    out = tmp_path / "out"
+    with pytest.raises(KuvasError) as caught:
+        run("--library", library, "--out", out, "--corner", "tt_aged", "--cells", *CELLS,
+            "--profile", tmp_path / "wide_0.0468.toml")
+    assert "VDD/2 = 0.315 V at corner ss_aged" in str(caught.value)
+    assert not out.exists()
+
+
 def test_cell_missing_from_kit(tmp_path):
     stopped(tmp_path, "--corner", "tt_aged", "--cells", "INVx1_ASAP7_75t_R",
             "NOCELLx1_ASAP7_75t_R", expect=["NOCELLx1_ASAP7_75t_R", "asap7sc7p5t_28_R.sp"])

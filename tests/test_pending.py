@@ -19,7 +19,10 @@ def test_project_list_holds_no_accuracy_row():
                                        ("kuvas_full:reference:tt/plain", 1), ("kuvas*:arcs", 1), ("kuvas:arcs", 1),
                                        ("kuvas:liberty:NAND3xp33_ASAP7_75t_R/tt_aged/present", 0),
                                        ("decoder:path", 1), ("decoder:path:SL/tt_aged", 1),
-                                       ("decoder:pathway", 0),
+                                       ("decoder:pathway", 0), ("edge:start", 1), ("edge:start:maji", 1),
+                                       ("sigma:check", 1), ("sigma:check:nand2_r_last", 1), ("sigma:checks", 0),
+                                       # the path spread gate is not built yet, so its row stands
+                                       ("sigma:path", 0),
                                        ("sample:arcsine_cell", 0), ("kuvas:logic:INVx1", 0)])
 def test_accuracy_rows_and_others(tmp_path, key, code):
     path = tmp_path / "pending"

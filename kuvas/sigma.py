@@ -1,0 +1,710 @@
+# ------------------------------------------------------------------------------
+# sigma.py    Moment tables of aged cells from per-device shifts
+# ------------------------------------------------------------------------------
+
+import argparse
+import fnmatch
+import itertools
+import json
+import math
+import re
+import textwrap
+import tomllib
+from pathlib import Path
+
+from kuvas import KuvasError, ageing, characterise, defects, engine, liberty, rst, startcheck
+from kuvas.library import read_library
+from kuvas.pending import present_keys
+
+NODES      = 5          # quadrature nodes per device
+FIGURES    = ("delay_first", "slew_first", "delay_second", "slew_second")
+MOMENTS    = ("mean_shift", "std_dev", "skewness")
+AGREES     = 1e-6       # relative; a netlist's gate source against the profile's shift
+PAIR_SHARE = 0.5        # of the largest device's spread, for a device to join pairs
+
+
+# ---- devices -----------------------------------------------------------------
+
+DEVICE = re.compile(r"^(N\S*)\s+\S+\s+\S+\s+\S+\s+\S+\s+((?:n|p)mos_\S+)\s(.*)$", re.I)
+SOURCE = re.compile(r"^VAGE_(\S+)\s+\S+\s+\S+\s+DC\s+(\S+)\s*$", re.I)
+
+
+def gate_devices(text, cell):
+    """[(gate source, polarity, fins, shift V)] of the aged devices of a cell's subcircuit, in
+    netlist order."""
+    block = re.search(rf"(?ims)^\.subckt\s+{re.escape(cell)}\s.*?^\.ends", text)
+    if not block:
+        raise KuvasError(f"netlist holds no subcircuit {cell}")
+    found, sources = [], {}
+    for line in block.group(0).split("\n"):
+        device, source = DEVICE.match(line), SOURCE.match(line)
+        if device:
+            fins = re.search(r"\bnfin=(\d+)\b", device.group(3), re.I)
+            if not fins:
+                raise KuvasError(f"{cell}: device {device.group(1)} gives no nfin")
+            found.append((device.group(1), device.group(2)[0].lower(), int(fins.group(1))))
+        elif source:
+            sources[source.group(1).upper()] = float(source.group(2))
+    if not found:
+        raise KuvasError(f"{cell}: the subcircuit holds no device")
+    devices = []
+    for name, polarity, fins in found:
+        value = sources.get(name.upper())
+        if value is None:
+            raise KuvasError(f"{cell}: device {name} has no gate source VAGE_{name}, so the netlist is not aged")
+        if (value < 0) != (polarity == "p") or value == 0:
+            raise KuvasError(f"{cell}: gate source VAGE_{name} of {value:g} V does not weaken a {polarity} device")
+        devices.append((f"VAGE_{name}", polarity, fins, abs(value)))
+    return devices
+
+
+def distributions(devices, profile):
+    """The shift distribution of every device; each netlist shift must be the profile's."""
+    found = []
+    for source, polarity, fins, mean in devices:
+        stated = ageing.shift(profile, polarity)
+        if abs(mean - stated) > AGREES * stated:
+            raise KuvasError(f"{source} carries {mean:.9g} V, but profile {profile.name} gives "
+                             f"dVth_{polarity} {stated:.9g} V")
+        found.append(defects.device_distribution(profile, polarity, mean, fins))
+    return found
+
+
+def source_value(polarity, shift):
+    """The gate source that shifts a device by `shift`: the n gate sits below its net, the p above."""
+    return shift if polarity == "n" else -shift
+
+
+# ---- decks -------------------------------------------------------------------
+
+def variants(devices, rules):
+    """Shift sets of one entry: every device at its mean, then each device alone through the
+    nodes of its rule. Returns the sets as [device][variant] source values."""
+    means = [mean for *_, mean in devices]
+    sets = [list(means)]
+    for number, (xs, _) in enumerate(rules):
+        for x in xs:
+            sets.append(means[:number] + [float(x)] + means[number + 1:])
+    return [[source_value(device[1], shifts[number]) for shifts in sets] for number, device in enumerate(devices)]
+
+
+def sweep_owners(cell):
+    """{sweep: (arc, state number, base points)} of every state that a written arc holds."""
+    owners = {}
+    for arc in cell.arcs:
+        base = [(x, y) for x in arc.base_1 for y in arc.base_2]
+        for number, (side, _) in enumerate(arc.states):
+            sweep = characterise.sweep_key(arc.related, arc.pin, side)
+            if sweep not in owners:
+                owners[sweep] = (arc, number, [])
+            owners[sweep][2].extend(point for point in base if point not in owners[sweep][2])
+    return owners
+
+
+def entries(cell, arc, number, points):
+    """Runs of a sigma deck: at each point and edge, the starts whose values the state's
+    delay and slew hold."""
+    _, named = characterise.state_starts(cell, arc, number)
+    store = arc.simulated[number]
+    found = []
+    for point in points:
+        if point not in store:
+            raise KuvasError(f"{arc.label}: base point {point} was never simulated")
+        values = store[point]
+        for edge in ("first", "second"):
+            starts = dict.fromkeys(values[f"start_{figure}_{edge}"] for figure in ("delay", "slew"))
+            indices = dict(named[edge])
+            for name in starts:
+                found.append((point, edge, name, indices[name]))
+    return found
+
+
+def flow(cell, profile):
+    """The moments of every state of an aged cell at its base points: a flow like
+    characterise.capacitance(). One deck per state holds every point, device and node; then one
+    deck per state and edge holds the pairs of devices that share the spread (pair_terms)."""
+    try:
+        devices = gate_devices(cell.netlist.read_text(), cell.name)
+        rules = [defects.quadrature(distribution, NODES) for distribution in distributions(devices, profile)]
+    except (OSError, KuvasError) as error:
+        cell.failures.append(f"sigma: {error}")
+        return
+    names = [device[0] for device in devices]
+    shifts = variants(devices, rules)
+    count = len(shifts[0])
+    decks = {}
+    for sweep, (arc, number, points) in sweep_owners(cell).items():
+        try:
+            found = entries(cell, arc, number, points)
+        except KuvasError as error:
+            cell.failures.append(f"sigma: {error}")
+            return
+        runs = [(point[0], point[1], edge, index) for point, edge, _, index in found]
+        decks[sweep] = (arc, number, found, characterise.state_deck(
+            cell, arc, number, runs, "sigma", devices=names, shifts=shifts,
+            setting=cell.sweep_settings.get(sweep, "plain")))
+    results = yield [(cell, deck) for *_, deck in decks.values()]
+
+    # single devices
+    singles = {}
+    for sweep, (arc, number, found, deck) in decks.items():
+        try:
+            singles[sweep] = split(results[deck.key], found, count, arc, sweep)
+        except KuvasError as error:
+            cell.failures.append(str(error))
+            return
+
+    # pairs of devices, one deck per state and set of pairs
+    paired = {}
+    for sweep, (arc, number, found, _) in decks.items():
+        groups = {}
+        for entry in found:
+            chosen = tuple(sorted(set().union(*(pair_terms([run.values[measure] for run in singles[sweep][entry[:3]]],
+                                                           rules) for measure in ("delay", "slew")))))
+            if chosen:
+                groups.setdefault(chosen, []).append(entry)
+        for group, (chosen, own) in enumerate(sorted(groups.items())):
+            runs = [(point[0], point[1], edge, index) for point, edge, _, index in own]
+            deck = characterise.state_deck(cell, arc, number, runs, f"sigma/pairs-{group}", devices=names,
+                                           shifts=pair_variants(devices, rules, chosen),
+                                           setting=cell.sweep_settings.get(sweep, "plain"))
+            paired[(sweep, group)] = (own, chosen, deck)
+    results = yield [(cell, deck) for *_, deck in paired.values()] if paired else []
+    pairs = {}
+    for (sweep, _), (own, chosen, deck) in paired.items():
+        arc = decks[sweep][0]
+        try:
+            for entry, chunk in split(results[deck.key], own, len(chosen) * NODES ** 2, arc, sweep).items():
+                pairs[(sweep, entry)] = (chosen, chunk)
+        except KuvasError as error:
+            cell.failures.append(str(error))
+            return
+
+    # moments of every figure
+    written = 0.0
+    for sweep, (arc, number, found, _) in decks.items():
+        store = arc.simulated[number]
+        table = cell.moments.setdefault(sweep, {})
+        for point in dict.fromkeys(point for point, *_ in found):
+            table[point] = {}
+            for figure in FIGURES:
+                kind, edge = figure.split("_")
+                entry = (point, edge, store[point][f"start_{kind}_{edge}"])
+                measure = "delay" if kind == "delay" else "slew"
+                values = [run.values[measure] for run in singles[sweep][entry]]
+                chosen, chunk = pairs.get((sweep, entry), ((), []))
+                written = max(written, abs(values[0] - store[point][figure]))
+                try:
+                    table[point][figure] = moments(values, rules, chosen, [run.values[measure] for run in chunk])
+                except KuvasError as error:
+                    cell.failures.append(f"sigma {arc.label} at slew {point[0]} load {point[1]} {figure}: {error}")
+                    return
+    try:
+        for arc in cell.arcs:
+            arc.moments = arc_moments(cell, arc)
+    except KuvasError as error:
+        cell.failures.append(f"sigma: {error}")
+        return
+    every = [deck for *_, deck in decks.values()] + [deck for *_, deck in paired.values()]
+    cell.sigma = {"devices": len(devices), "nodes": NODES, "decks": len(every), "runs": sum(deck.count for deck in every),
+                  "pair_runs": sum(deck.count for *_, deck in paired.values()),
+                  "pairs": sorted({f"{names[i]} {names[j]}" for _, chosen, _ in paired.values() for i, j in chosen}),
+                  "nominal_largest_ps": written / 1e-12}
+
+
+def split(runs, found, count, arc, sweep):
+    """{(point, edge, start): its runs} of a sigma deck; any failed run fails the deck."""
+    if len(runs) != len(found) * count:
+        raise KuvasError(f"sigma {arc.label}: {len(runs)} runs, {len(found) * count} expected")
+    chunks = {}
+    for place, (point, edge, name, _) in enumerate(found):
+        chunk = runs[place * count:(place + 1) * count]
+        failed = next(((shift, run) for shift, run in enumerate(chunk) if not run.ok), None)
+        if failed:
+            raise KuvasError(f"sigma {arc.label} state {dict(sweep[2])} at slew {point[0]} load {point[1]}, {edge} "
+                             f"edge from the {name} start, shift set {failed[0]}: {failed[1].reason}")
+        chunks[(point, edge, name)] = chunk
+    return chunks
+
+
+def pair_terms(values, rules):
+    """Pairs of devices (i, j) whose shifts both move one figure: each device's spread at least
+    PAIR_SHARE of the largest. Two devices in series carry a mean term that neither has alone."""
+    spreads, position = [], 1
+    for xs, weights in rules:
+        spreads.append(math.sqrt(defects.contribution(values[position:position + len(xs)], weights)[1]))
+        position += len(xs)
+    largest = max(spreads)
+    chosen = [number for number, spread in enumerate(spreads) if largest > 0 and spread >= PAIR_SHARE * largest]
+    return set(itertools.combinations(chosen, 2))
+
+
+def pair_variants(devices, rules, pairs):
+    """Shift sets of the pairs: both devices of a pair through every pair of their nodes, every
+    other device at its mean. Returns the sets as [device][variant] source values."""
+    means = [mean for *_, mean in devices]
+    sets = []
+    for first, second in pairs:
+        for x in rules[first][0]:
+            for y in rules[second][0]:
+                shifts = list(means)
+                shifts[first], shifts[second] = float(x), float(y)
+                sets.append(shifts)
+    return [[source_value(device[1], shifts[number]) for shifts in sets] for number, device in enumerate(devices)]
+
+
+def moments(values, rules, pairs=(), paired=()):
+    """Mean shift, standard deviation and skewness (s, s, 1) of one figure from its runs: the
+    first with every device at its mean, then each device through its nodes; with pairs, the
+    runs of pair_variants add each pair's own mean term to the mean shift."""
+    nominal, position, contributions, lines = values[0], 1, [], []
+    for xs, weights in rules:
+        lines.append(values[position:position + len(xs)])
+        contributions.append(defects.contribution(lines[-1], weights))
+        position += len(xs)
+    if position != len(values):
+        raise KuvasError(f"{len(values)} runs for {position} shift sets")
+    found = defects.combine(nominal, contributions)
+    position, extra = 0, 0.0
+    for first, second in pairs:
+        size = len(rules[first][0]) * len(rules[second][0])
+        grid = paired[position:position + size]
+        position += size
+        extra += defects.pair_mean(grid, lines[first], lines[second], rules[first][1], rules[second][1], nominal)
+    if position != len(paired):
+        raise KuvasError(f"{len(paired)} pair runs for {position} shift sets")
+    found["mean_shift"] += extra
+    return {name: found[name] for name in MOMENTS}
+
+
+# ---- tables ------------------------------------------------------------------
+
+def arc_moments(cell, arc):
+    """{table: {moment: rows over base_1, each over base_2}} in Liberty units: at each point the
+    moments of the state whose value the table holds."""
+    figures = {number: characterise.table_figures(arc, number) for number in range(len(arc.states))}
+    tables = {}
+    for table in characterise.TABLES:
+        tables[table] = {moment: [] for moment in MOMENTS}
+        for x in arc.base_1:
+            rows = {moment: [] for moment in MOMENTS}
+            for y in arc.base_2:
+                number = characterise.holders(arc, (x, y))[table]
+                sweep = characterise.sweep_key(arc.related, arc.pin, arc.states[number][0])
+                found = cell.moments[sweep][(x, y)][figures[number][table]]
+                rows["mean_shift"].append(found["mean_shift"] / cell.time)
+                rows["std_dev"].append(found["std_dev"] / cell.time)
+                rows["skewness"].append(found["skewness"])
+            for moment in MOMENTS:
+                tables[table][moment].append(rows[moment])
+    for table in tables.values():
+        for rows in table.values():
+            if not all(math.isfinite(value) for row in rows for value in row):
+                raise KuvasError(f"{cell.name} {arc.label}: a moment is not finite")
+    return tables
+
+
+# ---- comments ----------------------------------------------------------------
+
+def comment(profile, chosen):
+    """The phrase an aged cell file adds to its comment on moment tables."""
+    if not ageing.has_sigma(profile):
+        return f"moment tables: none, profile {profile.name} gives no s_n and s_p"
+    if not chosen:
+        return "moment tables: none, the cell is outside the sigma set of this build"
+    return f"moment tables: {liberty.DRAWN}, {ageing.describe_sigma(profile)}, {NODES}-node quadrature"
+
+
+# ---- Monte Carlo check -------------------------------------------------------
+
+DRAWS      = 1000       # per point
+CHUNK      = 500        # draws a deck; ngspice's compose takes under a thousand values
+BASE_SEED  = 14001
+BOUND_PCT  = 10.0       # mean shift and standard deviation
+BOUND_PS   = 0.2
+SKEW_PCT   = 30.0
+NOISE_PCT  = 3.3        # bootstrap error of the sample's standard deviation
+CASE_KEYS  = {"name", "cell", "corner", "pin", "related", "side", "slew", "load", "why"}
+
+
+def read_points(path):
+    """The fixed points of the check, each an unseen point of one arc state."""
+    try:
+        data = tomllib.loads(Path(path).read_text())
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise KuvasError(f"can't read sigma points {path}: {error}")
+    points = data.get("point")
+    if set(data) - {"point"} or not isinstance(points, list) or not points \
+            or not all(isinstance(point, dict) for point in points):
+        raise KuvasError(f"{path} must hold [[point]] tables and nothing else")
+    names = set()
+    for point in points:
+        named = point.get("name", "?")
+        unknown, missing = set(point) - CASE_KEYS, CASE_KEYS - set(point)
+        if unknown or missing:
+            raise KuvasError(f"sigma point {named}: " + "; ".join(
+                ([f"unknown key {', '.join(sorted(unknown))}"] if unknown else [])
+                + ([f"missing {', '.join(sorted(missing))}"] if missing else [])))
+        if named in names:
+            raise KuvasError(f"sigma point {named} is given twice")
+        names.add(named)
+        if not all(isinstance(point[key], (int, float)) and not isinstance(point[key], bool) and point[key] > 0
+                   for key in ("slew", "load")):
+            raise KuvasError(f"sigma point {named}: slew and load must be positive numbers")
+        if not isinstance(point["side"], dict) or any(isinstance(level, bool) or level not in (0, 1)
+                                                      for level in point["side"].values()):
+            raise KuvasError(f"sigma point {named}: side must give each other input 0 or 1")
+    return points
+
+
+def draw_shifts(laws, point, arc, first, count):
+    """Shifts (V) of draws first..first+count-1 of every device, seeded by cell, arc, point and draw."""
+    found = []
+    for number in range(first, first + count):
+        generator = defects.generator(BASE_SEED, point["cell"], arc, point["name"], number)
+        found.append([defects.draw(law, generator) for law in laws])
+    return found
+
+
+def sample(values, shifts, laws, nominal):
+    """Mean shift, standard deviation and skewness of a Monte Carlo sample with control
+    variates, each with its bootstrap error (ps, %, 1), and the plain sample's figures."""
+    found = defects.controlled_moments(values, shifts, laws, nominal)
+    plain = defects.sample_moments(values)
+    return {"mean_shift": found["mean"] - nominal, "std_dev": found["std_dev"], "skewness": found["skewness"],
+            "mean_shift_error": found["mean_error"], "std_dev_error_pct": 100 * found["std_dev_error"],
+            "skewness_error": found["skewness_error"],
+            "plain": {"mean_shift": plain["mean"] - nominal, "std_dev": plain["std_dev"],
+                      "skewness": plain["skewness"], "std_dev_error_pct": 100 * defects.bootstrap_error(values)}}
+
+
+def judge(table, drawn):
+    """{moment: (verdict, error, allowed, noise)} of the table's moments (ps, ps, 1) against a
+    sample's. Mean shift and standard deviation may differ by BOUND_PCT of the sample's or
+    BOUND_PS, whichever is larger, the skewness by SKEW_PCT. A moment is undecided where the
+    sample's own error is too large: the standard deviation's above NOISE_PCT, the others'
+    above a third of their bound."""
+    keys = ("mean_shift_error", "std_dev_error_pct", "skewness_error")
+    values = [table.get(moment) for moment in MOMENTS] + [drawn.get(key) for key in MOMENTS + keys]
+    if not all(isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value)
+               for value in values):
+        raise KuvasError(f"a moment is missing or not finite: table {table}, sample {drawn}")
+    found = {}
+    for moment, key in zip(MOMENTS, keys):
+        error = table[moment] - drawn[moment]
+        if moment == "skewness":
+            allowed = SKEW_PCT / 100 * abs(drawn[moment])
+        else:
+            allowed = max(BOUND_PCT / 100 * abs(drawn[moment]), BOUND_PS)
+        noise = drawn[key]
+        quiet = noise <= NOISE_PCT if moment == "std_dev" else noise <= allowed / 3
+        verdict = ("pass" if abs(error) <= allowed else "FAIL") if quiet else "UNDECIDED"
+        found[moment] = (verdict, error, allowed, noise)
+    return found
+
+
+def point_decks(cell, arc, number, point, devices, laws, starts=None):
+    """Monte Carlo decks of one point: both edges from every start (or from the (edge, start)
+    pairs given), CHUNK draws a deck, each deck's first shift set every device at its mean;
+    and one first-order deck, each device alone at its mean plus one sigma."""
+    table, named = characterise.state_starts(cell, arc, number)
+    layout = [(edge, name) for edge in ("first", "second") for name, _ in named[edge]
+              if starts is None or (edge, name) in starts]
+    indices = {(edge, name): index for edge in ("first", "second") for name, index in named[edge]}
+    runs = [(point["slew"], point["load"], edge, indices[(edge, name)]) for edge, name in layout]
+    means = [mean for *_, mean in devices]
+    decks, drawn = [], []
+    for first in range(0, DRAWS, CHUNK):
+        sets = draw_shifts(laws, point, arc.label, first, CHUNK)
+        drawn += sets
+        shifts = [[source_value(device[1], value) for value in [device[3]] + [own[k] for own in sets]]
+                  for k, device in enumerate(devices)]
+        decks.append(characterise.state_deck(cell, arc, number, runs, f"montecarlo/{point['name']}/{first}",
+                                             devices=[device[0] for device in devices], shifts=shifts))
+    steps = [means] + [means[:k] + [means[k] + law.sigma] + means[k + 1:] for k, law in enumerate(laws)]
+    shifts = [[source_value(device[1], values[k]) for values in steps] for k, device in enumerate(devices)]
+    first_order = characterise.state_deck(cell, arc, number, runs, f"montecarlo/{point['name']}/first-order",
+                                          devices=[device[0] for device in devices], shifts=shifts)
+    return layout, decks, first_order, drawn
+
+
+def nominal_deck(cell, arc, number, point):
+    """One run of each edge from every start at the point, every device at its mean."""
+    _, named = characterise.state_starts(cell, arc, number)
+    layout = [(edge, name) for edge in ("first", "second") for name, _ in named[edge]]
+    runs = [(point["slew"], point["load"], edge, index) for edge in ("first", "second") for _, index in named[edge]]
+    return layout, characterise.state_deck(cell, arc, number, runs, f"montecarlo/{point['name']}/nominal")
+
+
+def slower_starts(layout, runs):
+    """{(edge, start)} whose nominal delay or slew is the slower of its edge's starts."""
+    failed = next(((named, run) for named, run in zip(layout, runs) if not run.ok), None)
+    if failed:
+        raise KuvasError(f"nominal run of the {failed[0][0]} edge from the {failed[0][1]} start: {failed[1].reason}")
+    chosen = set()
+    for edge in ("first", "second"):
+        own = [(named, run) for named, run in zip(layout, runs) if named[0] == edge]
+        for measure in ("delay", "slew"):
+            chosen.add(max(own, key=lambda pair: pair[1].values[measure])[0])
+    return chosen
+
+
+def evaluate(cell, arc, number, point, layout, chunks, first_order, drawn, laws):
+    """Rows of one point: every moment of every table of the state against its Monte Carlo
+    sample. chunks are the Monte Carlo decks' runs; each figure takes the start whose
+    nominal run is slower, as the tables do."""
+    count = len(chunks[0]) // len(layout)
+    figures = {figure: table for table, figure in characterise.table_figures(arc, number).items()}
+    rows = []
+    for figure in FIGURES:
+        kind, edge = figure.split("_")
+        measure = "delay" if kind == "delay" else "slew"
+        by_start = {}
+        for place, (own_edge, name) in enumerate(layout):
+            if own_edge != edge:
+                continue
+            runs = [run for chunk in chunks for run in chunk[place * count:(place + 1) * count]]
+            steps = first_order[place * (len(first_order) // len(layout)):(place + 1) * (len(first_order) // len(layout))]
+            failed = next((run for run in runs + steps if not run.ok), None)
+            if failed:
+                raise KuvasError(f"{point['name']} {edge} edge from the {name} start: {failed.reason}")
+            nominal = runs[0].values[measure]
+            found = [run.values[measure] for chunk in chunks for run in chunk[place * count + 1:(place + 1) * count]]
+            spread = math.sqrt(sum((run.values[measure] - steps[0].values[measure]) ** 2 for run in steps[1:]))
+            by_start[name] = (nominal, found, spread)
+        name = max(by_start, key=lambda key: by_start[key][0])
+        nominal, values, spread = by_start[name]
+        scale = 1 / cell.time
+        rows.append({"point": point["name"], "table": figures[figure], "start": name, "nominal": nominal * scale,
+                     "draws": len(drawn), "first_order_std_dev": spread * scale,
+                     "sample": sample([value * scale for value in values], drawn, laws, nominal * scale)})
+    return rows
+
+
+def table_moments(path, point, table):
+    """The written moment tables of one table at the point, interpolated (ps, ps, 1)."""
+    case = dict(point, table=None)
+    found = {}
+    for prefix, moment in liberty.MOMENTS[:3]:
+        case["table"] = f"{prefix}_{table}"
+        found[moment] = startcheck.table_value(path, case)
+    return found
+
+
+def check_rows(rows):
+    """Every moment of every row judged; returns the report rows and whether all pass."""
+    report, passed = [], True
+    for row in rows:
+        if "reason" in row:
+            report.append(row)
+            passed &= row.get("verdict") == "left out, pending"
+            continue
+        verdicts = judge(row["moments"], row["sample"])
+        for moment in MOMENTS:
+            verdict, error, allowed, noise = verdicts[moment]
+            report.append({"point": row["point"], "table": row["table"], "moment": moment, "start": row["start"],
+                           "table_value": row["moments"][moment], "sample_value": row["sample"][moment],
+                           "plain_value": row["sample"]["plain"][moment], "error": error, "allowed": allowed,
+                           "noise": noise, "plain_std_dev_error_pct": row["sample"]["plain"]["std_dev_error_pct"],
+                           "draws": row["draws"], "nominal": row["nominal"],
+                           "first_order_std_dev": row["first_order_std_dev"], "verdict": verdict})
+            passed &= verdict == "pass"
+    return report, passed and bool(report)
+
+
+def report_text(report, others):
+    lines = [f"{'Point':18} {'Table':16} {'Moment':10} {'Table':>9} {'Sample':>9} {'Plain':>9} {'Error':>9} "
+             f"{'Allowed':>8} {'Noise':>7}  Verdict"]
+    for row in report:
+        if "moment" not in row:
+            lines.append(f"{row['point']:18} {row['verdict']}: {row['reason']}")
+            continue
+        lines.append(f"{row['point']:18} {row['table']:16} {row['moment']:10} {row['table_value']:9.4f} "
+                     f"{row['sample_value']:9.4f} {row['plain_value']:9.4f} {row['error']:+9.4f} {row['allowed']:8.4f} "
+                     f"{row['noise']:7.4f}  {row['verdict']}")
+    if others:
+        lines.append(f"not in this build: {', '.join(others)}")
+    judged = [row for row in report if "moment" in row]
+    lines.append(f"sigma check: {sum(row['verdict'] == 'pass' for row in judged)} of {len(judged)} moments pass; mean "
+                 f"shift and standard deviation within {BOUND_PCT:g}% of the sample's or {BOUND_PS:g} ps, skewness "
+                 f"within {SKEW_PCT:g}%, {DRAWS} draws a point with each shift's powers 1 to "
+                 f"{defects.CONTROL_DEGREE} as control variates; undecided where the bootstrap error of the standard "
+                 f"deviation exceeds {NOISE_PCT:g}% or that of another moment a third of its bound")
+    return "\n".join(lines) + "\n"
+
+
+# ---- document tables ---------------------------------------------------------
+
+TABLES_HEADER = (".. Generated by kuvas sigma --check --tables (kuvas/sigma.py) from the check's\n"
+                 ".. report; do not edit.\n")
+
+
+def tables_text(report, run):
+    """reStructuredText tables of a check's rows, by moment, naming the run."""
+    rows = [row for row in report if "moment" in row]
+    if not rows:
+        raise KuvasError("the check's report holds no judged moment")
+    lines = [TABLES_HEADER]
+    captions = {
+        "std_dev": f"The standard deviation (ps) of run {run} is given below: the interpolated table, the sample's "
+                   "estimate with control variates, the plain sample's, the error against the estimate, the "
+                   "estimate's bootstrap error and the plain sample's, and the first-order figure (one sigma step "
+                   "per device, added in quadrature).",
+        "mean_shift": f"The mean shift (ps) of run {run} is given below, with the bound (10% of the sample's or "
+                      "0.2 ps) and the estimate's bootstrap error.",
+        "skewness": f"The skewness of run {run} is given below, with the bound (30% of the sample's) and the "
+                    "estimate's bootstrap error."}
+    for moment in MOMENTS:
+        own = [row for row in rows if row["moment"] == moment]
+        if moment == "std_dev":
+            header = ("Point", "Figure", "Start", "Nominal", "Table", "Sample", "Plain", "Error (%)", "Noise (%)",
+                      "Plain noise (%)", "First order", "Verdict")
+            body = [(row["point"], row["table"], row["start"], f"{row['nominal']:.2f}", f"{row['table_value']:.3f}",
+                     f"{row['sample_value']:.3f}", f"{row['plain_value']:.3f}",
+                     f"{100 * row['error'] / row['sample_value']:+.2f}", f"{row['noise']:.2f}",
+                     f"{row['plain_std_dev_error_pct']:.2f}", f"{row['first_order_std_dev']:.3f}", row["verdict"])
+                    for row in own]
+        else:
+            header = ("Point", "Figure", "Table", "Sample", "Plain", "Error", "Allowed", "Noise", "Verdict")
+            body = [(row["point"], row["table"], f"{row['table_value']:.4f}", f"{row['sample_value']:.4f}",
+                     f"{row['plain_value']:.4f}", f"{row['error']:+.4f}", f"{row['allowed']:.4f}",
+                     f"{row['noise']:.4f}", row["verdict"]) for row in own]
+        lines += rst.table("\n".join(textwrap.wrap(captions[moment], 80)), header, body)
+    return "\n".join(lines)
+
+
+# ---- command -----------------------------------------------------------------
+
+def add_arguments(parser):
+    parser.add_argument("--cells", nargs="+", required=True)
+    parser.add_argument("--corners", nargs="+", default=None, help="aged corners (default: every aged corner built)")
+    parser.add_argument("--check", action="store_true", help="Monte Carlo at the fixed points against the tables")
+    parser.add_argument("--points", default="sigma.toml", help="the fixed points of the check")
+    parser.add_argument("--from", dest="source", default="build/cells", help="the written cell files")
+    parser.add_argument("--out", default="build/cells", help="cell files; with --check, the report folder")
+    parser.add_argument("--profile", default=None)
+    parser.add_argument("--pending", default="signoff/pending")
+    parser.add_argument("--check-cache", default="build/cache/montecarlo")
+    parser.add_argument("--tables", default=None, help="with --check, reStructuredText tables of the report")
+    parser.add_argument("--run-name", default="", help="the run named in the tables")
+    characterise.add_input_arguments(parser)
+
+
+def command(args):
+    library = read_library(args.library)
+    aged = [name for name in library["corners"] if library["corner"][name]["aged"]]
+    corners = args.corners or aged
+    wrong = [name for name in corners if name not in aged]
+    if wrong:
+        raise KuvasError(f"{', '.join(wrong)} is no aged corner of {args.library}")
+    if not args.check:
+        return characterise.command(argparse.Namespace(
+            corners=corners, cells=args.cells, sigma=args.cells, out=args.out, profile=args.profile,
+            midpoints="screen", library=args.library, facts=args.facts, netlists=args.netlists, cache=args.cache,
+            run=args.run))
+    return check(args, library, corners)
+
+
+def check(args, library, corners):
+    profile = ageing.load_profile(args.profile or library["profile"])
+    facts = characterise.load_facts(args.facts)
+    points = read_points(args.points)
+    chosen = [point for point in points if point["cell"] in args.cells and point["corner"] in corners]
+    others = [point["name"] for point in points if point not in chosen]
+    if not chosen:
+        raise KuvasError(f"no point of {args.points} is in this build")
+    rows, cells = [], {}
+    for point in chosen:
+        source = Path(args.source) / point["corner"]
+        written = source / f"{point['cell']}.lib"
+        if not written.is_file():
+            reason = "left out"
+            try:
+                reason += ": " + "; ".join(json.loads((source / f"{point['cell']}.status.json").read_text())["failures"])
+            except (OSError, json.JSONDecodeError, KeyError) as error:
+                reason = f"no cell file and no readable status ({error})"
+            rows.append({"point": point["name"], "reason": reason[:300], "cell": point["cell"],
+                         "corner": point["corner"]})
+            continue
+        key = (point["cell"], point["corner"])
+        if key not in cells:
+            cells[key] = characterise.prepare(point["cell"], point["corner"], library["corner"][point["corner"]],
+                                              facts, args.netlists)
+    run_root = Path(args.run) / "montecarlo"
+    engine.clear_run_folders(run_root)
+    caches = {key: engine.Cache(Path(args.cache) / cell.corner / cell.name) for key, cell in cells.items()}
+    characterise.operating_points(list(cells.values()), lambda pairs: engine.run_decks(
+        [(caches[(cell.name, cell.corner)], deck) for cell, deck in pairs], run_root))
+    # nominal runs choose the starts, as the tables do
+    cache, nominal = engine.Cache(args.check_cache), {}
+    for point in chosen:
+        cell = cells.get((point["cell"], point["corner"]))
+        if cell is None:
+            continue
+        try:
+            if cell.failures:
+                raise KuvasError(f"{cell.name}: {cell.failures[0]}")
+            arc, number = find_state(cell, point)
+            nominal[point["name"]] = (cell, arc, number, *nominal_deck(cell, arc, number, point))
+        except KuvasError as error:
+            rows.append({"point": point["name"], "reason": str(error)})
+    results = engine.run_decks([(cache, job[-1]) for job in nominal.values()], run_root)
+
+    jobs = []
+    for point in chosen:
+        if point["name"] not in nominal:
+            continue
+        cell, arc, number, layout, deck = nominal[point["name"]]
+        try:
+            starts = slower_starts(layout, results[deck.key])
+            devices = gate_devices(cell.netlist.read_text(), cell.name)
+            laws = distributions(devices, profile)
+            layout, decks, first_order, drawn = point_decks(cell, arc, number, point, devices, laws, starts)
+        except (OSError, KuvasError) as error:
+            rows.append({"point": point["name"], "reason": str(error)})
+            continue
+        jobs.append((point, cell, arc, number, layout, decks, first_order, drawn, laws))
+    results = engine.run_decks([(cache, deck) for job in jobs for deck in job[5] + [job[6]]], run_root)
+    for point, cell, arc, number, layout, decks, first_order, drawn, laws in jobs:
+        written = Path(args.source) / point["corner"] / f"{point['cell']}.lib"
+        try:
+            for row in evaluate(cell, arc, number, point, layout, [results[deck.key] for deck in decks],
+                                results[first_order.key], drawn, laws):
+                row["moments"] = table_moments(written, point, row["table"])
+                rows.append(row)
+        except KuvasError as error:
+            rows.append({"point": point["name"], "reason": str(error)})
+    try:
+        waived = [pattern for _, pattern in present_keys(Path(args.pending).read_text())]
+    except OSError as error:
+        raise KuvasError(f"can't read {args.pending}: {error}")
+    for row in rows:
+        if row.get("reason", "").startswith("left out"):
+            item = f"{row['cell']}/{row['corner']}/present"
+            if any(fnmatch.fnmatchcase(item, pattern) for pattern in waived):
+                row["verdict"] = "left out, pending"
+        elif "reason" in row:
+            row["verdict"] = "FAIL"
+    report, passed = check_rows(rows)
+    out = Path(args.out)
+    out.mkdir(parents=True, exist_ok=True)
+    (out / "report.json").write_text(json.dumps({"rows": report, "not_in_build": others, "passed": passed,
+                                                 "draws": DRAWS}, indent=1) + "\n")
+    text = report_text(report, others)
+    (out / "report.txt").write_text(text)
+    print(text, end="")
+    if args.tables:
+        Path(args.tables).write_text(tables_text(report, args.run_name or "(unnamed)"))
+    cache.prune()
+    return 0 if passed else 1
+
+
+def find_state(cell, point):
+    """The arc without when and the state of the point's side vector."""
+    for arc in cell.arcs:
+        if arc.pin == point["pin"] and arc.related == point["related"]:
+            for number, (side, _) in enumerate(arc.states):
+                if side == dict(point["side"]):
+                    return arc, number
+    raise KuvasError(f"{point['name']}: {cell.name} has no state {point['related']}->{point['pin']} "
+                     f"with {point['side']}")

@@ -5,7 +5,10 @@ threshold-shift model gives every transistor of a cell a shift, the shift is
 placed in the cell netlist as a DC source in series with the gate, and the cell
 is characterised again in ngspice. The fresh corner `tt` and the aged corner
 `tt_aged` are written for the flavours R, L and SL, and every number in them
-comes from the project's own ngspice runs. The kit's Liberty files are read for
+comes from the project's own ngspice runs. Where the profile gives sigma
+prefactors, aged cells also carry Liberty moment tables (mean shift, standard
+deviation and skewness of every delay and slew) from each device's own shift
+distribution, which OpenSTA reads in its `skew_normal` POCV mode. The kit's Liberty files are read for
 header values, index grids, pin names and arc structure only.
 
 ## 1 Set-up and use
@@ -31,7 +34,10 @@ written library, OpenSTA against a transistor-level path deck within 10%, and
 the decoder shift figure, `doc/path.rst`), `make start-check` (the cases of
 `starts.toml`, each edge run from explicit node levels through its history in
 one transient, against the written tables, `doc/characterisation.rst` section
-1.2), `make shift-check` (the fresh-to-aged figure of
+1.2), `make sigma` (the default library with moment tables at `tt_aged`,
+`FLAVOUR=R` and `CORNERS=tt_aged` narrow it), `make sigma-check` (the moment
+tables against 1,000 draws of every device's shift at the points of
+`sigma.toml`, `doc/sigma.rst`), `make shift-check` (the fresh-to-aged figure of
 each flavour, at least 4), `make extract` (the device threshold study of
 `doc/extraction.rst`), `make derate` (OpenSTA derate files of the aged corner,
 `doc/derate.rst`), `make signoff`, `make signoff-full` and `make report`
@@ -69,6 +75,7 @@ while that list holds a row.
 |----------------------|--------------------------------------------------------------|
 | `library.toml`       | flavours, corners, the default library and the CI sample     |
 | `starts.toml`        | the fixed cases of the start check                           |
+| `sigma.toml`         | the fixed points of the sigma check                          |
 | `profiles/`          | stress profiles of the ageing model (`doc/ageing.rst`)       |
 | `decks/`             | ngspice deck templates                                       |
 | `kuvas/`             | the steps of the flow, from `kit` to `derate`                |
@@ -76,5 +83,5 @@ while that list holds a row.
 | `designs/`, `synth/` | the row decoder and its Yosys mapping script                 |
 | `sta/`               | OpenSTA scripts of the path and derate checks                |
 | `signoff/`           | sign-off configurations, locked limits and the pending list  |
-| `samples/`           | INVx1 R and XNOR2xp5 SL at `tt` and `tt_aged`, copied by `make samples` |
+| `samples/`           | INVx1 R and XNOR2xp5 SL at `tt` and `tt_aged`, copied by `make samples`; INVx1 R aged holds moment tables |
 | `doc/`               | design review and reports                                    |
