@@ -127,9 +127,10 @@ start-check: $(PYTHON)
 	    --cache $(BUILD)/cache/starts --run $(BUILD)/run --out $(BUILD)/starts/$(SET)
 
 # Moment tables against 1,000 draws of every device's shift at the fixed points
-# of sigma.toml that lie in this set.
+# of sigma.toml that lie in this set; the whole library's check adds the probes.
+PROBES   ?= $(if $(filter library,$(SET)),sigma_probes.toml)
 sigma-check: $(PYTHON)
-	$(KUVAS) sigma --check --points sigma.toml --cells $(CELLS) --corners $(filter %_aged,$(CORNERS)) \
+	$(KUVAS) sigma --check --points sigma.toml $(PROBES) --cells $(CELLS) --corners $(filter %_aged,$(CORNERS)) \
 	    --library $(LIBRARY) --from $(BUILD)/cells --facts $(BUILD)/kit/facts.json --netlists $(BUILD)/netlist \
 	    --cache $(BUILD)/cache --check-cache $(BUILD)/cache/montecarlo --run $(BUILD)/run --out $(BUILD)/sigma/$(SET) \
 	    --tables $(BUILD)/sigma/$(SET)/tables.rst --run-name "$(RUN)"

@@ -185,21 +185,6 @@ def contribution(values, weights):
     return (mean, float(np.dot(weights, deviation ** 2)), float(np.dot(weights, deviation ** 3)))
 
 
-def pair_mean(grid, first, second, first_weights, second_weights, nominal):
-    """Mean of the part of a figure that two devices carry together: over the tensor rule of
-    both, the grid of runs (first device's nodes by rows) less each device's own line through
-    the nominal point."""
-    first, second = _finite("pair line", first), _finite("pair line", second)
-    first_weights, second_weights = _finite("pair weights", first_weights), _finite("pair weights", second_weights)
-    grid = _finite("pair grid", grid)
-    if first.shape != first_weights.shape or second.shape != second_weights.shape \
-            or grid.size != first.size * second.size:
-        raise KuvasError(f"pair: a grid of {grid.size} runs for lines of {first.size} and {second.size}")
-    _finite("nominal", [nominal])
-    joint = grid.reshape(first.size, second.size) - first[:, None] - second[None, :] + nominal
-    return float(first_weights @ joint @ second_weights)
-
-
 def combine(nominal, contributions):
     """Mean shift, variance and skewness of a figure summed over the devices."""
     _finite("nominal", [nominal])

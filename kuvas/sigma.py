@@ -4,7 +4,6 @@
 
 import argparse
 import fnmatch
-import itertools
 import json
 import math
 import re
@@ -20,7 +19,12 @@ NODES      = 5          # quadrature nodes per device
 FIGURES    = ("delay_first", "slew_first", "delay_second", "slew_second")
 MOMENTS    = ("mean_shift", "std_dev", "skewness")
 AGREES     = 1e-6       # relative; a netlist's gate source against the profile's shift
-PAIR_SHARE = 0.5        # of the largest device's spread, for a device to join pairs
+# The slew's mean shift is a fraction of a percent of the slew. The arc decks'
+# largest step of 1/50 of the window moved it by up to 15% at large slews and
+# loads, so sigma and Monte Carlo decks take 1/200.
+DIVISIONS  = 200
+DRIFT_PCT  = 1.0        # sigma deck's nominal run against the nominal table
+DRIFT_PS   = 0.5
 
 
 # ---- devices -----------------------------------------------------------------
@@ -121,15 +125,13 @@ def entries(cell, arc, number, points):
 
 def flow(cell, profile):
     """The moments of every state of an aged cell at its base points: a flow like
-    characterise.capacitance(). One deck per state holds every point, device and node; then one
-    deck per state and edge holds the pairs of devices that share the spread (pair_terms)."""
+    characterise.capacitance(). One deck per state holds every point, device and node."""
     try:
         devices = gate_devices(cell.netlist.read_text(), cell.name)
         rules = [defects.quadrature(distribution, NODES) for distribution in distributions(devices, profile)]
     except (OSError, KuvasError) as error:
         cell.failures.append(f"sigma: {error}")
         return
-    names = [device[0] for device in devices]
     shifts = variants(devices, rules)
     count = len(shifts[0])
     decks = {}
@@ -141,61 +143,27 @@ def flow(cell, profile):
             return
         runs = [(point[0], point[1], edge, index) for point, edge, _, index in found]
         decks[sweep] = (arc, number, found, characterise.state_deck(
-            cell, arc, number, runs, "sigma", devices=names, shifts=shifts,
-            setting=cell.sweep_settings.get(sweep, "plain")))
+            cell, arc, number, runs, "sigma", devices=[device[0] for device in devices], shifts=shifts,
+            divisions=DIVISIONS, setting=cell.sweep_settings.get(sweep, "plain")))
     results = yield [(cell, deck) for *_, deck in decks.values()]
 
-    # single devices
-    singles = {}
+    drift = {"ps": 0.0, "pct": 0.0}
     for sweep, (arc, number, found, deck) in decks.items():
         try:
-            singles[sweep] = split(results[deck.key], found, count, arc, sweep)
+            chunks = split(results[deck.key], found, count, arc, sweep)
         except KuvasError as error:
             cell.failures.append(str(error))
             return
-
-    # pairs of devices, one deck per state and set of pairs
-    paired = {}
-    for sweep, (arc, number, found, _) in decks.items():
-        groups = {}
-        for entry in found:
-            chosen = tuple(sorted(set().union(*(pair_terms([run.values[measure] for run in singles[sweep][entry[:3]]],
-                                                           rules) for measure in ("delay", "slew")))))
-            if chosen:
-                groups.setdefault(chosen, []).append(entry)
-        for group, (chosen, own) in enumerate(sorted(groups.items())):
-            runs = [(point[0], point[1], edge, index) for point, edge, _, index in own]
-            deck = characterise.state_deck(cell, arc, number, runs, f"sigma/pairs-{group}", devices=names,
-                                           shifts=pair_variants(devices, rules, chosen),
-                                           setting=cell.sweep_settings.get(sweep, "plain"))
-            paired[(sweep, group)] = (own, chosen, deck)
-    results = yield [(cell, deck) for *_, deck in paired.values()] if paired else []
-    pairs = {}
-    for (sweep, _), (own, chosen, deck) in paired.items():
-        arc = decks[sweep][0]
-        try:
-            for entry, chunk in split(results[deck.key], own, len(chosen) * NODES ** 2, arc, sweep).items():
-                pairs[(sweep, entry)] = (chosen, chunk)
-        except KuvasError as error:
-            cell.failures.append(str(error))
-            return
-
-    # moments of every figure
-    written = 0.0
-    for sweep, (arc, number, found, _) in decks.items():
         store = arc.simulated[number]
         table = cell.moments.setdefault(sweep, {})
         for point in dict.fromkeys(point for point, *_ in found):
             table[point] = {}
             for figure in FIGURES:
                 kind, edge = figure.split("_")
-                entry = (point, edge, store[point][f"start_{kind}_{edge}"])
-                measure = "delay" if kind == "delay" else "slew"
-                values = [run.values[measure] for run in singles[sweep][entry]]
-                chosen, chunk = pairs.get((sweep, entry), ((), []))
-                written = max(written, abs(values[0] - store[point][figure]))
+                values = [run.values[kind] for run in chunks[(point, edge, store[point][f"start_{kind}_{edge}"])]]
                 try:
-                    table[point][figure] = moments(values, rules, chosen, [run.values[measure] for run in chunk])
+                    drift = drifted(drift, values[0], store[point][figure])
+                    table[point][figure] = moments(values, rules)
                 except KuvasError as error:
                     cell.failures.append(f"sigma {arc.label} at slew {point[0]} load {point[1]} {figure}: {error}")
                     return
@@ -205,11 +173,20 @@ def flow(cell, profile):
     except KuvasError as error:
         cell.failures.append(f"sigma: {error}")
         return
-    every = [deck for *_, deck in decks.values()] + [deck for *_, deck in paired.values()]
-    cell.sigma = {"devices": len(devices), "nodes": NODES, "decks": len(every), "runs": sum(deck.count for deck in every),
-                  "pair_runs": sum(deck.count for *_, deck in paired.values()),
-                  "pairs": sorted({f"{names[i]} {names[j]}" for _, chosen, _ in paired.values() for i, j in chosen}),
-                  "nominal_largest_ps": written / 1e-12}
+    cell.sigma = {"devices": len(devices), "nodes": NODES, "divisions": DIVISIONS, "decks": len(decks),
+                  "runs": sum(deck.count for *_, deck in decks.values()), "nominal_drift_ps": drift["ps"],
+                  "nominal_drift_pct": drift["pct"]}
+
+
+def drifted(drift, nominal, written):
+    """The largest gap so far between a sigma deck's nominal run and the nominal table's value
+    (s). The finer step moves a value by a fraction of a percent; a gap past DRIFT_PCT or
+    DRIFT_PS, whichever is larger, means the run is not the table's edge and fails."""
+    gap = abs(nominal - written)
+    if gap > max(DRIFT_PCT / 100 * abs(written), DRIFT_PS * 1e-12):
+        raise KuvasError(f"the run with every device at its mean gives {nominal / 1e-12:.3f} ps against "
+                         f"{written / 1e-12:.3f} ps in the nominal table")
+    return {"ps": max(drift["ps"], gap / 1e-12), "pct": max(drift["pct"], 100 * gap / abs(written))}
 
 
 def split(runs, found, count, arc, sweep):
@@ -227,53 +204,16 @@ def split(runs, found, count, arc, sweep):
     return chunks
 
 
-def pair_terms(values, rules):
-    """Pairs of devices (i, j) whose shifts both move one figure: each device's spread at least
-    PAIR_SHARE of the largest. Two devices in series carry a mean term that neither has alone."""
-    spreads, position = [], 1
-    for xs, weights in rules:
-        spreads.append(math.sqrt(defects.contribution(values[position:position + len(xs)], weights)[1]))
-        position += len(xs)
-    largest = max(spreads)
-    chosen = [number for number, spread in enumerate(spreads) if largest > 0 and spread >= PAIR_SHARE * largest]
-    return set(itertools.combinations(chosen, 2))
-
-
-def pair_variants(devices, rules, pairs):
-    """Shift sets of the pairs: both devices of a pair through every pair of their nodes, every
-    other device at its mean. Returns the sets as [device][variant] source values."""
-    means = [mean for *_, mean in devices]
-    sets = []
-    for first, second in pairs:
-        for x in rules[first][0]:
-            for y in rules[second][0]:
-                shifts = list(means)
-                shifts[first], shifts[second] = float(x), float(y)
-                sets.append(shifts)
-    return [[source_value(device[1], shifts[number]) for shifts in sets] for number, device in enumerate(devices)]
-
-
-def moments(values, rules, pairs=(), paired=()):
+def moments(values, rules):
     """Mean shift, standard deviation and skewness (s, s, 1) of one figure from its runs: the
-    first with every device at its mean, then each device through its nodes; with pairs, the
-    runs of pair_variants add each pair's own mean term to the mean shift."""
-    nominal, position, contributions, lines = values[0], 1, [], []
+    first with every device at its mean, then each device through its nodes."""
+    nominal, position, contributions = values[0], 1, []
     for xs, weights in rules:
-        lines.append(values[position:position + len(xs)])
-        contributions.append(defects.contribution(lines[-1], weights))
+        contributions.append(defects.contribution(values[position:position + len(xs)], weights))
         position += len(xs)
     if position != len(values):
         raise KuvasError(f"{len(values)} runs for {position} shift sets")
     found = defects.combine(nominal, contributions)
-    position, extra = 0, 0.0
-    for first, second in pairs:
-        size = len(rules[first][0]) * len(rules[second][0])
-        grid = paired[position:position + size]
-        position += size
-        extra += defects.pair_mean(grid, lines[first], lines[second], rules[first][1], rules[second][1], nominal)
-    if position != len(paired):
-        raise KuvasError(f"{len(paired)} pair runs for {position} shift sets")
-    found["mean_shift"] += extra
     return {name: found[name] for name in MOMENTS}
 
 
@@ -324,6 +264,7 @@ BOUND_PCT  = 10.0       # mean shift and standard deviation
 BOUND_PS   = 0.2
 SKEW_PCT   = 30.0
 NOISE_PCT  = 3.3        # bootstrap error of the sample's standard deviation
+OFF_GRID   = 0.01       # least distance of a point from an index value, relative
 CASE_KEYS  = {"name", "cell", "corner", "pin", "related", "side", "slew", "load", "why"}
 
 
@@ -340,13 +281,15 @@ def read_points(path):
     names = set()
     for point in points:
         named = point.get("name", "?")
-        unknown, missing = set(point) - CASE_KEYS, CASE_KEYS - set(point)
+        unknown, missing = set(point) - CASE_KEYS - {"probe"}, CASE_KEYS - set(point)
         if unknown or missing:
             raise KuvasError(f"sigma point {named}: " + "; ".join(
                 ([f"unknown key {', '.join(sorted(unknown))}"] if unknown else [])
                 + ([f"missing {', '.join(sorted(missing))}"] if missing else [])))
         if named in names:
             raise KuvasError(f"sigma point {named} is given twice")
+        if "probe" in point and not (isinstance(point["probe"], str) and point["probe"].strip()):
+            raise KuvasError(f"sigma point {named}: probe must say why the point does not gate")
         names.add(named)
         if not all(isinstance(point[key], (int, float)) and not isinstance(point[key], bool) and point[key] > 0
                    for key in ("slew", "load")):
@@ -403,7 +346,7 @@ def judge(table, drawn):
     return found
 
 
-def point_decks(cell, arc, number, point, devices, laws, starts=None):
+def point_decks(cell, arc, number, point, devices, laws, starts=None, setting="plain"):
     """Monte Carlo decks of one point: both edges from every start (or from the (edge, start)
     pairs given), CHUNK draws a deck, each deck's first shift set every device at its mean;
     and one first-order deck, each device alone at its mean plus one sigma."""
@@ -420,20 +363,23 @@ def point_decks(cell, arc, number, point, devices, laws, starts=None):
         shifts = [[source_value(device[1], value) for value in [device[3]] + [own[k] for own in sets]]
                   for k, device in enumerate(devices)]
         decks.append(characterise.state_deck(cell, arc, number, runs, f"montecarlo/{point['name']}/{first}",
-                                             devices=[device[0] for device in devices], shifts=shifts))
+                                             devices=[device[0] for device in devices], shifts=shifts,
+                                             divisions=DIVISIONS, setting=setting))
     steps = [means] + [means[:k] + [means[k] + law.sigma] + means[k + 1:] for k, law in enumerate(laws)]
     shifts = [[source_value(device[1], values[k]) for values in steps] for k, device in enumerate(devices)]
     first_order = characterise.state_deck(cell, arc, number, runs, f"montecarlo/{point['name']}/first-order",
-                                          devices=[device[0] for device in devices], shifts=shifts)
+                                          devices=[device[0] for device in devices], shifts=shifts,
+                                          divisions=DIVISIONS, setting=setting)
     return layout, decks, first_order, drawn
 
 
-def nominal_deck(cell, arc, number, point):
+def nominal_deck(cell, arc, number, point, setting="plain"):
     """One run of each edge from every start at the point, every device at its mean."""
     _, named = characterise.state_starts(cell, arc, number)
     layout = [(edge, name) for edge in ("first", "second") for name, _ in named[edge]]
     runs = [(point["slew"], point["load"], edge, index) for edge in ("first", "second") for _, index in named[edge]]
-    return layout, characterise.state_deck(cell, arc, number, runs, f"montecarlo/{point['name']}/nominal")
+    return layout, characterise.state_deck(cell, arc, number, runs, f"montecarlo/{point['name']}/nominal",
+                                           divisions=DIVISIONS, setting=setting)
 
 
 def slower_starts(layout, runs):
@@ -492,12 +438,15 @@ def table_moments(path, point, table):
 
 
 def check_rows(rows):
-    """Every moment of every row judged; returns the report rows and whether all pass."""
-    report, passed = [], True
+    """Every moment of every row judged; returns the report rows and whether all pass. A probe's
+    rows are judged and reported, and never gate."""
+    report, passed, gating = [], True, 0
     for row in rows:
+        probe = row.get("probe")
         if "reason" in row:
-            report.append(row)
-            passed &= row.get("verdict") == "left out, pending"
+            report.append(dict(row, verdict=f"{row.get('verdict', 'FAIL')} (probe)") if probe else row)
+            passed &= bool(probe) or row.get("verdict") == "left out, pending"
+            gating += not probe
             continue
         verdicts = judge(row["moments"], row["sample"])
         for moment in MOMENTS:
@@ -507,9 +456,11 @@ def check_rows(rows):
                            "plain_value": row["sample"]["plain"][moment], "error": error, "allowed": allowed,
                            "noise": noise, "plain_std_dev_error_pct": row["sample"]["plain"]["std_dev_error_pct"],
                            "draws": row["draws"], "nominal": row["nominal"],
-                           "first_order_std_dev": row["first_order_std_dev"], "verdict": verdict})
-            passed &= verdict == "pass"
-    return report, passed and bool(report)
+                           "first_order_std_dev": row["first_order_std_dev"],
+                           "verdict": f"{verdict} (probe)" if probe else verdict})
+            passed &= bool(probe) or verdict == "pass"
+            gating += not probe
+    return report, passed and gating > 0
 
 
 def report_text(report, others):
@@ -524,7 +475,11 @@ def report_text(report, others):
                      f"{row['noise']:7.4f}  {row['verdict']}")
     if others:
         lines.append(f"not in this build: {', '.join(others)}")
-    judged = [row for row in report if "moment" in row]
+    judged = [row for row in report if "moment" in row and "(probe)" not in row["verdict"]]
+    probes = [row for row in report if "moment" in row and "(probe)" in row["verdict"]]
+    if probes:
+        lines.append(f"probes, not gating: {sum(row['verdict'] == 'pass (probe)' for row in probes)} of {len(probes)} "
+                     "moments pass")
     lines.append(f"sigma check: {sum(row['verdict'] == 'pass' for row in judged)} of {len(judged)} moments pass; mean "
                  f"shift and standard deviation within {BOUND_PCT:g}% of the sample's or {BOUND_PS:g} ps, skewness "
                  f"within {SKEW_PCT:g}%, {DRAWS} draws a point with each shift's powers 1 to "
@@ -579,7 +534,7 @@ def add_arguments(parser):
     parser.add_argument("--cells", nargs="+", required=True)
     parser.add_argument("--corners", nargs="+", default=None, help="aged corners (default: every aged corner built)")
     parser.add_argument("--check", action="store_true", help="Monte Carlo at the fixed points against the tables")
-    parser.add_argument("--points", default="sigma.toml", help="the fixed points of the check")
+    parser.add_argument("--points", nargs="+", default=["sigma.toml"], help="files of the fixed points and probes")
     parser.add_argument("--from", dest="source", default="build/cells", help="the written cell files")
     parser.add_argument("--out", default="build/cells", help="cell files; with --check, the report folder")
     parser.add_argument("--profile", default=None)
@@ -608,12 +563,15 @@ def command(args):
 def check(args, library, corners):
     profile = ageing.load_profile(args.profile or library["profile"])
     facts = characterise.load_facts(args.facts)
-    points = read_points(args.points)
+    points = [point for path in args.points for point in read_points(path)]
+    names = [point["name"] for point in points]
+    if len(set(names)) != len(names):
+        raise KuvasError(f"a point name is given twice in {', '.join(args.points)}")
     chosen = [point for point in points if point["cell"] in args.cells and point["corner"] in corners]
     others = [point["name"] for point in points if point not in chosen]
     if not chosen:
-        raise KuvasError(f"no point of {args.points} is in this build")
-    rows, cells = [], {}
+        raise KuvasError(f"no point of {', '.join(args.points)} is in this build")
+    rows, cells, settings = [], {}, {}
     for point in chosen:
         source = Path(args.source) / point["corner"]
         written = source / f"{point['cell']}.lib"
@@ -630,6 +588,10 @@ def check(args, library, corners):
         if key not in cells:
             cells[key] = characterise.prepare(point["cell"], point["corner"], library["corner"][point["corner"]],
                                               facts, args.netlists)
+            try:
+                settings[key] = json.loads((source / f"{point['cell']}.status.json").read_text())["settings"]
+            except (OSError, json.JSONDecodeError, KeyError, TypeError) as error:
+                raise KuvasError(f"can't read the settings of {point['cell']} at {point['corner']}: {error}")
     run_root = Path(args.run) / "montecarlo"
     engine.clear_run_folders(run_root)
     caches = {key: engine.Cache(Path(args.cache) / cell.corner / cell.name) for key, cell in cells.items()}
@@ -645,7 +607,10 @@ def check(args, library, corners):
             if cell.failures:
                 raise KuvasError(f"{cell.name}: {cell.failures[0]}")
             arc, number = find_state(cell, point)
-            nominal[point["name"]] = (cell, arc, number, *nominal_deck(cell, arc, number, point))
+            off_grid(point, arc)
+            sweep = " ".join(map(str, characterise.sweep_key(arc.related, arc.pin, arc.states[number][0])))
+            setting = settings[(cell.name, cell.corner)].get(sweep, "plain")
+            nominal[point["name"]] = (cell, arc, number, setting, *nominal_deck(cell, arc, number, point, setting))
         except KuvasError as error:
             rows.append({"point": point["name"], "reason": str(error)})
     results = engine.run_decks([(cache, job[-1]) for job in nominal.values()], run_root)
@@ -654,12 +619,12 @@ def check(args, library, corners):
     for point in chosen:
         if point["name"] not in nominal:
             continue
-        cell, arc, number, layout, deck = nominal[point["name"]]
+        cell, arc, number, setting, layout, deck = nominal[point["name"]]
         try:
             starts = slower_starts(layout, results[deck.key])
             devices = gate_devices(cell.netlist.read_text(), cell.name)
             laws = distributions(devices, profile)
-            layout, decks, first_order, drawn = point_decks(cell, arc, number, point, devices, laws, starts)
+            layout, decks, first_order, drawn = point_decks(cell, arc, number, point, devices, laws, starts, setting)
         except (OSError, KuvasError) as error:
             rows.append({"point": point["name"], "reason": str(error)})
             continue
@@ -678,7 +643,10 @@ def check(args, library, corners):
         waived = [pattern for _, pattern in present_keys(Path(args.pending).read_text())]
     except OSError as error:
         raise KuvasError(f"can't read {args.pending}: {error}")
+    probes = {point["name"]: point["probe"] for point in chosen if "probe" in point}
     for row in rows:
+        if row["point"] in probes:
+            row["probe"] = probes[row["point"]]
         if row.get("reason", "").startswith("left out"):
             item = f"{row['cell']}/{row['corner']}/present"
             if any(fnmatch.fnmatchcase(item, pattern) for pattern in waived):
@@ -697,6 +665,17 @@ def check(args, library, corners):
         Path(args.tables).write_text(tables_text(report, args.run_name or "(unnamed)"))
     cache.prune()
     return 0 if passed else 1
+
+
+def off_grid(point, arc):
+    """Refuse a point within OFF_GRID of a value of the kit's base index in either axis."""
+    for value, index, name in ((point["slew"], arc.base_1, "slew"), (point["load"], arc.base_2, "load")):
+        if not index[0] < value < index[-1]:
+            raise KuvasError(f"{point['name']}: {name} {value} lies outside the base index {index[0]} to {index[-1]}")
+        near = min(index, key=lambda grid: abs(grid - value))
+        if abs(value - near) < OFF_GRID * near:
+            raise KuvasError(f"{point['name']}: {name} {value} lies within {100 * OFF_GRID:g}% of the index value "
+                             f"{near}, so it is no unseen point")
 
 
 def find_state(cell, point):

@@ -173,7 +173,8 @@ def deck(name, cpu_s, points):
 
 def test_cost_summary_by_hand(tmp_path):
     # Both corners ran in one pool of 2 workers for 10 s, so the core use is
-    # 18.3 core-s / (10 s x 2) = 0.915, counted once for the two files.
+    # 19.0 core-s / (10 s x 2) = 0.95, counted once for the two files. The
+    # sigma decks' 0.7 core-s count apart from the arc decks and the cells'.
     cost_files(tmp_path, "tt", [deck("tt/INVx1_ASAP7_75t_R/truth/plain", 0.1, 2),
                                 deck("tt/INVx1_ASAP7_75t_R/capacitance/A/none", 0.2, 1),
                                 deck("tt/INVx1_ASAP7_75t_R/A->Y/none", 10.0, 100),
@@ -181,23 +182,29 @@ def test_cost_summary_by_hand(tmp_path):
                                 deck("tt/INVx1_ASAP7_75t_L/A->Y/none", 1.0, 10)],
                [{"cell": "INVx1_ASAP7_75t_R", "points": 120, "entries": 60},
                 {"cell": "INVx1_ASAP7_75t_L", "points": 10, "entries": 0, "ok": False}])
-    cost_files(tmp_path, "tt_aged", [deck("tt_aged/INVx1_ASAP7_75t_R/A->Y/none", 2.0, 10)],
+    cost_files(tmp_path, "tt_aged", [deck("tt_aged/INVx1_ASAP7_75t_R/A->Y/none", 2.0, 10),
+                                     deck("tt_aged/INVx1_ASAP7_75t_R/sigma/A->Y/none", 0.6, 30),
+                                     deck("tt_aged/INVx1_ASAP7_75t_R/sigma/pairs-0/A->Y/none", 0.1, 5)],
                [{"cell": "INVx1_ASAP7_75t_R", "points": 10, "entries": 5}])
     found = costs.summary(tmp_path / "cells")
-    assert found["core_seconds"] == pytest.approx(18.3)
+    assert found["core_seconds"] == pytest.approx(19.0)
     assert found["transient_points"] == 140
     assert found["seconds_per_point"] == pytest.approx(18.0 / 140)
     assert found["peak_mb"] == pytest.approx(100000 / 1024)
     assert found["points_per_entry"] == pytest.approx(140 / 65)
-    assert found["core_use"] == pytest.approx(0.915)
+    assert found["core_use"] == pytest.approx(0.95)
+    assert found["sigma"] == {"decks": 2, "runs": 35, "pair_runs": 5, "core_s": pytest.approx(0.7),
+                              "peak_mb": pytest.approx(30000 / 1024)}
     assert found["wall_s"] == pytest.approx(10.0)
     # a cell's core-seconds are those of its own decks at its own corner
     assert [(cell["cell"], cell["corner"], cell["core_s"]) for cell in found["cells"]] == [
         ("INVx1_ASAP7_75t_L", "tt", pytest.approx(1.0)), ("INVx1_ASAP7_75t_R", "tt", pytest.approx(15.3)),
         ("INVx1_ASAP7_75t_R", "tt_aged", pytest.approx(2.0))]
     assert found["kinds"] == [
-        {"kind": "INVx1", "corner": "tt", "cells": 2, "points": 130, "entries": 60, "core_s": pytest.approx(16.3)},
-        {"kind": "INVx1", "corner": "tt_aged", "cells": 1, "points": 10, "entries": 5, "core_s": pytest.approx(2.0)}]
+        {"kind": "INVx1", "corner": "tt", "cells": 2, "points": 130, "entries": 60, "core_s": pytest.approx(16.3),
+         "sigma_core_s": 0.0},
+        {"kind": "INVx1", "corner": "tt_aged", "cells": 1, "points": 10, "entries": 5, "core_s": pytest.approx(2.0),
+         "sigma_core_s": pytest.approx(0.7)}]
 
 
 def test_core_use_of_two_separate_runs(tmp_path):

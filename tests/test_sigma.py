@@ -124,34 +124,6 @@ def test_single_device_sets_by_hand():
         [0.15, 0.15, 0.15, 0.15, 0.15, 0.15, 0.11, 0.21]]
 
 
-def test_pair_sets_by_hand():
-    # (N0, N2), then (N0, N1); N0 by rows
-    assert sigma.pair_variants(THREE, NODES, [(0, 2), (0, 1)]) == [
-        [0.12, 0.12, 0.19, 0.19] + [0.12, 0.12, 0.12, 0.19, 0.19, 0.19],
-        [-0.2, -0.2, -0.2, -0.2] + [-0.17, -0.2, -0.26, -0.17, -0.2, -0.26],
-        [0.11, 0.21, 0.11, 0.21] + [0.15, 0.15, 0.15, 0.15, 0.15, 0.15]]
-
-
-# ---- pairs -------------------------------------------------------------------
-
-def spread_runs(spreads, nominal=10.0):
-    """Runs of devices whose two-node lines of equal weight have the given spreads."""
-    values = [nominal]
-    for spread in spreads:
-        values += [nominal - spread, nominal + spread]
-    return values, [([0.1, 0.2], [0.5, 0.5])] * len(spreads)
-
-
-@pytest.mark.parametrize("spreads, pairs", [
-    ([1.0, 0.51, 0.49], {(0, 1)}),
-    ([0.49, 0.51, 1.0], {(1, 2)}),
-    ([0.51, 1.0, 0.49, 0.51], {(0, 1), (0, 3), (1, 3)}),
-    ([0.0, 0.0], set()),
-], ids=["largest first", "largest last", "largest inside", "no spread"])
-def test_pair_share_each_way(spreads, pairs):
-    assert sigma.pair_terms(*spread_runs(spreads)) == pairs
-
-
 # ---- moments by hand ---------------------------------------------------------
 
 # ==============================================================================
@@ -189,20 +161,8 @@ def test_pair_share_each_way(spreads, pairs):
 #   third      = 18.75 + 63.01590625                                    = 81.76590625
 #   skewness   = 81.76590625 / 42.1075^1.5                              = 0.299249248621481
 # The 5-node rules are exact to degree 9, and f2 cubed is of degree 6.
-#
-# Pair terms over the tensor rule, each run less both lines:
-#   g = d u^2 v^2, d = 2.5e7 ps/V^4:  d kappa_2(1) kappa_2(2) = 2.5e7 * 4e-4 * 1e-4 = 1.0
-#   g = e u v, e = 5000 ps/V^2:       e E[u] E[v]                                 = 0
-#
-# pair_mean on a 2 x 2 grid, weights 0.25, 0.75 by rows and 0.4, 0.6 by columns,
-# nominal 10, first line 9, 12, second line 8, 13, grid 7.5, 15 / 11, 16.5:
-#   joint = grid - first - second + 10 = 0.5, 3.0 / 1.0, 1.5
-#   mean  = 0.1 * 0.5 + 0.15 * 3.0 + 0.3 * 1.0 + 0.45 * 1.5              = 1.475
-# The grid read by columns would give 2.075.
 # ==============================================================================
 HAND_MOMENTS = {"mean_shift": 0.5, "std_dev": 6.48902920320135, "skewness": 0.299249248621481}
-PAIR_SQUARES = 1.0
-PAIR_MEAN    = 1.475
 
 
 def two_device_runs():
@@ -215,31 +175,9 @@ def two_device_runs():
     return [first, second], [20.0] + list(line_1) + list(line_2), (u, v, line_1, line_2)
 
 
-def pair_grid(joint):
-    _, _, (u, v, line_1, line_2) = two_device_runs()
-    return [float(a + b - 20 + joint(x, y)) for a, x in zip(line_1, u) for b, y in zip(line_2, v)]
-
-
 def test_moments_against_hand_calculation():
     rules, values, _ = two_device_runs()
     assert sigma.moments(values, rules) == pytest.approx(HAND_MOMENTS, rel=1e-9)
-
-
-@pytest.mark.parametrize("joint, extra", [
-    (lambda u, v: 2.5e7 * u ** 2 * v ** 2, PAIR_SQUARES),
-    (lambda u, v: 5000 * u * v, 0.0),
-], ids=["squares", "product"])
-def test_pair_term_joins_the_mean_shift(joint, extra):
-    rules, values, _ = two_device_runs()
-    found = sigma.moments(values, rules, [(0, 1)], pair_grid(joint))
-    assert found["mean_shift"] == pytest.approx(HAND_MOMENTS["mean_shift"] + extra, abs=1e-9)
-    assert found["std_dev"] == pytest.approx(HAND_MOMENTS["std_dev"], rel=1e-9)
-    assert found["skewness"] == pytest.approx(HAND_MOMENTS["skewness"], rel=1e-9)
-
-
-def test_pair_mean_by_hand():
-    found = defects.pair_mean([7.5, 15.0, 11.0, 16.5], [9.0, 12.0], [8.0, 13.0], [0.25, 0.75], [0.4, 0.6], 10.0)
-    assert found == pytest.approx(PAIR_MEAN, rel=1e-12)
 
 
 @pytest.mark.parametrize("extra, cut, message", [
@@ -251,16 +189,6 @@ def test_single_run_count_mismatch_fails(extra, cut, message):
     values = values[:len(values) - cut] + [20.0] * extra
     with pytest.raises(KuvasError, match=message):
         sigma.moments(values, rules)
-
-
-@pytest.mark.parametrize("change, message", [
-    (lambda grid: grid + [20.0], "26 pair runs for 25 shift sets"),
-    (lambda grid: grid[:-1], "pair: a grid of 24 runs"),
-], ids=["one run more", "one run less"])
-def test_pair_run_count_mismatch_fails(change, message):
-    rules, values, _ = two_device_runs()
-    with pytest.raises(KuvasError, match=message):
-        sigma.moments(values, rules, [(0, 1)], change(pair_grid(lambda u, v: 0.0)))
 
 
 # ---- holder states -----------------------------------------------------------
@@ -532,6 +460,35 @@ def test_report_row_of_a_judged_moment():
     assert (report[1]["table_value"], report[1]["sample_value"], report[1]["plain_value"]) == (11.01, 10.0, 10.2)
 
 
+def test_probe_rows_are_judged_and_never_gate():
+    probe = dict(judged_row(std_dev=11.01), probe="listed miss: a made-up weakness")
+    report, passed = sigma.check_rows([judged_row(), probe, dict(FAILED, probe="listed miss")])
+    assert passed
+    assert [row["verdict"] for row in report] == ["pass"] * 3 + ["pass (probe)", "FAIL (probe)", "pass (probe)",
+                                                                   "FAIL (probe)"]
+    # probes alone decide nothing
+    assert sigma.check_rows([dict(judged_row(), probe="listed miss")])[1] is False
+
+
+@pytest.mark.parametrize("slew, load, message", [
+    (14.0, 4.1, None),
+    (20.1, 4.1, "slew 20.1 lies within 1% of the index value 20.0"),
+    (14.0, 5.71, "load 5.71 lies within 1% of the index value 5.76"),
+    (19.79, 4.1, None),
+    (320.0, 4.1, "slew 320.0 lies outside the base index"),
+    (14.0, 0.5, "load 0.5 lies outside the base index"),
+], ids=["inside", "slew near", "load near", "slew just clear", "slew at the end", "load below"])
+def test_points_off_the_grid(slew, load, message):
+    arc = characterise.Arc("Y", "A", "negative_unate", None, None, [], [], [({}, False)],
+                           [5.0, 10.0, 20.0, 40.0, 80.0, 160.0, 320.0], [0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08])
+    point = {"name": "inv_inside", "slew": slew, "load": load}
+    if message is None:
+        sigma.off_grid(point, arc)
+    else:
+        with pytest.raises(KuvasError, match=message):
+            sigma.off_grid(point, arc)
+
+
 # ---- control variates --------------------------------------------------------
 
 # ==============================================================================
@@ -579,6 +536,28 @@ def test_control_variates_against_closed_form():
     assert 3 * found["mean_error"] < 5e-4 * CURVE_MEAN
     assert 3 * found["std_dev_error"] < 1e-2
     assert 3 * found["skewness_error"] < 5e-2 * CURVE_SKEW
+
+
+def mgf(t, law):
+    return math.exp(law.count * (1 / (1 - t * law.impact) - 1))
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss: on a curve steeper than any cell's (skewness 2.67), the "
+                                       "controlled skewness of seed 5 lies 10.1% below the closed form, six of its "
+                                       "bootstrap errors of 1.6%, so the undecided rule can't see that bias")
+def test_control_variates_on_a_steeper_curve():
+    # Y = 100 exp(20 (x1 - m1)) + 300 (x2 - m2), the closed form from the MGF as above with a = 20 /V
+    first, second = CURVE_LAWS
+    scale = math.exp(-20 * first.mean)
+    variance = (1e4 * scale ** 2 * (mgf(40, first) - mgf(20, first) ** 2) + 9e4 * second.sigma ** 2)
+    third = (1e6 * scale ** 3 * (mgf(60, first) - 3 * mgf(40, first) * mgf(20, first) + 2 * mgf(20, first) ** 3)
+             + 2.7e7 * 6 * second.count * second.impact ** 3)
+    skewness = third / variance ** 1.5
+    generator = np.random.default_rng(5)
+    shifts = np.column_stack([defects.draws(law, generator, 1000) for law in CURVE_LAWS])
+    values = 100 * np.exp(20 * (shifts[:, 0] - 0.2)) + 300 * (shifts[:, 1] - 0.15)
+    found = defects.controlled_moments(values, shifts, CURVE_LAWS, 100.0, resamples=200)
+    assert abs(found["skewness"] - skewness) <= 3 * found["skewness_error"]
 
 
 # 1 + 2 * 7 powers + 4 products = 19 terms, 95 draws
@@ -867,3 +846,31 @@ def test_gate_source_shift_equals_a_rewritten_netlist(aged_inverter, tmp_path):
     fall, rise = figure_of["cell_fall"], figure_of["cell_rise"]
     assert (found[1][fall] - found[0][fall]) / PS > SLOWER_PS
     assert (found[2][rise] - found[0][rise]) / PS > SLOWER_PS
+
+
+# ---- deck lists and threads ----------------------------------------------------
+
+def test_monte_carlo_deck_lists_stay_under_the_compose_limit(aged_inverter):
+    # ngspice's compose leaves a vector empty past about a thousand values, so a
+    # chunk of draws, its nominal set and the trailing zero must stay below that.
+    cell = aged_inverter
+    arc = cell.arcs[0]
+    devices = sigma.gate_devices(cell.netlist.read_text(), cell.name)
+    laws = sigma.distributions(devices, eol_profile())
+    point = {"name": "inv_inside", "cell": cell.name, "slew": SLEW, "load": LOAD}
+    _, decks, first_order, drawn = sigma.point_decks(cell, arc, 0, point, devices, laws)
+    assert len(drawn) == sigma.DRAWS and len(decks) == sigma.DRAWS // sigma.CHUNK
+    for deck in decks + [first_order]:
+        lists = [line.split()[3:] for line in deck.text.splitlines() if line.startswith("compose ")]
+        assert lists and max(len(values) for values in lists) <= 999
+
+
+def test_one_blas_thread():
+    import os
+    assert os.environ["OPENBLAS_NUM_THREADS"] == "1" and os.environ["OMP_NUM_THREADS"] == "1"
+
+
+def test_probes_read_and_say_why():
+    points = sigma.read_points(ROOT / "sigma_probes.toml")
+    assert points and all(point["probe"].startswith("listed miss") for point in points)
+    assert not {point["name"] for point in points} & {point["name"] for point in sigma.read_points(ROOT / "sigma.toml")}
