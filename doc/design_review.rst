@@ -725,3 +725,157 @@ The reviewer's cases that held are listed below.
 - Read 20 ps after an entry, a MAJIxp5 inner node started where its n device
   conducts and the output sagged before the edge; read after 150 ps it did
   not, and reading after 1 ns moved no edge.
+
+8 Sigma tables
+==============
+
+Finding S1 of the plan's review of the second phase made the moment tables come
+from a quadrature over each device's own distribution and put a Monte Carlo
+check beside them (``doc/sigma.rst``). Findings C1 to C3 came up while the
+tables and the check were built, on NAND2xp33 and INVx1 in R at ``tt_aged``.
+One reviewer with only the requirement, the plan's section 14.1, finding S1
+and a description of the design as built then worked cases on this machine in
+its own folder, on two cores, for about 1,000 core-seconds (findings M1 to
+M8). The design as first built ran the sigma decks at the arc decks' largest
+step of 1/50 of the window and added a pair term of two devices to the mean
+shift where both carried at least half of the largest spread. M1, M2 and M5
+removed the pair terms and gave the sigma and Monte Carlo decks a largest step
+of 1/200. The findings and what covers each are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 18 25 8 22 22
+
+   * - No.
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - First-order sensitivity misses the spread of aged delays, and draws of
+       one-fin devices at 20% sigma pass VDD/2
+     - NAND2xp33 R ``tt_aged``, A to Y with B high, 20 ps and 1.44 fF: a
+       single +sigma step per device gave -18% and -40% of the fall and rise
+       delay spread of 500 draws
+     - serious
+     - Gauss rule of each device's own distribution, five nodes; profile
+       refused where a one-fin device's 99.9th percentile reaches 0.315 V;
+       test profile at 8% of the mean shift
+     - points ``nand2_r_inside`` and ``nand2_r_last`` of ``sigma.toml``, run
+       by CI (``make sigma-check``); ``tests/test_ageing.py::test_tail_just_inside``,
+       ``::test_tail_just_past``, ``::test_tail_set_by_one_fin_device``
+   * - C1
+     - A plain sample of 1,000 draws cannot decide the bounds on the mean
+       shift and the skewness
+     - NAND2xp33 R at ``nand2_r_inside``, ``cell_rise``: the plain sample's
+       mean shift 4.11 ps with a standard error of 0.64 ps against a bound of
+       0.41 ps; on a surrogate of the dominant device's delay the skewness of
+       1,000 draws spread by 0.34 around 1.62
+     - serious
+     - moments estimated with control variates (each device's standardised
+       shift to the powers 1 to 7, products of two devices' first and second
+       powers); a moment whose bootstrap error passes its limit is undecided
+       and fails
+     - ``tests/test_sigma.py::test_control_variates_against_closed_form``,
+       ``::test_noise_each_way``; the plain sample's figures reported beside
+       every estimate
+   * - C2
+     - ngspice's ``compose`` leaves a vector empty past about a thousand
+       values, and the deck then fails at its first run
+     - a list of 1,000 values read back as no vector; 900 read back whole
+     - minor
+     - run tables hold entries (under 200); shift sets are a second loop;
+       Monte Carlo decks hold 500 draws each
+     - ``tests/test_sigma.py::test_monte_carlo_deck_lists_stay_under_the_compose_limit``
+   * - C3
+     - numpy's BLAS started a thread per core beside the ngspice pool
+     - the check's bootstrap took 125 core-s on 43 s of wall time, against
+       34 core-s on one thread
+     - minor
+     - ``kuvas`` sets one BLAS thread before numpy loads
+     - ``tests/test_sigma.py::test_one_blas_thread``
+   * - M1
+     - At the arc decks' step the slew's mean shift at large slews and loads
+       is step noise
+     - NAND2xp33 R, A to Y with B high, ``fall_transition`` at the four base
+       points around ``nand2_r_last``: -5%, -15%, +3% and -14% against a
+       largest step of 1/800; at ``nand2_r_last`` the table interpolated to
+       3.63 ps against 4.03 ps converged (-9.9%)
+     - serious
+     - sigma and Monte Carlo decks at a largest step of 1/200 of the window
+       (1.2 times the runs' cost of 1/50); the table at ``nand2_r_last``
+       now gives 4.01 ps
+     - point ``nand2_r_last`` of ``sigma.toml`` in CI; the status file's
+       drift of the sigma deck's nominal run from the nominal table, refused
+       past 1% or 0.5 ps
+   * - M2
+     - The same noise picks which of two starts a table and the check take
+     - at ``nand2_r_last`` the check took the high start by 0.51 ps of
+       nominal slew; the low start's draws gave a mean shift of 4.33 ps
+       against the table's 3.63 ps, a miss; at 1/800 the starts agree within
+       0.01 ps
+     - serious
+     - mended with M1: at a converged step the starts' moments agree
+       (5.325 and 5.333 ps at 1/800)
+     - open: no tie rule between starts whose nominal values agree; the
+       tables take the start of the nominal arc decks at 1/50
+   * - M3
+     - On the base index alone, bilinear interpolation misses the moments
+       where they change fastest, at large slews into small loads
+     - NAND2xp33 R at 250 ps and 0.5 fF: ``fall_transition`` skewness 0.78
+       against 1.21 (-36%), ``cell_rise`` mean shift 0.41 against 0.19 ps;
+       the method at the point itself matched the sample, so the miss is the
+       grid's
+     - serious
+     - not changed: the tables stay on the kit's base index, as the
+       requirement asks
+     - listed miss: probe ``nand2_r_small_load`` in ``sigma_probes.toml``,
+       run by ``make signoff-full`` and reported, not gating
+   * - M4
+     - OpenSTA 3.1 puts the skewness term on the early side with the wrong
+       sign, so early delays go negative, and quantile 0 is not the mean on
+       the early side
+     - one NAND2xp33 R at 250 ps and 17.3 fF: early rise at quantile 3 of
+       -50.08 ps, and at quantile 0 early 754.15 ps after late 673.93 ps
+     - serious
+     - not changed here: it belongs to the path spread check of the next
+       item, which must read the path mean and spread with it in view
+     - open: ``sigma:path`` on ``signoff/pending``
+   * - M5
+     - The pair terms were fitted to step noise
+     - the pair term of the series n devices at ``nand2_r_last`` was
+       +0.360, -0.133, +0.020 and +0.005 ps at 1/50, 1/200, 1/400 and 1/800
+     - minor
+     - pair decks removed
+     - point ``nand2_r_last`` in CI, which passes without them
+   * - M6
+     - A check could be weakened or a mismatch pass silently
+     - a point on the grid was accepted; the sigma deck's nominal drift was
+       recorded and never bounded; the Monte Carlo decks always ran the
+       first simulator setting; no point lies on a default arc
+     - minor
+     - points within 1% of an index value refused; drift bounded; the
+       sweep's setting read from the status file
+     - ``tests/test_sigma.py::test_points_off_the_grid``; open: no default
+       arc in the sigma sample
+   * - M7
+     - The control-variate estimator is not biased enough to pass a wrong
+       table or fail a right one
+     - against the full 5^4 tensor rule at ``nand2_r_last`` every figure
+       agreed within 0.04 ps, 0.05% and 0.024; tables 12% off in standard
+       deviation or mean shift failed in 200 of 200 samples
+     - none
+     - none
+     - the reviewer's run; ``tests/test_sigma.py::test_control_variates_on_a_steeper_curve``
+       lists the bias on a curve steeper than any cell's (-10.1% at skewness
+       2.67) as a miss
+   * - M8
+     - Variance and third moment need no pair terms; the five-node rule holds
+       except on a figure that bends sharply
+     - standard deviation within 0.5% and skewness within 1.5% of the 5^4
+       rule; the rise slew at 320 ps and 0.36 fF gave a skewness of 11.46
+       against 13.21 integrated exactly (-13%)
+     - minor
+     - not changed
+     - open: named beside M3

@@ -874,3 +874,16 @@ def test_probes_read_and_say_why():
     points = sigma.read_points(ROOT / "sigma_probes.toml")
     assert points and all(point["probe"].startswith("listed miss") for point in points)
     assert not {point["name"] for point in points} & {point["name"] for point in sigma.read_points(ROOT / "sigma.toml")}
+
+
+# ---- comments ----------------------------------------------------------------
+
+def test_comment_says_where_no_tables_are(tmp_path):
+    bare = tmp_path / "bare.toml"
+    bare.write_text("\n".join(line for line in (ROOT / "profiles" / "test_eol.toml").read_text().splitlines()
+                              if not line.startswith(("s_n", "s_p"))) + "\n")
+    assert sigma.comment(ageing.load_profile(bare), True) == \
+        "moment tables: none, profile test_eol gives no s_n and s_p"
+    assert sigma.comment(eol_profile(), False) == "moment tables: none, the cell is outside the sigma set of this build"
+    assert sigma.comment(eol_profile(), True) == ("moment tables: per-device shift draws, s_n 0.0341 s_p 0.0388 "
+                                                  "V^0.45, exponent 0.55, nfin_ref 3, 5-node quadrature")

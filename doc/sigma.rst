@@ -1,0 +1,192 @@
+.. ------------------------------------------------------------------------------
+.. sigma.rst    Moment tables of the aged corner and their check
+.. ------------------------------------------------------------------------------
+
+==========================
+KUVAS sigma tables
+==========================
+
+1 Method
+========
+
+Every device of an aged cell draws its own threshold shift. The draw follows
+the defect-centric distribution of "Hot-Carrier Ageing under Use Bias",
+section Statistic HCA: a Poisson number of defects, each shifting the threshold
+by an exponential amount. Its mean is the device's dVth from the profile, and
+its standard deviation follows the mean as a power law and the fin count as
+``sqrt(nfin_ref / nfin)`` (``doc/ageing.rst`` section 4). Fresh corners carry no
+moment tables, because the kit has no mismatch model and ageing is the only
+spread modelled.
+
+The delay and slew of an aged cell are far from linear in these shifts. At
+every point of the kit's base index of every arc state, each device therefore
+moves alone through the five nodes of a Gauss rule of its own distribution,
+built from the distribution's cumulants, while every other device stays at its
+mean. The rule is exact for polynomials up to degree 9 in the device's shift.
+Each device's runs give the mean, variance and third central moment of its
+contribution, and these add over the independent devices. A sixth run with
+every device at its mean gives the nominal value, and the mean shift is taken
+against it.
+
+One deck per arc state holds every point, edge, start and device, so the
+model is loaded once. Each run is one edge from explicit node levels, like
+every arc run (``doc/characterisation.rst`` section 1.1), and starts from the
+levels of the start whose value the nominal table holds at that point, for
+delay and for slew. The gate source of each device is set with ngspice's
+``alter`` after every ``reset``. The mean shift of a slew is a fraction of a
+percent of the slew, so the sigma decks take a largest step of 1/200 of the
+ramp and its window, against 1/50 for the arc decks (section 4.2). The nominal
+run of a sigma deck may therefore differ a little from the nominal table; a
+difference past 1% or 0.5 ps fails the cell, and the largest is kept in its
+status file.
+
+The moments are written beside every timing group of the aged cell files as
+``ocv_mean_shift_*``, ``ocv_std_dev_*`` and ``ocv_skewness_*`` of
+``cell_rise``, ``cell_fall``, ``rise_transition`` and ``fall_transition``,
+with ``ocv_sigma_*`` equal to the standard deviation for tools that read sigma
+only, all with ``sigma_type : early_and_late`` on the base index and its own
+template. A default arc takes, at each point and for each table, the moments
+of the state whose value the nominal table holds there: the slowest state, the
+first of several equal ones. A cell whose sigma decks fail, at any run, is left
+out of the aged library whole and named with its failure; no node or run is
+dropped or replaced.
+
+The library comment and each aged cell file say which cells carry moment
+tables and from which prefactors, and say so where a cell carries none: outside
+the sigma set of the build, or because the profile gives no ``s_n`` and
+``s_p``.
+
+2 Where it runs
+===============
+
+CI builds moment tables for the sigma sample of ``library.toml``, INVx1 and
+NAND2xp33 in R at ``tt_aged``, in the same pool as the rest of the CI sample
+(``make sample``), and runs the check (``make sigma-check``). ``make sigma``
+builds the whole default library with moment tables at the aged corner, and
+``make signoff-full`` runs it with the check before a release. ``kuvas
+sigma`` does the same for a list of cells, and ``python -m kuvas.costs`` counts
+the sigma decks apart from the arc decks.
+
+3 Monte Carlo check
+===================
+
+``kuvas sigma --check`` holds the written tables against Monte Carlo at the
+fixed points of ``sigma.toml``, each off the base index in both axes. The list
+is given below.
+
+====================  ===========  ============  =========  =========  =====================
+Point                 Cell         Arc           Slew (ps)  Load (fF)  Where
+====================  ===========  ============  =========  =========  =====================
+``nand2_r_inside``    NAND2xp33 R  A to Y, B=1   28         2.1        inside the grid
+``nand2_r_last``      NAND2xp33 R  A to Y, B=1   250        17.3       last interval of both
+``inv_r_inside``      INVx1 R      A to Y        14         4.1        inside the grid
+====================  ===========  ============  =========  =========  =====================
+
+At each point 1,000 draws of every device's shift run both edges, each draw
+seeded from one base seed and the cell, arc, point and draw index, at the
+sigma decks' step and the sweep's simulator setting. Each figure takes the
+start whose nominal run is slower, as the tables do. A point within 1% of an
+index value is refused. The interpolated
+standard deviation and mean shift must lie within 10% of the sample's or
+0.2 ps, whichever is larger, and the skewness within 30% of the sample's, for
+delay and slew of both edges. A failed run fails the check, and so does a
+missing or unreadable table.
+
+A plain sample of 1,000 draws cannot decide these bounds. The delay of an aged
+cell is steep in the shift of its pulling device, so its distribution has a long
+upper tail: on NAND2xp33 R at ``nand2_r_inside``, ``cell_rise``, the plain
+sample's mean shift has a standard error of 0.64 ps against a bound of 0.41 ps,
+and a surrogate of that device's delay curve gave the skewness of one 1,000-draw
+sample a spread of 0.34 around its value of 1.62. The sample's moments are
+therefore estimated with control variates. Each device's standardised shift to
+the powers 1 to 7, and the products of two devices' first and second powers,
+have means known exactly from the cumulants. The raw moments of the draws are
+regressed on them, and each is read at the known means, so the part of the
+spread that follows one device's or one pair's shift is taken exactly and the
+draws carry only the rest. On the surrogate this took the spread of the
+skewness from 0.34 to 0.02 and that of the mean shift from 0.66 to 0.001 ps,
+with a bias of -1.6% in the skewness.
+
+Each estimate has its bootstrap standard error over 1,000 resamples of the
+draws. A moment whose error is too large is undecided, and an undecided moment
+fails the check: the standard deviation above 3.3%, the mean shift and the
+skewness above a third of their bound. The plain sample's figures and its own
+bootstrap error are reported beside the estimates. ``kuvas.pending`` refuses a
+``sigma:check`` row, as it refuses ``decoder:path``.
+
+``sigma_probes.toml`` holds probes, points that are run and reported like the
+fixed points and do not gate, each marking a known weakness with its figures.
+``make signoff-full`` runs them; CI does not.
+
+4 Results
+=========
+
+4.1 Check of the CI sample
+--------------------------
+
+Run S is CI (``.ci/run``) at commit e86e4bd on two cores, while run U used the
+other six; the probe ran afterwards on run S's build with the same command
+and both files of points. Every moment of the three fixed points passed, and
+three of the probe's twelve did not. The tables below give every figure of
+the check beside the interpolated table. The start is the one whose nominal
+run was slower; the noise is the estimate's bootstrap error, in ps for the mean
+shift, in per cent for the standard deviation and bare for the skewness.
+
+.. include:: sigma_tables.rst
+
+The estimates with control variates lie close to the tables, within 0.51% in the
+standard deviation, 0.0148 ps in the mean shift and 0.043 in the skewness. The
+plain samples show why they are needed: their mean shifts lie up to 12 ps and
+their skewnesses up to 0.41 from the estimates at the fixed points, and their
+own bootstrap errors of the standard deviation reach 3.35%, past the limit of
+3.3%. The first-order figure, one +sigma step per device added in quadrature,
+lies 2 to 6% above the sample's standard deviation at the fixed points for the
+test profile's sigma of 8% of the mean shift, and gives no mean shift or
+skewness, while the rise delay of NAND2xp33 has a skewness of 1.6. At the plan's
+review, with a sigma of 20%, the same figure missed by -18 and -40%.
+
+4.2 Findings while building
+---------------------------
+
+The design took its present form from three findings, entered in
+``doc/design_review.rst`` section 8 with what covers each.
+
+- The plain sample cannot decide the bounds (C1), so the check estimates the
+  moments with control variates and an undecided moment fails.
+- At the arc decks' largest step of 1/50 of the window, the mean shift of a
+  slew at large slews and loads was step noise, up to 15% at a base point
+  (M1). A first build added a mean term of two devices where both carried
+  half of the largest spread, and it had been fitted to that noise (M5). At
+  1/200 the table at ``nand2_r_last`` gives 4.013 ps of mean shift in
+  ``fall_transition``, against 3.999 ps from the sample and 4.025 ps at a step
+  of 1/800 in the reviewer's run, with no pair term.
+- On the base index alone, bilinear interpolation misses the moments where
+  they change fastest, at large slews into small loads (M3). The probe
+  ``nand2_r_small_load`` of ``sigma_probes.toml`` holds that miss as a listed
+  case: the skewness of ``fall_transition`` by -36% and the mean shifts of
+  ``cell_rise`` and ``rise_transition`` by 0.22 and -0.25 ps. The requirement
+  fixes the tables to the base index, so the miss stays until it changes.
+
+OpenSTA 3.1 puts the skewness term on the early side with the wrong sign
+(finding M4), so early delays from these tables can go negative. The path
+spread check of the next item reads its path figures with that in view, and
+``sigma:path`` stands on ``signoff/pending`` until it is built.
+
+5 Cost
+======
+
+The cost of run S is given below. The two cores shared the machine with run U,
+so the core-seconds stand above those of an idle machine.
+
+=========================================  ==========  ========  ==========  ==========
+Part                                       Decks       Runs      Core-s      ms a run
+=========================================  ==========  ========  ==========  ==========
+sigma decks, INVx1 and NAND2xp33 R          3           5,971     374         62.7
+Monte Carlo check, three fixed points       12          7,053     476         67.5
+probe ``nand2_r_small_load``                4           3,024     234         77.3
+whole CI run, 3,392 s on two cores          \-          \-        5,987       \-
+=========================================  ==========  ========  ==========  ==========
+
+One sigma deck peaked at 13 MB, against a budget of 200 MB. The check's
+estimates take a further 35 s on one core for their bootstrap. The whole CI run
+stays below the budget of 7,200 core-seconds and 60 minutes on two cores.
