@@ -190,3 +190,51 @@ whole CI run, 3,392 s on two cores          \-          \-        5,987       \-
 One sigma deck peaked at 13 MB, against a budget of 200 MB. The check's
 estimates take a further 35 s on one core for their bootstrap. The whole CI run
 stays below the budget of 7,200 core-seconds and 60 minutes on two cores.
+
+Run U is ``make sigma FLAVOUR=R CORNERS=tt_aged`` at commit e86e4bd on six
+cores, from an empty cache, beside run S for its first hour: the nine cells
+of the R flavour at ``tt_aged`` with moment tables. Every cell was written, and
+the merged library reads in OpenSTA and Yosys. Its figures per cell kind are
+given below.
+
+=========  =======  ======  ========  ================  =============  =========
+Kind       Devices  States  Runs      Sigma core-s      Arc core-s     Drift (%)
+=========  =======  ======  ========  ================  =============  =========
+AOI22xp33  8        12      62,771    8,109             500            0.25
+INVx1      2        1       1,078     46                8              0.37
+INVx8      16       1       7,938     1,828             29             0.72
+MAJIxp5    10       6       37,791    7,528             409            0.19
+NAND2xp33  4        2       4,893     354               24             0.33
+NAND3xp33  6        3       11,284    1,146             74             0.35
+NOR2xp33   4        2       4,746     351               27             0.32
+OAI21xp5   6        5       19,685    2,078             276            0.18
+XNOR2xp5   10       4       32,028    6,525             378            0.33
+=========  =======  ======  ========  ================  =============  =========
+
+The sigma decks took 27,963 core-seconds for 182,214 runs, 153.5 ms a run, and
+one deck peaked at 14 MB. The whole run took 5,558 s of wall time and 29,687
+core-seconds at 89% core use. That is 2.8 times the plan's estimate of about
+10,000 core-seconds for a flavour. Three things would cut it at equal accuracy.
+
+- The largest step of 1/200 holds over the whole window, and most of a run's
+  steps fall in the settled tail after the edge, where the output no longer
+  moves. A fine step over the edge alone, with the tail at the arc decks'
+  step, would take most of the 1.2 times that the finer step costs.
+- Each entry runs 1 + 5 x devices shift sets, and in the cells of eight to
+  sixteen devices most devices barely move a given edge (the p device of the
+  held-high input of NAND2xp33 moves none). A run at either end of a device's
+  rule first, with the five nodes only where the figure moves, would about
+  halve the runs of the large cells if the bound on the skipped devices'
+  moments is proven.
+- At the arc decks' step two starts can differ by noise alone, so an entry
+  whose delay and slew took different starts runs both (finding M2). A tie
+  rule between starts whose nominal values agree would run one.
+
+6 Not run
+=========
+
+``make sigma`` has run for the R flavour only (run U); the L and SL flavours
+have no moment tables yet, and ``make signoff-full`` has not run with moment
+tables. No cell with a default arc lies in the sigma sample, so the rule by
+which a default arc takes the moments of its holder state is held by tests
+only, not by Monte Carlo. The path spread check (``sigma:path``) is not built.
