@@ -8,10 +8,9 @@ import json
 import math
 import re
 import textwrap
-import tomllib
 from pathlib import Path
 
-from kuvas import KuvasError, ageing, characterise, defects, engine, liberty, rst, startcheck
+from kuvas import KuvasError, ageing, characterise, defects, engine, liberty, netlist, rst, startcheck
 from kuvas.library import read_library
 from kuvas.pending import present_keys
 
@@ -46,7 +45,7 @@ def gate_devices(text, cell):
             fins = re.search(r"\bnfin=(\d+)\b", device.group(3), re.I)
             if not fins:
                 raise KuvasError(f"{cell}: device {device.group(1)} gives no nfin")
-            found.append((device.group(1), device.group(2)[0].lower(), int(fins.group(1))))
+            found.append((device.group(1), netlist.model_polarity("netlist", cell, device.group(2)), int(fins.group(1))))
         elif source:
             sources[source.group(1).upper()] = float(source.group(2))
     if not found:
@@ -270,27 +269,11 @@ CASE_KEYS  = {"name", "cell", "corner", "pin", "related", "side", "slew", "load"
 
 def read_points(path):
     """The fixed points of the check, each an unseen point of one arc state."""
-    try:
-        data = tomllib.loads(Path(path).read_text())
-    except (OSError, tomllib.TOMLDecodeError) as error:
-        raise KuvasError(f"can't read sigma points {path}: {error}")
-    points = data.get("point")
-    if set(data) - {"point"} or not isinstance(points, list) or not points \
-            or not all(isinstance(point, dict) for point in points):
-        raise KuvasError(f"{path} must hold [[point]] tables and nothing else")
-    names = set()
+    points = startcheck.case_tables(path, "point", CASE_KEYS, "sigma point", {"probe"})
     for point in points:
-        named = point.get("name", "?")
-        unknown, missing = set(point) - CASE_KEYS - {"probe"}, CASE_KEYS - set(point)
-        if unknown or missing:
-            raise KuvasError(f"sigma point {named}: " + "; ".join(
-                ([f"unknown key {', '.join(sorted(unknown))}"] if unknown else [])
-                + ([f"missing {', '.join(sorted(missing))}"] if missing else [])))
-        if named in names:
-            raise KuvasError(f"sigma point {named} is given twice")
+        named = point["name"]
         if "probe" in point and not (isinstance(point["probe"], str) and point["probe"].strip()):
             raise KuvasError(f"sigma point {named}: probe must say why the point does not gate")
-        names.add(named)
         if not all(isinstance(point[key], (int, float)) and not isinstance(point[key], bool) and point[key] > 0
                    for key in ("slew", "load")):
             raise KuvasError(f"sigma point {named}: slew and load must be positive numbers")

@@ -25,26 +25,36 @@ EDGES      = {"rise": (0, 1), "fall": (1, 0)}
 
 # ---- cases -------------------------------------------------------------------
 
-def read_cases(path):
-    """The cases of a starts file, each checked for its keys, levels and history."""
+def case_tables(path, group, keys, label, optional=frozenset()):
+    """The [[group]] tables of a TOML file, each with exactly the keys (and any of optional) and
+    a name of its own; label names a table in messages, as in "start case"."""
     try:
         data = tomllib.loads(Path(path).read_text())
     except (OSError, tomllib.TOMLDecodeError) as error:
-        raise KuvasError(f"can't read start cases {path}: {error}")
-    cases = data.get("case")
-    if set(data) - {"case"} or not isinstance(cases, list) or not cases:
-        raise KuvasError(f"{path} must hold [[case]] tables and nothing else")
+        raise KuvasError(f"can't read {label}s {path}: {error}")
+    tables = data.get(group)
+    if set(data) - {group} or not isinstance(tables, list) or not tables \
+            or not all(isinstance(table, dict) for table in tables):
+        raise KuvasError(f"{path} must hold [[{group}]] tables and nothing else")
     names = set()
-    for case in cases:
-        named = case.get("name", "?")
-        unknown, missing = set(case) - KEYS, KEYS - set(case)
+    for table in tables:
+        named = table.get("name", "?")
+        unknown, missing = set(table) - keys - optional, keys - set(table)
         if unknown or missing:
-            raise KuvasError(f"start case {named}: " + "; ".join(
+            raise KuvasError(f"{label} {named}: " + "; ".join(
                 ([f"unknown key {', '.join(sorted(unknown))}"] if unknown else [])
                 + ([f"missing {', '.join(sorted(missing))}"] if missing else [])))
         if named in names:
-            raise KuvasError(f"start case {named} is given twice")
+            raise KuvasError(f"{label} {named} is given twice")
         names.add(named)
+    return tables
+
+
+def read_cases(path):
+    """The cases of a starts file, each checked for its keys, levels and history."""
+    cases = case_tables(path, "case", KEYS, "start case")
+    for case in cases:
+        named = case["name"]
         if case["edge"] not in EDGES or case["table"] not in TABLES:
             raise KuvasError(f"start case {named}: edge {case['edge']!r} or table {case['table']!r} can't be read")
         if not all(isinstance(case[key], (int, float)) and case[key] > 0 for key in ("slew", "load")):
