@@ -32,7 +32,7 @@ SIGMA_CELLS := $(if $(SIGMA_SET),$(filter $(CELLS),$(shell $(KUVAS) cells --set 
 endif
 DONE     := $(BUILD)/cells/$(SET)$(if $(SIGMA_SET),-$(SIGMA_SET))$(if $(FLAVOUR),-$(FLAVOUR)).done
 
-.PHONY: libraries lib sample sigma sigma-check samples test signoff signoff-full map path start-check start-figures step-study point-study midpoint-study shift-check extract derate report clean FORCE
+.PHONY: libraries lib sample sigma sigma-check samples test signoff signoff-full map path start-check start-figures step-study point-study midpoint-study start-study shift-check extract derate report clean FORCE
 .DELETE_ON_ERROR:
 
 lib: $(PYTHON)
@@ -140,7 +140,7 @@ start-figures: $(PYTHON)
 	$(KUVAS) start-figures --cells $(BUILD)/cells --check "$(SET)=$(BUILD)/starts/$(SET)/report.json" \
 	    --run "$(RUN)" --out $(BUILD)/starts/$(SET)/tables.rst
 
-step-study: $(PYTHON)
+step-study: $(PYTHON) $(BUILD)/kit/facts.json $(BUILD)/netlist/tt_aged/INVx8_ASAP7_75t_R.sp
 	$(KUVAS) step-study --library $(LIBRARY) --facts $(BUILD)/kit/facts.json --netlists $(BUILD)/netlist \
 	    --out $(BUILD)/study/step.csv --cache $(BUILD)/cache/study --run $(BUILD)/run
 
@@ -157,6 +157,16 @@ midpoint-study: $(PYTHON) $(BUILD)/kit/facts.json $(foreach corner,$(CORNERS),$(
 	    --profile $(PROFILE) --facts $(BUILD)/kit/facts.json --netlists $(BUILD)/netlist \
 	    --out $(BUILD)/study/midpoints --cache $(BUILD)/cache/midpoints --run $(BUILD)/run
 	$(KUVAS) midpoint-study --cells $(BUILD)/study/midpoints --out $(BUILD)/study/midpoints.rst --run "$(RUN)"
+
+# The start rule against every start of both edges at every point, on the CI
+# sample and the cells of [starts] in library.toml: the tables come from the
+# rule's starts, and every start's values stand beside them.
+STARTERS = $(if $(wildcard $(PYTHON)),$(shell $(KUVAS) cells --set starts --library $(LIBRARY)))
+start-study: $(PYTHON) $(BUILD)/kit/facts.json $(foreach corner,$(CORNERS),$(foreach cell,$(STARTERS),$(BUILD)/netlist/$(corner)/$(cell).sp))
+	$(KUVAS) characterise --starts study --corners $(CORNERS) --cells $(STARTERS) --library $(LIBRARY) \
+	    --profile $(PROFILE) --facts $(BUILD)/kit/facts.json --netlists $(BUILD)/netlist \
+	    --out $(BUILD)/study/starts --cache $(BUILD)/cache/starts-study --run $(BUILD)/run
+	$(KUVAS) start-study --cells $(BUILD)/study/starts --out $(BUILD)/study/starts.rst --run "$(RUN)"
 
 extract: $(PYTHON)
 	$(KUVAS) extract --library $(LIBRARY) --profile $(PROFILE) --out $(BUILD)/extract \

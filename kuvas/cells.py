@@ -24,21 +24,23 @@ def base_and_flavour(cell):
 
 
 def cell_set(library, name):
-    """[(base, flavour)] of the default library, the CI sample, its sigma sample or the midpoint study."""
+    """[(base, flavour)] of the default library, the CI sample, its sigma sample, or the midpoint or
+    start study."""
     if name == "library":
         return [(base, flavour) for flavour in library["flavours"] for base in library["library"]["cells"]]
     if name == "sample":
         return [tuple(pair) for pair in library["sample"]["cells"]]
     if name == "sigma":
         return [tuple(pair) for pair in library.get("sigma", {}).get("cells", [])]
-    if name == "midpoints":
-        pairs = [tuple(pair) for pair in library["sample"]["cells"] + library.get("study", {}).get("cells", [])]
+    if name in ("midpoints", "starts"):
+        beside = library.get("study" if name == "midpoints" else "starts", {}).get("cells", [])
+        pairs = [tuple(pair) for pair in library["sample"]["cells"] + beside]
         return list(dict.fromkeys(pairs))
-    raise KuvasError(f"cell set {name} is not library, sample, sigma or midpoints")
+    raise KuvasError(f"cell set {name} is not library, sample, sigma, midpoints or starts")
 
 
 def add_arguments(parser):
-    parser.add_argument("--set", dest="which", default="library", help="library, sample, sigma or midpoints")
+    parser.add_argument("--set", dest="which", default="library", help="library, sample, sigma, midpoints or starts")
     parser.add_argument("--flavour", default=None)
     parser.add_argument("--flavours", action="store_true", help="print the flavours the set holds")
     parser.add_argument("--library", default="library.toml")

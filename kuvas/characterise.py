@@ -10,7 +10,7 @@ from collections import Counter
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from kuvas import KuvasError, ageing, engine, levels, liberty, logic, refine
+from kuvas import KuvasError, ageing, engine, interp, levels, liberty, logic, refine
 from kuvas.library import read_library
 from kuvas.liberty import TABLES
 
@@ -20,10 +20,17 @@ MOST_ROUNDS    = 6         # refinement steps, each growing the indices once
 # points of the grown grid and a screen, all well inside this count.
 MOST_DECKS     = 3 * MOST_ROUNDS + 3
 MIDPOINTS      = ("screen", "all")
+STARTS         = ("rule", "study")
 START          = 10e-12    # first input edge
 ARC_VALUES     = ("delay_first", "delay_second", "slew_first", "slew_second", "window")
 RUN_VALUES     = ("delay", "slew", "window")
 SPREAD_FLOOR   = 2e-12     # s; starts that differ by less than this within 2 ps read small
+EDGES          = ("first", "second")
+# Starts whose values differ by no more than this read as equal, and such a difference names
+# no slower start; a fortieth of the refinement's 0.8 ps floor.
+START_EQUAL_PS = 0.02
+DIVISIONS      = 50        # largest step, as a share of a ramp and its window
+SETTLE         = 6         # first window, in time constants of the load and the rough drive
 
 # Simulator settings of the cell decks, in the order they are tried. The aged
 # BSIM-CMG netlists find some operating points with one setting and not another
@@ -99,6 +106,8 @@ class Cell:
     ranges:     dict = field(default_factory=dict)    # input bits -> {"held", "low", "high": {node: volts}}
     held_by:    dict = field(default_factory=dict)    # input bits -> "operating point" or "hold"
     points:     int = 0
+    transients: int = 0                                # arc runs, an edge from one start each
+    study:      dict = field(default_factory=lambda: {"transients": 0, "wanted": set()})  # what the rule would run
     rounds:     int = 0                                # rounds of arc decks run, the first included
     retried:    dict = field(default_factory=lambda: {"arcs": 0, "capacitance": 0})   # points run again
     sweep_settings: dict = field(default_factory=dict) # sweep -> setting, where not the first
@@ -200,11 +209,9 @@ def node_levels(cell):
         return
     _, found = next(iter(cell.operating.values()))
     cell.nodes = levels.free_nodes(levels.node_names(found), cell.inputs, elements)
-    sources = ["vdd", "vss"] + [f"pin_{pin.lower()}" for pin in cell.inputs]
 
     def loose(vector, held):
-        every = held | {"vdd": cell.vdd, "vss": 0.0} | levels.pin_levels(cell, vector)
-        return [node for node in levels.floating(elements, every, sources, cell.vdd) if node in held]
+        return levels.loose(cell, elements, vector, held)
 
     start = {}
     try:
@@ -343,22 +350,28 @@ def plan_arcs(cell):
         cell.arcs.append(arc)
 
 
-def arc_deck(cell, arc, number, points, divisions=50, setting="plain", measure=False, options=None, settle=10):
+def arc_deck(cell, arc, number, points, divisions=DIVISIONS, setting="plain", measure=False, options=None,
+             settle=SETTLE, plan=None):
     """The deck of one side state of an arc at the given points, with simulator setting `setting`.
-    Each point runs the rising and the falling edge of the related pin, each from every start of
-    its starting vector (levels.starts). The first settling window is 2 ramps and `settle` time
+    Each point runs the edges of the related pin that plan[point] names ({edge: [start names]}),
+    each from the starts named there; without a plan, both edges from every start of their
+    starting vectors (levels.starts). The first settling window is 2 ramps and `settle` time
     constants of the load and the cell's rough drive resistance; the largest step is
     1/`divisions` of a ramp and its window. The studies give other options and measure runs."""
     named = state_starts(cell, arc, number)[1]
     runs, layout = [], []
     for slew, load in points:
         layout.append([])
-        for edge in ("first", "second"):
-            for name, index in named[edge]:
-                runs.append((slew, load, edge, index))
+        chosen = plan[(slew, load)] if plan is not None else {edge: [name for name, _ in named[edge]] for edge in EDGES}
+        for edge in EDGES:
+            indices = dict(named[edge])
+            for name in chosen.get(edge, ()):
+                runs.append((slew, load, edge, indices[name]))
                 layout[-1].append((edge, name))
-    return state_deck(cell, arc, number, runs, "", lambda outcomes: fold_runs(layout, outcomes), divisions=divisions,
+    deck = state_deck(cell, arc, number, runs, "", lambda outcomes: fold_runs(layout, outcomes), divisions=divisions,
                       setting=setting, measure=measure, options=options, settle=settle)
+    deck.runs = tuple((point, edge, name) for point, order in zip(points, layout) for edge, name in order)
+    return deck
 
 
 def state_starts(cell, arc, number):
@@ -375,8 +388,8 @@ def state_starts(cell, arc, number):
     return table, named
 
 
-def state_deck(cell, arc, number, runs, kind, fold=None, devices=(), shifts=(), divisions=50, setting="plain",
-               measure=False, options=None, settle=10):
+def state_deck(cell, arc, number, runs, kind, fold=None, devices=(), shifts=(), divisions=DIVISIONS,
+               setting="plain", measure=False, options=None, settle=SETTLE):
     """A deck of one side state: runs [(slew, load, "first"|"second", start index)] in Liberty
     units. With devices (gate source names), each run repeats for every set of shifts, shifts[N]
     holding device N's source values; `kind` names such decks apart."""
@@ -418,9 +431,10 @@ def state_deck(cell, arc, number, runs, kind, fold=None, devices=(), shifts=(), 
 
 def fold_runs(layout, runs):
     """Points from the runs of an arc deck. Each table takes the slowest start of its edge; a
-    point records how many of its edges took delay and slew from different starts ("split") and
-    the largest difference between starts of one figure, relative to the slower or to 2 ps,
-    whichever is larger ("spread")."""
+    point keeps every start's delay and slew ("delay_first_low"), the starts each edge ran, how
+    many of its edges took delay and slew from different starts ("split") and the largest
+    difference between starts of one figure, relative to the slower or to 2 ps, whichever is
+    larger ("spread"). An edge that did not run leaves its values out."""
     points, position = [], 0
     for order in layout:
         chunk = runs[position:position + len(order)]
@@ -432,24 +446,44 @@ def fold_runs(layout, runs):
             points.append(engine.Point(False, {}, f"{edge} edge from the {name} start: {run.reason}" if began
                                        else run.reason))
             continue
-        values = {"window": max(run.values["window"] for run in chunk), "split": 0, "spread": 0.0,
-                  "runs": len(chunk)}
-        for edge in ("first", "second"):
+        values = {}
+        for edge in EDGES:
             own = [(run.values, name) for (side, name), run in zip(order, chunk) if side == edge]
+            if not own:
+                continue
             slowest = {figure: max(own, key=lambda pair: pair[0][figure]) for figure in ("delay", "slew")}
             values[f"delay_{edge}"] = slowest["delay"][0]["delay"]
             values[f"slew_{edge}"] = slowest["slew"][0]["slew"]
             values[f"start_delay_{edge}"] = slowest["delay"][1]
             values[f"start_slew_{edge}"] = slowest["slew"][1]
-            values["split"] += slowest["delay"][1] != slowest["slew"][1]
+            values[f"starts_{edge}"] = [name for _, name in own]
+            values[f"window_{edge}"] = max(found["window"] for found, _ in own)
+            values[f"split_{edge}"] = int(slowest["delay"][1] != slowest["slew"][1])
+            values[f"spread_{edge}"] = 0.0
             for figure in ("delay", "slew"):
                 found = [pair[0][figure] for pair in own]
+                for number, name in enumerate(name for _, name in own):
+                    values[f"{figure}_{edge}_{name}"] = found[number]
                 # relative to the slower value, but never to less than 2 ps, as the bounds read
-                values["spread"] = max(values["spread"], (max(found) - min(found)) / max(max(found), SPREAD_FLOOR))
-        points.append(engine.Point(True, values))
+                values[f"spread_{edge}"] = max(values[f"spread_{edge}"],
+                                               (max(found) - min(found)) / max(max(found), SPREAD_FLOOR))
+        points.append(engine.Point(True, totals(values)))
     if position != len(runs):
         raise KuvasError(f"{len(runs)} runs for a layout of {position}")
     return points
+
+
+def totals(values):
+    """A point's values with its edges' figures summed up: "split", "spread" and "runs"."""
+    edges = [edge for edge in EDGES if f"delay_{edge}" in values]
+    return values | {"split": sum(values[f"split_{edge}"] for edge in edges),
+                     "spread": max((values[f"spread_{edge}"] for edge in edges), default=0.0),
+                     "runs": sum(len(values[f"starts_{edge}"]) for edge in edges)}
+
+
+def ran(values, edge):
+    """Whether a point's values hold an edge."""
+    return values is not None and f"delay_{edge}" in values
 
 
 def table_figures(arc, number):
@@ -460,18 +494,35 @@ def table_figures(arc, number):
             f"{first}_transition": "slew_first", f"{second}_transition": "slew_second"}
 
 
+def edge_of(arc, number, table):
+    """The edge of one state ("first" or "second") that gives a Liberty table."""
+    return table_figures(arc, number)[table].split("_")[1]
+
+
 def tables_of(arc, number, values):
-    """The four Liberty tables' entries (s) from one state's point."""
-    return {table: values[figure] for table, figure in table_figures(arc, number).items()}
+    """The Liberty tables' entries (s) from one state's point, of the edges it ran."""
+    return {table: values[figure] for table, figure in table_figures(arc, number).items() if figure in values}
+
+
+def available(arc, point):
+    """The tables whose edge has run at the point in every state of the arc."""
+    found = []
+    for table in TABLES:
+        if all(ran(store.get(point), edge_of(arc, number, table)) for number, store in arc.simulated.items()):
+            found.append(table)
+    return found
 
 
 def holders(arc, point):
     """{table: the state whose value the table holds at one point}: the slowest, the first
-    state where two are equal."""
+    state where two are equal, for each table that every state ran there."""
     found, held = {}, {}
+    tables = available(arc, point)
+    if not tables:
+        return held
     for number in range(len(arc.states)):
         for table, value in tables_of(arc, number, arc.simulated[number][point]).items():
-            if table not in found or value > found[table]:
+            if table in tables and (table not in found or value > found[table]):
                 found[table], held[table] = value, number
     return held
 
@@ -506,7 +557,7 @@ def grid(arc):
 
 
 def everywhere(arc, point):
-    return all(point in store for store in arc.simulated.values())
+    return len(available(arc, point)) == len(TABLES)
 
 
 def arc_tables(arc, cell):
@@ -516,51 +567,106 @@ def arc_tables(arc, cell):
 
 
 def misses(arc, cell):
-    """Simulated candidates where bilinear interpolation on the present grid misses."""
-    simulated = {point: worst(arc, cell, point) for point in refine.candidates(arc.index_1, arc.index_2)
-                 if everywhere(arc, point)}
+    """Simulated candidates where bilinear interpolation on the present grid misses, judged on
+    the tables that ran there."""
+    simulated = {point: worst(arc, cell, point) for point in refine.candidates(arc.index_1, arc.index_2)}
+    simulated = {point: tables for point, tables in simulated.items() if tables}
     return refine.misses(arc.index_1, arc.index_2, arc_tables(arc, cell), simulated, floor(cell))
 
 
 def wanted(arc, cell, midpoints="screen"):
-    """Points the arc needs next: the grid where it is not simulated, then the candidates that
-    the screen picks; with midpoints "all", the grid and every candidate at once."""
-    missing = [point for point in grid(arc) if not everywhere(arc, point)]
+    """{point: [tables]} the arc needs next: the grid where a table has not run, then the
+    candidates that the screen picks, each with the tables it picks there; with midpoints
+    "all", every candidate with every table. The grid goes first, because the start rule
+    reads it."""
+    found = {point: list(TABLES) for point in grid(arc) if not everywhere(arc, point)}
+    if found:
+        return found
     if midpoints == "all":
-        return missing + [point for point in refine.candidates(arc.index_1, arc.index_2) if not everywhere(arc, point)]
-    if missing:
-        return missing
-    return [point for point in refine.screen(arc.index_1, arc.index_2, arc_tables(arc, cell), floor(cell))
-            if not everywhere(arc, point)]
+        return {point: list(TABLES) for point in refine.candidates(arc.index_1, arc.index_2)
+                if not everywhere(arc, point)}
+    picked = refine.screen(arc.index_1, arc.index_2, arc_tables(arc, cell), floor(cell))
+    return {point: [table for table in tables if table not in available(arc, point)]
+            for point, tables in picked.items() if set(tables) - set(available(arc, point))}
+
+
+# ---- second start ------------------------------------------------------------
+
+def slower_starts(values, edge, names):
+    """The starts of an edge that a point's values name slower than the others by more than
+    START_EQUAL_PS, for delay or slew; None where a start did not run there."""
+    found = set()
+    for figure in ("delay", "slew"):
+        keys = [f"{figure}_{edge}_{name}" for name in names]
+        if values is None or any(key not in values for key in keys):
+            return None
+        runs = [values[key] for key in keys]
+        if max(runs) - min(runs) > START_EQUAL_PS * 1e-12:
+            found.add(names[runs.index(max(runs))])
+    return found
+
+
+def bounding(index, value):
+    """The index values around a value: itself on the index, else the two on either side."""
+    if value in index:
+        return [value]
+    at, _ = interp.interval(index, value, "base index")
+    return [index[at], index[at + 1]]
+
+
+def rule_starts(arc, number, point, edge, names):
+    """The starts an edge runs at a point, of its vector's starts `names`. A point of the base
+    grid runs them all. Elsewhere the base points around it, the corners of the base grid cell
+    that holds it, decide: where every corner names the same start slower, or none, for delay
+    and slew, that start alone runs (the first where none is named); where they name different
+    starts, even by a little (finding T3: a slew 1.6% apart inside a cell whose corners
+    differed by -0.18 and +0.18 ps), or a corner did not run them all, every start runs."""
+    if len(names) < 2 or (point[0] in arc.base_1 and point[1] in arc.base_2):
+        return list(names)
+    try:
+        corners = [(x, y) for x in bounding(arc.base_1, point[0]) for y in bounding(arc.base_2, point[1])]
+    except KuvasError:
+        return list(names)
+    named = set()
+    for corner in corners:
+        found = slower_starts(arc.simulated[number].get(corner), edge, names)
+        if found is None:
+            return list(names)
+        named |= found
+    if len(named) > 1:
+        return list(names)
+    return [named.pop() if named else names[0]]
 
 
 def grow(cell, arc, midpoints="screen"):
     """Grow the arc's indices at simulated candidates that miss. Returns True when the arc is
     done: its grid simulated, no simulated candidate missing and nothing more wanted.
 
-    With midpoints "all" every candidate is simulated, and the misses that the screen would
-    not have simulated are kept in cell.midpoints for the study."""
+    Every missed table is read by the screen at its own candidate, and the lowest reading is
+    kept in cell.midpoints. With midpoints "all" every candidate is simulated, and the misses
+    that the screen would not have simulated, or whose table it would not have picked, are
+    kept there for the study."""
     if any(not everywhere(arc, point) for point in grid(arc)):
         return False
     missed = misses(arc, cell)
     record = cell.midpoints
+    tables = arc_tables(arc, cell)
     if midpoints == "all":
-        tables = arc_tables(arc, cell)
-        screened = set(refine.screen(arc.index_1, arc.index_2, tables, floor(cell)))
+        screened = refine.screen(arc.index_1, arc.index_2, tables, floor(cell))
         record["candidates"] += len(refine.candidates(arc.index_1, arc.index_2))
         record["screened"] += len(screened)
         record["missed"] += len({(x, y) for x, y, _, _ in missed})
         record["skipped"] += [
             {"arc": arc.label, "slew": x, "load": y, "table": table, "error_ps": error * cell.time / 1e-12,
              "error_pct": 100 * error / abs(worst(arc, cell, (x, y))[table])}
-            for x, y, table, error in missed if (x, y) not in screened]
-        for x, y, table, _ in missed:
-            found = refine.readings(arc.index_1, arc.index_2, tables, x, y, floor(cell))
-            own = float("inf") if found is None else found[table]
-            record["tables"] += 1
-            record["unread"] += own < 1
-            if record["closest"] is None or own < record["closest"]["reading"]:
-                record["closest"] = {"arc": arc.label, "slew": x, "load": y, "table": table, "reading": own}
+            for x, y, table, error in missed if table not in screened.get((x, y), ())]
+    for x, y, table, _ in missed:
+        found = refine.readings(arc.index_1, arc.index_2, tables, x, y, floor(cell))
+        own = float("inf") if found is None else found[table]
+        record["tables"] += 1
+        record["unread"] += own < 1
+        if record["closest"] is None or own < record["closest"]["reading"]:
+            record["closest"] = {"arc": arc.label, "slew": x, "load": y, "table": table, "reading": own}
     if not missed:
         return not wanted(arc, cell, midpoints)
     xs, ys = set(arc.index_1), set(arc.index_2)
@@ -598,40 +704,83 @@ def sweep_groups(cell):
     return [sorted(arcs, key=cell.arcs.index) for _, arcs in groups]
 
 
-def refinement(cell, arcs, midpoints="screen"):
+def plans(cell, arcs, midpoints="screen", starts="rule"):
+    """{sweep: (arc, state number, {point: {edge: [start names]}})} of the runs the arcs want
+    next, each edge at most once. With starts "rule" a point runs the edges of the tables it
+    is wanted for, from the starts that rule_starts chooses. With "study" it runs both edges
+    from every start, and cell.study counts the runs the rule would have made."""
+    found = {}
+    for arc in arcs:
+        for point, tables in wanted(arc, cell, midpoints).items():
+            for number, (side, _) in enumerate(arc.states):
+                sweep = sweep_key(arc.related, arc.pin, side)
+                store = arc.simulated[number]
+                _, named = state_starts(cell, arc, number)
+                chosen = {edge_of(arc, number, table) for table in tables}
+                if starts == "study":
+                    for edge in EDGES:
+                        if edge in chosen and (sweep, point, edge) not in cell.study["wanted"]:
+                            cell.study["wanted"].add((sweep, point, edge))
+                            cell.study["transients"] += len(rule_starts(arc, number, point, edge,
+                                                                        [name for name, _ in named[edge]]))
+                    chosen = set(EDGES)
+                edges = [edge for edge in EDGES if edge in chosen and not ran(store.get(point), edge)]
+                if not edges:
+                    continue
+                plan = found.setdefault(sweep, (arc, number, {}))[2].setdefault(point, {})
+                for edge in edges:
+                    names = [name for name, _ in named[edge]]
+                    plan[edge] = names if starts == "study" else rule_starts(arc, number, point, edge, names)
+    return found
+
+
+def narrowed(values, edge, names):
+    """A point's values with one edge's delay and slew taken from the starts `names` alone."""
+    values = dict(values)
+    for figure in ("delay", "slew"):
+        found = {name: values[f"{figure}_{edge}_{name}"] for name in names}
+        slower = max(found, key=found.get)
+        values[f"{figure}_{edge}"], values[f"start_{figure}_{edge}"] = found[slower], slower
+    values[f"split_{edge}"] = int(values[f"start_delay_{edge}"] != values[f"start_slew_{edge}"])
+    return totals(values)
+
+
+def refinement(cell, arcs, midpoints="screen", starts="rule"):
     """The rounds of one group of arcs: a flow that yields [(cell, deck)] and takes back their
-    results. One deck per sweep and round holds the points that every arc of it still wants."""
+    results. One deck per sweep and round holds the runs that every arc of it still wants."""
     for round_number in range(MOST_DECKS):
         live = [arc for arc in arcs if not arc.failed and not arc.done]
         if not live:
             return
-        wants = {}
-        for arc in live:
-            points = wanted(arc, cell, midpoints)
-            for number, (side, _) in enumerate(arc.states):
-                entry = wants.setdefault(sweep_key(arc.related, arc.pin, side), (arc, number, {}))
-                entry[2].update((point, None) for point in points if point not in arc.simulated[number])
         # A sweep that ngspice could not run at some point goes again, whole, with the next setting,
         # so that every table of a side state comes from one setting.
-        todo = [(arc, number, list(points)) for arc, number, points in wants.values() if points]
+        todo = list(plans(cell, live, midpoints, starts).values())
         failed = {}
         while todo:
             jobs = []
-            for arc, number, points in todo:
+            for arc, number, plan in todo:
                 sweep = sweep_key(arc.related, arc.pin, arc.states[number][0])
                 setting = cell.sweep_settings.get(sweep, "plain")
-                jobs.append((arc, number, points, sweep, setting, arc_deck(cell, arc, number, points, setting=setting)))
+                points = list(plan)
+                jobs.append((arc, number, plan, sweep, setting,
+                             arc_deck(cell, arc, number, points, setting=setting, plan=plan)))
             results = yield [(cell, deck) for *_, deck in jobs]
             todo = []
-            for arc, number, points, sweep, setting, deck in jobs:
-                cell.points += sum(outcome.ran for outcome in results[deck.key])
-                cell.rounds = max(cell.rounds, round_number + 1)
-                outcomes = list(zip(points, results[deck.key]))
+            for arc, number, plan, sweep, setting, deck in jobs:
+                outcomes = list(zip(plan, results[deck.key]))
                 store = arc.simulated[number]
+                # a point counts once, though its edges may run in decks of their own
+                cell.points += sum(outcome.ran and point not in store for point, outcome in outcomes)
+                cell.transients += sum(len(starts) for point, outcome in outcomes if outcome.ran
+                                       for starts in plan[point].values())
+                cell.rounds = max(cell.rounds, round_number + 1)
                 later = later_setting(setting)
                 if later and any(not outcome.ok and simulator_failure(outcome.reason) for _, outcome in outcomes):
                     cell.sweep_settings[sweep] = later
-                    again = list(store) + [point for point in points if point not in store]
+                    again = {point: {edge: values[f"starts_{edge}"] for edge in EDGES if ran(values, edge)}
+                             for point, values in store.items()}
+                    for point, edges in plan.items():
+                        again.setdefault(point, {}).update(edges)
                     store.clear()
                     cell.retried["arcs"] += len(again)
                     todo.append((arc, number, again))
@@ -640,7 +789,16 @@ def refinement(cell, arcs, midpoints="screen"):
                     if not outcome.ok:
                         failed.setdefault(id(store), f"{arc.related}->{arc.pin} state {arc.states[number][0]} "
                                                      f"at slew {point[0]} load {point[1]} ({setting}): {outcome.reason}")
-                    store[point] = outcome.values
+                        store[point] = {}
+                        continue
+                    values = totals(store.get(point, {}) | outcome.values)
+                    if starts == "study":
+                        # the tables take the rule's starts; every start stays beside them
+                        _, named = state_starts(cell, arc, number)
+                        for edge in plan[point]:
+                            values = narrowed(values, edge, rule_starts(arc, number, point, edge,
+                                                                        [name for name, _ in named[edge]]))
+                    store[point] = values
         for arc in live:
             reasons = [failed[id(store)] for store in arc.simulated.values() if id(store) in failed]
             if reasons:
@@ -837,7 +995,8 @@ def estimator(history, costs):
     return estimate
 
 
-def characterise(cells, cache_root, run_root, costs, midpoints="screen", history=None, workers=None, after=None):
+def characterise(cells, cache_root, run_root, costs, midpoints="screen", history=None, workers=None, after=None,
+                 starts="rule"):
     """Run every deck of the cells in one pool. Each cell's truth table comes first; then its pin
     capacitance and each group of arcs that share sweeps go on by themselves, so a deck starts
     as soon as the decks it needs are done. The cells may be of several corners. after(cell), where
@@ -891,7 +1050,7 @@ def characterise(cells, cache_root, run_root, costs, midpoints="screen", history
                 start(flow)
 
         for arcs in groups:
-            start(refinement(cell, arcs, midpoints), finished)
+            start(refinement(cell, arcs, midpoints, starts), finished)
 
     # A cell's truth table holds back all its other decks and costs little, so it goes first.
     for cell in cells:
@@ -923,6 +1082,9 @@ def add_arguments(parser):
     parser.add_argument("--profile", default=None, help="profile of an aged corner, for the library comment")
     parser.add_argument("--midpoints", choices=MIDPOINTS, default="screen",
                         help="screen: simulate the midpoints the screen picks; all: every midpoint, for the study")
+    parser.add_argument("--starts", choices=STARTS, default="rule",
+                        help="rule: a second start off the base grid only where it matters; study: every start "
+                             "of both edges at every point, the tables from the rule's starts")
     parser.add_argument("--sigma", nargs="*", default=[], metavar="CELL",
                         help="cells that get moment tables at the aged corners")
     add_input_arguments(parser)
@@ -943,7 +1105,8 @@ def last_rates(path):
 
 def status_record(cell):
     return {"cell": cell.name, "corner": cell.corner, "ok": not cell.failures, "failures": cell.failures,
-            "points": cell.points, "entries": entries(cell), "sweeps": len(cell.sweeps), "rounds": cell.rounds,
+            "points": cell.points, "transients": cell.transients, "entries": entries(cell),
+            "sweeps": len(cell.sweeps), "rounds": cell.rounds,
             "operating_points": dict(Counter(setting for setting, _ in cell.operating.values())),
             "retried_points": cell.retried,
             "settings": {" ".join(map(str, sweep)) if isinstance(sweep, tuple) else sweep: setting
@@ -967,25 +1130,27 @@ def level_record(cell):
 
 
 def start_record(cell):
-    """How the starts of the cell's sweeps differ: states run from two starts, points whose delay
-    and slew of one edge came from different starts, and the largest difference between starts."""
-    two, split, points, largest = 0, 0, 0, None
+    """How the starts of the cell's sweeps differ: states whose edges ran from two starts anywhere,
+    the edges run, those whose delay and slew came from different starts, and the largest
+    difference between starts."""
+    two, split, points, edges, largest = 0, 0, 0, 0, None
     for (related, pin, side), store in cell.sweeps.items():
         if not store:
             continue
-        runs = max(values.get("runs", 2) for values in store.values())
-        two += runs > 2
+        two += any(len(values.get(f"starts_{edge}", ())) > 1 for values in store.values() for edge in EDGES)
         for point, values in store.items():
             points += 1
+            edges += sum(ran(values, edge) for edge in EDGES)
             split += int(values.get("split", 0))
             if largest is None or values.get("spread", 0) > largest["spread"]:
                 largest = {"arc": f"{related}->{pin}", "side": dict(side), "slew": point[0], "load": point[1],
                            "spread": values.get("spread", 0)}
-    return {"sweeps": len(cell.sweeps), "two_starts": two, "points": points, "split": split, "largest": largest}
+    return {"sweeps": len(cell.sweeps), "two_starts": two, "points": points, "edges": edges, "split": split,
+            "largest": largest}
 
 
 def command(args):
-    from kuvas import sigma
+    from kuvas import sigma, startstudy
 
     library = read_library(args.library)
     facts = load_facts(args.facts)
@@ -1011,7 +1176,7 @@ def command(args):
         aged = library["corner"][cell.corner]["aged"]
         return sigma.flow(cell, profile) if aged and cell.name in args.sigma and ageing.has_sigma(profile) else None
 
-    pool = characterise(cells, args.cache, run_root, costs, args.midpoints, history, after=after)
+    pool = characterise(cells, args.cache, run_root, costs, args.midpoints, history, after=after, starts=args.starts)
     wall = time.time() - started
     for cell in cells:
         out = Path(args.out) / cell.corner
@@ -1022,11 +1187,14 @@ def command(args):
             liberty.write_cell(target, cell_model(cell), comments[(cell.corner, cell.name)])
         else:
             print(f"kuvas characterise: {cell.name} at {cell.corner} left out: {cell.failures[0]}")
-        status.write_text(json.dumps(status_record(cell), indent=1) + "\n")
+        record = status_record(cell)
+        if args.starts == "study" and not cell.failures:
+            record["start_study"] = startstudy.changes(cell)
+        status.write_text(json.dumps(record, indent=1) + "\n")
     known = rates(costs, history)
     for name in args.corners:
         report = {"corner": name, "corners": args.corners, "cells": args.cells, "wall_s": wall,
-                  "workers": pool.workers, "midpoints": args.midpoints,
+                  "workers": pool.workers, "midpoints": args.midpoints, "starts": args.starts,
                   "decks": [deck for deck in costs if deck["deck"].split("/")[0] == name],
                   "rates": {deck: pair for deck, pair in known.items() if deck.split("/")[0] == name}}
         (Path(args.out) / name / "costs.json").write_text(json.dumps(report) + "\n")

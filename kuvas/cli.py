@@ -17,6 +17,7 @@ STEPS = {
     "step-study":   ("kuvas.stepstudy",    "step-halving study on a fixed sample of points"),
     "point-study":  ("kuvas.pointstudy",   "where the time of one transient point goes"),
     "midpoint-study": ("kuvas.midpointstudy", "the midpoint screen against full midpoint sets"),
+    "start-study":  ("kuvas.startstudy",   "the start rule against every start at every point"),
     "extract":      ("kuvas.extract",      "device threshold extraction: ELR, constant voltage and current"),
     "path":         ("kuvas.path",         "decoder worst path: OpenSTA against a path deck"),
     "sigma":        ("kuvas.sigma",        "moment tables of aged cells, and their Monte Carlo check"),

@@ -49,6 +49,8 @@ def summary(folder):
             cells.append({"cell": record["cell"], "kind": base_and_flavour(record["cell"])[0],
                           "corner": record["corner"], "ok": record["ok"], "sweeps": record.get("sweeps", 0),
                           "rounds": record.get("rounds", 0), "points": record["points"],
+                          # builds before the start rule kept no count of their runs
+                          "transients": record.get("transients"),
                           "entries": record["entries"], "core_s": core_s, "sigma_core_s": moments})
     if not decks:
         raise KuvasError(f"no costs.json under {folder}: nothing was simulated in this build")
@@ -64,6 +66,7 @@ def summary(folder):
             "peak_mb": max(deck["peak_kb"] for deck in decks) / 1024,
             "simulated_points": sum(cell["points"] for cell in cells), "entries": entries,
             "points_per_entry": sum(cell["points"] for cell in cells) / entries if entries else float("nan"),
+            "transients_per_entry": per_entry([cell["transients"] for cell in cells], entries),
             "core_use": sum(run["core_s"] for run in counted) / busy if busy else float("nan"),
             "wall_s": sum(run["wall_s"] for run in runs.values()),
             "sigma": {"decks": len(moments), "runs": sum(deck["points"] for deck in moments),
@@ -71,6 +74,13 @@ def summary(folder):
                       "core_s": sum(deck["cpu_s"] for deck in moments),
                       "peak_mb": max((deck["peak_kb"] for deck in moments), default=0) / 1024},
             "cells": cells, "kinds": kinds(cells)}
+
+
+def per_entry(counts, entries):
+    """Transients per written entry, or None where a build did not count them."""
+    if not entries or any(count is None for count in counts):
+        return None
+    return sum(counts) / entries
 
 
 def sigma_deck(name):
@@ -83,9 +93,11 @@ def kinds(cells):
     for cell in cells:
         row = found.setdefault((cell["kind"], cell["corner"]), {"kind": cell["kind"], "corner": cell["corner"],
                                                                 "cells": 0, "points": 0, "entries": 0, "core_s": 0.0,
-                                                                "sigma_core_s": 0.0})
+                                                                "sigma_core_s": 0.0, "transients": 0})
         row["cells"] += 1
         row["points"] += cell["points"]
+        row["transients"] = None if row["transients"] is None or cell.get("transients") is None \
+            else row["transients"] + cell["transients"]
         row["entries"] += cell["entries"]
         row["core_s"] += cell["core_s"]
         row["sigma_core_s"] += cell.get("sigma_core_s", 0.0)
@@ -99,6 +111,12 @@ def use(found):
 
 def ratio(row):
     return row["points"] / row["entries"] if row["entries"] else float("nan")
+
+
+def transients(row):
+    """Transients per written entry of a row, as printed."""
+    found = per_entry([row["transients"]], row["entries"])
+    return "    -" if found is None else f"{found:5.2f}"
 
 
 def main(argv=None):
@@ -118,6 +136,8 @@ def main(argv=None):
           f"{1000 * found['seconds_per_point']:.1f} ms each on one core")
     print(f"arc points simulated per written entry: {found['points_per_entry']:.2f} "
           f"({found['simulated_points']} points for {found['entries']} entries)")
+    print("transients per written entry: " + ("not counted by this build" if found["transients_per_entry"] is None
+                                             else f"{found['transients_per_entry']:.2f}"))
     print(f"peak memory of one ngspice process: {found['peak_mb']:.0f} MB")
     moments = found["sigma"]
     if moments["decks"]:
@@ -130,19 +150,21 @@ def main(argv=None):
         print(f"before: {earlier['core_seconds']:.0f} core-seconds, {earlier['wall_s']:.0f} s wall, {use(earlier)}, "
               f"{earlier['points_per_entry']:.2f} points per written entry")
         before = {(row["kind"], row["corner"]): row for row in earlier["kinds"]}
-        print("per cell kind and corner, before and after: points per written entry, core-seconds")
+        print("per cell kind and corner, before and after: points and transients per written entry, core-seconds")
         for row in found["kinds"]:
             old = before.get((row["kind"], row["corner"]))
             if old is None:
                 print(f"  {row['corner']:8} {row['kind']:12} not in the earlier build")
                 continue
-            print(f"  {row['corner']:8} {row['kind']:12} {ratio(old):5.2f} -> {ratio(row):5.2f} per entry "
+            print(f"  {row['corner']:8} {row['kind']:12} {ratio(old):5.2f} -> {ratio(row):5.2f} points, "
+                  f"{transients(old)} -> {transients(row)} transients per entry "
                   f"{old['core_s']:8.1f} -> {row['core_s']:8.1f} core-s")
         return 0
     print("where the points go, per cell kind and corner (core-seconds simulated in this build; 0 where the cache served):")
     for row in found["kinds"]:
         print(f"  {row['corner']:8} {row['kind']:12} {row['cells']:2} cells {row['points']:7} points "
-              f"{row['entries']:6} entries {ratio(row):5.2f} per entry {row['core_s']:8.1f} core-s"
+              f"{row['entries']:6} entries {ratio(row):5.2f} points and {transients(row)} transients per entry "
+              f"{row['core_s']:8.1f} core-s"
               + (f", sigma {row['sigma_core_s']:8.1f} core-s" if row["sigma_core_s"] else ""))
     left = [cell for cell in found["cells"] if not cell["ok"]]
     for cell in left:

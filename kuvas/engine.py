@@ -107,6 +107,7 @@ class Deck:
     count:  int
     nodes:  bool = False         # each point also prints its node voltages (print all after op)
     fold:   object = None        # runs -> points, where a point takes several runs of the deck
+    runs:   tuple = ()           # what each run is, where a study answers the deck from another build
     key:    str = field(init=False)
 
     def __post_init__(self):

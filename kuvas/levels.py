@@ -138,14 +138,16 @@ def pin_levels(cell, vector):
     return {f"pin_{pin.lower()}": cell.vdd * bit for pin, bit in zip(cell.inputs, vector)}
 
 
-def hold_deck(cell, vectors, nodes, guesses, options, lengths=HOLDS):
-    """Holds of each vector, one of each length, from the guessed levels."""
+def hold_deck(cell, vectors, nodes, guesses, options, lengths=HOLDS, prefix=""):
+    """Holds of each vector, one of each length, from the guessed levels; prefix goes before the
+    deck's name."""
     table = [guesses[vector] for vector in vectors]
     runs = []
     for number, vector in enumerate(vectors):
         still = {pin: (cell.vdd * bit, cell.vdd * bit) for pin, bit in zip(cell.inputs, vector)}
         runs += [(number, still, 1e-12, length) for length in lengths]
-    name = ("hold" if lengths == HOLDS else "settle") + "".join(f"/{''.join(map(str, vector))}" for vector in vectors)
+    name = prefix + ("hold" if lengths == HOLDS else "settle") + "".join(f"/{''.join(map(str, vector))}"
+                                                                        for vector in vectors)
     return level_deck(cell, name, nodes, table, runs, HOLD_STEPS, options)
 
 
@@ -212,6 +214,20 @@ def circuit(text, cell, ports):
     lowered = {port.lower(): node.lower() for port, node in ports.items()}
     walk(cell.lower(), "x1.", [lowered[port] for port in ports_of[cell.lower()]])
     return elements
+
+
+def loose(cell, elements, vector, held):
+    """The nodes of held ({node: volts}) that float in a vector of the cell's inputs."""
+    every = held | {"vdd": cell.vdd, "vss": 0.0} | pin_levels(cell, vector)
+    sources = ["vdd", "vss"] + [f"pin_{pin.lower()}" for pin in cell.inputs]
+    return [node for node in floating(elements, every, sources, cell.vdd) if node in held]
+
+
+def netlist_nodes(cell, elements):
+    """The nodes a start sets, from the cell's conducting elements alone."""
+    names = {node for kind, one, other, gate in elements
+             for node in ((one, other) if kind in ("wire", "source") else (one, other, gate))}
+    return free_nodes(sorted(names - {"0"}), cell.inputs, elements)
 
 
 def floating(elements, levels, sources, vdd):

@@ -51,7 +51,7 @@ def read_library(path):
     cells = library.get("library", {}).get("cells")
     if not isinstance(cells, list) or not all(isinstance(cell, str) for cell in cells):
         raise KuvasError(f"{path}: [library] cells must be a list of base names")
-    for group in ("sample", "study", "sigma"):
+    for group in ("sample", "study", "sigma", "starts"):
         for pair in library.get(group, {}).get("cells", []):
             if (not isinstance(pair, list) or len(pair) != 2 or not isinstance(pair[0], str)
                     or pair[1] not in FLAVOURS):

@@ -6,8 +6,8 @@ import re
 from pathlib import Path
 
 from kuvas import KuvasError, engine, rst
-from kuvas.characterise import (SETTINGS, add_input_arguments, arc_deck, load_facts, operating_points,
-                                prepare)
+from kuvas.characterise import (DIVISIONS, SETTINGS, SETTLE, add_input_arguments, arc_deck, load_facts,
+                                operating_points, prepare)
 from kuvas.library import read_library
 from kuvas.stepstudy import MEASURES, change
 
@@ -80,8 +80,8 @@ VARIANTS = (("reference", {"replace": ("reltol=1e-4", "reltol=1e-5"), "divisions
             ("trtol 3", {"replace": ("trtol=1", "trtol=3")}),
             ("chgtol 5e-18", {"replace": ("chgtol=1e-18", "chgtol=5e-18")}),
             ("method trap", {"replace": ("method=gear", "method=trap")}),
-            ("divisions 25", {"divisions": 25}),
-            ("window 6 RC", {"settle": 6}))
+            ("divisions 50", {"divisions": 50}),
+            ("window 10 RC", {"settle": 10}))
 
 
 def largest_change(points, against):
@@ -121,7 +121,7 @@ def study(library, facts, netlists, cache_root, run_root, cells=CELLS, corners=C
             if old not in plain:
                 raise KuvasError(f"variant {name}: {old!r} is not in the options {plain!r}")
             found[name] = arc_deck(cell, arc, 0, points, measure=True, options=plain.replace(old, new),
-                                   divisions=variant.get("divisions", 50), settle=variant.get("settle", 10))
+                                   divisions=variant.get("divisions", DIVISIONS), settle=variant.get("settle", SETTLE))
         decks.append((cell, arc, found))
     # The present decks run one at a time, for their own CPU time; the variants share a pool.
     # None comes from a cache.

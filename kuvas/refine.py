@@ -37,12 +37,15 @@ def bound(value, floor):
 
 def misses(index_1, index_2, tables, simulated, floor):
     """[(x, y, table, error)] where bilinear interpolation on the grid misses a simulated
-    candidate by more than the bound; simulated is {(x, y): {table: value}}."""
+    candidate by more than the bound; simulated is {(x, y): {table: value}}, and a candidate
+    is judged on the tables it holds."""
     found = []
     for x, y in candidates(index_1, index_2):
         if (x, y) not in simulated:
             continue
         for table, values in tables.items():
+            if table not in simulated[(x, y)]:
+                continue
             value = simulated[(x, y)][table]
             error = abs(bilinear(index_1, index_2, values, x, y) - value)
             if error > bound(value, floor):
@@ -169,13 +172,16 @@ def readings(index_1, index_2, tables, x, y, floor):
 
 
 def screen(index_1, index_2, tables, floor):
-    """Candidates to simulate: those where the reading of any table reaches the bound. An axis
-    of two points screens nothing out."""
+    """Candidates to simulate, {(x, y): [tables]}: those where the reading of any table reaches
+    the bound, each with the tables read there at the bound or above. An axis of two points
+    screens nothing out, and its candidates name every table."""
     if any(b <= a for a, b in zip(index_1, index_1[1:])) or any(b <= a for a, b in zip(index_2, index_2[1:])):
         raise KuvasError(f"indices {index_1} and {index_2} are not rising")
-    chosen = []
+    chosen = {}
     for x, y in candidates(index_1, index_2):
         found = readings(index_1, index_2, tables, x, y, floor)
-        if found is None or max(found.values()) >= 1:
-            chosen.append((x, y))
+        if found is None:
+            chosen[(x, y)] = list(tables)
+        elif max(found.values()) >= 1:
+            chosen[(x, y)] = [table for table in tables if found[table] >= 1]
     return chosen

@@ -22,6 +22,7 @@ AGREES     = 1e-6       # relative; a netlist's gate source against the profile'
 # largest step of 1/50 of the window moved it by up to 15% at large slews and
 # loads, so sigma and Monte Carlo decks take 1/200.
 DIVISIONS  = 200
+SETTLE     = 10         # first window in time constants; the arc decks' 6 was not measured here
 DRIFT_PCT  = 1.0        # sigma deck's nominal run against the nominal table
 DRIFT_PS   = 0.5
 
@@ -143,7 +144,7 @@ def flow(cell, profile):
         runs = [(point[0], point[1], edge, index) for point, edge, _, index in found]
         decks[sweep] = (arc, number, found, characterise.state_deck(
             cell, arc, number, runs, "sigma", devices=[device[0] for device in devices], shifts=shifts,
-            divisions=DIVISIONS, setting=cell.sweep_settings.get(sweep, "plain")))
+            divisions=DIVISIONS, settle=SETTLE, setting=cell.sweep_settings.get(sweep, "plain")))
     results = yield [(cell, deck) for *_, deck in decks.values()]
 
     drift = {"ps": 0.0, "pct": 0.0}
@@ -347,12 +348,12 @@ def point_decks(cell, arc, number, point, devices, laws, starts=None, setting="p
                   for k, device in enumerate(devices)]
         decks.append(characterise.state_deck(cell, arc, number, runs, f"montecarlo/{point['name']}/{first}",
                                              devices=[device[0] for device in devices], shifts=shifts,
-                                             divisions=DIVISIONS, setting=setting))
+                                             divisions=DIVISIONS, settle=SETTLE, setting=setting))
     steps = [means] + [means[:k] + [means[k] + law.sigma] + means[k + 1:] for k, law in enumerate(laws)]
     shifts = [[source_value(device[1], values[k]) for values in steps] for k, device in enumerate(devices)]
     first_order = characterise.state_deck(cell, arc, number, runs, f"montecarlo/{point['name']}/first-order",
                                           devices=[device[0] for device in devices], shifts=shifts,
-                                          divisions=DIVISIONS, setting=setting)
+                                          divisions=DIVISIONS, settle=SETTLE, setting=setting)
     return layout, decks, first_order, drawn
 
 
@@ -362,7 +363,7 @@ def nominal_deck(cell, arc, number, point, setting="plain"):
     layout = [(edge, name) for edge in ("first", "second") for name, _ in named[edge]]
     runs = [(point["slew"], point["load"], edge, index) for edge in ("first", "second") for _, index in named[edge]]
     return layout, characterise.state_deck(cell, arc, number, runs, f"montecarlo/{point['name']}/nominal",
-                                           divisions=DIVISIONS, setting=setting)
+                                           divisions=DIVISIONS, settle=SETTLE, setting=setting)
 
 
 def slower_starts(layout, runs):

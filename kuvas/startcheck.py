@@ -9,7 +9,7 @@ from pathlib import Path
 
 from liberty.parser import parse_liberty
 
-from kuvas import KuvasError, characterise, engine, interp, logic
+from kuvas import KuvasError, characterise, engine, interp, levels, logic
 from kuvas.library import read_library
 from kuvas.pending import present_keys
 
@@ -21,6 +21,7 @@ TABLES     = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 KEYS       = {"name", "cell", "corner", "pin", "related", "edge", "side", "begin", "history", "slew", "load", "table",
               "why"}
 EDGES      = {"rise": (0, 1), "fall": (1, 0)}
+GUESSES    = {"0 V": 0.0, "VDD": 1.0}    # first guesses of a case's own holds, as shares of VDD
 
 
 # ---- cases -------------------------------------------------------------------
@@ -147,9 +148,9 @@ def held_levels(status, vector, inputs):
         raise KuvasError(f"the status file holds no held levels of {vector}")
 
 
-def case_deck(case, cell, status):
-    """One run from the held levels of the case's first vector through its history to the
-    measured edge."""
+def case_deck(case, cell, status, start, guess):
+    """One run from the levels `start` of the case's first vector, which its own hold from the
+    first guess `guess` left, through its history to the measured edge."""
     vectors = sequence(case)
     ramp = case["slew"] * cell.time / 0.8
     times = [START + number * GAP for number in range(len(vectors))]
@@ -172,17 +173,75 @@ def case_deck(case, cell, status):
     window = 2 * ramp + 20 * load * cell.resistance() + 50e-12
     edge_at = times[-1]
     ports = " ".join({"VDD": "vdd", "VSS": "vss"}.get(port, f"pin_{port}") for port in cell.ports)
-    held = held_levels(status, vectors[0], cell.inputs)
     return engine.render(
-        "start.sp.j2", f"{cell.corner}/{cell.name}/start/{case['name']}", ("delay", "slew"), 1,
+        "start.sp.j2", f"{cell.corner}/{cell.name}/start/{case['name']}/{guess}", ("delay", "slew"), 1,
         [cell.netlist, cell.model], case=case["name"], sources=sources, ports=ports, out=out_key,
         input=f"pin_{case['related'].lower()}", load=engine.spice_number(load),
-        held=[(node, f"{volts:.7g}") for node, volts in sorted(held.items())], options=characterise.SIMULATOR,
+        held=[(node, f"{volts:.7g}") for node, volts in sorted(start.items())], options=characterise.SIMULATOR,
         stop=engine.spice_number(edge_at + ramp + window), step=engine.spice_number((ramp + window) / 50),
         before=engine.spice_number(edge_at), edge=case["edge"], out_edge=out_edge,
         vin_mid=cell.threshold("input_threshold_pct_rise"), vout_mid=cell.threshold(f"output_threshold_pct_{out_edge}"),
         first=lower if out_edge == "rise" else upper, second=upper if out_edge == "rise" else lower,
         out_before=rails[0], out_after=rails[1], **cell.common())
+
+
+def hold_flow(cell, vector):
+    """The levels that holds of one vector leave from each first guess, every node at 0 V or at
+    VDD: a flow that yields [deck] and takes back {key: [Point]}, and returns {guess: range}
+    with each range as levels.read_hold gives it. A hold that fails raises."""
+    elements = levels.circuit(Path(cell.netlist).read_text(), cell.name,
+                              {port: {"VDD": "vdd", "VSS": "vss"}.get(port, f"pin_{port}") for port in cell.ports})
+    nodes = levels.netlist_nodes(cell, elements)
+    named = dict(zip(cell.inputs, vector))
+    settle = {guess: levels.hold_deck(cell, [vector], nodes, {vector: {node: share * cell.vdd for node in nodes}},
+                                      characterise.HOLD_OPTIONS, (levels.SETTLE,), prefix=f"start/{guess}/")
+              for guess, share in GUESSES.items()}
+    results = yield list(settle.values())
+    holds = {}
+    for guess, deck in settle.items():
+        (point,) = results[deck.key]
+        if not point.ok:
+            raise KuvasError(f"settling hold of {named} from {guess}: {point.reason}")
+        holds[guess] = levels.hold_deck(cell, [vector], nodes, {vector: levels.read_levels(point, nodes)},
+                                        characterise.HOLD_OPTIONS, prefix=f"start/{guess}/")
+    results = yield list(holds.values())
+    found = {}
+    for guess, deck in holds.items():
+        short, long = results[deck.key]
+        failed = next((point for point in (short, long) if not point.ok), None)
+        if failed:
+            raise KuvasError(f"hold of {named} from {guess}: {failed.reason}")
+        ended = levels.read_levels(long, nodes)
+        found[guess] = levels.read_hold(named, levels.read_levels(short, nodes), ended, cell.vdd,
+                                        levels.loose(cell, elements, vector, ended))
+    return found
+
+
+def level_problems(entry, own, vdd):
+    """Where a case's own holds of its first vector (own, {guess: range}) leave the levels that the
+    status file gives the vector (entry): every level of a node must lie within the status
+    file's range of it, which is its held level for a node the file calls driven, widened by
+    the holds' agreement of 0.1% of VDD. A node that one side has and the other lacks is a
+    problem too."""
+    if not isinstance(entry, dict) or not isinstance(entry.get("held"), dict) \
+            or not isinstance(entry.get("floating", {}), dict):
+        return ["the status file holds no levels of the vector"]
+    allowed = levels.HOLD_AGREES * vdd
+    problems = []
+    for guess, found in own.items():
+        if set(found["held"]) != set(entry["held"]):
+            extra = sorted(set(found["held"]) ^ set(entry["held"]))
+            problems.append(f"from {guess} the holds set nodes {', '.join(extra[:3])} that the status file "
+                            "does not, or the other way round")
+            continue
+        for node in sorted(found["held"]):
+            held = entry["held"][node]
+            low, _, high = entry["floating"].get(node, (held, held, held))
+            for level in (found["low"][node], found["high"][node]):
+                if not low - allowed <= level <= high + allowed:
+                    problems.append(f"{node} at {level:.4f} V after the hold from {guess}, outside "
+                                    f"{low:.4f} to {high:.4f} V of the status file")
+    return problems
 
 
 def run_value(case, point, cell):
@@ -224,6 +283,26 @@ def check(built, pending_text):
     return rows, passed and bool(rows)
 
 
+def own_holds(flows, run):
+    """{name: {guess: range} or the reason its holds failed} of hold_flow flows {name: flow},
+    their rounds run together by run([deck]) -> {key: [Point]}."""
+    found, asked = {}, {}
+    for name, flow in flows.items():
+        asked[name] = next(flow)
+    while asked:
+        results = run([deck for decks in asked.values() for deck in decks])
+        for name in list(asked):
+            try:
+                asked[name] = flows[name].send(results)
+            except StopIteration as done:
+                found[name] = done.value
+                del asked[name]
+            except KuvasError as error:
+                found[name] = str(error)
+                del asked[name]
+    return found
+
+
 def command(args):
     cases = read_cases(args.cases)
     library = read_library(args.library)
@@ -232,7 +311,7 @@ def command(args):
     others = [case["name"] for case in cases if case not in chosen]
     if not chosen:
         raise KuvasError(f"no case of {args.cases} is in this build")
-    built, jobs = [], []
+    built, waiting, flows = [], [], {}
     for case in chosen:
         source = Path(args.source) / case["corner"]
         written, status_path = source / f"{case['cell']}.lib", source / f"{case['cell']}.status.json"
@@ -248,20 +327,40 @@ def command(args):
         if corner is None:
             raise KuvasError(f"corner {case['corner']} is not in {args.library}")
         cell = characterise.prepare(case["cell"], case["corner"], corner, facts, args.netlists)
+        vector = tuple(case["begin"][pin] for pin in cell.inputs)
+        begin = (case["cell"], case["corner"], vector)
         try:
             table = table_value(written, case)
-            deck = case_deck(case, cell, status)
+            if begin not in flows:
+                flows[begin] = hold_flow(cell, vector)
         except KuvasError as error:
             built.append([case, None, None, str(error)])
             continue
         entry = [case, table, None, ""]
         built.append(entry)
-        jobs.append((entry, cell, deck))
+        waiting.append((entry, cell, status, begin))
     cache = engine.Cache(args.cache)
-    results = engine.run_decks([(cache, deck) for _, _, deck in jobs], Path(args.run) / "starts")
-    for entry, cell, deck in jobs:
+    run_root = Path(args.run) / "starts"
+    holds = own_holds(flows, lambda decks: engine.run_decks([(cache, deck) for deck in decks], run_root))
+    jobs = []
+    for entry, cell, status, begin in waiting:
+        case, own = entry[0], holds[begin]
+        key = "".join(map(str, begin[2]))
+        problems = [own] if isinstance(own, str) else level_problems(status.get("levels", {}).get(key), own, cell.vdd)
+        if problems:
+            entry[1], entry[3] = None, f"held levels of {key}: {'; '.join(problems[:3])}"
+            continue
         try:
-            entry[2] = run_value(entry[0], results[deck.key][0], cell)
+            decks = [case_deck(case, cell, status, own[guess]["held"], guess) for guess in GUESSES]
+        except KuvasError as error:
+            entry[1], entry[3] = None, str(error)
+            continue
+        jobs.append((entry, cell, decks))
+    results = engine.run_decks([(cache, deck) for *_, decks in jobs for deck in decks], run_root)
+    for entry, cell, decks in jobs:
+        try:
+            # the table must hold the slower of the runs from both holds
+            entry[2] = max(run_value(entry[0], results[deck.key][0], cell) for deck in decks)
         except KuvasError as error:
             entry[1], entry[3] = None, str(error)
     try:

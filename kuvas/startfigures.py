@@ -48,7 +48,7 @@ def kind_rows(records):
         row["two"] += starts["two_starts"]
         row["sweeps"] += starts["sweeps"]
         row["split"] += starts["split"]
-        row["edges"] += 2 * starts["points"]
+        row["edges"] += starts["edges"]
         largest = starts["largest"]
         if largest and (row["largest"] is None or largest["spread"] > row["largest"]["spread"]):
             row["largest"] = dict(largest, cell=record["cell"])

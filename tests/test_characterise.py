@@ -871,7 +871,8 @@ def fake_run(failing_slew_ps, surface):
 @pytest.mark.parametrize("midpoints, simulated", [("all", 25), ("screen", 9)])
 @pytest.mark.parametrize("failing_slew, setting", [(20.0, "rshunt 1e12"), (1.0, "plain")])
 def test_sweep_moves_whole_to_the_next_setting(tmp_path, monkeypatch, failing_slew, setting, midpoints, simulated):
-    # on a plane the screen reads no curvature, so it simulates the 3 x 3 grid alone
+    # on a plane the screen reads no curvature, so it simulates the 3 x 3 grid alone; the full
+    # set adds every candidate once the grid has run, so the 9 grid points run again in both
     cell = settled_cell(tmp_path)
     cell.facts["arcs"] = [{"pin": "Y", "related_pin": "A", "when": None, "sdf_cond": None,
                            "index_1": [5.0, 20.0, 80.0], "index_2": [1.44, 2.88, 5.76]}]
@@ -885,7 +886,7 @@ def test_sweep_moves_whole_to_the_next_setting(tmp_path, monkeypatch, failing_sl
     for (slew, load), values in store.items():
         assert values["delay_first"] / PS == pytest.approx(plane(slew, load)["delay_first"] + offset)
     assert cell.sweep_settings == ({} if setting == "plain" else {("A", "Y", ()): setting})
-    assert cell.retried["arcs"] == (0 if setting == "plain" else simulated)
+    assert cell.retried["arcs"] == (0 if setting == "plain" else 9)
 
 
 def bent(x, y):

@@ -202,9 +202,10 @@ def test_cost_summary_by_hand(tmp_path):
         ("INVx1_ASAP7_75t_R", "tt_aged", pytest.approx(2.0))]
     assert found["kinds"] == [
         {"kind": "INVx1", "corner": "tt", "cells": 2, "points": 130, "entries": 60, "core_s": pytest.approx(16.3),
-         "sigma_core_s": 0.0},
+         "sigma_core_s": 0.0, "transients": None},
         {"kind": "INVx1", "corner": "tt_aged", "cells": 1, "points": 10, "entries": 5, "core_s": pytest.approx(2.0),
-         "sigma_core_s": pytest.approx(0.7)}]
+         "sigma_core_s": pytest.approx(0.7), "transients": None}]
+    assert found["transients_per_entry"] is None
 
 
 def test_core_use_of_two_separate_runs(tmp_path):
@@ -253,13 +254,29 @@ def test_costs_file_of_a_build_before_the_one_pool(tmp_path):
 
 def test_costs_before_and_after(tmp_path, capsys):
     cost_files(tmp_path / "after", "tt", [deck("tt/INVx1_ASAP7_75t_R/A->Y/none", 2.0, 10)],
-               [{"cell": "INVx1_ASAP7_75t_R", "points": 10, "entries": 5}])
+               [{"cell": "INVx1_ASAP7_75t_R", "points": 10, "entries": 5, "transients": 25}])
     cost_files(tmp_path / "before", "tt", [deck("tt/INVx1_ASAP7_75t_R/A->Y/none", 6.0, 30)],
                [{"cell": "INVx1_ASAP7_75t_R", "points": 30, "entries": 5}], wall_s=20.0)
     assert costs.main([str(tmp_path / "after" / "cells"), "--before", str(tmp_path / "before" / "cells")]) == 0
     out = capsys.readouterr().out
     assert "before: 6 core-seconds, 20 s wall, 15% of the pool's core time used, 6.00 points per written entry" in out
-    assert "tt       INVx1         6.00 ->  2.00 per entry      6.0 ->      2.0 core-s" in out
+    assert "tt       INVx1         6.00 ->  2.00 points,     - ->  5.00 transients per entry      6.0 ->      2.0 core-s" \
+        in out
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_transients_per_written_entry(tmp_path, capsys, order):
+    # 230 + 40 runs for 60 + 20 entries of INVx1 at tt: 3.375 a written entry; the L cell left
+    # out counts its runs too, as it does its points
+    statuses = [{"cell": "INVx1_ASAP7_75t_R", "points": 120, "entries": 60, "transients": 230},
+                {"cell": "INVx1_ASAP7_75t_L", "points": 25, "entries": 20, "transients": 40}]
+    cost_files(tmp_path, "tt", [deck("tt/INVx1_ASAP7_75t_R/A->Y/none", 2.0, 230)], [statuses[i] for i in order])
+    found = costs.summary(tmp_path / "cells")
+    assert found["transients_per_entry"] == pytest.approx(270 / 80)
+    assert found["kinds"][0]["transients"] == 270
+    assert costs.main([str(tmp_path / "cells")]) == 0
+    out = capsys.readouterr().out
+    assert "transients per written entry: 3.38" in out and "1.81 points and  3.38 transients per entry" in out
 
 
 def test_costs_of_a_missing_build(tmp_path, capsys):

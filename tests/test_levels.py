@@ -261,7 +261,7 @@ def test_written_cases_read():
 
 def status(cell, spread, span, held_by="operating point"):
     return {"cell": cell, "corner": "tt", "ok": True,
-            "starts": {"sweeps": 2, "two_starts": 1, "points": 10, "split": 3,
+            "starts": {"sweeps": 2, "two_starts": 1, "points": 10, "edges": 20, "split": 3,
                        "largest": {"arc": "A->Y", "side": {"B": 1}, "slew": 5.0, "load": 0.36, "spread": spread}},
             "levels": {"00": {"held_by": held_by, "span_mV": span}, "01": {"held_by": "hold", "span_mV": 1.0}}}
 
@@ -325,3 +325,162 @@ def test_spread_is_read_against_2_ps():
     order = [("first", "low"), ("first", "high"), ("second", "held")]
     (point,) = characterise.fold_runs([order], [run(0.06, 58.9), run(0.18, 59.6), run(39.2, 62.5)])
     assert point.values["spread"] == pytest.approx(max(0.12 / 2.0, 0.7 / 59.6))
+
+
+# ---- the start check's own holds -----------------------------------------------
+
+STATUS_ENTRY = {"held": {"x1.n": 0.35, "pin_y": 0.7}, "floating": {"x1.n": [0.2, 0.35, 0.5]}}
+
+
+def own_range(n_low, n_high, y=0.7):
+    """A hold's range of the first vector: x1.n floating between n_low and n_high, pin_y driven."""
+    return {"held": {"x1.n": n_high, "pin_y": y}, "low": {"x1.n": n_low, "pin_y": y},
+            "high": {"x1.n": n_high, "pin_y": y}, "floating": ["x1.n"]}
+
+
+@pytest.mark.parametrize("y, n_high, ok", [
+    (0.7, 0.49, True),
+    (0.70069, 0.49, True), (0.70071, 0.49, False),     # 0.1% of 0.7 V is 0.7 mV
+    (0.65, 0.49, False),                               # the held level of a driven node 50 mV off
+    (0.7, 0.50069, True), (0.7, 0.50071, False),       # a floating node just past its range
+])
+def test_own_hold_against_the_status_file(y, n_high, ok):
+    own = {"0 V": own_range(0.3, 0.4), "VDD": own_range(0.3, n_high, y)}
+    problems = startcheck.level_problems(STATUS_ENTRY, own, 0.7)
+    assert (problems == []) is ok
+    if not ok:
+        assert "after the hold from VDD" in problems[0]
+
+
+@pytest.mark.parametrize("order", [("0 V", "VDD"), ("VDD", "0 V")])
+def test_status_range_50_mV_off_fails(order):
+    # the status file's range of x1.n moved 50 mV down leaves 0.49 V of a hold outside it
+    entry = {"held": {"x1.n": 0.30, "pin_y": 0.7}, "floating": {"x1.n": [0.15, 0.30, 0.45]}}
+    own = dict(zip(order, (own_range(0.3, 0.4), own_range(0.3, 0.49))))
+    (problem,) = startcheck.level_problems(entry, own, 0.7)
+    assert "x1.n at 0.4900 V" in problem and "0.1500 to 0.4500 V" in problem
+
+
+@pytest.mark.parametrize("entry, message", [
+    (None, "holds no levels"),
+    ({"held": "garbled"}, "holds no levels"),
+    ({"held": {"x1.n": 0.35}, "floating": {}}, "that the status file does not"),
+])
+def test_status_levels_that_can_not_be_read_fail(entry, message):
+    problems = startcheck.level_problems(entry, {"0 V": own_range(0.3, 0.4)}, 0.7)
+    assert problems and message in problems[0]
+
+
+def hold_cell(tmp_path):
+    netlist = tmp_path / "INVx1_ASAP7_75t_R.sp"
+    netlist.write_text(".subckt INVx1_ASAP7_75t_R VSS VDD A Y\nR1 Y VDD 1k\n.ends\n")
+    return characterise.Cell("INVx1_ASAP7_75t_R", "tt", {"inputs": ["A"], "outputs": ["Y"], "arcs": []}, {},
+                             netlist, Path("model.pm"), 0.7, 25, ["VSS", "VDD", "A", "Y"], PS, 1e-15)
+
+
+def answer(decks, levels_of):
+    """Points of hold decks: levels_of(deck name, run number) gives pin_y or None for a failed run."""
+    found = {}
+    for deck in decks:
+        points = []
+        for number in range(deck.count):
+            level = levels_of(deck.name, number)
+            points.append(engine.Point(level is not None, {} if level is None else {"l0": level},
+                                       "" if level is not None else "pass flag 0"))
+        found[deck.key] = points
+    return found
+
+
+def drive_holds(cell, levels_of):
+    return startcheck.own_holds({"c": startcheck.hold_flow(cell, (0,))}, lambda decks: answer(decks, levels_of))["c"]
+
+
+def test_own_holds_start_from_both_rails(tmp_path, monkeypatch):
+    monkeypatch.setattr(engine, "osdi_file", lambda: tmp_path / "bsimcmg.osdi")
+    (tmp_path / "bsimcmg.osdi").write_text("")
+    (tmp_path / "model.pm").write_text("")
+    cell = hold_cell(tmp_path)
+    cell.model = tmp_path / "model.pm"
+    seen = []
+
+    def levels_of(name, number):
+        seen.append(name)
+        return 0.6999 if "/levels/start/" in name else None
+
+    found = drive_holds(cell, levels_of)
+    assert set(found) == {"0 V", "VDD"} and found["VDD"]["held"] == {"pin_y": 0.6999}
+    assert sorted(set(seen)) == ["tt/INVx1_ASAP7_75t_R/levels/start/0 V/hold/0",
+                                 "tt/INVx1_ASAP7_75t_R/levels/start/0 V/settle/0",
+                                 "tt/INVx1_ASAP7_75t_R/levels/start/VDD/hold/0",
+                                 "tt/INVx1_ASAP7_75t_R/levels/start/VDD/settle/0"]
+
+
+@pytest.mark.parametrize("failing, message", [
+    (lambda name, number: None if "VDD/settle" in name else 0.7, "settling hold of {'A': 0} from VDD"),
+    (lambda name, number: None if "0 V/hold" in name and number == 1 else 0.7, "hold of {'A': 0} from 0 V"),
+    # a driven node that moves by more than 0.1% of VDD between the 1 ms and the 10 ms hold
+    (lambda name, number: 0.7 - 0.001 * number if "hold" in name else 0.7, "more than 0.1% of VDD apart"),
+])
+def test_own_hold_that_fails_fails_its_cases(tmp_path, monkeypatch, failing, message):
+    monkeypatch.setattr(engine, "osdi_file", lambda: tmp_path / "bsimcmg.osdi")
+    (tmp_path / "bsimcmg.osdi").write_text("")
+    (tmp_path / "model.pm").write_text("")
+    cell = hold_cell(tmp_path)
+    cell.model = tmp_path / "model.pm"
+    found = drive_holds(cell, failing)
+    assert isinstance(found, str) and message in found
+
+
+# ---- two passes of entries (finding G4) ----------------------------------------
+
+NAND3 = "NAND3xp33_ASAP7_75t_R"
+
+
+@pytest.fixture(scope="module")
+def nand3_ranges(tmp_path_factory):
+    """The ranges of NAND3xp33 R at tt_aged after two and after three passes of entries, and the
+    vectors that start its arcs."""
+    from kuvas import ageing, kit, netlist
+    from kuvas.library import read_library
+    root = Path(__file__).resolve().parents[1]
+    folder = tmp_path_factory.mktemp("nand3")
+    (folder / "netlist" / "tt_aged").mkdir(parents=True)
+    profile = ageing.load_profile(root / "profiles" / "test_eol.toml")
+    (folder / "netlist" / "tt_aged" / f"{NAND3}.sp").write_text(
+        netlist.cell_netlist(netlist.read_kit("R"), NAND3, "tt_aged", profile))
+    facts = kit.build_facts(root / "library.toml", [NAND3])
+    corner = read_library(root / "library.toml")["corner"]["tt_aged"]
+    cache = engine.Cache(folder / "cache")
+    found = {}
+    for passes in (2, 3):
+        cell = characterise.prepare(NAND3, "tt_aged", corner, facts, folder / "netlist")
+        with pytest.MonkeyPatch.context() as patch:
+            patch.setattr(levels, "PASSES", passes)
+            characterise.operating_points([cell], lambda pairs: engine.run_decks(
+                [(cache, deck) for _, deck in pairs], folder / "run"))
+        assert cell.failures == []
+        found[passes] = cell.ranges
+    starting = {characterise.bits(side | {arc.related: level}, cell.inputs)
+                for arc in cell.arcs for side, _ in arc.states for level in (0, 1)}
+    return found, starting
+
+
+def widened(found, vectors):
+    """The most a third pass widened a floating node of the vectors (V)."""
+    return max((max(found[2][vector]["low"][node] - found[3][vector]["low"][node],
+                    found[3][vector]["high"][node] - found[2][vector]["high"][node])
+                for vector in vectors for node in found[2][vector]["floating"]), default=0.0)
+
+
+def test_third_pass_moves_no_arc_start(nand3_ranges):
+    # A third pass raised one stack node of A low, B high and C low by 30 mV, a vector that
+    # starts no arc; the vectors that start arcs moved by 0.03 mV at most.
+    found, starting = nand3_ranges
+    assert widened(found, starting) < 0.001
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss G4: two passes of entries are no fixed point; a third "
+                                       "pass widens NAND3xp33 R tt_aged A=0 B=1 C=0 by 30.3 mV")
+def test_two_passes_are_a_fixed_point(nand3_ranges):
+    found, _ = nand3_ranges
+    assert widened(found, found[2]) < levels.SPAN / 4

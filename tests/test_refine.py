@@ -21,7 +21,7 @@ def table(function, index_1, index_2):
 def test_flat_table_spends_no_points(function):
     index_1, index_2 = [5.0, 10.0, 20.0, 40.0], [0.72, 1.44, 2.88, 5.76]
     tables = {"cell_rise": table(function, index_1, index_2)}
-    assert refine.screen(index_1, index_2, tables, FLOOR) == []
+    assert refine.screen(index_1, index_2, tables, FLOOR) == {}
 
 
 # ---- a bend between grid points ----------------------------------------------------
