@@ -21,8 +21,10 @@ edge depends on the edge before it. The side inputs are held at each sensitising
 state found in the truth table. Delay is measured from 50% of the input to 50%
 of the output, and slew from 10% to 90% of the output. The largest internal step
 is 1/50 of the ramp plus the expected output window, and the ramp corners are
-breakpoints of the PWL source. The output must lie within 1% of its rail when
-the edge begins and within 1% of its other rail at the stop time, otherwise the
+breakpoints of the PWL source. The first window is two ramps, 6 time constants
+of the load and a rough drive resistance (12 kOhm over the drive strength of
+the cell's name) and 20 ps. The output must lie within 1% of its rail when the
+edge begins and within 1% of its other rail at the stop time, otherwise the
 window is doubled in the deck, at most three times, and then the point fails.
 
 The truth table is the held level of every output for every input vector
@@ -51,11 +53,13 @@ The tables start on the kit's own index_1 and index_2 of the cell. The
 candidates of a grid are the points of the grid with every interval midpoint
 inserted that are not grid points themselves: the midpoints of the edges and
 the centres of the cells. A screen reads the curvature of each table on its grid
-and picks the candidates where bilinear interpolation may miss (section 1.3).
-Every picked candidate is simulated, and one that bilinear interpolation misses
-by more than 2% or 0.8 ps joins the index with both of its coordinates. The
-points of the grown grid that were not simulated yet are then simulated, and the
-screen reads the grown grid again. This repeats until no simulated candidate
+and picks the candidates where bilinear interpolation may miss (section 1.3),
+each with the tables it reads at the bound or above. A picked candidate runs
+the edge of the related pin that gives those tables, rising or falling input,
+in every state of the arc, and one that bilinear interpolation misses in a
+table by more than 2% or 0.8 ps joins the index with both of its coordinates.
+The points of the grown grid that have not run both edges yet are then
+simulated, and the screen reads the grown grid again. This repeats until no simulated candidate
 misses and the screen picks nothing new, with at most 15 points on an axis and
 6 growth steps. The bound is proven only on simulated candidates; the screen
 decides which candidates are simulated.
@@ -139,12 +143,37 @@ neighbour's range, every floating node at its lowest or every floating node at
 its highest. An entry is a ramp at the cell's fastest slew index, and the levels
 are read 150 ps after the ramp ends. A node that the vector drives keeps its
 held level. An edge whose starting vector spans less than 20 mV on every node
-runs from the held levels. Otherwise it runs twice, from the lowest and from the
+runs from the held levels. Otherwise it has two starts, the lowest and the
 highest end of every range, and each of the four tables holds the slower value
 at every point, so the delay and the slew of one edge may come from different
 starts. The refinement judges its candidates on these written values. No min
 tables are written, so OpenSTA's early analysis reads the same max tables. Pin
 capacitance runs from the held levels of each edge's starting vector.
+
+Two passes are no fixed point. A third pass raised the highest level of a stack
+node of NAND3xp33 R at ``tt_aged`` by 30.3 mV in the vector with A low, B high
+and C low, which starts no arc, and moved no vector that starts an arc by more
+than 0.03 mV (finding G4;
+``tests/test_levels.py::test_third_pass_moves_no_arc_start``). Passes until no
+range widens do not end: in AOI22xp33 L at ``tt_aged`` the sixth pass still
+widened a range by 330 mV, because a start puts every floating node at its
+extreme at once, a combination that no single history needs to reach. The rule
+keeps two passes, the start check runs a history of three entries through that
+vector, and ``test_two_passes_are_a_fixed_point`` stands as a listed miss.
+
+Every point of the kit's base grid runs both starts of each edge that has two.
+Any other point, a grid point that refinement added or a screened candidate,
+runs the starts that the base grid cell holding it chooses: its corners, two
+base points on a base grid line or four inside. At each corner the starts'
+delays, and then their slews, either differ by no more than 0.02 ps and name no
+start, or name the slower one. Where every corner names the same start, or none,
+for delay and for slew, that start alone runs, the low one where none is named.
+Where the corners name different starts, however little they differ, both run.
+The review of the first form of the rule, which let starts within the step noise
+(0.5% or 0.2 ps) tie and gave a tie to the low start, found a slew 1.6% apart
+inside a cell of MAJIxp5 R whose corners differed by -0.18 and +0.18 ps
+(findings T2 and T3 of ``doc/design_review.rst``). Section 1.5 measures the rule
+against both starts at every point.
 
 No ``.ic`` is set on the nodes that the deck's sources drive, nor on the second
 node of a voltage source inside the cell (the gate sources of the ageing
@@ -155,9 +184,9 @@ steps near 1e-18 s, which the largest step of a hold refuses (finding B1).
 
 No arc deck solves an operating point any more. A sweep in which ngspice could
 not complete a transient (no result line, a deck error, or an ngspice message
-about the time step) still runs again, whole, with the next setting, so every
-table of a side state comes from one setting; such a point ends its deck at
-once (finding D2). Each cell's status file names how many vectors were held by
+about the time step) still runs again, whole, with the next setting, each point
+with the edges and starts it ran, so every table of a side state comes from one
+setting; such a point ends its deck at once (finding D2). Each cell's status file names how many vectors were held by
 an operating point and how many by a hold, the range and the held level of every
 floating node, how many arc and capacitance points ran again, and the setting
 of every sweep that is not on ``plain``.
@@ -187,15 +216,35 @@ not kept in the project.
 ``signoff`` judges a delay against the slowest side state that its ``when``
 allows and accepts either of the values it takes for one state, so the start of
 an edge is the project's own to check. ``make start-check`` runs the fixed cases
-of ``starts.toml``. Each case is one transient from the held levels of a begin
-vector, through a history of single-input edges 500 ps apart, to the measured
-edge at the case's slew and load. The written table, read between its points as
-OpenSTA reads it, fails when it is faster than the run by more than 5% or 2 ps,
-whichever is larger; a slower table passes (finding H4). A failed or unread run
-fails the check, and a case whose cell was left out passes only under that
-cell's ``present`` row on ``signoff/pending``. It is an accuracy gate: a miss
-fails CI, and ``kuvas.pending`` refuses an ``edge:start`` row. CI runs it on the
-CI sample and ``make signoff-full`` on the whole library.
+of ``starts.toml``.
+
+The check holds each case's begin vector itself, as the characterisation holds a
+vector that no operating point serves: 1 ns of small steps, then 1 ms and
+10 ms, once from every node at 0 V and once from every node at VDD. Its nodes
+come from the cell netlist, not from the status file. Every level these holds
+reach must lie within the range that the cell's status file gives the node, or
+at the held level where the file calls the node driven, within 0.1% of VDD, and
+a node that only one of them has fails the case too. A held level 50 mV off
+moved the delay of ``maji_r_aged_held_delay`` by less than 1% in the review
+(finding T8), so only this comparison catches it. From each hold, one transient
+runs through a history of single-input edges 500 ps apart to the measured edge
+at the case's slew and load. The written table, read between its points as
+OpenSTA reads it, fails when it is faster than the slower of the two runs by
+more than 5% or 2 ps, whichever is larger; a slower table passes (finding H4).
+A failed or unread run or hold fails the check, and a case whose cell was left
+out passes only under that cell's ``present`` row on ``signoff/pending``. It is
+an accuracy gate: a miss fails CI, and ``kuvas.pending`` refuses an
+``edge:start`` row. CI runs it on the CI sample and ``make signoff-full`` on the
+whole library.
+
+Two of the nine cases come from findings of the review of the start rule. In
+``maji_r_aged_unsettled_begin`` every input of MAJIxp5 R at ``tt_aged`` is high,
+a vector whose floating node had not settled after 10 ms (G3). A one-off run of
+the check's holds with a third hold of 100 ms left that node at 0.572, 0.568 and
+0.661 V after 1, 10 and 100 ms from 0 V, and at 0.661, 0.705 and 0.674 V from
+VDD, all inside its range of 0.226 to 0.886 V; the 100 ms holds took about four
+minutes each and are not kept. In ``nand3_r_aged_third_pass`` the history runs
+through the vector that a third pass of entries widened (G4).
 
 1.3 Midpoint screen
 -------------------

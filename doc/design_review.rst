@@ -697,8 +697,12 @@ below.
        numerical spread between holds. Driven nodes agreed to 0.000 mV
      - minor
      - not changed: both hold levels join the node's range, and the entries
-       widen it further
-     - open: no test holds a hold from a 0 V and a VDD first guess
+       widen it further; the start check now holds its begin vector itself
+       from 0 V and from VDD and fails a level outside the written range
+     - start check case ``maji_r_aged_unsettled_begin``; a one-off run of its
+       holds with 100 ms added left the node at 0.568 and 0.661 V (from 0 V)
+       and 0.705 and 0.674 V (from VDD) after 10 and 100 ms, inside the
+       written 0.226 to 0.886 V (``doc/characterisation.rst`` section 1.2)
    * - G4
      - Two passes of entries do not always reach a fixed point
      - NAND3xp33 R ``tt_aged``: one stack node's highest level rose from
@@ -706,8 +710,13 @@ below.
        no arc's starting vector moved in MAJIxp5, AOI22xp33, OAI21xp5 or
        XNOR2xp5
      - minor
-     - not changed: the rule runs two passes
-     - open: no third pass is run as a check
+     - not changed: the rule runs two passes; passes until no range widens by
+       5 mV did not end in AOI22xp33 L ``tt_aged`` (330 mV in the sixth),
+       because a start sets every floating node at its extreme at once
+     - ``tests/test_levels.py::test_third_pass_moves_no_arc_start`` (arc
+       starts within 0.03 mV); the listed miss
+       ``test_two_passes_are_a_fixed_point`` (30.3 mV); start check case
+       ``nand3_r_aged_third_pass``
 
 The reviewer's cases that held are listed below.
 
@@ -879,3 +888,141 @@ of 1/200. The findings and what covers each are listed below.
      - minor
      - not changed
      - open: named beside M3
+
+9 Transients per written entry
+==============================
+
+The start rule made a written entry of the CI sample cost 5.5 transients. The
+first form of the cut ran both starts on the kit's base grid and one start
+elsewhere where the base points around a point tied within the step noise (0.5%
+or 0.2 ps) or named one start slower, ran a candidate only on the edges whose
+tables the screen picked, and took a largest step of 1/25 and a first window of
+6 time constants. One reviewer with only the requirement, the plan and a
+description of that form replayed the runs of the whole library at commit
+75c44e6 from its cache (all 27 cells at ``tt`` and ``tt_aged``, every start of
+every point) and ran 162 decks of its own on two cores (findings T1 to T8).
+Finding T9 came up while the fix was built. The findings and what covers each
+are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 18 25 8 22 22
+
+   * - No.
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - Three transients per written entry cannot be reached by any start
+       rule at today's points per entry
+     - the CI sample simulates 1.88 points per written entry and every grid
+       point needs both edges: one start at every point gives 3.44, both
+       starts on the base grid and one elsewhere 4.09, the first form 4.33
+     - serious
+     - not reached: the rule takes what it can at equal written values, and
+       the figure it reaches is stated; only fewer simulated candidates
+       could go further, and the screen is not loosened
+     - ``make start-study`` (run D, ``doc/characterisation.rst`` section
+       1.5); ``kuvas costs`` in CI
+   * - T2
+     - Where every corner tied, the low start ran, even where the high start
+       was slower at every corner
+     - AOI22xp33 R ``tt``, B1->Y with A1 low, A2 and B2 high, at 5 ps and
+       4.32 fF: cell_fall 45.430 ps from the low start against 45.683 ps
+       from the high one, the corners +0.194 and +0.270 ps; six written
+       entries past the noise over the library
+     - serious
+     - starts tie only within 0.02 ps; a corner whose starts differ by more
+       names the slower one
+     - ``tests/test_starts.py::test_starts_within_0_02_ps_name_no_start``;
+       run D
+   * - T3
+     - The slower start changes inside a base cell whose corners tie with
+       opposite signs
+     - MAJIxp5 R ``tt``, B->Y with A low and C high, falling input, at 70 ps
+       and 0.72 fF: rise_transition 30.668 ps from the high start against
+       30.189 ps, where the corners differ by -0.184 and +0.181 ps; the miss
+       at 60 ps and 0.36 fF that grows the slew index held under the rule
+     - serious
+     - both starts run wherever the corners name different starts, however
+       little they differ
+     - ``tests/test_starts.py::test_corners_a_little_apart_either_way_run_both``,
+       ``::test_slower_start_that_changes_between_base_points_runs_both``;
+       run D
+   * - T4
+     - A one-start value can only be lower, so miss decisions move one way
+     - 33 candidates of the library missed with both starts and held under
+       the first form, 32 of them within the noise; AOI22xp33 R ``tt``
+       A1->Y when (A2 * !B1 * B2) at 240 ps and 2.16 fF: cell_fall missed
+       by 1.532 ps against 1.387 ps, and by 1.244 ps under the rule
+     - minor
+     - the rule of T2 and T3 runs one start only where every corner names it
+       or none; the study counts the candidates of each arc's last grid that
+       miss with every start and hold under the rule
+     - run D, column "Misses lost"
+   * - T5
+     - A largest step of 1/25 fails the step-halving bound
+     - INVx8 R ``tt_aged``, A->Y at 20 ps and 368.64 fF: rise_transition
+       993.629 ps at 1/25 and 987.174 ps at 1/50 (0.654%); a one-off run on
+       this machine gave 993.629 against 987.174 ps as well
+     - serious
+     - 1/25 not taken; the largest step stays 1/50
+     - the step-halving study, whose sample now holds INVx8 R at
+       ``tt_aged`` (``make step-study`` in CI)
+   * - T6
+     - A first window of 6 time constants doubles more windows
+     - 86 of 7,497 runs at 6 against 1 at 10 time constants, all R aged at
+       5 ps with a falling input; NAND2xp33 R A->Y with B high at 5 ps and
+       1.44 fF went from 136.2 to 272.4 ps
+     - minor
+     - taken: a doubled window costs one transient again in about 1% of the
+       runs, and the shorter window cut the cost of a run on the point
+       study's decks; it also shortens the largest step on long windows (T9)
+     - ``make point-study`` (run K, ``doc/characterisation.rst`` section 4)
+   * - T7
+     - Which start a corner names moves with the step
+     - NAND2xp33 R ``tt``, A->Y with B high at 10 ps and 0.36 fF: the rising
+       delays of the starts 9.377 and 9.577 ps at 1/50 named a start, 9.379
+       and 9.578 ps at 1/25 tied
+     - minor
+     - the step stays 1/50; a tie is now within 0.02 ps, far below such
+       differences
+     - run D
+   * - T8
+     - The start check passed a held level 50 mV off
+     - every node of MAJIxp5 R ``tt_aged`` held at 70.6 mV moved to 120.6 and
+       to 20.6 mV: ``maji_r_aged_held_delay`` ran 40.78 and 41.53 ps against
+       41.16 ps, inside its 5% or 2 ps
+     - serious
+     - the check holds the begin vector itself from 0 V and from VDD and
+       fails any level outside the status file's range, or 0.1% of VDD off
+       a driven node's held level
+     - ``tests/test_levels.py::test_own_hold_against_the_status_file``,
+       ``::test_status_range_50_mV_off_fails``; ``make start-check`` in CI
+   * - T9
+     - The step-halving bound fails at the present step on the longest edges
+       too (found while T5 was checked)
+     - INVx8 R ``tt_aged``, A->Y at 80 ps and 368.64 fF, first window 10
+       time constants: fall slew 992.221 ps at 1/50 against 986.577 ps at
+       1/100 (0.569%); with the first window of 6 the largest change was
+       0.356% (at 320 ps), because the step follows the window
+     - serious
+     - the first window of 6 time constants; INVx8 R at ``tt_aged`` joins
+       the step-halving study
+     - ``make step-study`` in CI
+
+The reviewer's cases that held are listed below.
+
+- All 1,189 tables of the library that missed at screened candidates were read
+  at 1.71 times the bound or more by their own reading, so running only the
+  edges of the tables the screen picks loses no miss.
+- Each of the 27 cells has one base grid, so every point lies in one base cell.
+- Sigma decks start only at base points, where both starts still run.
+- 1/25 and 6 time constants against the present setting moved no entry by
+  more than 0.412% (INVx8 R ``tt``, 80 ps and 92.16 fF, rise_transition).
+- None of the 22,491 runs of the reviewer's decks failed.
+
+Not exercised by the reviewer: a sweep that runs again with another setting,
+because no sweep of the 54 builds left the plain setting.

@@ -123,15 +123,11 @@ def study(library, facts, netlists, cache_root, run_root, cells=CELLS, corners=C
             found[name] = arc_deck(cell, arc, 0, points, measure=True, options=plain.replace(old, new),
                                    divisions=variant.get("divisions", DIVISIONS), settle=variant.get("settle", SETTLE))
         decks.append((cell, arc, found))
-    # The present decks run one at a time, for their own CPU time; the variants share a pool.
-    # None comes from a cache.
-    logs = {found["present"].key: engine._run(found["present"], run_root) for _, _, found in decks}
-    fresh = Path(run_root) / "fresh"
-    engine.clear_run_folders(fresh)
-    pool = engine.Pool(run_root, logs=logs)
-    pool.submit([(engine.Cache(fresh), deck) for _, _, found in decks for name, deck in found.items()
-                 if name != "present"], lambda results: None)
-    pool.drain()
+    # Every deck runs one at a time, for its own CPU time, and none comes from a cache.
+    logs = {}
+    for _, _, found in decks:
+        for deck in found.values():
+            logs[deck.key] = engine._run(deck, run_root)
     rows, settings = [], []
     for cell, arc, found in decks:
         results = {}
@@ -144,7 +140,7 @@ def study(library, facts, netlists, cache_root, run_root, cells=CELLS, corners=C
             figures = breakdown(read_tries(text, deck.count), cost["cpu_s"])
             if name == "present":
                 rows.append({"cell": cell.name, "corner": cell.corner, "arc": arc.label} | figures)
-            settings.append({"cell": cell.name, "corner": cell.corner, "variant": name,
+            settings.append({"cell": cell.name, "corner": cell.corner, "variant": name, "cpu_ms": figures["cpu_ms"],
                              "iterations": figures["operating_iterations"] + figures["transient_iterations"],
                              "again_points": figures["again_points"]})
         for row in settings[-len(found):]:
@@ -156,7 +152,7 @@ def study(library, facts, netlists, cache_root, run_root, cells=CELLS, corners=C
 # ---- command -----------------------------------------------------------------
 
 COLUMNS = (("cell", "Cell", "{}"), ("corner", "Corner", "{}"), ("points", "Points", "{}"),
-           ("cpu_ms", "ms a point", "{:.1f}"), ("operating_iterations", "Op. iter.", "{:.0f}"),
+           ("cpu_ms", "ms a run", "{:.1f}"), ("operating_iterations", "Op. iter.", "{:.0f}"),
            ("transient_iterations", "Tran. iter.", "{:.0f}"), ("again_pct", "Again %", "{:.1f}"),
            ("timepoints", "Steps", "{:.0f}"), ("before", "Before", "{:.0f}"), ("first_edge", "Edge 1", "{:.0f}"),
            ("first_quiet", "Settled 1", "{:.0f}"), ("second_edge", "Edge 2", "{:.0f}"),
@@ -164,7 +160,8 @@ COLUMNS = (("cell", "Cell", "{}"), ("corner", "Corner", "{}"), ("points", "Point
 
 
 SETTING_COLUMNS = (("cell", "Cell", "{}"), ("corner", "Corner", "{}"), ("variant", "Setting", "{}"),
-                   ("iterations", "Iterations a point", "{:.0f}"), ("again_points", "Tried again", "{}"),
+                   ("cpu_ms", "ms a run", "{:.1f}"), ("iterations", "Iterations a run", "{:.0f}"),
+                   ("again_points", "Tried again", "{}"),
                    ("change_pct", "Largest change (%)", "{:.3f}"), ("reference_pct", "Off reference (%)", "{:.3f}"))
 
 

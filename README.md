@@ -26,14 +26,16 @@ soon as the decks it needs are done. `kuvas characterise` prints a line on
 stderr for each finished deck: its corner, cell and sweep, the decks done and
 still running or waiting, and the points and core-seconds simulated so far.
 `python -m kuvas.costs build/cells` prints the figures of the last build (core
-use, points per written entry, cost of a point, per cell kind and corner).
+use, points and transients per written entry, cost of a transient, per cell
+kind and corner).
 Other targets are
 `make sample` (the CI sample only), `make map` (the row decoder mapped by Yosys
 with every written library), `make path` (the decoder's worst path of every
 written library, OpenSTA against a transistor-level path deck within 10%, and
 the decoder shift figure, `doc/path.rst`), `make start-check` (the cases of
-`starts.toml`, each edge run from explicit node levels through its history in
-one transient, against the written tables, `doc/characterisation.rst` section
+`starts.toml`: each begin vector held by the check itself and held to the
+levels of the cell's status file, then each edge run through its history in one
+transient, against the written tables, `doc/characterisation.rst` section
 1.2), `make sigma` (the default library with moment tables at `tt_aged`,
 `FLAVOUR=R` and `CORNERS=tt_aged` narrow it), `make sigma-check` (the moment
 tables against 1,000 draws of every device's shift at the points of
@@ -42,9 +44,11 @@ each flavour, at least 4), `make extract` (the device threshold study of
 `doc/extraction.rst`), `make derate` (OpenSTA derate files of the aged corner,
 `doc/derate.rst`), `make signoff`, `make signoff-full` and `make report`
 (error histograms and misses of the last sign-off run, `doc/report.rst`), and
-the two cost studies of `doc/characterisation.rst`, `make point-study` (where
-the time of one transient point goes) and `make midpoint-study` (the midpoint
-screen against every midpoint).
+the three cost studies of `doc/characterisation.rst`, `make point-study` (where
+the time of one transient goes), `make midpoint-study` (the midpoint screen
+against every midpoint) and `make start-study` (the rule that runs a second
+start off the base grid only where the base grid names it, against every start
+at every point).
 
 The flow needs the tools below, which are installed on every machine of the
 project and are found through `PATH`, `$PDK_ROOT` and `$FLOW_HOME`.
@@ -73,7 +77,7 @@ while that list holds a row.
 
 | Path                 | Holds                                                        |
 |----------------------|--------------------------------------------------------------|
-| `library.toml`       | flavours, corners, the default library and the CI sample     |
+| `library.toml`       | flavours, corners, the default library, the CI sample and the cells of the studies |
 | `starts.toml`        | the fixed cases of the start check                           |
 | `sigma.toml`         | the fixed points of the sigma check                          |
 | `profiles/`          | stress profiles of the ageing model (`doc/ageing.rst`)       |
