@@ -711,19 +711,18 @@ def plans(cell, arcs, midpoints="screen", starts="rule"):
     from every start, and cell.study counts the runs the rule would have made."""
     found = {}
     for arc in arcs:
-        for point, tables in wanted(arc, cell, midpoints).items():
+        asked = wanted(arc, cell, midpoints)
+        if starts == "study":
+            # a candidate that joined the grid ran both edges already, but the rule runs its other edge now
+            for point, tables in ({point: TABLES for point in grid(arc)} | asked).items():
+                for number in range(len(arc.states)):
+                    count_rule(cell, arc, number, point, {edge_of(arc, number, table) for table in tables})
+        for point, tables in asked.items():
             for number, (side, _) in enumerate(arc.states):
                 sweep = sweep_key(arc.related, arc.pin, side)
                 store = arc.simulated[number]
                 _, named = state_starts(cell, arc, number)
-                chosen = {edge_of(arc, number, table) for table in tables}
-                if starts == "study":
-                    for edge in EDGES:
-                        if edge in chosen and (sweep, point, edge) not in cell.study["wanted"]:
-                            cell.study["wanted"].add((sweep, point, edge))
-                            cell.study["transients"] += len(rule_starts(arc, number, point, edge,
-                                                                        [name for name, _ in named[edge]]))
-                    chosen = set(EDGES)
+                chosen = set(EDGES) if starts == "study" else {edge_of(arc, number, table) for table in tables}
                 edges = [edge for edge in EDGES if edge in chosen and not ran(store.get(point), edge)]
                 if not edges:
                     continue
@@ -732,6 +731,17 @@ def plans(cell, arcs, midpoints="screen", starts="rule"):
                     names = [name for name, _ in named[edge]]
                     plan[edge] = names if starts == "study" else rule_starts(arc, number, point, edge, names)
     return found
+
+
+def count_rule(cell, arc, number, point, edges):
+    """Count in cell.study the runs that the rule makes for edges of one state at a point, each
+    point, state and edge once."""
+    _, named = state_starts(cell, arc, number)
+    sweep = sweep_key(arc.related, arc.pin, arc.states[number][0])
+    for edge in sorted(edges):
+        if (sweep, point, edge) not in cell.study["wanted"]:
+            cell.study["wanted"].add((sweep, point, edge))
+            cell.study["transients"] += len(rule_starts(arc, number, point, edge, [name for name, _ in named[edge]]))
 
 
 def narrowed(values, edge, names):

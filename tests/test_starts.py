@@ -329,3 +329,17 @@ def test_study_needs_a_build(tmp_path):
 
 def test_two_starts_from_a_range(tmp_path):
     assert [name for name, _ in levels.starts(two_start_cell(tmp_path).ranges[(0,)])] == ["low", "high"]
+
+
+def test_study_counts_the_runs_of_the_rule(tmp_path, monkeypatch):
+    # the same cell and surface as test_candidates_run_only_the_edges_the_screen_picks: the
+    # study runs both edges everywhere (116 runs) and counts the 88 that the rule makes,
+    # among them the falling edges of the 5 candidates that joined the grid
+    seen = []
+    monkeypatch.setattr(characterise.engine, "_run", counting_run(bent_first, seen))
+    cell = settled_cell(tmp_path)
+    cell.facts["arcs"] = [{"pin": "Y", "related_pin": "A", "when": None, "sdf_cond": None,
+                           "index_1": [10.0, 20.0, 30.0, 40.0, 50.0], "index_2": [1.0, 2.0, 4.0]}]
+    characterise.characterise([cell], tmp_path / "cache", tmp_path / "run", [], starts="study")
+    assert cell.failures == [] and cell.arcs[0].index_1 == [10.0, 20.0, 30.0, 35.0, 40.0, 50.0]
+    assert cell.transients == 116 and cell.study["transients"] == 88
