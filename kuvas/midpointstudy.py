@@ -13,36 +13,46 @@ COUNTS = ("candidates", "screened", "missed", "tables", "unread")
 MISS   = ("arc", "slew", "load", "table", "error_ps", "error_pct")
 
 
-def read_study(folder):
-    """Status records of a build with every midpoint simulated (kuvas characterise --midpoints all)."""
-    records = []
+def built_records(folder, key, mode, option):
+    """[(path, record)] of the status files of a study build, whose costs.json must name `mode`
+    under `key` (the build's option `option`); a cell that failed fails the study."""
+    found = []
     for costs in sorted(Path(folder).glob("*/costs.json")):
         try:
-            mode = json.loads(costs.read_text()).get("midpoints")
+            built = json.loads(costs.read_text()).get(key)
         except (OSError, json.JSONDecodeError) as error:
             raise KuvasError(f"{costs} can't be read: {error}")
-        if mode != "all":
-            raise KuvasError(f"{costs.parent} was built with midpoints {mode!r}, not 'all', so it holds no full sets")
+        if built != mode:
+            raise KuvasError(f"{costs.parent} was built with {key} {built!r}, not {mode!r} ({option}), "
+                             "so it holds no study")
         for status in sorted(costs.parent.glob("*.status.json")):
             try:
                 record = json.loads(status.read_text())
             except (OSError, json.JSONDecodeError) as error:
                 raise KuvasError(f"{status} can't be read: {error}")
-            study = record.get("midpoints")
-            if not isinstance(study, dict) or any(not isinstance(study.get(key), int) for key in COUNTS) \
-                    or not isinstance(study.get("skipped"), list) \
-                    or any(not isinstance(miss, dict) or set(MISS) - set(miss) for miss in study["skipped"]):
-                raise KuvasError(f"{status} holds no midpoint counts and list of skipped misses")
-            closest = study.get("closest")
-            if closest is not None and (not isinstance(closest, dict)
-                                        or any(key not in closest for key in ("arc", "slew", "load", "table", "reading"))):
-                raise KuvasError(f"{status} holds a garbled closest miss: {closest!r}")
             if not record.get("ok"):
-                raise KuvasError(f"{record.get('cell')} at {record.get('corner')} failed, so its full set is "
-                                 f"not whole: {(record.get('failures') or ['no reason'])[0]}")
-            records.append(record)
-    if not records:
+                raise KuvasError(f"{record.get('cell')} at {record.get('corner')} failed, so its study is not "
+                                 f"whole: {(record.get('failures') or ['no reason'])[0]}")
+            found.append((status, record))
+    if not found:
         raise KuvasError(f"no costs.json under {folder}: the study was not built")
+    return found
+
+
+def read_study(folder):
+    """Status records of a build with every midpoint simulated (kuvas characterise --midpoints all)."""
+    records = []
+    for status, record in built_records(folder, "midpoints", "all", "--midpoints all"):
+        study = record.get("midpoints")
+        if not isinstance(study, dict) or any(not isinstance(study.get(key), int) for key in COUNTS) \
+                or not isinstance(study.get("skipped"), list) \
+                or any(not isinstance(miss, dict) or set(MISS) - set(miss) for miss in study["skipped"]):
+            raise KuvasError(f"{status} holds no midpoint counts and list of skipped misses")
+        closest = study.get("closest")
+        if closest is not None and (not isinstance(closest, dict)
+                                    or any(key not in closest for key in ("arc", "slew", "load", "table", "reading"))):
+            raise KuvasError(f"{status} holds a garbled closest miss: {closest!r}")
+        records.append(record)
     return records
 
 

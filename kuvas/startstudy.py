@@ -3,13 +3,13 @@
 # ------------------------------------------------------------------------------
 
 import csv
-import json
 import textwrap
 from pathlib import Path
 
 from kuvas import KuvasError, refine, rst
 from kuvas.cells import base_and_flavour
 from kuvas.characterise import TABLES, arc_tables, available, entries, floor, misses, table_figures
+from kuvas.midpointstudy import built_records
 
 COUNTS  = ("transients_all", "transients_rule", "entries")
 CHANGE  = ("arc", "table", "slew", "load", "all_ps", "rule_ps", "change_ps", "change_pct")
@@ -82,30 +82,14 @@ def past_noise(change):
 def read_study(folder):
     """Status records of a build with every start (kuvas characterise --starts study)."""
     records = []
-    for costs in sorted(Path(folder).glob("*/costs.json")):
-        try:
-            mode = json.loads(costs.read_text()).get("starts")
-        except (OSError, json.JSONDecodeError) as error:
-            raise KuvasError(f"{costs} can't be read: {error}")
-        if mode != "study":
-            raise KuvasError(f"{costs.parent} was built with starts {mode!r}, not 'study', so it holds no study")
-        for status in sorted(costs.parent.glob("*.status.json")):
-            try:
-                record = json.loads(status.read_text())
-            except (OSError, json.JSONDecodeError) as error:
-                raise KuvasError(f"{status} can't be read: {error}")
-            if not record.get("ok"):
-                raise KuvasError(f"{record.get('cell')} at {record.get('corner')} failed, so the rule can't be "
-                                 f"replayed on it: {(record.get('failures') or ['no reason'])[0]}")
-            study, misses = record.get("start_study"), record.get("midpoints")
-            if not isinstance(study, dict) or any(not isinstance(study.get(key), int) for key in COUNTS) \
-                    or not isinstance(study.get("changed"), list) or not isinstance(study.get("lost"), list) \
-                    or any(not isinstance(change, dict) or set(CHANGE) - set(change) for change in study["changed"]) \
-                    or not isinstance(misses, dict) or any(not isinstance(misses.get(key), int) for key in MISSES):
-                raise KuvasError(f"{status} holds no start study")
-            records.append(record)
-    if not records:
-        raise KuvasError(f"no costs.json under {folder}: the study was not built")
+    for status, record in built_records(folder, "starts", "study", "--starts study"):
+        study, misses = record.get("start_study"), record.get("midpoints")
+        if not isinstance(study, dict) or any(not isinstance(study.get(key), int) for key in COUNTS) \
+                or not isinstance(study.get("changed"), list) or not isinstance(study.get("lost"), list) \
+                or any(not isinstance(change, dict) or set(CHANGE) - set(change) for change in study["changed"]) \
+                or not isinstance(misses, dict) or any(not isinstance(misses.get(key), int) for key in MISSES):
+            raise KuvasError(f"{status} holds no start study")
+        records.append(record)
     return records
 
 

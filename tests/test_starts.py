@@ -150,17 +150,24 @@ def bent_first(x, y):
     return values
 
 
-def test_candidates_run_only_the_edges_the_screen_picks(tmp_path, monkeypatch):
-    # As test_screen_grows_the_grid_of_the_full_set: 15 grid points, 15 candidates, 10 new
-    # grid points and 18 candidates. Only the rising edge bends, so the 33 candidates run it
-    # alone; the 5 of them at 35 ps join the 6 x 5 grid, whose 30 points run both edges:
-    # 60 + 28 = 88 runs, where both edges at every one of the 58 points are 116.
+def bent_build(tmp_path, monkeypatch, starts):
+    """The inverter of settled_cell on the bent surface, characterised with the given starts;
+    returns the cell and every arc run."""
     seen = []
     monkeypatch.setattr(characterise.engine, "_run", counting_run(bent_first, seen))
     cell = settled_cell(tmp_path)
     cell.facts["arcs"] = [{"pin": "Y", "related_pin": "A", "when": None, "sdf_cond": None,
                            "index_1": [10.0, 20.0, 30.0, 40.0, 50.0], "index_2": [1.0, 2.0, 4.0]}]
-    characterise.characterise([cell], tmp_path / "cache", tmp_path / "run", [])
+    characterise.characterise([cell], tmp_path / "cache", tmp_path / "run", [], starts=starts)
+    return cell, seen
+
+
+def test_candidates_run_only_the_edges_the_screen_picks(tmp_path, monkeypatch):
+    # As test_screen_grows_the_grid_of_the_full_set: 15 grid points, 15 candidates, 10 new
+    # grid points and 18 candidates. Only the rising edge bends, so the 33 candidates run it
+    # alone; the 5 of them at 35 ps join the 6 x 5 grid, whose 30 points run both edges:
+    # 60 + 28 = 88 runs, where both edges at every one of the 58 points are 116.
+    cell, seen = bent_build(tmp_path, monkeypatch, "rule")
     assert cell.failures == []
     (arc,) = cell.arcs
     assert arc.index_1 == [10.0, 20.0, 30.0, 35.0, 40.0, 50.0]
@@ -169,18 +176,10 @@ def test_candidates_run_only_the_edges_the_screen_picks(tmp_path, monkeypatch):
     for (x, y), edge, _ in seen:
         assert edge == "first" or (x, y) in grid
     assert all(characterise.everywhere(arc, point) for point in grid)
-
-
-def test_a_candidate_that_joins_runs_its_other_edge(tmp_path, monkeypatch):
     # 35 ps ran its rising edge as a candidate, then its falling edge once it joined the grid
-    seen = []
-    monkeypatch.setattr(characterise.engine, "_run", counting_run(bent_first, seen))
-    cell = settled_cell(tmp_path)
-    cell.facts["arcs"] = [{"pin": "Y", "related_pin": "A", "when": None, "sdf_cond": None,
-                           "index_1": [10.0, 20.0, 30.0, 40.0, 50.0], "index_2": [1.0, 2.0, 4.0]}]
-    characterise.characterise([cell], tmp_path / "cache", tmp_path / "run", [])
-    runs = [edge for point, edge, _ in seen if point == (35.0, 2.0)]
-    assert runs == ["first", "second"]
+    assert [edge for point, edge, _ in seen if point == (35.0, 2.0)] == ["first", "second"]
+
+
 
 
 # ---- two starts through the flow ----------------------------------------------
@@ -335,11 +334,6 @@ def test_study_counts_the_runs_of_the_rule(tmp_path, monkeypatch):
     # the same cell and surface as test_candidates_run_only_the_edges_the_screen_picks: the
     # study runs both edges everywhere (116 runs) and counts the 88 that the rule makes,
     # among them the falling edges of the 5 candidates that joined the grid
-    seen = []
-    monkeypatch.setattr(characterise.engine, "_run", counting_run(bent_first, seen))
-    cell = settled_cell(tmp_path)
-    cell.facts["arcs"] = [{"pin": "Y", "related_pin": "A", "when": None, "sdf_cond": None,
-                           "index_1": [10.0, 20.0, 30.0, 40.0, 50.0], "index_2": [1.0, 2.0, 4.0]}]
-    characterise.characterise([cell], tmp_path / "cache", tmp_path / "run", [], starts="study")
+    cell, _ = bent_build(tmp_path, monkeypatch, "study")
     assert cell.failures == [] and cell.arcs[0].index_1 == [10.0, 20.0, 30.0, 35.0, 40.0, 50.0]
     assert cell.transients == 116 and cell.study["transients"] == 88
