@@ -9,7 +9,7 @@ from kuvas import KuvasError, engine, rst
 from kuvas.characterise import (DIVISIONS, SETTINGS, SETTLE, add_input_arguments, arc_deck, load_facts,
                                 operating_points, prepare)
 from kuvas.library import read_library
-from kuvas.stepstudy import MEASURES, change
+from kuvas.stepstudy import change
 
 # POINTS in the Makefile names the same cells, for their netlists
 CELLS    = ("INVx1_ASAP7_75t_R", "NAND3xp33_ASAP7_75t_R", "AOI22xp33_ASAP7_75t_L")
@@ -73,6 +73,8 @@ def breakdown(tries, deck_cpu_s):
             "second_edge": sum(second) / points - mean("second_quiet"), "second_quiet": mean("second_quiet"),
             "rejected": mean("rejected")}
 
+
+MEASURES = ("delay", "slew")      # of one run, an edge from one start
 
 # Other simulator settings of the same decks: text replaced in the options, the largest
 # step as 1/divisions of a ramp and its window, and the first window's time constants.

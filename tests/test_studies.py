@@ -190,8 +190,8 @@ def test_midpoint_study_of_a_garbled_closest_miss_is_refused(tmp_path):
 # ---- point study: other settings ------------------------------------------------------
 
 def measured(*delays):
-    return [engine.Point(True, {"delay_first": delay, "delay_second": 2.0, "slew_first": 3.0, "slew_second": 4.0})
-            for delay in delays]
+    """Runs of a point-study deck, each an edge from one start."""
+    return [engine.Point(True, {"delay": delay, "slew": 3.0, "window": 1e-10}) for delay in delays]
 
 
 @pytest.mark.parametrize("swap", [False, True])
@@ -208,7 +208,7 @@ def test_largest_change_of_any_point(swap):
 def test_largest_change_refuses_failed_and_zero_points():
     with pytest.raises(KuvasError, match="point 1 failed: pass flag 0"):
         pointstudy.largest_change(measured(1.0) + [engine.Point(False, {}, "pass flag 0")], measured(1.0, 1.0))
-    with pytest.raises(KuvasError, match="point 0, delay_first: a measure of zero"):
+    with pytest.raises(KuvasError, match="point 0, delay: a measure of zero"):
         pointstudy.largest_change(measured(1.0), measured(0.0))
     with pytest.raises(KuvasError, match="1 points against 2"):
         pointstudy.largest_change(measured(1.0), measured(1.0, 1.0))
