@@ -124,7 +124,7 @@ path: $(PYTHON)
 start-check: $(PYTHON)
 	$(KUVAS) start-check --cases starts.toml --cells $(CELLS) --corners $(CORNERS) --library $(LIBRARY) \
 	    --from $(BUILD)/cells --facts $(BUILD)/kit/facts.json --netlists $(BUILD)/netlist \
-	    --cache $(BUILD)/cache/starts --run $(BUILD)/run --out $(BUILD)/starts/$(SET)
+	    --cache $(BUILD)/cache/starts --cells-cache $(BUILD)/cache --run $(BUILD)/run --out $(BUILD)/starts/$(SET)
 
 # Moment tables against 1,000 draws of every device's shift at the fixed points
 # of sigma.toml that lie in this set; the whole library's check adds the probes.

@@ -218,33 +218,44 @@ allows and accepts either of the values it takes for one state, so the start of
 an edge is the project's own to check. ``make start-check`` runs the fixed cases
 of ``starts.toml``.
 
-The check holds each case's begin vector itself, as the characterisation holds a
-vector that no operating point serves: 1 ns of small steps, then 1 ms and
-10 ms, once from every node at 0 V and once from every node at VDD. Its nodes
-come from the cell netlist, not from the status file. Every level these holds
-reach must lie within the range that the cell's status file gives the node, or
-at the held level where the file calls the node driven, within 0.1% of VDD, and
-a node that only one of them has fails the case too. A held level 50 mV off
-moved the delay of ``maji_r_aged_held_delay`` by less than 1% in the review
-(finding T8), so only this comparison catches it. From each hold, one transient
-runs through a history of single-input edges 500 ps apart to the measured edge
-at the case's slew and load. The written table, read between its points as
-OpenSTA reads it, fails when it is faster than the slower of the two runs by
-more than 5% or 2 ps, whichever is larger; a slower table passes (finding H4).
-A failed or unread run or hold fails the check, and a case whose cell was left
-out passes only under that cell's ``present`` row on ``signoff/pending``. It is
-an accuracy gate: a miss fails CI, and ``kuvas.pending`` refuses an
-``edge:start`` row. CI runs it on the CI sample and ``make signoff-full`` on the
-whole library.
+The check finds the levels of each case's begin vector itself, by the rule of
+section 1.1 and not from the cell's status file: the vector's operating point
+where a setting without a shunt finds it, else holds of 1 ns of small steps,
+1 ms and 10 ms from the first operating point found. Its decks are those of
+the characterisation, so their results come from its cache where it ran them,
+and the nodes come from the cell netlist. A node that the status file calls
+driven must stay within 0.1% of VDD of its held level, as the holds agree. A
+floating node must stay within its range widened by 20 mV, the span below
+which a range counts as one level, because a floating node has not settled
+after 10 ms (finding G3). A first form of the check held every begin vector
+from every node at 0 V and at VDD: MAJIxp5 R ``tt_aged`` with A and C high and
+B low came 1 to 2 mV short of the operating point's 58.5 mV, and those holds
+took 860 core-seconds on the CI sample, against 12 s now. A node that only one side has fails the case too. A driven node's
+held level 50 mV off fails the check, where it moved the delay of
+``maji_r_aged_held_delay`` by less than 1% in the review (finding T8). A
+floating node's held level 50 mV off, its range left as it was, passes, and
+stands as the listed miss
+``tests/test_levels.py::test_held_level_of_a_floating_node_50_mV_off_fails``:
+arcs start from the ends of such a range, but pin capacitance starts from the
+held level. From the hold, one transient runs through a history of single-input
+edges 500 ps apart to the measured edge at the case's slew and load. The
+written table, read between its points as OpenSTA reads it, fails when it is
+faster than the run by more than 5% or 2 ps, whichever is larger; a slower table
+passes (finding H4). A failed or unread run or hold fails the check, and a case
+whose cell was left out passes only under that cell's ``present`` row on
+``signoff/pending``. It is an accuracy gate: a miss fails CI, and
+``kuvas.pending`` refuses an ``edge:start`` row. CI runs it on the CI sample
+and ``make signoff-full`` on the whole library.
 
 Two of the nine cases come from findings of the review of the start rule. In
 ``maji_r_aged_unsettled_begin`` every input of MAJIxp5 R at ``tt_aged`` is high,
 a vector whose floating node had not settled after 10 ms (G3). A one-off run of
-the check's holds with a third hold of 100 ms left that node at 0.572, 0.568 and
-0.661 V after 1, 10 and 100 ms from 0 V, and at 0.661, 0.705 and 0.674 V from
-VDD, all inside its range of 0.226 to 0.886 V; the 100 ms holds took about four
-minutes each and are not kept. In ``nand3_r_aged_third_pass`` the history runs
-through the vector that a third pass of entries widened (G4).
+holds of that vector from every node at 0 V and at VDD, with a third hold of
+100 ms, left that node at 0.572, 0.568 and 0.661 V after 1, 10 and 100 ms from
+0 V, and at 0.661, 0.705 and 0.674 V from VDD, all inside its written range of
+0.226 to 0.886 V; the 100 ms holds took about four minutes each and the script
+is not kept. In ``nand3_r_aged_third_pass`` the history runs through the vector
+that a third pass of entries widened (G4).
 
 1.3 Midpoint screen
 -------------------
@@ -326,6 +337,39 @@ single pool does the work. ``kuvas characterise --midpoints all`` simulates
 every candidate, as before the screen, and keeps for each cell the misses the
 screen would have skipped and its reading of each missed table; the midpoint
 study uses it.
+
+1.5 Start study
+---------------
+
+``make start-study`` characterises the CI sample and AOI22xp33, MAJIxp5,
+OAI21xp5 and XNOR2xp5 in every flavour at ``tt`` and ``tt_aged`` with
+``kuvas characterise --starts study``: every point runs both edges from every
+start, its tables take the values of the starts that the rule of section 1.1
+chooses, and every start's values stay beside them. ``kuvas start-study`` then
+sets each written entry under the rule against the slower of every start on the
+same grid, counts the transients the rule would have run, and counts the
+candidates of each arc's last grid that miss with every start but hold under
+the rule. Because every candidate runs both edges, it also reads each missed
+table's own screen reading, which tells whether running only the edges of the
+tables the screen picks loses a miss. It writes the tables below and the CSV of
+every changed entry (``build/study/starts.csv``, 2,083 rows in run D, not
+committed for its size).
+
+Run D was ``make start-study`` at commit 761faf2 on five cores of the 8-core
+machine (``taskset -c 0-4``) while CI ran on two others, 23 cells at both
+corners. Against every start at every point, the rule changed 2,083 of the
+15,573 written entries, every one of them down, by at most 0.810 ps or 0.21%,
+and none by more than the step noise of 0.5% or 0.2 ps. No candidate that
+missed with every start held under the rule, and no missed table was read
+below the bound, the lowest at 1.73 times it. On the CI sample the rule runs
+4.66 transients per written entry where every start at every point runs 5.53,
+and 5.12 where it runs 6.38 on the other 13 cells of the study. The figure of
+3 that the plan set is not reached: the CI sample simulates 1.88 points per
+written entry, and every point of a grid runs both edges, so one start at
+every point would still need 3.44 (finding T1). Going further needs fewer
+simulated candidates, and the screen is not loosened for it.
+
+.. include:: start_study_tables.rst
 
 2 Figures of the CI sample
 ==========================

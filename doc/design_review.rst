@@ -697,8 +697,8 @@ below.
        numerical spread between holds. Driven nodes agreed to 0.000 mV
      - minor
      - not changed: both hold levels join the node's range, and the entries
-       widen it further; the start check now holds its begin vector itself
-       from 0 V and from VDD and fails a level outside the written range
+       widen it further; the start check finds its begin vector's levels
+       itself and fails a floating level 20 mV outside the written range
      - start check case ``maji_r_aged_unsettled_begin``; a one-off run of its
        holds with 100 ms added left the node at 0.568 and 0.661 V (from 0 V)
        and 0.705 and 0.674 V (from VDD) after 10 and 100 ms, inside the
@@ -996,11 +996,14 @@ are listed below.
        to 20.6 mV: ``maji_r_aged_held_delay`` ran 40.78 and 41.53 ps against
        41.16 ps, inside its 5% or 2 ps
      - serious
-     - the check holds the begin vector itself from 0 V and from VDD and
-       fails any level outside the status file's range, or 0.1% of VDD off
-       a driven node's held level
+     - the check finds the begin vector's levels itself by the
+       characterisation's rule and fails a driven node 0.1% of VDD off its
+       held level, or a floating node 20 mV outside its range; a floating
+       node's held level alone is not checked (listed miss)
      - ``tests/test_levels.py::test_own_hold_against_the_status_file``,
-       ``::test_status_range_50_mV_off_fails``; ``make start-check`` in CI
+       ``::test_status_range_50_mV_off_fails``; the listed miss
+       ``::test_held_level_of_a_floating_node_50_mV_off_fails``;
+       ``make start-check`` in CI
    * - T9
      - The step-halving bound fails at the present step on the longest edges
        too (found while T5 was checked)

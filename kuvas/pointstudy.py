@@ -82,7 +82,7 @@ VARIANTS = (("reference", {"replace": ("reltol=1e-4", "reltol=1e-5"), "divisions
             ("trtol 3", {"replace": ("trtol=1", "trtol=3")}),
             ("chgtol 5e-18", {"replace": ("chgtol=1e-18", "chgtol=5e-18")}),
             ("method trap", {"replace": ("method=gear", "method=trap")}),
-            ("divisions 50", {"divisions": 50}),
+            ("divisions 25", {"divisions": 25}),
             ("window 10 RC", {"settle": 10}))
 
 

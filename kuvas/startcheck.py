@@ -21,7 +21,6 @@ TABLES     = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 KEYS       = {"name", "cell", "corner", "pin", "related", "edge", "side", "begin", "history", "slew", "load", "table",
               "why"}
 EDGES      = {"rise": (0, 1), "fall": (1, 0)}
-GUESSES    = {"0 V": 0.0, "VDD": 1.0}    # first guesses of a case's own holds, as shares of VDD
 
 
 # ---- cases -------------------------------------------------------------------
@@ -148,9 +147,9 @@ def held_levels(status, vector, inputs):
         raise KuvasError(f"the status file holds no held levels of {vector}")
 
 
-def case_deck(case, cell, status, start, guess):
-    """One run from the levels `start` of the case's first vector, which its own hold from the
-    first guess `guess` left, through its history to the measured edge."""
+def case_deck(case, cell, status, start):
+    """One run from the levels `start` of the case's first vector, which the check's own hold
+    left, through its history to the measured edge."""
     vectors = sequence(case)
     ramp = case["slew"] * cell.time / 0.8
     times = [START + number * GAP for number in range(len(vectors))]
@@ -174,7 +173,7 @@ def case_deck(case, cell, status, start, guess):
     edge_at = times[-1]
     ports = " ".join({"VDD": "vdd", "VSS": "vss"}.get(port, f"pin_{port}") for port in cell.ports)
     return engine.render(
-        "start.sp.j2", f"{cell.corner}/{cell.name}/start/{case['name']}/{guess}", ("delay", "slew"), 1,
+        "start.sp.j2", f"{cell.corner}/{cell.name}/start/{case['name']}", ("delay", "slew"), 1,
         [cell.netlist, cell.model], case=case["name"], sources=sources, ports=ports, out=out_key,
         input=f"pin_{case['related'].lower()}", load=engine.spice_number(load),
         held=[(node, f"{volts:.7g}") for node, volts in sorted(start.items())], options=characterise.SIMULATOR,
@@ -186,61 +185,66 @@ def case_deck(case, cell, status, start, guess):
 
 
 def hold_flow(cell, vector):
-    """The levels that holds of one vector leave from each first guess, every node at 0 V or at
-    VDD: a flow that yields [deck] and takes back {key: [Point]}, and returns {guess: range}
-    with each range as levels.read_hold gives it. A hold that fails raises."""
+    """The levels of one vector that the check finds itself, by the characterisation's rule: the
+    cell's operating point of the vector where a setting without a shunt finds it, else holds of
+    1 ns, 1 ms and 10 ms from the first operating point found, or from 0 V where none is. A
+    flow that yields [deck] and takes back {key: [Point]}, and returns the range as
+    levels.settled or levels.read_hold gives it; a hold that fails raises. The decks are the
+    characterisation's own, so their results can come from its cache."""
     elements = levels.circuit(Path(cell.netlist).read_text(), cell.name,
                               {port: {"VDD": "vdd", "VSS": "vss"}.get(port, f"pin_{port}") for port in cell.ports})
     nodes = levels.netlist_nodes(cell, elements)
     named = dict(zip(cell.inputs, vector))
-    settle = {guess: levels.hold_deck(cell, [vector], nodes, {vector: {node: share * cell.vdd for node in nodes}},
-                                      characterise.HOLD_OPTIONS, (levels.SETTLE,), prefix=f"start/{guess}/")
-              for guess, share in GUESSES.items()}
-    results = yield list(settle.values())
-    holds = {}
-    for guess, deck in settle.items():
-        (point,) = results[deck.key]
-        if not point.ok:
-            raise KuvasError(f"settling hold of {named} from {guess}: {point.reason}")
-        holds[guess] = levels.hold_deck(cell, [vector], nodes, {vector: levels.read_levels(point, nodes)},
-                                        characterise.HOLD_OPTIONS, prefix=f"start/{guess}/")
-    results = yield list(holds.values())
-    found = {}
-    for guess, deck in holds.items():
-        short, long = results[deck.key]
-        failed = next((point for point in (short, long) if not point.ok), None)
-        if failed:
-            raise KuvasError(f"hold of {named} from {guess}: {failed.reason}")
-        ended = levels.read_levels(long, nodes)
-        found[guess] = levels.read_hold(named, levels.read_levels(short, nodes), ended, cell.vdd,
-                                        levels.loose(cell, elements, vector, ended))
-    return found
+    decks = characterise.truth_decks(cell)
+    results = yield decks
+    number = [characterise.bits(every, cell.inputs) for every in logic.vectors(cell.inputs)].index(vector)
+    setting, found = next(((setting, points[number].values) for (setting, _), points in
+                           zip(characterise.SETTINGS, (results[deck.key] for deck in decks)) if points[number].ok),
+                          (None, {}))
+    guess = {node: found.get(f"v({node})", 0.0) for node in nodes}
+    if setting in characterise.SHUNTLESS:
+        return levels.settled(guess, levels.loose(cell, elements, vector, guess))
+    settle = levels.hold_deck(cell, [vector], nodes, {vector: guess}, characterise.HOLD_OPTIONS, (levels.SETTLE,))
+    results = yield [settle]
+    (point,) = results[settle.key]
+    if not point.ok:
+        raise KuvasError(f"settling hold of {named}: {point.reason}")
+    hold = levels.hold_deck(cell, [vector], nodes, {vector: levels.read_levels(point, nodes)},
+                            characterise.HOLD_OPTIONS)
+    results = yield [hold]
+    short, long = results[hold.key]
+    failed = next((point for point in (short, long) if not point.ok), None)
+    if failed:
+        raise KuvasError(f"hold of {named}: {failed.reason}")
+    ended = levels.read_levels(long, nodes)
+    return levels.read_hold(named, levels.read_levels(short, nodes), ended, cell.vdd,
+                            levels.loose(cell, elements, vector, ended))
 
 
-def level_problems(entry, own, vdd):
-    """Where a case's own holds of its first vector (own, {guess: range}) leave the levels that the
-    status file gives the vector (entry): every level of a node must lie within the status
-    file's range of it, which is its held level for a node the file calls driven, widened by
-    the holds' agreement of 0.1% of VDD. A node that one side has and the other lacks is a
+def level_problems(entry, found, vdd):
+    """Where the check's own holds of a case's first vector (found, a range) leave the levels that
+    the status file gives the vector (entry). A node the file calls driven must stay within 0.1%
+    of VDD of its held level, as the holds agree. A floating node must stay within its range,
+    widened by the 20 mV below which a range counts as one level, because a floating node has
+    not settled after 10 ms (finding G3). A node that one side has and the other lacks is a
     problem too."""
     if not isinstance(entry, dict) or not isinstance(entry.get("held"), dict) \
             or not isinstance(entry.get("floating", {}), dict):
         return ["the status file holds no levels of the vector"]
-    allowed = levels.HOLD_AGREES * vdd
+    if set(found["held"]) != set(entry["held"]):
+        extra = sorted(set(found["held"]) ^ set(entry["held"]))
+        return [f"the holds set nodes {', '.join(extra[:3])} that the status file does not, or the other way round"]
     problems = []
-    for guess, found in own.items():
-        if set(found["held"]) != set(entry["held"]):
-            extra = sorted(set(found["held"]) ^ set(entry["held"]))
-            problems.append(f"from {guess} the holds set nodes {', '.join(extra[:3])} that the status file "
-                            "does not, or the other way round")
-            continue
-        for node in sorted(found["held"]):
-            held = entry["held"][node]
-            low, _, high = entry["floating"].get(node, (held, held, held))
-            for level in (found["low"][node], found["high"][node]):
-                if not low - allowed <= level <= high + allowed:
-                    problems.append(f"{node} at {level:.4f} V after the hold from {guess}, outside "
-                                    f"{low:.4f} to {high:.4f} V of the status file")
+    for node in sorted(found["held"]):
+        held = entry["held"][node]
+        if node in entry["floating"]:
+            (low, _, high), allowed = entry["floating"][node], levels.SPAN
+        else:
+            low, high, allowed = held, held, levels.HOLD_AGREES * vdd
+        for level in (found["low"][node], found["high"][node]):
+            if not low - allowed <= level <= high + allowed:
+                problems.append(f"{node} at {level:.4f} V after the check's hold, outside {low:.4f} to "
+                                f"{high:.4f} V of the status file by more than {1e3 * allowed:.1f} mV")
     return problems
 
 
@@ -260,6 +264,8 @@ def add_arguments(parser):
     parser.add_argument("--from", dest="source", default="build/cells", help="the written cell files")
     parser.add_argument("--pending", default="signoff/pending")
     parser.add_argument("--out", default="build/starts")
+    parser.add_argument("--cells-cache", default="build/cache",
+                        help="the characterisation's cache, which holds the truth-table and hold decks")
     characterise.add_input_arguments(parser, cache="build/cache/starts")
 
 
@@ -284,7 +290,7 @@ def check(built, pending_text):
 
 
 def own_holds(flows, run):
-    """{name: {guess: range} or the reason its holds failed} of hold_flow flows {name: flow},
+    """{name: range or the reason its holds failed} of hold_flow flows {name: flow},
     their rounds run together by run([deck]) -> {key: [Point]}."""
     found, asked = {}, {}
     for name, flow in flows.items():
@@ -341,7 +347,12 @@ def command(args):
         waiting.append((entry, cell, status, begin))
     cache = engine.Cache(args.cache)
     run_root = Path(args.run) / "starts"
-    holds = own_holds(flows, lambda decks: engine.run_decks([(cache, deck) for deck in decks], run_root))
+    cells = {}
+
+    def cell_cache(deck):
+        corner, name = characterise.owner(deck.name).split("/")
+        return cells.setdefault((corner, name), engine.Cache(Path(args.cells_cache) / corner / name))
+    holds = own_holds(flows, lambda decks: engine.run_decks([(cell_cache(deck), deck) for deck in decks], run_root))
     jobs = []
     for entry, cell, status, begin in waiting:
         case, own = entry[0], holds[begin]
@@ -351,16 +362,15 @@ def command(args):
             entry[1], entry[3] = None, f"held levels of {key}: {'; '.join(problems[:3])}"
             continue
         try:
-            decks = [case_deck(case, cell, status, own[guess]["held"], guess) for guess in GUESSES]
+            deck = case_deck(case, cell, status, own["held"])
         except KuvasError as error:
             entry[1], entry[3] = None, str(error)
             continue
-        jobs.append((entry, cell, decks))
-    results = engine.run_decks([(cache, deck) for *_, decks in jobs for deck in decks], run_root)
-    for entry, cell, decks in jobs:
+        jobs.append((entry, cell, deck))
+    results = engine.run_decks([(cache, deck) for *_, deck in jobs], run_root)
+    for entry, cell, deck in jobs:
         try:
-            # the table must hold the slower of the runs from both holds
-            entry[2] = max(run_value(entry[0], results[deck.key][0], cell) for deck in decks)
+            entry[2] = run_value(entry[0], results[deck.key][0], cell)
         except KuvasError as error:
             entry[1], entry[3] = None, str(error)
     try:

@@ -18,6 +18,7 @@ MISSES  = ("tables", "unread")
 # floor at 40 ps, where the refinement's and the arcs' bounds put theirs.
 NOISE_PCT = 0.5
 NOISE_PS  = 0.2
+LISTED_PCT = 0.1      # changes past this are listed in the tables; the CSV holds every one
 
 
 # ---- changes -----------------------------------------------------------------
@@ -156,10 +157,10 @@ def report(records, run):
                              f"{miss['load']:g}", f"{miss['error_ps']:.3f}", f"{miss['bound_ps']:.3f}")
                             for miss in lost])
     past = [dict(change, cell=record["cell"], corner=record["corner"]) for record in records
-            for change in record["start_study"]["changed"] if past_noise(change)]
+            for change in record["start_study"]["changed"] if abs(change["change_pct"]) > LISTED_PCT]
     if past:
-        caption = textwrap.wrap(f"The written entries of run {run} that the rule changes by more than the step "
-                                "noise are listed below.", 80)
+        caption = textwrap.wrap(f"The written entries of run {run} that the rule changes by more than "
+                                f"{LISTED_PCT:g}% are listed below.", 80)
         lines += rst.table("\n".join(caption), ("Cell", "Corner", "Arc", "Table", "Slew (ps)", "Load (fF)",
                                                 "Every start (ps)", "Rule (ps)", "Change (ps)", "Change (%)"),
                            [(change["cell"], change["corner"], change["arc"], change["table"], f"{change['slew']:g}",

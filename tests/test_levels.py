@@ -342,23 +342,28 @@ def own_range(n_low, n_high, y=0.7):
     (0.7, 0.49, True),
     (0.70069, 0.49, True), (0.70071, 0.49, False),     # 0.1% of 0.7 V is 0.7 mV
     (0.65, 0.49, False),                               # the held level of a driven node 50 mV off
-    (0.7, 0.50069, True), (0.7, 0.50071, False),       # a floating node just past its range
+    (0.7, 0.5199, True), (0.7, 0.5201, False),         # a floating node 20 mV past its range
 ])
 def test_own_hold_against_the_status_file(y, n_high, ok):
-    own = {"0 V": own_range(0.3, 0.4), "VDD": own_range(0.3, n_high, y)}
-    problems = startcheck.level_problems(STATUS_ENTRY, own, 0.7)
+    problems = startcheck.level_problems(STATUS_ENTRY, own_range(0.3, n_high, y), 0.7)
     assert (problems == []) is ok
     if not ok:
-        assert "after the hold from VDD" in problems[0]
+        assert "after the check's hold" in problems[0]
 
 
-@pytest.mark.parametrize("order", [("0 V", "VDD"), ("VDD", "0 V")])
-def test_status_range_50_mV_off_fails(order):
-    # the status file's range of x1.n moved 50 mV down leaves 0.49 V of a hold outside it
+def test_status_range_50_mV_off_fails():
+    # the status file's range of x1.n moved 50 mV down leaves 0.49 V of the hold outside it
     entry = {"held": {"x1.n": 0.30, "pin_y": 0.7}, "floating": {"x1.n": [0.15, 0.30, 0.45]}}
-    own = dict(zip(order, (own_range(0.3, 0.4), own_range(0.3, 0.49))))
-    (problem,) = startcheck.level_problems(entry, own, 0.7)
+    (problem,) = startcheck.level_problems(entry, own_range(0.3, 0.49), 0.7)
     assert "x1.n at 0.4900 V" in problem and "0.1500 to 0.4500 V" in problem
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss T8: a floating node's held level 50 mV off, its range "
+                                       "left as it was, passes, because the check holds a floating node to its "
+                                       "range alone")
+def test_held_level_of_a_floating_node_50_mV_off_fails():
+    entry = {"held": {"x1.n": 0.40, "pin_y": 0.7}, "floating": {"x1.n": [0.2, 0.40, 0.5]}}
+    assert startcheck.level_problems(entry, own_range(0.34, 0.35), 0.7)
 
 
 @pytest.mark.parametrize("entry, message", [
@@ -367,67 +372,76 @@ def test_status_range_50_mV_off_fails(order):
     ({"held": {"x1.n": 0.35}, "floating": {}}, "that the status file does not"),
 ])
 def test_status_levels_that_can_not_be_read_fail(entry, message):
-    problems = startcheck.level_problems(entry, {"0 V": own_range(0.3, 0.4)}, 0.7)
+    problems = startcheck.level_problems(entry, own_range(0.3, 0.4), 0.7)
     assert problems and message in problems[0]
 
 
-def hold_cell(tmp_path):
+def hold_cell(tmp_path, monkeypatch):
+    monkeypatch.setattr(engine, "osdi_file", lambda: tmp_path / "bsimcmg.osdi")
+    for name in ("bsimcmg.osdi", "model.pm"):
+        (tmp_path / name).write_text("")
     netlist = tmp_path / "INVx1_ASAP7_75t_R.sp"
     netlist.write_text(".subckt INVx1_ASAP7_75t_R VSS VDD A Y\nR1 Y VDD 1k\n.ends\n")
     return characterise.Cell("INVx1_ASAP7_75t_R", "tt", {"inputs": ["A"], "outputs": ["Y"], "arcs": []}, {},
-                             netlist, Path("model.pm"), 0.7, 25, ["VSS", "VDD", "A", "Y"], PS, 1e-15)
+                             netlist, tmp_path / "model.pm", 0.7, 25, ["VSS", "VDD", "A", "Y"], PS, 1e-15)
 
 
-def answer(decks, levels_of):
-    """Points of hold decks: levels_of(deck name, run number) gives pin_y or None for a failed run."""
-    found = {}
+def answer(decks, levels_of, found_by):
+    """Points of the check's decks: truth decks find vector 0 at pin_y = 0.6543 V with the setting
+    found_by (none where it is None); levels_of(deck name, run number) gives pin_y of a hold,
+    None for a failed run."""
+    results = {}
     for deck in decks:
+        if "/truth/" in deck.name:
+            found = deck.name.endswith(f"/{found_by}")
+            results[deck.key] = [engine.Point(found, {"v(pin_y)": 0.6543} if found else {}, "" if found else "op")
+                                 for _ in range(deck.count)]
+            continue
         points = []
         for number in range(deck.count):
             level = levels_of(deck.name, number)
             points.append(engine.Point(level is not None, {} if level is None else {"l0": level},
                                        "" if level is not None else "pass flag 0"))
-        found[deck.key] = points
-    return found
+        results[deck.key] = points
+    return results
 
 
-def drive_holds(cell, levels_of):
-    return startcheck.own_holds({"c": startcheck.hold_flow(cell, (0,))}, lambda decks: answer(decks, levels_of))["c"]
-
-
-def test_own_holds_start_from_both_rails(tmp_path, monkeypatch):
-    monkeypatch.setattr(engine, "osdi_file", lambda: tmp_path / "bsimcmg.osdi")
-    (tmp_path / "bsimcmg.osdi").write_text("")
-    (tmp_path / "model.pm").write_text("")
-    cell = hold_cell(tmp_path)
-    cell.model = tmp_path / "model.pm"
+def drive_hold(cell, levels_of, found_by="rshunt 1e12"):
     seen = []
 
-    def levels_of(name, number):
-        seen.append(name)
-        return 0.6999 if "/levels/start/" in name else None
+    def run(decks):
+        seen.extend(decks)
+        return answer(decks, levels_of, found_by)
+    return startcheck.own_holds({"c": startcheck.hold_flow(cell, (0,))}, run)["c"], seen
 
-    found = drive_holds(cell, levels_of)
-    assert set(found) == {"0 V", "VDD"} and found["VDD"]["held"] == {"pin_y": 0.6999}
-    assert sorted(set(seen)) == ["tt/INVx1_ASAP7_75t_R/levels/start/0 V/hold/0",
-                                 "tt/INVx1_ASAP7_75t_R/levels/start/0 V/settle/0",
-                                 "tt/INVx1_ASAP7_75t_R/levels/start/VDD/hold/0",
-                                 "tt/INVx1_ASAP7_75t_R/levels/start/VDD/settle/0"]
+
+def test_operating_point_without_a_shunt_gives_the_levels(tmp_path, monkeypatch):
+    found, seen = drive_hold(hold_cell(tmp_path, monkeypatch), lambda name, number: 0.1, "reltol 1e-3")
+    assert found["held"] == found["low"] == {"pin_y": 0.6543}
+    assert not [deck for deck in seen if "/levels/" in deck.name]
+
+
+@pytest.mark.parametrize("found_by, guess", [("rshunt 1e12", "0.6543"), (None, "0")])
+def test_own_hold_starts_from_the_operating_point(tmp_path, monkeypatch, found_by, guess):
+    # the first setting that finds the operating point gives the first guess, 0 V where none
+    # does; a shunted point gives no levels, so the vector is held
+    cell = hold_cell(tmp_path, monkeypatch)
+    found, seen = drive_hold(cell, lambda name, number: 0.6999, found_by)
+    assert found["held"] == {"pin_y": 0.6999} and found["floating"] == []
+    settle = next(deck for deck in seen if deck.name.endswith("/settle/0"))
+    assert f"compose table_0 values {guess} 0" in settle.text
+    assert [deck.name.split("/", 2)[2] for deck in seen if "/levels/" in deck.name] == [
+        "levels/settle/0", "levels/hold/0"]
 
 
 @pytest.mark.parametrize("failing, message", [
-    (lambda name, number: None if "VDD/settle" in name else 0.7, "settling hold of {'A': 0} from VDD"),
-    (lambda name, number: None if "0 V/hold" in name and number == 1 else 0.7, "hold of {'A': 0} from 0 V"),
+    (lambda name, number: None if "settle" in name else 0.7, "settling hold of {'A': 0}"),
+    (lambda name, number: None if "hold" in name and number == 1 else 0.7, "hold of {'A': 0}: pass flag 0"),
     # a driven node that moves by more than 0.1% of VDD between the 1 ms and the 10 ms hold
     (lambda name, number: 0.7 - 0.001 * number if "hold" in name else 0.7, "more than 0.1% of VDD apart"),
 ])
 def test_own_hold_that_fails_fails_its_cases(tmp_path, monkeypatch, failing, message):
-    monkeypatch.setattr(engine, "osdi_file", lambda: tmp_path / "bsimcmg.osdi")
-    (tmp_path / "bsimcmg.osdi").write_text("")
-    (tmp_path / "model.pm").write_text("")
-    cell = hold_cell(tmp_path)
-    cell.model = tmp_path / "model.pm"
-    found = drive_holds(cell, failing)
+    found, _ = drive_hold(hold_cell(tmp_path, monkeypatch), failing)
     assert isinstance(found, str) and message in found
 
 

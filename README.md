@@ -77,7 +77,7 @@ while that list holds a row.
 
 | Path                 | Holds                                                        |
 |----------------------|--------------------------------------------------------------|
-| `library.toml`       | flavours, corners, the default library, the CI sample and the cells of the studies |
+| `library.toml`       | flavours, corners, the default library, the CI sample, study cells |
 | `starts.toml`        | the fixed cases of the start check                           |
 | `sigma.toml`         | the fixed points of the sigma check                          |
 | `profiles/`          | stress profiles of the ageing model (`doc/ageing.rst`)       |
