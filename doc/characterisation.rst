@@ -154,12 +154,15 @@ Two passes are no fixed point. A third pass raised the highest level of a stack
 node of NAND3xp33 R at ``tt_aged`` by 30.3 mV in the vector with A low, B high
 and C low, which starts no arc, and moved no vector that starts an arc by more
 than 0.03 mV (finding G4;
-``tests/test_levels.py::test_third_pass_moves_no_arc_start``). Passes until no
-range widens do not end: in AOI22xp33 L at ``tt_aged`` the sixth pass still
-widened a range by 330 mV, because a start puts every floating node at its
-extreme at once, a combination that no single history needs to reach. The rule
-keeps two passes, the start check runs a history of three entries through that
-vector, and ``test_two_passes_are_a_fixed_point`` stands as a listed miss.
+``tests/test_levels.py::test_third_pass_moves_no_arc_start``). A one-off build
+with a rule that went on passing until no range widened by more than 5 mV, at
+most six passes, did not end for AOI22xp33 L at ``tt_aged``, whose sixth pass
+still widened a range by 330 mV, because a start puts every floating node at
+its extreme at once, a combination that no single history needs to reach; and
+NAND3xp33 L at ``tt`` still crept by 1.70, 1.62 and 1.53 mV in passes 4 to 6.
+The rule keeps two passes, the start check runs a history of three entries
+through that vector, and ``test_two_passes_are_a_fixed_point`` stands as a
+listed miss.
 
 Every point of the kit's base grid runs both starts of each edge that has two.
 Any other point, a grid point that refinement added or a screened candidate,
@@ -186,10 +189,11 @@ No arc deck solves an operating point any more. A sweep in which ngspice could
 not complete a transient (no result line, a deck error, or an ngspice message
 about the time step) still runs again, whole, with the next setting, each point
 with the edges and starts it ran, so every table of a side state comes from one
-setting; such a point ends its deck at once (finding D2). Each cell's status file names how many vectors were held by
-an operating point and how many by a hold, the range and the held level of every
-floating node, how many arc and capacitance points ran again, and the setting
-of every sweep that is not on ``plain``.
+setting; such a point ends its deck at once (finding D2). Each cell's status
+file names how many vectors were held by an operating point and how many by a
+hold, the range and the held level of every floating node, how many arc and
+capacitance points ran again, the arc runs of the build, and the setting of
+every sweep that is not on ``plain``.
 
 The aged BSIM-CMG netlists do not find every operating point with the plain
 settings. ngspice reports a singular matrix on an inner or device node, then
@@ -625,47 +629,105 @@ vector's nodes span 20 mV or more, from two starts, so the core-seconds grow by
 2.4 times. The holds of the aged corner took 394 core-seconds of run L, and the
 two passes of entries 154 at ``tt`` and 145 at ``tt_aged``.
 
-4 Cost of a point
-=================
+3.4 Second start where it matters
+---------------------------------
 
-Run P measured the deck that ran both edges of a point in one transient from an
-operating point, before every edge got its own transient from explicit levels
-(section 1.1). ``make point-study`` now measures each run of an edge, so its
-columns of the second edge stay empty.
+Runs A and E built the whole default library cold, ``make lib`` in fresh clones
+with empty caches on the otherwise idle 8-core machine, 27 cells at ``tt`` and
+``tt_aged``. Run A was commit 75c44e6, with every start at every point and
+both edges at every candidate; run E was commit 930dd77, with the second start off
+the base grid only where the base grid names it (section 1.1), candidates on
+the edges the screen picks, and a first window of 6 time constants. All 27
+cells were written at both corners in both runs.
 
-Run P, ``kuvas point-study`` at commit 3621de7 on run Z's netlists, on two cores
-while other runs used the rest, measured one deck of INVx1 in R, NAND3xp33 in R
-and AOI22xp33 in L at each corner: the first state of the cell's first arc on
-the kit grid, 49 points. Each point prints its Newton iterations and time steps,
-and the steps are split at the first edge's start and at the second edge. An
-edge's settled tail is the steps after its input ramp where the output lies
-within 1% of its rail. The same decks ran again under other simulator settings,
-and every entry was compared with a reference run at ``reltol=1e-5`` and 200
-divisions of the largest step.
+=================================================  ==============  ==============
+Figure                                             Run A (before)  Run E (after)
+=================================================  ==============  ==============
+wall time of ``make lib``                          not timed       1,510 s
+wall time of the characterisation                  1,710 s         1,415 s
+core-seconds of the characterisation               12,376          10,243
+core use of the pool                               90%             91%
+arc points simulated per written entry             1.89            1.89
+transients per written entry                       5.93            4.87
+transient runs, cost of one                        100,030,        82,259,
+                                                   112.8 ms        110.8 ms
+=================================================  ==============  ==============
+
+``python -m kuvas.costs build/cells --before`` with run A's cells printed the
+figures below; run A's status files counted no transients.
+
+=========  =======  ===============  ===================
+Kind       Corner   Transients per   Core-seconds
+                    entry (E)        (A, E)
+=========  =======  ===============  ===================
+AOI22xp33  tt       5.18             2,116.9, 1,739.6
+AOI22xp33  aged     5.11             1,943.8, 1,716.8
+INVx1      tt       3.67             42.8, 38.4
+INVx1      aged     3.45             37.0, 29.3
+INVx8      tt       3.63             206.4, 198.2
+INVx8      aged     3.49             171.2, 163.8
+MAJIxp5    tt       5.11             1,686.2, 1,324.9
+MAJIxp5    aged     5.05             1,571.3, 1,267.0
+NAND2xp33  tt       4.15             170.4, 150.1
+NAND2xp33  aged     3.99             121.0, 112.7
+NAND3xp33  tt       4.36             377.2, 333.0
+NAND3xp33  aged     4.39             286.4, 262.4
+NOR2xp33   tt       4.22             151.9, 141.1
+NOR2xp33   aged     3.96             127.2, 111.4
+OAI21xp5   tt       4.69             725.0, 594.1
+OAI21xp5   aged     5.04             722.3, 624.9
+XNOR2xp5   tt       5.98             963.2, 656.2
+XNOR2xp5   aged     6.04             955.4, 779.4
+=========  =======  ===============  ===================
+
+The cut is 18% of the transients and 17% of the core-seconds. The inverters
+have one start and gain only from the candidates' edges and the shorter
+window. ``make signoff-full`` was not run on run E.
+
+4 Cost of a transient
+=====================
+
+Run K, ``make point-study`` at commit 930dd77 on one core of the otherwise idle
+8-core machine (``taskset -c 3``), measured one deck of INVx1 in R, NAND3xp33 in
+R and AOI22xp33 in L at each corner: the first state of the cell's first arc on
+the kit grid, 49 points, each run of an edge from one start a transient of its
+own, so the columns of the second edge stay empty. Every deck ran alone, first
+with the present settings and then under each other setting, and every entry
+was compared with a reference run at ``reltol=1e-5`` and 200 divisions of the
+largest step. ``window 10 RC`` is the first window before this change, the cost
+per transient before it.
 
 .. include:: point_tables.rst
 
-A point takes 370 to 460 time steps and 1,100 to 1,550 Newton iterations. The
-operating point takes 5 to 7 iterations, and no point of these decks ran again
-with a longer window. The steps before the first edge are 4% of the total. The
-rest goes to the two edges, whose steps the local truncation error sets, and to
-the settled tails, whose steps the largest step sets. The three settings that
-took 13 to 23% fewer iterations (``trtol=3``, ``chgtol=5e-18``, ``method=trap``)
-moved entries further from the reference than the present setting in five or six
-of the six decks, by up to 0.51 percentage points, so the present setting is
-kept. Two settings held every deck as close to the reference as the present one,
-within 0.011 percentage points: a largest step of 1/25 instead of 1/50 of the
-ramp and its window, and a first window of 6 instead of 10 time constants. They
-cut 1.5 to 6.4% of the iterations. Neither is taken here: a changed deck would
-give up the identity of run Z's tables with run X's, which is the proof of the
-screen, for a saving of a few per cent. The cost cut of this work is in the
-simulated points per written entry and the idle cores.
+A run takes 178 to 228 time steps and 566 to 764 Newton iterations. The first
+window of 6 time constants cut the iterations of a run by 1.9 to 4.4% against
+10 (569 against 580 for INVx1 R at ``tt``, 598 against 621 for NAND3xp33 R, 764
+against 784 for AOI22xp33 L; 576 against 593, 570 against 596 and 757 against
+784 at ``tt_aged``), with no window doubled on these decks and every entry
+within 0.31% of the first window of 10. The CPU time of one deck varied by as
+much as 30% between decks of equal iterations on this machine (AOI22xp33 L at
+``tt_aged``: 109.6 ms a run at 757 iterations against 68.1 ms at 586), so the
+iterations, which ngspice counts, are the cost per transient given here. A
+largest step of 1/25 would cut 1.6 to 5.6% more, and it is not taken, because
+it moved the slew of INVx8 R at ``tt_aged`` by 0.654% against a halved step
+(finding T5). The settings that cut 13 to 23% of the iterations (``trtol=3``,
+``chgtol=5e-18``, ``method=trap``) move entries further from the reference than
+the present setting in every deck, by up to 0.58 percentage points.
+
+Run P, the same study at commit 3621de7, measured the deck that ran both edges
+of a point in one transient from an operating point: 370 to 460 time steps and
+1,100 to 1,550 Newton iterations a point, of which the steps before the first
+edge were 4%.
 
 5 Not run
 =========
 
 The corners ``ss``, ``ff``, ``ss_aged`` and ``ff_aged`` and the steps listed on
 ``signoff/pending`` were not run. The decoder path check and the derate files
-were not run on the libraries of run L. The path deck still starts every inner
-node of the mapped decoder at 0 V and settles for 300 ps; it does not yet start
-them at the held levels of each instance's input vector.
+were not run on the libraries of runs L and E, and ``make signoff-full`` and
+``make start-check SET=library`` not on run E. ``make midpoint-study``, whose
+full midpoint sets now run after the grid and are judged table by table, was
+not run again; the screen's evidence for the candidates' edges comes from run
+D (section 1.5). The path deck still starts every inner node of the mapped
+decoder at 0 V and settles for 300 ps; it does not yet start them at the held
+levels of each instance's input vector.
