@@ -978,8 +978,9 @@ are listed below.
        1.44 fF went from 136.2 to 272.4 ps
      - minor
      - taken: a doubled window costs one transient again in about 1% of the
-       runs, and the shorter window cut the cost of a run on the point
-       study's decks; it also shortens the largest step on long windows (T9)
+       runs, and the shorter window cut 1.9 to 4.4% of the iterations of a
+       run on the point study's decks, none doubled there; it also shortens
+       the largest step on long windows (T9)
      - ``make point-study`` (run K, ``doc/characterisation.rst`` section 4)
    * - T7
      - Which start a corner names moves with the step
