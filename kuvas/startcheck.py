@@ -197,10 +197,8 @@ def hold_flow(cell, vector):
     named = dict(zip(cell.inputs, vector))
     decks = characterise.truth_decks(cell)
     results = yield decks
-    number = [characterise.bits(every, cell.inputs) for every in logic.vectors(cell.inputs)].index(vector)
-    setting, found = next(((setting, points[number].values) for (setting, _), points in
-                           zip(characterise.SETTINGS, (results[deck.key] for deck in decks)) if points[number].ok),
-                          (None, {}))
+    characterise.read_operating(cell, [results[deck.key] for deck in decks])
+    setting, found = cell.operating.get(vector, (None, {}))
     guess = {node: found.get(f"v({node})", 0.0) for node in nodes}
     if setting in characterise.SHUNTLESS:
         return levels.settled(guess, levels.loose(cell, elements, vector, guess))
