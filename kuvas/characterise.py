@@ -226,38 +226,25 @@ def node_levels(cell):
     every = [bits(vector, cell.inputs) for vector in logic.vectors(cell.inputs)]
     missing = [vector for vector in every if vector not in start]
     if missing:
-        guesses = {}
+        flows = {}
         for vector in missing:
             guess = cell.operating.get(vector, (None, {}))[1]
-            guesses[vector] = {node: guess.get(f"v({node})", 0.0) for node in cell.nodes}
-        # A shunted guess is no start of the unshunted circuit, and its first femtoseconds need
-        # steps that a hold's step limit refuses, so a short hold with small steps goes first.
-        decks = {vector: levels.hold_deck(cell, [vector], cell.nodes, guesses, HOLD_OPTIONS, (levels.SETTLE,))
-                 for vector in missing}
-        results = yield [(cell, deck) for deck in decks.values()]
+            flows[vector] = levels.hold(cell, vector, cell.nodes, {node: guess.get(f"v({node})", 0.0)
+                                                                   for node in cell.nodes}, HOLD_OPTIONS, elements)
+        # one deck a vector and round, because a hold of a floating node can take a minute
+        flow = levels.together(flows)
+        try:
+            decks = next(flow)
+            while True:
+                results = yield [(cell, deck) for deck in decks]
+                decks = flow.send(results)
+        except StopIteration as done:
+            held = done.value
         for vector in missing:
-            (point,) = results[decks[vector].key]
-            if not point.ok:
-                cell.failures.append(f"settling hold of {dict(zip(cell.inputs, vector))}: {point.reason}")
+            if isinstance(held[vector], KuvasError):
+                cell.failures.append(str(held[vector]))
                 return
-            guesses[vector] = levels.read_levels(point, cell.nodes)
-        # one deck a vector, because a hold of a floating node can take a minute
-        decks = {vector: levels.hold_deck(cell, [vector], cell.nodes, guesses, HOLD_OPTIONS) for vector in missing}
-        results = yield [(cell, deck) for deck in decks.values()]
-        for vector in missing:
-            named = dict(zip(cell.inputs, vector))
-            short, long = results[decks[vector].key]
-            failed = next((point for point in (short, long) if not point.ok), None)
-            if failed:
-                cell.failures.append(f"hold of {named}: {failed.reason}")
-                return
-            try:
-                long_levels = levels.read_levels(long, cell.nodes)
-                start[vector] = levels.read_hold(named, levels.read_levels(short, cell.nodes), long_levels, cell.vdd,
-                                                 loose(vector, long_levels))
-            except KuvasError as error:
-                cell.failures.append(str(error))
-                return
+            start[vector] = held[vector]
             cell.held_by[vector] = "hold"
     flow, number = levels.reach(start), 1
     runs = next(flow)
@@ -957,13 +944,14 @@ def truth(cell):
 
 
 def drive(flow, run):
-    """Run a flow to its end with run([(cell, deck)]) serving each of its rounds in turn."""
+    """Run a flow to its end with run(what it asks for) serving each of its rounds in turn, and
+    return what the flow returns."""
     try:
         pairs = next(flow)
         while True:
             pairs = flow.send(run(pairs))
-    except StopIteration:
-        pass
+    except StopIteration as done:
+        return done.value
 
 
 def owner(name):

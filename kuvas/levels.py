@@ -151,6 +151,47 @@ def hold_deck(cell, vectors, nodes, guesses, options, lengths=HOLDS, prefix=""):
     return level_deck(cell, name, nodes, table, runs, HOLD_STEPS, options)
 
 
+def hold(cell, vector, nodes, guess, options, elements):
+    """The range of a vector held in transients from the guessed levels: a flow that yields [deck]
+    and takes back {key: [Point]}. A shunted guess is no start of the unshunted circuit, and its
+    first femtoseconds need steps that a hold's step limit refuses, so a short hold with small
+    steps goes first, then the holds of HOLDS from where it left the nodes. A failed run raises."""
+    named = dict(zip(cell.inputs, vector))
+    settle = hold_deck(cell, [vector], nodes, {vector: guess}, options, (SETTLE,))
+    results = yield [settle]
+    (point,) = results[settle.key]
+    if not point.ok:
+        raise KuvasError(f"settling hold of {named}: {point.reason}")
+    deck = hold_deck(cell, [vector], nodes, {vector: read_levels(point, nodes)}, options)
+    results = yield [deck]
+    short, long = results[deck.key]
+    failed = next((point for point in (short, long) if not point.ok), None)
+    if failed:
+        raise KuvasError(f"hold of {named}: {failed.reason}")
+    ended = read_levels(long, nodes)
+    return read_hold(named, read_levels(short, nodes), ended, cell.vdd, loose(cell, elements, vector, ended))
+
+
+def together(flows):
+    """Flows {name: flow}, each yielding [deck] and taking back {key: [Point]}, run round by round
+    as one such flow. It returns {name: what the flow returned, or the KuvasError it raised}."""
+    found, asked = {}, {}
+    for name, flow in flows.items():
+        asked[name] = next(flow)
+    while asked:
+        results = yield [deck for decks in asked.values() for deck in decks]
+        for name in list(asked):
+            try:
+                asked[name] = flows[name].send(results)
+            except StopIteration as done:
+                found[name] = done.value
+                del asked[name]
+            except KuvasError as error:
+                found[name] = error
+                del asked[name]
+    return found
+
+
 def entry_deck(cell, runs, nodes, ramp, number, options):
     """Entry runs of reach() as a deck: the flipped pin moves over one ramp, and the levels are
     read AFTER the ramp's end."""

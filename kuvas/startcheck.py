@@ -202,21 +202,7 @@ def hold_flow(cell, vector):
     guess = {node: found.get(f"v({node})", 0.0) for node in nodes}
     if setting in characterise.SHUNTLESS:
         return levels.settled(guess, levels.loose(cell, elements, vector, guess))
-    settle = levels.hold_deck(cell, [vector], nodes, {vector: guess}, characterise.HOLD_OPTIONS, (levels.SETTLE,))
-    results = yield [settle]
-    (point,) = results[settle.key]
-    if not point.ok:
-        raise KuvasError(f"settling hold of {named}: {point.reason}")
-    hold = levels.hold_deck(cell, [vector], nodes, {vector: levels.read_levels(point, nodes)},
-                            characterise.HOLD_OPTIONS)
-    results = yield [hold]
-    short, long = results[hold.key]
-    failed = next((point for point in (short, long) if not point.ok), None)
-    if failed:
-        raise KuvasError(f"hold of {named}: {failed.reason}")
-    ended = levels.read_levels(long, nodes)
-    return levels.read_hold(named, levels.read_levels(short, nodes), ended, cell.vdd,
-                            levels.loose(cell, elements, vector, ended))
+    return (yield from levels.hold(cell, vector, nodes, guess, characterise.HOLD_OPTIONS, elements))
 
 
 def level_problems(entry, found, vdd):
@@ -288,23 +274,10 @@ def check(built, pending_text):
 
 
 def own_holds(flows, run):
-    """{name: range or the reason its holds failed} of hold_flow flows {name: flow},
-    their rounds run together by run([deck]) -> {key: [Point]}."""
-    found, asked = {}, {}
-    for name, flow in flows.items():
-        asked[name] = next(flow)
-    while asked:
-        results = run([deck for decks in asked.values() for deck in decks])
-        for name in list(asked):
-            try:
-                asked[name] = flows[name].send(results)
-            except StopIteration as done:
-                found[name] = done.value
-                del asked[name]
-            except KuvasError as error:
-                found[name] = str(error)
-                del asked[name]
-    return found
+    """{name: range or the reason its holds failed} of hold_flow flows {name: flow}, their rounds
+    run together by run([deck]) -> {key: [Point]}."""
+    found = characterise.drive(levels.together(flows), run)
+    return {name: str(value) if isinstance(value, KuvasError) else value for name, value in found.items()}
 
 
 def command(args):

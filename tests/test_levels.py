@@ -498,3 +498,23 @@ def test_third_pass_moves_no_arc_start(nand3_ranges):
 def test_two_passes_are_a_fixed_point(nand3_ranges):
     found, _ = nand3_ranges
     assert widened(found, found[2]) < levels.SPAN / 4
+
+
+def test_flows_run_together_round_by_round():
+    # flow "a" asks twice, "b" once and then fails; each round runs what every live flow asked
+    def flow(name, rounds, fail=False):
+        for number in range(rounds):
+            results = yield [f"{name}{number}"]
+            assert results == {"round": True}
+        if fail:
+            raise KuvasError(f"{name} failed")
+        return name.upper()
+
+    asked = []
+
+    def run(decks):
+        asked.append(sorted(decks))
+        return {"round": True}
+    found = characterise.drive(levels.together({"a": flow("a", 2), "b": flow("b", 1, fail=True)}), run)
+    assert asked == [["a0", "b0"], ["a1"]]
+    assert found["a"] == "A" and isinstance(found["b"], KuvasError) and str(found["b"]) == "b failed"
