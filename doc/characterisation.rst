@@ -363,9 +363,9 @@ Run D was ``make start-study`` at commit 761faf2 on five cores of the 8-core
 machine (``taskset -c 0-4``) while CI ran on two others, 23 cells at both
 corners. Against every start at every point, the rule changed 2,083 of the
 15,573 written entries, every one of them down, by at most 0.810 ps or 0.21%,
-and none by more than the step noise of 0.5% or 0.2 ps. No candidate that
-missed with every start held under the rule, and no missed table was read
-below the bound, the lowest at 1.73 times it. On the CI sample the rule runs
+and none by more than the step noise of 0.5% or 0.2 ps. No candidate of an
+arc's last grid that missed with every start held under the rule, and no missed
+table was read below the bound, the lowest at 1.73 times it. On the CI sample the rule runs
 4.66 transients per written entry where every start at every point runs 5.53,
 and 5.12 where it runs 6.38 on the other 13 cells of the study. The figure of
 3 that the plan set is not reached: the CI sample simulates 1.88 points per
@@ -377,6 +377,46 @@ simulated candidates, and the screen is not loosened for it.
 
 2 Figures of the CI sample
 ==========================
+
+2.1 With the second start where it matters
+------------------------------------------
+
+Run J2 was ``bash .ci/run`` in a fresh clone of commit 5f3de7d with CI=true and
+an empty HOME, held to two cores of the otherwise idle 8-core machine with
+``taskset -c 0,1``. It ended green. Run W was the same at commit 8a75c1c on two
+cores of a slower machine (the sigma report), the last CI run before the start
+rule changed.
+
+=================================================  ==============  ==============
+Figure                                             Run W (before)  Run J2 (after)
+=================================================  ==============  ==============
+whole ``.ci/run`` on 2 cores                       3,167 s         2,772 s
+whole ``.ci/run`` on 2 cores, core-seconds         5,779           4,981
+characterisation, core-seconds                                     3,521
+characterisation on 2 cores, core use                              95%
+transients per written entry                       5.5             4.66
+arc points simulated per written entry             1.88            1.88
+transient runs, cost of one                        98.6 ms         94.1 ms
+start check cases passed                           7 of 7          9 of 9
+sigma check moments passed                         36 of 36        36 of 36
+arcs items of signoff passed                       824 of 824      824 of 824
+decoder paths within the path deck                 +5.15%          +5.18%
+step-halving study, largest change                                 0.356%
+=================================================  ==============  ==============
+
+signoff's last line was ``SIGNOFF OPEN kuvas (not signed off): 6 passed; open:
+liberty; not applicable: spec, goals``, the open items being the four SS and FF
+corners of ``signoff/pending``, and the four committed samples equalled the
+rebuilt cells. The steps took 311 s (tests, 1,091 passed, 4 listed misses and
+one that passed though listed), 30 s (extraction), 1,906 s (the CI sample), 9 s
+(mapping), 163 s (paths), 9 s (start check), 243 s (sigma check), 25 s (step
+study), 10 and 9 s (shift figures and derate) and 41 s (signoff). The shift
+figures were 10.32, 9.98 and 8.43 as before. Run W's characterisation figures
+are not in its record, and the two machines differ in speed, so the saving of
+the characterisation is measured on the whole library (section 3.4).
+
+2.2 Before the cut
+------------------
 
 The figures below come from run C, ``bash .ci/run`` in a fresh clone of commit
 b6d752d with CI=true and an empty HOME, held to two cores of the 8-core machine
