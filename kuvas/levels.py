@@ -138,16 +138,14 @@ def pin_levels(cell, vector):
     return {f"pin_{pin.lower()}": cell.vdd * bit for pin, bit in zip(cell.inputs, vector)}
 
 
-def hold_deck(cell, vectors, nodes, guesses, options, lengths=HOLDS, prefix=""):
-    """Holds of each vector, one of each length, from the guessed levels; prefix goes before the
-    deck's name."""
+def hold_deck(cell, vectors, nodes, guesses, options, lengths=HOLDS):
+    """Holds of each vector, one of each length, from the guessed levels."""
     table = [guesses[vector] for vector in vectors]
     runs = []
     for number, vector in enumerate(vectors):
         still = {pin: (cell.vdd * bit, cell.vdd * bit) for pin, bit in zip(cell.inputs, vector)}
         runs += [(number, still, 1e-12, length) for length in lengths]
-    name = prefix + ("hold" if lengths == HOLDS else "settle") + "".join(f"/{''.join(map(str, vector))}"
-                                                                        for vector in vectors)
+    name = ("hold" if lengths == HOLDS else "settle") + "".join(f"/{''.join(map(str, vector))}" for vector in vectors)
     return level_deck(cell, name, nodes, table, runs, HOLD_STEPS, options)
 
 
