@@ -3,55 +3,9 @@
 * {{ stamp }}
 {% endfor %}
 
-* ---- models and cell ----------------------------------------------------------
-.include "{{ model }}"
-.include "{{ netlist }}"
-.temp {{ temp }}
-.param vdd={{ vdd }} slew=10p load=1f vfrom=0 vto=0
-{% for node in free %}
-.param ic_{{ loop.index0 }}=0
-{% endfor %}
-.option {{ options }}
-
-* ---- stimulus ----------------------------------------------------------------
-* Each run is one edge of the related pin, from low to high over slew/0.8, and
-* starts from explicit levels on every node (.ic), those of its starting vector.
-Vvdd vdd 0 {vdd}
-Vvss vss 0 0
-Vin {{ input }} 0 PWL(0 {vfrom} {{ t1 }} {vfrom} {{ '{' }}{{ t1 }}+slew/0.8{{ '}' }} {vto})
-{% for pin, level in side %}
-Vside_{{ pin }} pin_{{ pin }} 0 {{ level }}
-{% endfor %}
-X1 {{ ports }} {{ cell }}
-Cload {{ out }} 0 {load}
-{% for node in free %}
-.ic v({{ node }})={ic_{{ loop.index0 }}}
-{% endfor %}
-
-.control
-save v({{ input }}) v({{ out }})
-* A trailing zero keeps a table of one run a vector, which ngspice can index.
-compose slews values {{ slews | join(' ') }} 0
-compose loads values {{ loads | join(' ') }} 0
-compose rising values {{ rising | join(' ') }} 0
-compose starts values {{ starts | join(' ') }} 0
-{% for node in free %}
-compose table_{{ loop.index0 }} values {{ table[loop.index0] | join(' ') }} 0
-{% endfor %}
-{% if devices %}
-* Every entry runs once for each set of device shifts, shift_N[variant] being
-* the value of the gate source of device N.
-{% for device in devices %}
-compose shift_{{ loop.index0 }} values {{ shifts[loop.index0] | join(' ') }} 0
-{% endfor %}
-let run = 0
-{% endif %}
-let k = 0
-while k < {{ entries }}
-{% if devices %}
-let variant = 0
-while variant < {{ variants }}
-{% endif %}
+{# One run: an edge of entry k from its start, with device shifts of set `variant` of
+   group `group` where the deck has devices. #}
+{% macro run(group) %}
   echo "kuvas begin $&{{ counter }}"
   let slew = slews[k]
   let load = loads[k]
@@ -78,7 +32,7 @@ while variant < {{ variants }}
     alterparam load = $&load
     reset
 {% for device in devices %}
-    let shift = shift_{{ loop.index0 }}[variant]
+    let shift = shift_{{ group }}_{{ loop.index0 }}[variant]
     alter @v.x1.{{ device | lower }}[dc] = $&shift
 {% endfor %}
     * Newton's current tolerance follows the point's own current, because a
@@ -122,13 +76,70 @@ while variant < {{ variants }}
   end
   echo "kuvas point $&{{ counter }} pass $&settled delay=$&delay slew=$&transition window=$&window"
   destroy all
+{% endmacro %}
+* ---- models and cell ----------------------------------------------------------
+.include "{{ model }}"
+.include "{{ netlist }}"
+.temp {{ temp }}
+.param vdd={{ vdd }} slew=10p load=1f vfrom=0 vto=0
+{% for node in free %}
+.param ic_{{ loop.index0 }}=0
+{% endfor %}
+.option {{ options }}
+
+* ---- stimulus ----------------------------------------------------------------
+* Each run is one edge of the related pin, from low to high over slew/0.8, and
+* starts from explicit levels on every node (.ic), those of its starting vector.
+Vvdd vdd 0 {vdd}
+Vvss vss 0 0
+Vin {{ input }} 0 PWL(0 {vfrom} {{ t1 }} {vfrom} {{ '{' }}{{ t1 }}+slew/0.8{{ '}' }} {vto})
+{% for pin, level in side %}
+Vside_{{ pin }} pin_{{ pin }} 0 {{ level }}
+{% endfor %}
+X1 {{ ports }} {{ cell }}
+Cload {{ out }} 0 {load}
+{% for node in free %}
+.ic v({{ node }})={ic_{{ loop.index0 }}}
+{% endfor %}
+
+.control
+save v({{ input }}) v({{ out }})
+* A trailing zero keeps a table of one run a vector, which ngspice can index.
+compose slews values {{ slews | join(' ') }} 0
+compose loads values {{ loads | join(' ') }} 0
+compose rising values {{ rising | join(' ') }} 0
+compose starts values {{ starts | join(' ') }} 0
+{% for node in free %}
+compose table_{{ loop.index0 }} values {{ table[loop.index0] | join(' ') }} 0
+{% endfor %}
 {% if devices %}
-  let run = run + 1
+* Each group runs its member entries once for each of its sets of device shifts,
+* shift_G_N[variant] being the value of the gate source of device N in set
+* variant of group G.
+let run = 0
+{% for group in groups %}
+{% set number = loop.index0 %}
+compose members_{{ number }} values {{ group.members | join(' ') }} 0
+{% for device in devices %}
+compose shift_{{ number }}_{{ loop.index0 }} values {{ group.shifts[loop.index0] | join(' ') }} 0
+{% endfor %}
+let member = 0
+while member < {{ group.members | length }}
+let k = members_{{ number }}[member]
+let variant = 0
+while variant < {{ group.shifts[0] | length }}
+{{ run(number) }}  let run = run + 1
   let variant = variant + 1
 end
-{% endif %}
-  let k = k + 1
+let member = member + 1
 end
+{% endfor %}
+{% else %}
+let k = 0
+while k < {{ entries }}
+{{ run(None) }}  let k = k + 1
+end
+{% endif %}
 quit
 .endc
 .end

@@ -28,17 +28,78 @@ contribution, and these add over the independent devices. A sixth run with
 every device at its mean gives the nominal value, and the mean shift is taken
 against it.
 
-One deck per arc state holds every point, edge, start and device, so the
-model is loaded once. Each run is one edge from explicit node levels, like
-every arc run (``doc/characterisation.rst`` section 1.1), and starts from the
-levels of the start whose value the nominal table holds at that point, for
-delay and for slew. The gate source of each device is set with ngspice's
-``alter`` after every ``reset``. The mean shift of a slew is a fraction of a
-percent of the slew, so the sigma decks take a largest step of 1/200 of the
-ramp and its window, against 1/50 for the arc decks (section 4.2). The nominal
-run of a sigma deck may therefore differ a little from the nominal table; a
-difference past 1% or 0.5 ps fails the cell, and the largest is kept in its
-status file.
+Each run is one edge from explicit node levels, like every arc run
+(``doc/characterisation.rst`` section 1.1). The gate source of each device is
+set with ngspice's ``alter`` after every ``reset``. The mean shift of a slew is a
+fraction of a percent of the slew, so the sigma decks take a largest step of
+1/200 of the ramp and its window, against 1/50 for the arc decks (section 4.2).
+The nominal run of a sigma deck may therefore differ a little from the nominal
+table; a difference past 1% or 0.5 ps fails the cell, and the largest is kept in
+its status file.
+
+1.1 Runs of an entry
+--------------------
+
+The full rule runs 1 + 5D transients for an entry (a base point, an edge and a
+start) of a cell of D devices. Three rules cut that at equal accuracy, and the
+decks of an arc state run in up to four passes, each one deck a state, so the
+model is loaded once a pass.
+
+1. The nominal pass runs every start that the delay or the slew table holds at
+   each point and edge, with every device at its mean.
+2. Where the delay and the slew hold different starts, a measure whose two
+   starts' nominal runs agree within the step noise of the sigma decks, 0.15%
+   or 0.02 ps, takes the other measure's start (the slew first), so that one
+   start runs on (finding M2). The noise is the largest spread of a nominal run
+   of the sigma sample when the largest step moved from 1/200 to 1/199 and 1/201
+   of the window, 0.14% (run N2, section 4.3).
+3. The outer pass runs every device alone at the first and the last node of its
+   rule for each start kept.
+4. The screen then decides, device by device in netlist order, which inner
+   nodes run. Where the figure is monotone in one device's shift and has no
+   inflection between the outer nodes, its value at an inner node lies between
+   the chord through the two known points around the node (an outer run and the
+   nominal run at the mean) and the other chord extended, within the range of
+   those two points. The middle of that band is the estimate and half its width
+   a proven bound, and the bounds of the mean, variance and third moment of the
+   device's contribution follow from them (``kuvas.sigma.estimate_bounds``). A
+   device is estimated where the bounds of every estimate of the entry together
+   stay within a twentieth of the check's bounds: the mean shift within 0.5% or
+   0.01 ps, the standard deviation within 0.5%, and the skewness within 1.5% or
+   0.004, counting the skewness that a variance error moves. A device whose two
+   outer runs lie on one side of the nominal by more than the step noise has no
+   monotone response, and its inner nodes run.
+5. Devices that the circuit treats alike, of one polarity, fin count and shift,
+   with a gate, a drain and a source on the same nets apart from their
+   parasitic taps (the eight n and eight p fingers of INVx8), are estimated the
+   same way beside an earlier device of their class whose inner nodes ran: the
+   band is that of the difference of the two devices' runs, which is small
+   where their outer runs agree.
+6. The inner pass runs the inner nodes of the other devices. The choice is made
+   from the outer runs alone at half the bounds, with every device counted at
+   its own estimate for the scale; once the inner nodes ran, the bounds are
+   taken again against the least variance that the runs and the bounds leave,
+   and an entry that misses them runs every inner node in a fourth pass.
+
+A straight response is estimated exactly, since a convex or concave function
+that meets its chord at an interior point is that chord. The bound holds only
+where the response has no inflection between the outer nodes: a step at the
+mean is missed by more than its bound, and that case is kept as a listed miss
+(``tests/test_sigma_levers.py::test_estimate_of_a_step_response_within_its_bounds``).
+The runs themselves carry the step noise of the sigma decks, up to about 0.1% a
+run at large slews and loads (section 4.3), which the full rule takes into its
+moments too. Where a device barely moves a figure, the estimate replaces that
+noise by the band's middle.
+
+The fine step over the edge alone, with the settled tail at the arc decks' step,
+cannot be set in ngspice 45: a transient has one largest step, and a breakpoint
+at every fine step cuts the step to a tenth and the order to one after each.
+Ending each run at the first time point after the ramp where the output lies
+within 1% of its final rail, with ngspice's ``stop when``, left every delay and
+slew of a NAND2xp33 R deck within 1e-6 of the full run and saved 4% of its core
+time (run N2), because the settled tail converges in one or two iterations a
+step. It is not taken, since it would make the settling check pass by
+construction.
 
 The moments are written beside every timing group of the aged cell files as
 ``ocv_mean_shift_*``, ``ocv_std_dev_*`` and ``ocv_skewness_*`` of

@@ -376,10 +376,12 @@ def state_starts(cell, arc, number):
 
 
 def state_deck(cell, arc, number, runs, kind, fold=None, devices=(), shifts=(), divisions=DIVISIONS,
-               setting="plain", measure=False, options=None, settle=SETTLE):
+               setting="plain", measure=False, options=None, settle=SETTLE, groups=None):
     """A deck of one side state: runs [(slew, load, "first"|"second", start index)] in Liberty
     units. With devices (gate source names), each run repeats for every set of shifts, shifts[N]
-    holding device N's source values; `kind` names such decks apart."""
+    holding device N's source values; or, with groups [(members, shifts)], the runs numbered in
+    members repeat for the sets of their group's shifts, group by group. `kind` names such decks
+    apart."""
     side, rises = arc.states[number]
     table, _ = state_starts(cell, arc, number)
     ports = " ".join({"VDD": "vdd", "VSS": "vss"}.get(port, f"pin_{port}") for port in cell.ports)
@@ -391,21 +393,28 @@ def state_deck(cell, arc, number, runs, kind, fold=None, devices=(), shifts=(), 
     def span(edge):
         return (lower[edge], upper[edge]) if edge == "rise" else (upper[edge], lower[edge])
 
-    variants = len(shifts[0]) if devices else 1
-    if devices and (len(shifts) != len(devices) or any(len(values) != variants for values in shifts)):
-        raise KuvasError(f"{cell.name}: {len(devices)} devices but shifts for {len(shifts)}, or of unequal counts")
+    if devices and groups is None:
+        groups = [(range(len(runs)), shifts)]
+    for members, values in groups or ():
+        if len(values) != len(devices) or any(len(own) != len(values[0]) for own in values) or not values[0]:
+            raise KuvasError(f"{cell.name}: {len(devices)} devices but shifts for {len(values)}, or of unequal counts")
+        if not members or any(not 0 <= member < len(runs) for member in members):
+            raise KuvasError(f"{cell.name}: a group of shifts names no run or a run the deck does not hold")
+    count = sum(len(members) * len(values[0]) for members, values in groups) if devices else len(runs)
     side_text = " ".join(f"{pin}={level}" for pin, level in sorted(side.items())) or "none"
     name = f"{cell.corner}/{cell.name}/" + (f"{kind}/" if kind else "") + f"{arc.related}->{arc.pin}/{side_text}"
     return engine.render(
-        "arc.sp.j2", name, RUN_VALUES, len(runs) * variants, [cell.netlist, cell.model], fold=fold,
+        "arc.sp.j2", name, RUN_VALUES, count, [cell.netlist, cell.model], fold=fold,
         related=arc.related, output=arc.pin, side_text=side_text, side=levels_, ports=ports,
         input=f"pin_{arc.related.lower()}", out=f"pin_{arc.pin.lower()}", free=cell.nodes,
         table=[[engine.control_word(start[node]) for start in table] for node in cell.nodes],
         slews=[engine.spice_number(run[0] * cell.time) for run in runs],
         loads=[engine.spice_number(run[1] * cell.load) for run in runs],
         rising=[str(int(run[2] == "first")) for run in runs], starts=[str(run[3]) for run in runs],
-        entries=len(runs), counter="run" if devices else "k", devices=list(devices), variants=variants,
-        shifts=[[engine.control_word(value) for value in values] for values in shifts],
+        entries=len(runs), counter="run" if devices else "k", devices=list(devices),
+        groups=[{"members": [str(member) for member in members],
+                 "shifts": [[engine.control_word(value) for value in own] for own in values]}
+                for members, values in groups or ()],
         t1=engine.spice_number(START), resistance=f"{cell.resistance():g}",
         divisions=divisions, rail_before_rise=0 if rises else cell.vdd, rail_after_rise=cell.vdd if rises else 0,
         rail_before_fall=cell.vdd if rises else 0, rail_after_fall=0 if rises else cell.vdd,

@@ -51,7 +51,8 @@ def summary(folder):
                           "rounds": record.get("rounds", 0), "points": record["points"],
                           # builds before the start rule kept no count of their runs
                           "transients": record.get("transients"),
-                          "entries": record["entries"], "core_s": core_s, "sigma_core_s": moments})
+                          "entries": record["entries"], "core_s": core_s, "sigma_core_s": moments,
+                          "sigma_runs": per_base_point(record.get("sigma") or {})})
     if not decks:
         raise KuvasError(f"no costs.json under {folder}: nothing was simulated in this build")
     arcs = [deck for deck in decks if arc_deck_name(deck["deck"])]
@@ -83,6 +84,14 @@ def per_entry(counts, entries):
     return sum(counts) / entries
 
 
+def per_base_point(sigma):
+    """(runs, devices x base points) of a cell's sigma decks, or None where it ran none or its
+    build kept no count of base points."""
+    if not sigma or "base_points" not in sigma:
+        return None
+    return sigma["runs"], sigma["devices"] * sigma["base_points"]
+
+
 def sigma_deck(name):
     return name.split("/")[2] == "sigma"
 
@@ -93,7 +102,8 @@ def kinds(cells):
     for cell in cells:
         row = found.setdefault((cell["kind"], cell["corner"]), {"kind": cell["kind"], "corner": cell["corner"],
                                                                 "cells": 0, "points": 0, "entries": 0, "core_s": 0.0,
-                                                                "sigma_core_s": 0.0, "transients": 0})
+                                                                "sigma_core_s": 0.0, "transients": 0,
+                                                                "sigma_runs": [0, 0]})
         row["cells"] += 1
         row["points"] += cell["points"]
         row["transients"] = None if row["transients"] is None or cell.get("transients") is None \
@@ -101,7 +111,16 @@ def kinds(cells):
         row["entries"] += cell["entries"]
         row["core_s"] += cell["core_s"]
         row["sigma_core_s"] += cell.get("sigma_core_s", 0.0)
+        if row["sigma_runs"] is not None and cell.get("sigma_core_s"):
+            own = cell.get("sigma_runs")
+            row["sigma_runs"] = None if own is None else [row["sigma_runs"][0] + own[0], row["sigma_runs"][1] + own[1]]
     return [found[key] for key in sorted(found)]
+
+
+def sigma_rate(row):
+    """Sigma runs per device per base point of a row, as printed."""
+    found = row.get("sigma_runs")
+    return "-" if not found or not found[1] else f"{found[0] / found[1]:.2f}"
 
 
 def use(found):
@@ -158,14 +177,18 @@ def main(argv=None):
                 continue
             print(f"  {row['corner']:8} {row['kind']:12} {ratio(old):5.2f} -> {ratio(row):5.2f} points, "
                   f"{transients(old)} -> {transients(row)} transients per entry "
-                  f"{old['core_s']:8.1f} -> {row['core_s']:8.1f} core-s")
+                  f"{old['core_s']:8.1f} -> {row['core_s']:8.1f} core-s"
+                  + (f", sigma {old['sigma_core_s']:8.1f} -> {row['sigma_core_s']:8.1f} core-s, {sigma_rate(old)} -> "
+                     f"{sigma_rate(row)} runs per device per base point"
+                     if row["sigma_core_s"] or old["sigma_core_s"] else ""))
         return 0
     print("where the points go, per cell kind and corner (core-seconds simulated in this build; 0 where the cache served):")
     for row in found["kinds"]:
         print(f"  {row['corner']:8} {row['kind']:12} {row['cells']:2} cells {row['points']:7} points "
               f"{row['entries']:6} entries {ratio(row):5.2f} points and {transients(row)} transients per entry "
               f"{row['core_s']:8.1f} core-s"
-              + (f", sigma {row['sigma_core_s']:8.1f} core-s" if row["sigma_core_s"] else ""))
+              + (f", sigma {row['sigma_core_s']:8.1f} core-s, {sigma_rate(row)} runs per device per base point"
+                 if row["sigma_core_s"] else ""))
     left = [cell for cell in found["cells"] if not cell["ok"]]
     for cell in left:
         print(f"  left out: {cell['cell']} at {cell['corner']}")

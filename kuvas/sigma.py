@@ -10,6 +10,8 @@ import re
 import textwrap
 from pathlib import Path
 
+import numpy as np
+
 from kuvas import KuvasError, ageing, characterise, defects, engine, liberty, netlist, rst, startcheck
 from kuvas.library import read_library
 from kuvas.pending import present_keys
@@ -74,9 +76,222 @@ def distributions(devices, profile):
     return found
 
 
+PARASITIC = re.compile(r"^x\S*\s+(.*?)\s+PM_(\S+)%(\S+)\s*$", re.I)
+
+
+def alike_classes(text, cell, devices):
+    """A class of every device: its polarity, fins and mean shift, and the nets of its gate,
+    drain and source with the taps of each extracted net taken as the net (the ports of
+    the net's PM_ subcircuit). Devices of one class differ only in their parasitic taps."""
+    block = re.search(rf"(?ims)^\.subckt\s+{re.escape(cell)}\s.*?^\.ends", text)
+    if not block:
+        raise KuvasError(f"netlist holds no subcircuit {cell}")
+    lines, sources, terminals = [], {}, {}
+    # the cell's own ports are nets of their own, though every PM_ subcircuit lists the
+    # ground its capacitances return to
+    net_of = {port.upper(): port.upper() for port in block.group(0).split("\n")[0].split()[2:]}
+    for line in block.group(0).split("\n"):
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line.strip())
+    for line in lines:
+        parasitic = PARASITIC.match(line)
+        if parasitic:
+            for node in parasitic.group(1).split():
+                net_of.setdefault(node.upper(), parasitic.group(3).upper())
+            continue
+        words = line.split()
+        if len(words) >= 4 and words[0].upper().startswith("VAGE_"):
+            sources[words[0].upper()] = words[1].upper()
+        elif DEVICE.match(line):
+            terminals[f"VAGE_{words[0]}".upper()] = (words[1].upper(), words[3].upper())
+    found = []
+    for source, polarity, fins, mean in devices:
+        if source.upper() not in sources or source.upper() not in terminals:
+            raise KuvasError(f"{cell}: device of {source} has no gate net or no terminals")
+        drain, own = terminals[source.upper()]
+        nets = [net_of.get(node, node) for node in (sources[source.upper()], drain, own)]
+        found.append((polarity, fins, mean, nets[0], tuple(sorted(nets[1:]))))
+    return found
+
+
 def source_value(polarity, shift):
     """The gate source that shifts a device by `shift`: the n gate sits below its net, the p above."""
     return shift if polarity == "n" else -shift
+
+
+# ---- levers ------------------------------------------------------------------
+
+# Starts whose nominal runs at the sigma decks' step agree within that step's noise take one
+# start (finding M2): the largest spread of a nominal run over the sigma sample, when the
+# largest step moved from 1/200 to 1/199 and 1/201 of the window, was 0.14% (doc/sigma.rst).
+TIE_PCT         = 0.15
+TIE_PS          = 0.02
+# A device's inner nodes may be estimated from its own outer nodes and the nominal run, alone
+# or beside a device of the same distribution whose inner nodes ran. Where the figure is
+# monotone in the device's shift and has no inflection between the outer nodes, each estimate
+# has a proven bound; the bounds of an entry's estimates together must stay within these
+# shares of the check's bounds, a twentieth of each.
+SCREEN_MEAN_PCT = 0.5       # of the mean shift
+SCREEN_MEAN_PS  = 0.01
+SCREEN_STD_PCT  = 0.5       # of the standard deviation
+SCREEN_SKEW_PCT = 1.5       # of the skewness
+SCREEN_SKEW     = 0.004     # skewness, where the skewness lies near 0 (finding P3)
+DECIDE_SHARE    = 0.5       # of those bounds, where the choice is made from the outer runs alone
+MEASURES        = ("delay", "slew")
+
+
+def tie(first, second):
+    """True where two starts' nominal values (s) agree within the sigma decks' step noise."""
+    return abs(first - second) <= max(TIE_PCT / 100 * max(abs(first), abs(second)), TIE_PS * 1e-12)
+
+
+def taken_starts(values, edge, nominal):
+    """{"delay"|"slew": start} at one point and edge: the start whose value each table holds
+    (values: the nominal table's entry at the point), except where the delay and the slew hold
+    different starts and one measure's two starts tie in the sigma decks' nominal runs
+    ({start: {measure: s}}); that measure then takes the other's start, the slew first."""
+    taken = {measure: values[f"start_{measure}_{edge}"] for measure in MEASURES}
+    if taken["delay"] == taken["slew"]:
+        return taken
+    for measure, other in (("slew", "delay"), ("delay", "slew")):
+        if tie(nominal[taken[measure]][measure], nominal[taken[other]][measure]):
+            return {measure: taken[other], other: taken[other]}
+    return taken
+
+
+def band(nodes, mean, first, last):
+    """(least, greatest) arrays at the inner nodes of a response g of one device's shift with
+    g(mean) = 0, g(nodes[0]) = first and g(nodes[-1]) = last, where g is monotone between the
+    outer nodes and has no inflection there. Such a g lies between its chord through the two
+    known points around a node and that chord's neighbour extended, and within the range of
+    those two points."""
+    if not nodes[0] < mean < nodes[-1]:
+        raise KuvasError(f"the mean {mean:.6g} lies outside the rule's outer nodes {nodes[0]:.6g} and {nodes[-1]:.6g}")
+    least, greatest = [], []
+    for node in nodes[1:-1]:
+        left = first + (0.0 - first) * (node - nodes[0]) / (mean - nodes[0])
+        right = (last - 0.0) * (node - mean) / (nodes[-1] - mean)
+        low, high = (min(first, 0.0), max(first, 0.0)) if node <= mean else (min(0.0, last), max(0.0, last))
+        least.append(max(min(left, right), low))
+        greatest.append(min(max(left, right), high))
+    return np.array(least), np.array(greatest)
+
+
+def one_sided(nominal, first, last):
+    """True where both outer runs of a response lie on one side of its value at the mean by
+    more than the step noise, which no monotone response gives."""
+    return first * last > 0 and not tie(nominal + first, nominal) and not tie(nominal + last, nominal)
+
+
+def estimate(rule, mean, nominal, outer, reference=None):
+    """(values, bounds) at every node of a device's rule from its runs at the outer nodes:
+    the outer values themselves, and at each inner node the reference's value (the nominal
+    run, or a device of the same rule whose every node ran) plus the middle of the band of
+    the difference, with half its width as the bound."""
+    nodes, _ = rule
+    base = np.full(len(nodes), float(nominal)) if reference is None else np.asarray(reference, dtype=float)
+    least, greatest = band(nodes, mean, outer[0] - base[0], outer[1] - base[-1])
+    values = np.concatenate([[outer[0]], base[1:-1] + (least + greatest) / 2, [outer[1]]])
+    return values, np.concatenate([[0.0], (greatest - least) / 2, [0.0]])
+
+
+def estimate_bounds(values, bounds, weights):
+    """Bounds on the errors of the mean, variance and third central moment of one device's
+    contribution, where each value lies within its bound of the true one."""
+    weights = np.asarray(weights)
+    mean = float(np.dot(weights, values))
+    deviation = np.abs(values - mean)
+    shift = bounds + float(np.dot(weights, bounds))        # bound on each deviation's error
+    return (float(np.dot(weights, bounds)), float(np.dot(weights, 2 * deviation * shift + shift ** 2)),
+            float(np.dot(weights, 3 * deviation ** 2 * shift + 3 * deviation * shift ** 2 + shift ** 3)))
+
+
+def within(nominal, contributions, errors, share, levels=None):
+    """True where the error bounds [(mean, variance, third)] of an entry's estimated devices
+    together stay within `share` of the screen's bounds, against the least variance that the
+    contributions [(mean, variance, third)] and those bounds leave."""
+    found = defects.combine(nominal, [item for item, _ in contributions], levels)
+    least = math.fsum(max(item[1] - error[1], 0.0) if error else item[1] for item, error in contributions)
+    mean, variance, third = (math.fsum(error[place] for error in errors) for place in range(3))
+    if least <= 0:
+        return not errors
+    # a variance error moves the skewness too, by 1.5 skewness times its share
+    skewness = third / least ** 1.5 + 1.5 * abs(found["skewness"]) * variance / least
+    return (mean <= share * max(SCREEN_MEAN_PCT / 100 * abs(found["mean_shift"]), SCREEN_MEAN_PS * 1e-12)
+            and variance / (2 * least) <= share * SCREEN_STD_PCT / 100
+            and skewness <= share * max(SCREEN_SKEW_PCT / 100 * abs(found["skewness"]), SCREEN_SKEW))
+
+
+def device_values(rules, means, nominal, runs, chosen):
+    """[(values at the five nodes, bounds or None)] of every device of one figure: its own runs
+    where its inner nodes ran, else its estimate (chosen[k]: None alone, or a reference)."""
+    found = []
+    for k, rule in enumerate(rules):
+        if k not in chosen:
+            found.append((np.asarray(runs[k], dtype=float), None))
+            continue
+        reference = None if chosen[k] is None else runs[chosen[k]]
+        found.append(estimate(rule, means[k], nominal, (runs[k][0], runs[k][-1]), reference))
+    return found
+
+
+def entry_moments(rules, means, nominal, runs, chosen, share=1.0):
+    """The moments of one figure from its devices' runs and estimates, and whether the
+    estimates' bounds stay within `share` of the screen's bounds."""
+    contributions, errors, levels = [], [], []
+    for (values, bounds), rule in zip(device_values(rules, means, nominal, runs, chosen), rules):
+        item = defects.contribution(values, rule[1])
+        error = estimate_bounds(values, bounds, rule[1]) if bounds is not None else None
+        contributions.append((item, error))
+        levels.append(own_level(rule, values))
+        if error:
+            errors.append(error)
+    return (defects.combine(nominal, [item for item, _ in contributions], levels),
+            within(nominal, contributions, errors, share, levels))
+
+
+def choose(rules, means, classes, nominal, outer):
+    """{device: None or a reference device} of one entry's devices whose inner nodes need not
+    run, from the outer runs alone (outer[measure][k] = (first, last) values, nominal[measure],
+    for each measure that takes the entry's start). Devices go in netlist order; each is
+    estimated, alone or beside an earlier device of its class whose inner nodes run, where its
+    outer runs do not both lie on one side of the reference's and the bounds of every estimate
+    so far stay within DECIDE_SHARE of the screen's bounds for those measures, every device
+    counted at its estimate alone for the scale; else its inner nodes run."""
+    measures = list(outer)
+    alone = {measure: [estimate(rule, means[k], nominal[measure], outer[measure][k])
+                       for k, rule in enumerate(rules)] for measure in measures}
+    scale = {measure: [defects.contribution(values, rule[1]) for (values, _), rule in zip(alone[measure], rules)]
+             for measure in measures}
+    run, chosen, errors = [], {}, {measure: {} for measure in measures}
+    for k, rule in enumerate(rules):
+        best = None
+        for reference in [None] + [other for other in run if classes[other] == classes[k]]:
+            trial, fits = {}, True
+            for measure in measures:
+                values = alone[measure][k][0]
+                base = (nominal[measure],) * 2 if reference is None else outer[measure][reference]
+                first, last = outer[measure][k][0] - base[0], outer[measure][k][1] - base[1]
+                if one_sided(nominal[measure], first, last):
+                    fits = False
+                    break
+                least, greatest = band(rule[0], means[k], first, last)
+                bounds = np.concatenate([[0.0], (greatest - least) / 2, [0.0]])
+                trial[measure] = estimate_bounds(values, bounds, rule[1])
+                own = {**errors[measure], k: trial[measure]}
+                contributions = [(item, own.get(j)) for j, item in enumerate(scale[measure])]
+                fits &= within(nominal[measure], contributions, list(own.values()), DECIDE_SHARE)
+            if fits and (best is None or sum(trial[m][1] for m in measures) < best[1]):
+                best = (reference, sum(trial[m][1] for m in measures), trial)
+        if best is None:
+            run.append(k)
+            continue
+        chosen[k] = best[0]
+        for measure in measures:
+            errors[measure][k] = best[2][measure]
+    return chosen
 
 
 # ---- decks -------------------------------------------------------------------
@@ -123,59 +338,181 @@ def entries(cell, arc, number, points):
     return found
 
 
+def set_of(means, k=None, node=None):
+    """One shift set: every device at its mean, device k at `node` where given."""
+    return [node if j == k else mean for j, mean in enumerate(means)]
+
+
+def layout(groups):
+    """[(member, tag)] of a deck's runs, in the order the deck runs them, from groups
+    [(members, [(tag, set)])]."""
+    return [(member, tag) for members, sets in groups for member in members for tag, _ in sets]
+
+
 def flow(cell, profile):
     """The moments of every state of an aged cell at its base points: a flow like
-    characterise.capacitance(). One deck per state holds every point, device and node."""
+    characterise.capacitance(). Each pass runs one deck per state: the nominal runs of every
+    start a table holds; the outer nodes of every device for the starts kept by the tie rule;
+    the inner nodes of the devices that the screen runs; and the inner nodes of every device
+    of an entry whose estimates then miss the screen's bounds."""
     try:
         devices = gate_devices(cell.netlist.read_text(), cell.name)
         rules = [defects.quadrature(distribution, NODES) for distribution in distributions(devices, profile)]
     except (OSError, KuvasError) as error:
         cell.failures.append(f"sigma: {error}")
         return
-    shifts = variants(devices, rules)
-    count = len(shifts[0])
-    decks = {}
+    names = [device[0] for device in devices]
+    means = [device[3] for device in devices]
+    try:
+        classes = alike_classes(cell.netlist.read_text(), cell.name, devices)
+    except (OSError, KuvasError) as error:
+        cell.failures.append(f"sigma: {error}")
+        return
+    plans = {}
     for sweep, (arc, number, points) in sweep_owners(cell).items():
         try:
-            found = entries(cell, arc, number, points)
+            plans[sweep] = (arc, number, points, entries(cell, arc, number, points))
         except KuvasError as error:
             cell.failures.append(f"sigma: {error}")
             return
-        runs = [(point[0], point[1], edge, index) for point, edge, _, index in found]
-        decks[sweep] = (arc, number, found, characterise.state_deck(
-            cell, arc, number, runs, "sigma", devices=[device[0] for device in devices], shifts=shifts,
-            divisions=DIVISIONS, settle=SETTLE, setting=cell.sweep_settings.get(sweep, "plain")))
-    results = yield [(cell, deck) for *_, deck in decks.values()]
+    values = {sweep: {} for sweep in plans}          # sweep -> {(entry, tag): Point}
+    tally = {"decks": 0, "runs": 0}
 
-    drift = {"ps": 0.0, "pct": 0.0}
-    for sweep, (arc, number, found, deck) in decks.items():
+    def decks(kind, groups_of):
+        found = {}
+        for sweep, (arc, number, _, found_entries) in plans.items():
+            groups = [(members, sets) for members, sets in groups_of(sweep) if members]
+            if not groups:
+                continue
+            runs = [(point[0], point[1], edge, index) for point, edge, _, index in found_entries]
+            own = [(members, [[source_value(device[1], shifts[j]) for _, shifts in sets]
+                              for j, device in enumerate(devices)]) for members, sets in groups]
+            found[sweep] = (groups, characterise.state_deck(
+                cell, arc, number, runs, f"sigma/{kind}", devices=names, groups=own, divisions=DIVISIONS,
+                settle=SETTLE, setting=cell.sweep_settings.get(sweep, "plain")))
+        return found
+
+    def read(found, results):
+        for sweep, (groups, deck) in found.items():
+            arc = plans[sweep][0]
+            runs = results[deck.key]
+            order = layout(groups)
+            if len(runs) != len(order):
+                raise KuvasError(f"sigma {arc.label}: {len(runs)} runs, {len(order)} expected")
+            for (member, tag), run in zip(order, runs):
+                if not run.ok:
+                    point, edge, name, _ = plans[sweep][3][member]
+                    raise KuvasError(f"sigma {arc.label} state {dict(sweep[2])} at slew {point[0]} load {point[1]}, "
+                                     f"{edge} edge from the {name} start, shift set {tag}: {run.reason}")
+                values[sweep][(member, tag)] = run.values
+            tally["decks"] += 1
+            tally["runs"] += len(runs)
+
+    def passed(found):
+        results = yield [(cell, deck) for _, deck in found.values()]
         try:
-            chunks = split(results[deck.key], found, count, arc, sweep)
+            read(found, results)
         except KuvasError as error:
             cell.failures.append(str(error))
-            return
+            return False
+        return True
+
+    # nominal runs of every start that a table holds
+    everything = {sweep: range(len(plan[3])) for sweep, plan in plans.items()}
+    found = decks("nominal", lambda sweep: [(everything[sweep], [("mean", set_of(means))])])
+    if not (yield from passed(found)):
+        return
+    # the tie rule: which start each measure takes at each point and edge
+    taken, kept = {}, {}
+    for sweep, (arc, number, points, found_entries) in plans.items():
         store = arc.simulated[number]
+        place = {(point, edge, name): member for member, (point, edge, name, _) in enumerate(found_entries)}
+        for point in points:
+            for edge in ("first", "second"):
+                starts = {name: values[sweep][(member, "mean")] for (own, side, name), member in place.items()
+                          if own == point and side == edge}
+                chosen = taken_starts(store[point], edge, starts)
+                taken[(sweep, point, edge)] = chosen
+                for name in dict.fromkeys(chosen.values()):
+                    serves = [measure for measure in MEASURES if chosen[measure] == name]
+                    kept.setdefault(sweep, []).append((place[(point, edge, name)], serves))
+    # outer nodes of every device, for the kept starts
+    outer_tags = [((k, 0), set_of(means, k, float(rule[0][0]))) for k, rule in enumerate(rules)] + \
+                 [((k, len(rule[0]) - 1), set_of(means, k, float(rule[0][-1]))) for k, rule in enumerate(rules)]
+    found = decks("outer", lambda sweep: [([member for member, _ in kept.get(sweep, [])], outer_tags)])
+    if not (yield from passed(found)):
+        return
+    # the screen: which devices' inner nodes run, judged on the measures each start serves
+    chosen, serving = {}, {}
+    last = {k: len(rule[0]) - 1 for k, rule in enumerate(rules)}
+    for sweep, members in kept.items():
+        for member, serves in members:
+            own = values[sweep]
+            serving[(sweep, member)] = serves
+            chosen[(sweep, member)] = choose(
+                rules, means, classes, {measure: own[(member, "mean")][measure] for measure in serves},
+                {measure: [(own[(member, (k, 0))][measure], own[(member, (k, last[k]))][measure])
+                           for k in range(len(rules))] for measure in serves})
+
+    def inner(members_of):
+        return lambda sweep: [(members_of(sweep, k), [((k, node), set_of(means, k, float(x)))
+                                                      for node, x in enumerate(rule[0][1:-1], start=1)])
+                              for k, rule in enumerate(rules)]
+    found = decks("inner", inner(lambda sweep, k: [member for member, _ in kept.get(sweep, [])
+                                                   if k not in chosen[(sweep, member)]]))
+    if found and not (yield from passed(found)):
+        return
+
+    def node_runs(sweep, member, measure):
+        own = values[sweep]
+        return [[own[(member, "mean")][measure] if (member, (k, node)) not in own else own[(member, (k, node))][measure]
+                 for node in range(len(rule[0]))] for k, rule in enumerate(rules)]
+    # entries whose estimates miss the screen's bounds run every inner node
+    again = set()
+    for (sweep, member), own in chosen.items():
+        for measure in serving[(sweep, member)]:
+            nominal = values[sweep][(member, "mean")][measure]
+            if own and not entry_moments(rules, means, nominal, node_runs(sweep, member, measure), own)[1]:
+                again.add((sweep, member))
+    found = decks("again", inner(lambda sweep, k: [member for member, _ in kept.get(sweep, [])
+                                                   if (sweep, member) in again and k in chosen[(sweep, member)]]))
+    if found and not (yield from passed(found)):
+        return
+    for key in again:
+        chosen[key] = {}
+
+    drift = {"ps": 0.0, "pct": 0.0}
+    for sweep, (arc, number, points, found_entries) in plans.items():
+        store = arc.simulated[number]
+        place = {(point, edge, name): member for member, (point, edge, name, _) in enumerate(found_entries)}
         table = cell.moments.setdefault(sweep, {})
-        for point in dict.fromkeys(point for point, *_ in found):
+        for point in points:
             table[point] = {}
             for figure in FIGURES:
-                kind, edge = figure.split("_")
-                values = [run.values[kind] for run in chunks[(point, edge, store[point][f"start_{kind}_{edge}"])]]
+                measure, edge = ("delay" if figure.startswith("delay") else "slew"), figure.split("_")[1]
+                member = place[(point, edge, taken[(sweep, point, edge)][measure])]
+                nominal = values[sweep][(member, "mean")][measure]
                 try:
-                    drift = drifted(drift, values[0], store[point][figure])
-                    table[point][figure] = moments(values, rules)
+                    drift = drifted(drift, nominal, store[point][figure])
+                    found_moments, _ = entry_moments(rules, means, nominal, node_runs(sweep, member, measure),
+                                                     chosen[(sweep, member)])
                 except KuvasError as error:
                     cell.failures.append(f"sigma {arc.label} at slew {point[0]} load {point[1]} {figure}: {error}")
                     return
+                table[point][figure] = {name: found_moments[name] for name in MOMENTS}
     try:
         for arc in cell.arcs:
             arc.moments = arc_moments(cell, arc)
     except KuvasError as error:
         cell.failures.append(f"sigma: {error}")
         return
-    cell.sigma = {"devices": len(devices), "nodes": NODES, "divisions": DIVISIONS, "decks": len(decks),
-                  "runs": sum(deck.count for *_, deck in decks.values()), "nominal_drift_ps": drift["ps"],
-                  "nominal_drift_pct": drift["pct"]}
+    kept_count = sum(len(members) for members in kept.values())
+    cell.sigma = {"devices": len(devices), "nodes": NODES, "divisions": DIVISIONS, "decks": tally["decks"],
+                  "runs": tally["runs"], "base_points": sum(len(plan[2]) for plan in plans.values()),
+                  "entries": sum(len(plan[3]) for plan in plans.values()), "kept": kept_count,
+                  "estimated": sum(len(own) for own in chosen.values()),
+                  "beside_a_device": sum(reference is not None for own in chosen.values() for reference in own.values()),
+                  "again": len(again), "nominal_drift_ps": drift["ps"], "nominal_drift_pct": drift["pct"]}
 
 
 def drifted(drift, nominal, written):
@@ -189,31 +526,27 @@ def drifted(drift, nominal, written):
     return {"ps": max(drift["ps"], gap / 1e-12), "pct": max(drift["pct"], 100 * gap / abs(written))}
 
 
-def split(runs, found, count, arc, sweep):
-    """{(point, edge, start): its runs} of a sigma deck; any failed run fails the deck."""
-    if len(runs) != len(found) * count:
-        raise KuvasError(f"sigma {arc.label}: {len(runs)} runs, {len(found) * count} expected")
-    chunks = {}
-    for place, (point, edge, name, _) in enumerate(found):
-        chunk = runs[place * count:(place + 1) * count]
-        failed = next(((shift, run) for shift, run in enumerate(chunk) if not run.ok), None)
-        if failed:
-            raise KuvasError(f"sigma {arc.label} state {dict(sweep[2])} at slew {point[0]} load {point[1]}, {edge} "
-                             f"edge from the {name} start, shift set {failed[0]}: {failed[1].reason}")
-        chunks[(point, edge, name)] = chunk
-    return chunks
+def own_level(rule, values):
+    """A device's value at its mean from its own runs at the nodes of its rule: the mean shift of
+    its contribution is taken against it rather than against the nominal run, whose step noise
+    would enter the mean shift once for every device."""
+    nodes, weights = rule
+    return defects.value_at(nodes, values, float(np.dot(weights, nodes)))
 
 
 def moments(values, rules):
     """Mean shift, standard deviation and skewness (s, s, 1) of one figure from its runs: the
     first with every device at its mean, then each device through its nodes."""
-    nominal, position, contributions = values[0], 1, []
+    nominal, position, contributions, levels = values[0], 1, [], []
     for xs, weights in rules:
-        contributions.append(defects.contribution(values[position:position + len(xs)], weights))
+        own = values[position:position + len(xs)]
+        contributions.append(defects.contribution(own, weights))
+        if len(own) == len(xs):
+            levels.append(own_level((xs, weights), own))
         position += len(xs)
     if position != len(values):
         raise KuvasError(f"{len(values)} runs for {position} shift sets")
-    found = defects.combine(nominal, contributions)
+    found = defects.combine(nominal, contributions, levels)
     return {name: found[name] for name in MOMENTS}
 
 
@@ -539,8 +872,8 @@ def command(args):
     if not args.check:
         return characterise.command(argparse.Namespace(
             corners=corners, cells=args.cells, sigma=args.cells, out=args.out, profile=args.profile,
-            midpoints="screen", library=args.library, facts=args.facts, netlists=args.netlists, cache=args.cache,
-            run=args.run))
+            midpoints="screen", starts="rule", library=args.library, facts=args.facts, netlists=args.netlists,
+            cache=args.cache, run=args.run))
     return check(args, library, corners)
 
 

@@ -202,10 +202,33 @@ def test_cost_summary_by_hand(tmp_path):
         ("INVx1_ASAP7_75t_R", "tt_aged", pytest.approx(2.0))]
     assert found["kinds"] == [
         {"kind": "INVx1", "corner": "tt", "cells": 2, "points": 130, "entries": 60, "core_s": pytest.approx(16.3),
-         "sigma_core_s": 0.0, "transients": None},
+         "sigma_core_s": 0.0, "transients": None, "sigma_runs": [0, 0]},
         {"kind": "INVx1", "corner": "tt_aged", "cells": 1, "points": 10, "entries": 5, "core_s": pytest.approx(2.0),
-         "sigma_core_s": pytest.approx(0.7), "transients": None}]
+         "sigma_core_s": pytest.approx(0.7), "transients": None, "sigma_runs": None}]
     assert found["transients_per_entry"] is None
+
+
+def test_sigma_runs_per_device_per_base_point_by_hand(tmp_path, capsys):
+    # INVx1 R ran 300 sigma runs and INVx1 L 500, each of 2 devices on 49 base points:
+    # 800 / 196 = 4.08 runs per device per base point for the kind
+    cost_files(tmp_path, "tt_aged", [deck("tt_aged/INVx1_ASAP7_75t_R/sigma/nominal/A->Y/none", 3.0, 300),
+                                     deck("tt_aged/INVx1_ASAP7_75t_L/sigma/nominal/A->Y/none", 5.0, 500)],
+               [{"cell": "INVx1_ASAP7_75t_R", "points": 10, "entries": 5,
+                 "sigma": {"runs": 300, "devices": 2, "base_points": 49}},
+                {"cell": "INVx1_ASAP7_75t_L", "points": 10, "entries": 5,
+                 "sigma": {"runs": 500, "devices": 2, "base_points": 49}}])
+    (row,) = costs.summary(tmp_path / "cells")["kinds"]
+    assert row["sigma_runs"] == [800, 196] and costs.sigma_rate(row) == "4.08"
+    assert costs.main([str(tmp_path / "cells")]) == 0
+    assert "sigma      8.0 core-s, 4.08 runs per device per base point" in capsys.readouterr().out
+
+
+def test_sigma_runs_of_a_build_without_base_points(tmp_path):
+    # builds before the screen kept no base points, so the figure is not given
+    cost_files(tmp_path, "tt_aged", [deck("tt_aged/INVx1_ASAP7_75t_R/sigma/A->Y/none", 3.0, 300)],
+               [{"cell": "INVx1_ASAP7_75t_R", "points": 10, "entries": 5, "sigma": {"runs": 300, "devices": 2}}])
+    (row,) = costs.summary(tmp_path / "cells")["kinds"]
+    assert row["sigma_runs"] is None and costs.sigma_rate(row) == "-"
 
 
 def test_core_use_of_two_separate_runs(tmp_path):

@@ -180,6 +180,14 @@ def test_moments_against_hand_calculation():
     assert sigma.moments(values, rules) == pytest.approx(HAND_MOMENTS, rel=1e-9)
 
 
+def test_step_noise_of_the_nominal_run_leaves_the_mean_shift():
+    # Each device's mean shift is taken against its own value at its mean, read from its own
+    # runs, so 0.1 ps of noise on the nominal run moves no moment; against the nominal run
+    # it would take 0.1 ps from each of the two devices, 0.5 - 0.2 = 0.3 ps.
+    rules, values, _ = two_device_runs()
+    assert sigma.moments([20.1] + values[1:], rules) == pytest.approx(HAND_MOMENTS, rel=1e-9)
+
+
 @pytest.mark.parametrize("extra, cut, message", [
     (1, 0, "12 runs for 11 shift sets"),
     (0, 1, "quadrature: 4 values against 5 weights"),
@@ -887,3 +895,18 @@ def test_comment_says_where_no_tables_are(tmp_path):
     assert sigma.comment(eol_profile(), False) == "moment tables: none, the cell is outside the sigma set of this build"
     assert sigma.comment(eol_profile(), True) == ("moment tables: per-device shift draws, s_n 0.0341 s_p 0.0388 "
                                                   "V^0.45, exponent 0.55, nfin_ref 3, 5-node quadrature")
+
+
+def test_sigma_command_passes_every_option_the_characteriser_reads(monkeypatch, tmp_path):
+    # kuvas sigma without --check characterises with moment tables; a Namespace that lacks
+    # an option of kuvas characterise stopped it with an AttributeError
+    import argparse
+    parser = argparse.ArgumentParser()
+    characterise.add_arguments(parser)
+    wanted = set(vars(parser.parse_args(["--corners", "tt_aged", "--cells", INVERTER])))
+    seen = {}
+    monkeypatch.setattr(characterise, "command", lambda args: seen.setdefault("args", args) and 0)
+    own = argparse.ArgumentParser()
+    sigma.add_arguments(own)
+    sigma.command(own.parse_args(["--cells", INVERTER, "--corners", "tt_aged"]))
+    assert wanted <= set(vars(seen["args"])), wanted - set(vars(seen["args"]))
