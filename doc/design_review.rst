@@ -817,7 +817,9 @@ of 1/200. The findings and what covers each are listed below.
        now gives 4.01 ps
      - point ``nand2_r_last`` of ``sigma.toml`` in CI; the status file's
        drift of the sigma deck's nominal run from the nominal table, refused
-       past 1% or 0.5 ps
+       past 1% or 0.5 ps; at larger loads 1/200 is not enough for INVx8 R
+       (section 10, L9, run N4), listed as ``sigma:step`` on
+       ``signoff/pending``
    * - M2
      - The same noise picks which of two starts a table and the check take
      - at ``nand2_r_last`` the check took the high start by 0.51 ps of
@@ -825,10 +827,13 @@ of 1/200. The findings and what covers each are listed below.
        against the table's 3.63 ps, a miss; at 1/800 the starts agree within
        0.01 ps
      - serious
-     - mended with M1: at a converged step the starts' moments agree
-       (5.325 and 5.333 ps at 1/800)
-     - open: no tie rule between starts whose nominal values agree; the
-       tables take the start of the nominal arc decks at 1/50
+     - mended with M1, and by a tie rule: where the delay and the
+       slew hold different starts, a measure whose starts' nominal runs at the
+       sigma decks' step agree within 0.15% or 0.02 ps takes the other's start
+       (section 10, L3)
+     - ``tests/test_sigma_levers.py::test_tie_just_inside_and_past_the_noise``,
+       ``::test_tie_rule_takes_one_start``; run N4 (``doc/sigma.rst`` section
+       4.3)
    * - M3
      - On the base index alone, bilinear interpolation misses the moments
        where they change fastest, at large slews into small loads
@@ -1030,3 +1035,138 @@ The reviewer's cases that held are listed below.
 
 Not exercised by the reviewer: a sweep that runs again with another setting,
 because no sweep of the 54 builds left the plain setting.
+
+10 Sigma cost
+=============
+
+The moment tables of the R flavour at ``tt_aged`` cost 27,963 core-s in run U
+and 29,763 core-s in run B, against a target of 10,000. The plan names four
+levers, and ``doc/sigma.rst`` section 1.1 gives the form each took. One reviewer
+with only the requirement, the plan's section 14.1 and the levers as first built
+replayed them on the full rule's runs of the sigma sample (findings L1 to L8).
+Finding L9 came up while the reviewer's cases were checked against runs at a
+largest step of 1/800 (run N4). The findings and what covers each are listed
+below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 18 25 8 22 22
+
+   * - No.
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - The step noise of the runs lies outside the screen's proven bound
+     - INVx1 R, A->Y at 80 ps and 46.08 fF, fall_transition: the idle p
+       device's runs lie -0.001, -0.593, +0.010, -0.633 and +0.004 ps from the
+       nominal, so its estimate misses its own runs' mean by 0.269 ps against a
+       bound of 0.0002 ps, and the mean shift moves from 1.765 to 2.034 ps
+     - serious
+     - the bound covers the response and not the step noise, which every run
+       carries and the full rule takes in too; at 1/800 the same device's runs
+       lie within 0.02 ps of the nominal and the mean shift is 2.185 ps, so the
+       estimate lies nearer the converged run. Of the 40 figures that the
+       levers move most on the R flavour, 25 lie nearer the 1/800 run with the
+       levers than with the full rule
+     - run N4 (``doc/sigma.rst`` section 4.3)
+   * - L2
+     - The nominal run's step noise enters the mean shift once for every device
+     - the full rule took each device's mean shift against the one nominal
+       run; on the 40 figures of run N4, 26 mean shifts missed the 1/800 run by
+       more than the check's bound, up to 14.3 times (INVx8 R, A->Y at 320 ps
+       and 184.32 fF, fall_transition)
+     - serious
+     - each device's mean shift is taken against its own value at its mean,
+       read from its own five runs by the polynomial through them; this is
+       exact for a response of degree 4 and leaves the variance and the third
+       moment as they were. 6 of the 40 mean shifts stay past the bound, all
+       but one on INVx8 R (finding L9)
+     - ``tests/test_sigma.py::test_step_noise_of_the_nominal_run_leaves_the_mean_shift``,
+       ``tests/test_defects.py::test_value_at_by_hand``; run N4
+   * - L3
+     - The tie rule moves moments by more than a tenth of the check's bound
+     - NAND2xp33 R, A->Y with B high at 80 ps and 2.88 fF, fall_transition:
+       the starts' nominal slews differ by 0.027 ps, and the mean shift of
+       the delay's start is 0.684 ps against 0.776 ps from the slew's
+     - serious
+     - kept: at 1/800 the two starts give 0.7237 and 0.7218 ps, and on the
+       20 ties that move most on the R flavour the tied starts agree at 1/800
+       within 0.28 of the check's bound in the mean shift and 0.04 in the
+       standard deviation, so the moves are the 1/200 step's noise
+     - run N4
+   * - L4
+     - The target cannot be reached with the runs that the rule keeps
+     - with every inner node estimated an entry still runs 1 + 2D of its
+       1 + 5D runs, 41% of the sample's runs; the fine step over the edge
+       alone is not in the flow
+     - serious
+     - not reached: the levers cut the runs by the share given in
+       ``doc/sigma.rst`` section 5, and the fine step over the edge cannot
+       be set in ngspice 45 (``doc/sigma.rst`` section 1.1); the figure
+       stands on ``signoff/pending`` as ``sigma:cost``
+     - runs B and G, ``kuvas costs``
+   * - L5
+     - The skewness budget leaves out the skewness that a variance error
+       moves
+     - a run device of 3 ps^2 and 6 ps^3 beside an estimated one of 1 ps^2
+       and 2 ps^3 passed with bounds of 0.0396 ps^2 and 0.118 ps^3, while the
+       skewness could move from 1.000 to 1.030
+     - minor
+     - the skewness error counts 1.5 times the skewness times the variance
+       error's share
+     - ``tests/test_sigma_levers.py::test_budget_counts_the_skewness_a_variance_error_moves``
+   * - L6
+     - The monotone premise of the bound is never tested
+     - NAND2xp33 R, B->Y with A high at 320 ps and 0.36 fF, rise_transition:
+       the p device's runs lie +1.915, +0.838, -0.200, +0.293 and +20.108 ps
+       from the nominal, both outer runs above it, which no monotone response
+       gives
+     - minor
+     - a device whose outer runs both lie on one side of the nominal, or of
+       its reference, by more than the step noise runs its inner nodes
+     - ``tests/test_sigma_levers.py::test_one_sided_outer_runs``,
+       ``::test_one_sided_outer_runs_run_the_inner_nodes``
+   * - L7
+     - Alike sharing reached devices that the circuit does not treat alike
+     - a class of polarity, fins and shift let the two series n devices of
+       NAND2xp33 share; at A->Y 320 ps and 1.44 fF the second missed its
+       rise_transition at node 3 by 0.052 ps against a bound of 0.007 ps
+     - minor
+     - a class also holds the nets of the gate, the drain and the source, each
+       extracted net's taps taken as the net (the ports of its PM_
+       subcircuit), so only fingers such as those of INVx8 share
+     - ``tests/test_sigma_levers.py::test_alike_classes_of_the_inverter_fingers``,
+       ``::test_alike_classes_keep_the_series_devices_apart``,
+       ``::test_alike_devices_share_inner_nodes_just_inside_their_bound``
+   * - L8
+     - A start kept for one measure was held to the bounds of both
+     - 13 of the sample's 33 two-start point edges keep a start for one
+       measure only, whose other measure then decided its runs
+     - minor
+     - the screen judges each kept start on the measures it serves
+     - ``tests/test_sigma_levers.py::test_flow_ties_the_starts_of_the_first_edge``
+   * - L9
+     - The mean shift of INVx8's slews at large loads is not converged at the
+       sigma decks' step
+     - INVx8 R, A->Y at 320 ps and 184.32 fF, fall_transition: the mean
+       shift is -2.24 ps against 0.41 ps at 1/800, 13 times the check's bound;
+       M1's 1% of a 1/800 run holds at ``nand2_r_last`` but not at INVx8's
+       largest loads
+     - serious
+     - not mended: a finer step there costs more; listed with its measured
+       error
+     - ``sigma:step`` on ``signoff/pending``; run N4
+
+The reviewer's cases that held are listed below.
+
+- The band, the estimate and the error bounds agree with hand calculations,
+  and a straight response is estimated exactly.
+- The verification after the inner pass sends back every entry whose estimates
+  miss their bounds once the inner nodes ran; on the sample none did.
+
+Not exercised by the reviewer: INVx8, AOI22xp33 L and the whole R flavour,
+whose runs came after its report, the default arcs that hold another state's
+moments, sweeps shared by two arcs, and the model loads of the four passes.

@@ -24,9 +24,14 @@ moves alone through the five nodes of a Gauss rule of its own distribution,
 built from the distribution's cumulants, while every other device stays at its
 mean. The rule is exact for polynomials up to degree 9 in the device's shift.
 Each device's runs give the mean, variance and third central moment of its
-contribution, and these add over the independent devices. A sixth run with
-every device at its mean gives the nominal value, and the mean shift is taken
-against it.
+contribution, and these add over the independent devices. A run with every
+device at its mean gives the nominal value. The mean shift of each device's
+contribution is taken against that device's own value at its mean, read from
+its five runs by the polynomial through them, and not against the nominal run:
+the step noise of the one nominal run would otherwise enter the mean shift once
+for every device, and on INVx8 R it moved the mean shift of a slew by up to 14
+times the check's bound (finding L2 of ``doc/design_review.rst``). For a
+response of degree 4 or less in the shift both give the same value.
 
 Each run is one edge from explicit node levels, like every arc run
 (``doc/characterisation.rst`` section 1.1). The gate source of each device is
@@ -97,7 +102,7 @@ at every fine step cuts the step to a tenth and the order to one after each.
 Ending each run at the first time point after the ramp where the output lies
 within 1% of its final rail, with ngspice's ``stop when``, left every delay and
 slew of a NAND2xp33 R deck within 1e-6 of the full run and saved 4% of its core
-time (run N2), because the settled tail converges in one or two iterations a
+time (run N3), because the settled tail converges in one or two iterations a
 step. It is not taken, since it would make the settling check pass by
 construction.
 
@@ -228,6 +233,61 @@ The design took its present form from three findings, entered in
   ``cell_rise`` and ``rise_transition`` by 0.22 and -0.25 ps. The requirement
   fixes the tables to the base index, so the miss stays until it changes.
 
+4.3 Levers against the full rule
+--------------------------------
+
+Each lever was first replayed on the full rule's own runs, the R flavour at
+``tt_aged`` of run B and AOI22xp33 L and INVx8 SL at ``tt_aged`` of run N, with
+the functions of ``kuvas.sigma`` that the flow calls (a replay by a script
+outside the repository, which simulates nothing). It gives the runs each lever
+keeps and the change it makes to every moment at every base point, against the
+full rule with each device's mean shift taken against its own level in both.
+Changes are in units of the check's bound at that point (10% or 0.2 ps for the
+mean shift and the standard deviation, 30% of the skewness), as the largest over
+every figure of every state and the count of figures moved past a tenth of it.
+The R flavour's figures are given below.
+
+=================  ========  ========  =======  ==========  ========  ========  ==================
+Lever              Runs      Kept      Saving   Mean shift  Std dev   Skewness  Past a tenth
+=================  ========  ========  =======  ==========  ========  ========  ==================
+tie rule           182,461   154,254   15.5%    1.27        0.38      27.81     158, 5, 24
+screen             182,461   121,174   33.6%    1.30        0.03      4.40      173, 0, 7
+screen and alike   182,461   120,148   34.2%    1.30        0.12      5.61      195, 2, 65
+all three          182,461   102,909   43.6%    1.30        0.38      27.81     306, 7, 87
+=================  ========  ========  =======  ==========  ========  ========  ==================
+
+The sets that the requirement names are given below with every lever taken.
+
+=======================================  ========  ========  =======  ==========  ========  ========
+Cells                                    Runs      Kept      Saving   Mean shift  Std dev   Skewness
+=======================================  ========  ========  =======  ==========  ========  ========
+sigma sample, INVx1 and NAND2xp33 R      5,887     3,919     33.4%    1.30        0.07      0.13
+MAJIxp5 R                                37,536    20,760    44.7%    1.12        0.38      4.40
+AOI22xp33 L                              LS_AOI_RUNS
+INVx8 SL                                 LS_INV_RUNS
+=======================================  ========  ========  =======  ==========  ========  ========
+
+The full rule at 1/200 is no fixed reference at this resolution. Its runs
+carry the step noise of the sigma decks: moving the largest step from 1/200 to
+1/199 and 1/201 of the window spread the nominal runs of the sigma sample's 654
+figures by 0.004% at the median, 0.11% at the 99th percentile and 0.14% (0.35
+ps) at most (run N2). Run N4 ran the full rule at a largest step of 1/800 for
+the 20 figures that the tie rule moves most on the R flavour and the 20 that the
+screen moves most, 1,351 core-s on six cores. Against it, the old full rule,
+whose mean shift was taken against the nominal run, missed 26 of the 40 mean
+shifts by more than the check's bound, up to 14.3 times on INVx8 R. The method
+as built misses 6, five of them on INVx8 R at large loads (finding L9), and 25
+of the 40 figures lie nearer the 1/800 run with the levers than with the full
+rule. At 1/800 the tied starts agree within 0.28 of the bound in the mean shift
+and 0.04 in the standard deviation, so the tie rule's moves at 1/200 are step
+noise. The skewness moves by more than the bound only where it lies near 0
+(0.006 for OAI21xp5 R, B->Y at 320 ps and 0.72 fF), where a relative bound
+shrinks to nothing (finding P3).
+
+The fine step over the edge alone is not taken, as section 1.1 gives: ending
+each run at its settling kept every figure of a NAND2xp33 R deck within 1e-6
+and saved 4% of its 194 core-s (run N3).
+
 OpenSTA 3.1 puts the skewness term on the early side with the wrong sign
 (finding M4), so early delays from these tables can go negative. The path
 spread check of the next item reads its path figures with that in view, and
@@ -274,28 +334,26 @@ XNOR2xp5   10       4       32,028    6,525             378            0.33
 
 The sigma decks took 27,963 core-seconds for 182,214 runs, 153.5 ms a run, and
 one deck peaked at 14 MB. The whole run took 5,558 s of wall time and 29,687
-core-seconds at 89% core use. That is 2.8 times the plan's estimate of about
-10,000 core-seconds for a flavour. Three things would cut it at equal accuracy.
+core-seconds at 89% core use, 2.8 times the plan's estimate of about 10,000
+core-seconds for a flavour.
 
-- The largest step of 1/200 holds over the whole window, and most of a run's
-  steps fall in the settled tail after the edge, where the output no longer
-  moves. A fine step over the edge alone, with the tail at the arc decks'
-  step, would take most of the 1.2 times that the finer step costs.
-- Each entry runs 1 + 5 x devices shift sets, and in the cells of eight to
-  sixteen devices most devices barely move a given edge (the p device of the
-  held-high input of NAND2xp33 moves none). A run at either end of a device's
-  rule first, with the five nodes only where the figure moves, would about
-  halve the runs of the large cells if the bound on the skipped devices'
-  moments is proven.
-- At the arc decks' step two starts can differ by noise alone, so an entry
-  whose delay and slew took different starts runs both (finding M2). A tie
-  rule between starts whose nominal values agree would run one.
+Runs B and G are the same command on six cores of this machine from an empty
+cache, run B at commit e16da15 with the full rule and run G with the levers of
+section 1.1, each beside two cores of other work. Their figures per cell kind
+are given below, with the sigma runs per device per base point that ``kuvas
+costs`` prints.
+
+RUN_BG_TABLE
+
+RUN_BG_TEXT
 
 6 Not run
 =========
 
-``make sigma`` has run for the R flavour only (run U); the L and SL flavours
-have no moment tables yet, and ``make signoff-full`` has not run with moment
-tables. No cell with a default arc lies in the sigma sample, so the rule by
+``make sigma`` has run for the R flavour only (runs U, B and G); the L and SL
+flavours have no moment tables yet, and ``make signoff-full`` has not run with
+moment tables, so the probe ``inv8_r_large_load`` of finding L9 has not run
+against Monte Carlo. The levers were measured on AOI22xp33 L and INVx8 SL by the
+replay of section 4.3 only, not by a build with them. No cell with a default arc lies in the sigma sample, so the rule by
 which a default arc takes the moments of its holder state is held by tests
 only, not by Monte Carlo. The path spread check (``sigma:path``) is not built.

@@ -27,7 +27,8 @@ stderr for each finished deck: its corner, cell and sweep, the decks done and
 still running or waiting, and the points and core-seconds simulated so far.
 `python -m kuvas.costs build/cells` prints the figures of the last build (core
 use, points and transients per written entry, cost of a transient, per cell
-kind and corner).
+kind and corner, and for moment tables the sigma core-seconds and the sigma
+runs per device per base point).
 Other targets are
 `make sample` (the CI sample only), `make map` (the row decoder mapped by Yosys
 with every written library), `make path` (the decoder's worst path of every
