@@ -1158,7 +1158,10 @@ below.
      - serious
      - not mended: a finer step there costs more; listed with its measured
        error
-     - ``sigma:step`` on ``signoff/pending``; run N4
+     - ``sigma:step`` on ``signoff/pending``; run N4; probe
+       ``inv8_r_large_load`` of ``sigma_probes.toml``, which the check cannot
+       judge at 1,000 draws, since its control variates need 2,965 for 16
+       devices (run N5, ``doc/sigma.rst`` section 6)
 
 The reviewer's cases that held are listed below.
 

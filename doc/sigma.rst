@@ -263,9 +263,18 @@ Cells                                    Runs      Kept      Saving   Mean shift
 =======================================  ========  ========  =======  ==========  ========  ========
 sigma sample, INVx1 and NAND2xp33 R      5,887     3,919     33.4%    1.30        0.07      0.13
 MAJIxp5 R                                37,536    20,760    44.7%    1.12        0.38      4.40
-AOI22xp33 L                              LS_AOI_RUNS
-INVx8 SL                                 LS_INV_RUNS
+AOI22xp33 L                              64,657    37,216    42.4%    0.63        0.17      17.06
+INVx8 SL                                 7,938     6,393     19.5%    1.11        0.13      8.09
 =======================================  ========  ========  =======  ==========  ========  ========
+
+The alike rule serves INVx8 alone, where it takes the saving from 7.4% with
+the screen alone to 19.5% on INVx8 SL. Every skewness that moves by more than
+the bound lies within 0.01 of 0, where a bound of 30% of it is a few
+thousandths (INVx8 SL A->Y at 160 ps and 46.08 fF, cell_fall: 0.0004 against
+-0.0006); where the skewness is 0.1 or more, the largest move is 0.26 of the
+bound on the R flavour and 0.65 on AOI22xp33 L and INVx8 SL (INVx8 SL at 80 ps
+and 46.08 fF, fall_transition: 0.163 against 0.131). The largest moves of the
+mean shift lie where the full rule itself is far from converged, as below.
 
 The full rule at 1/200 is no fixed reference at this resolution. Its runs
 carry the step noise of the sigma decks: moving the largest step from 1/200 to
@@ -343,17 +352,59 @@ section 1.1, each beside two cores of other work. Their figures per cell kind
 are given below, with the sigma runs per device per base point that ``kuvas
 costs`` prints.
 
-RUN_BG_TABLE
+=========  =======  ======  ================  ===============  ==================  =========
+Kind       Devices  States  Runs B, G         Sigma core-s     Runs a device and   Peak (MB)
+                                              B, G             base point B, G     B, G
+=========  =======  ======  ================  ===============  ==================  =========
+AOI22xp33  8        12      62,607, 35,579    8,843, 5,257     13.31, 7.56         13, 14
+INVx1      2        1       1,078, 904        48, 43           11.00, 9.22         13, 12
+INVx8      16       1       7,938, 6,123      1,913, 1,552     10.12, 7.81         14, 15
+MAJIxp5    10       6       37,536, 20,844    8,095, 4,590     12.77, 7.09         14, 14
+NAND2xp33  4        2       4,809, 3,035      378, 260         12.27, 7.74         13, 13
+NAND3xp33  6        3       11,098, 6,934     1,204, 798       12.58, 7.86         13, 13
+NOR2xp33   4        2       4,725, 3,116      358, 268         12.05, 7.95         13, 13
+OAI21xp5   6        5       20,336, 11,471    2,219, 1,350     13.83, 7.80         13, 13
+XNOR2xp5   10       4       32,334, 15,580    6,705, 3,175     16.50, 7.95         14, 15
+=========  =======  ======  ================  ===============  ==================  =========
 
-RUN_BG_TEXT
+The sigma decks of run G took 17,294 core-s for 103,586 runs, against 29,763
+core-s for 182,461 runs in run B, 41.9% less, in 108 decks against 36; a run
+cost 166.9 ms against 163.1 ms, and one deck peaked at 15 MB. The whole run
+took 18,980 core-s in 3,493 s of wall time, against 31,326 core-s in 5,880 s.
+Every cell was written, and the merged library reads in OpenSTA and Yosys. No
+entry missed its bounds after the inner pass, and only INVx8 took estimates
+beside another device (391 of its 605). The target of 10,000 core-s is not
+reached: at 7.1 to 9.2 sigma runs per device per base point, against the 5
+of the plan, the kept runs stay 1.7 times the target, and ``sigma:cost`` stands
+on ``signoff/pending``.
+
+The moments of the sigma check move between runs B and G. The levers alone, on
+the tables of the sigma sample, move none of them by more than 0.086 of the
+check's bound (``nand2_r_last``, the mean shift of fall_transition). Taking each
+device's mean shift against its own level moves six mean shifts by 0.106 to
+0.263 of the bound, the largest at ``nand2_r_last`` in fall_transition, from
+3.916 to 4.018 ps, against 3.999 ps from the Monte Carlo sample of run S and
+4.025 ps from the reviewer's run at 1/800. Not every move goes toward the
+sample: at the same point the mean shift of cell_rise moves from 23.565 to
+23.235 ps against the sample's 23.559 ps (0.140 of the bound), and that of
+rise_transition from 41.105 to 40.535 ps against 41.099 ps (0.139), because the
+polynomial through the runs of the one-fin p device that pulls the output up
+bends less than its response near the mean. The requirement's tenth of the
+bound is therefore missed by six mean shifts of the check, each still within
+0.27 of the bound; ``sigma:cost`` names them. The standard deviations and the
+skewnesses move by less than 0.01 of their bounds.
 
 6 Not run
 =========
 
 ``make sigma`` has run for the R flavour only (runs U, B and G); the L and SL
 flavours have no moment tables yet, and ``make signoff-full`` has not run with
-moment tables, so the probe ``inv8_r_large_load`` of finding L9 has not run
-against Monte Carlo. The levers were measured on AOI22xp33 L and INVx8 SL by the
+moment tables. The probes ran once on run G's tables (run N5): the probe
+``inv8_r_large_load`` of finding L9 could not be judged, because the check's
+control variates need at least 2,965 draws for the 593 terms of a cell of 16
+devices, so no INVx8 point can be checked at 1,000 draws; ``nand2_r_small_load``
+still misses the skewness of fall_transition (0.782 against 1.209) and the mean
+shift of rise_transition (1.509 against 1.738 ps), as finding M3 gives. The levers were measured on AOI22xp33 L and INVx8 SL by the
 replay of section 4.3 only, not by a build with them. No cell with a default arc lies in the sigma sample, so the rule by
 which a default arc takes the moments of its holder state is held by tests
 only, not by Monte Carlo. The path spread check (``sigma:path``) is not built.
