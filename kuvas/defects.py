@@ -185,22 +185,8 @@ def contribution(values, weights):
     return (mean, float(np.dot(weights, deviation ** 2)), float(np.dot(weights, deviation ** 3)))
 
 
-def value_at(nodes, values, point):
-    """The polynomial through (nodes, values), of degree one less than their count, at point."""
-    nodes, values = _finite("interpolation nodes", nodes), _finite("interpolation values", values)
-    if nodes.shape != values.shape or nodes.ndim != 1 or len(set(nodes.tolist())) != nodes.size:
-        raise KuvasError(f"interpolation: {nodes.size} distinct nodes needed for {values.size} values")
-    total = 0.0
-    for i, node in enumerate(nodes):
-        others = np.delete(nodes, i)
-        total += values[i] * float(np.prod((point - others) / (node - others)))
-    return total
-
-
-def combine(nominal, contributions, levels=None):
-    """Mean shift, variance and skewness of a figure summed over the devices. Each device's mean
-    shift is taken against levels[k], its own value at its mean, where given, else against the
-    nominal run."""
+def combine(nominal, contributions):
+    """Mean shift, variance and skewness of a figure summed over the devices."""
     _finite("nominal", [nominal])
     contributions = [tuple(item) for item in contributions]
     if any(len(item) != 3 for item in contributions):
@@ -210,12 +196,7 @@ def combine(nominal, contributions, levels=None):
         if item[1] < 0:
             raise KuvasError(f"combine: variance {item[1]!r} is negative")
 
-    if levels is None:
-        levels = [nominal] * len(contributions)
-    if len(levels) != len(contributions):
-        raise KuvasError(f"combine: {len(levels)} levels for {len(contributions)} contributions")
-    _finite("levels", levels)
-    mean_shift = math.fsum(item[0] - level for item, level in zip(contributions, levels))
+    mean_shift = math.fsum(item[0] - nominal for item in contributions)
     variance = math.fsum(item[1] for item in contributions)
     third = math.fsum(item[2] for item in contributions)
     if variance == 0:

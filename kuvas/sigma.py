@@ -208,11 +208,11 @@ def estimate_bounds(values, bounds, weights):
             float(np.dot(weights, 3 * deviation ** 2 * shift + 3 * deviation * shift ** 2 + shift ** 3)))
 
 
-def within(nominal, contributions, errors, share, levels=None):
+def within(nominal, contributions, errors, share):
     """True where the error bounds [(mean, variance, third)] of an entry's estimated devices
     together stay within `share` of the screen's bounds, against the least variance that the
     contributions [(mean, variance, third)] and those bounds leave."""
-    found = defects.combine(nominal, [item for item, _ in contributions], levels)
+    found = defects.combine(nominal, [item for item, _ in contributions])
     least = math.fsum(max(item[1] - error[1], 0.0) if error else item[1] for item, error in contributions)
     mean, variance, third = (math.fsum(error[place] for error in errors) for place in range(3))
     if least <= 0:
@@ -240,16 +240,15 @@ def device_values(rules, means, nominal, runs, chosen):
 def entry_moments(rules, means, nominal, runs, chosen, share=1.0):
     """The moments of one figure from its devices' runs and estimates, and whether the
     estimates' bounds stay within `share` of the screen's bounds."""
-    contributions, errors, levels = [], [], []
+    contributions, errors = [], []
     for (values, bounds), rule in zip(device_values(rules, means, nominal, runs, chosen), rules):
         item = defects.contribution(values, rule[1])
         error = estimate_bounds(values, bounds, rule[1]) if bounds is not None else None
         contributions.append((item, error))
-        levels.append(own_level(rule, values))
         if error:
             errors.append(error)
-    return (defects.combine(nominal, [item for item, _ in contributions], levels),
-            within(nominal, contributions, errors, share, levels))
+    return (defects.combine(nominal, [item for item, _ in contributions]),
+            within(nominal, contributions, errors, share))
 
 
 def choose(rules, means, classes, nominal, outer):
@@ -526,27 +525,16 @@ def drifted(drift, nominal, written):
     return {"ps": max(drift["ps"], gap / 1e-12), "pct": max(drift["pct"], 100 * gap / abs(written))}
 
 
-def own_level(rule, values):
-    """A device's value at its mean from its own runs at the nodes of its rule: the mean shift of
-    its contribution is taken against it rather than against the nominal run, whose step noise
-    would enter the mean shift once for every device."""
-    nodes, weights = rule
-    return defects.value_at(nodes, values, float(np.dot(weights, nodes)))
-
-
 def moments(values, rules):
     """Mean shift, standard deviation and skewness (s, s, 1) of one figure from its runs: the
     first with every device at its mean, then each device through its nodes."""
-    nominal, position, contributions, levels = values[0], 1, [], []
+    nominal, position, contributions = values[0], 1, []
     for xs, weights in rules:
-        own = values[position:position + len(xs)]
-        contributions.append(defects.contribution(own, weights))
-        if len(own) == len(xs):
-            levels.append(own_level((xs, weights), own))
+        contributions.append(defects.contribution(values[position:position + len(xs)], weights))
         position += len(xs)
     if position != len(values):
         raise KuvasError(f"{len(values)} runs for {position} shift sets")
-    found = defects.combine(nominal, contributions, levels)
+    found = defects.combine(nominal, contributions)
     return {name: found[name] for name in MOMENTS}
 
 

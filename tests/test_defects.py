@@ -459,30 +459,3 @@ def test_sample_refused(values):
 def test_constant_sample_refused():
     with pytest.raises(KuvasError, match="same"):
         defects.sample_moments([2.0, 2.0, 2.0])
-
-
-# ---- value at a point and the level of each device's mean shift ----------------------
-
-# 1 + x + x^2 through nodes 0, 1 and 2: 4.75 at 1.5 and 6.51 at 1.9, in the last interval
-@pytest.mark.parametrize("point, value", [(1.5, 4.75), (1.9, 6.51), (0.5, 1.75), (1.0, 3.0)])
-def test_value_at_by_hand(point, value):
-    assert defects.value_at([0.0, 1.0, 2.0], [1.0, 3.0, 7.0], point) == pytest.approx(value, rel=1e-12)
-
-
-@pytest.mark.parametrize("nodes, values, message", [
-    ([0.0, 1.0, 1.0], [1.0, 3.0, 7.0], "distinct nodes"),
-    ([0.0, 1.0], [1.0, 3.0, 7.0], "distinct nodes"),
-    ([0.0, 1.0, 2.0], [1.0, float("nan"), 7.0], "not finite")])
-def test_value_at_of_garbled_nodes_fails(nodes, values, message):
-    with pytest.raises(KuvasError, match=message):
-        defects.value_at(nodes, values, 0.5)
-
-
-def test_combine_takes_each_mean_shift_against_its_level():
-    # devices of means 21 and 19 against levels 20.5 and 18 give 0.5 + 1 = 1.5, where the
-    # nominal 20 would give 1 - 1 = 0
-    contributions = [(21.0, 4.0, 1.0), (19.0, 1.0, 0.0)]
-    assert defects.combine(20.0, contributions, [20.5, 18.0])["mean_shift"] == pytest.approx(1.5)
-    assert defects.combine(20.0, contributions)["mean_shift"] == pytest.approx(0.0)
-    with pytest.raises(KuvasError, match="1 levels for 2 contributions"):
-        defects.combine(20.0, contributions, [20.5])

@@ -180,14 +180,6 @@ def test_moments_against_hand_calculation():
     assert sigma.moments(values, rules) == pytest.approx(HAND_MOMENTS, rel=1e-9)
 
 
-def test_step_noise_of_the_nominal_run_leaves_the_mean_shift():
-    # Each device's mean shift is taken against its own value at its mean, read from its own
-    # runs, so 0.1 ps of noise on the nominal run moves no moment; against the nominal run
-    # it would take 0.1 ps from each of the two devices, 0.5 - 0.2 = 0.3 ps.
-    rules, values, _ = two_device_runs()
-    assert sigma.moments([20.1] + values[1:], rules) == pytest.approx(HAND_MOMENTS, rel=1e-9)
-
-
 @pytest.mark.parametrize("extra, cut, message", [
     (1, 0, "12 runs for 11 shift sets"),
     (0, 1, "quadrature: 4 values against 5 weights"),
