@@ -1074,18 +1074,20 @@ below.
      - run N4 (``doc/sigma.rst`` section 4.3)
    * - L2
      - The nominal run's step noise enters the mean shift once for every device
-     - the full rule took each device's mean shift against the one nominal
-       run; on the 40 figures of run N4, 26 mean shifts missed the 1/800 run by
-       more than the check's bound, up to 14.3 times (INVx8 R, A->Y at 320 ps
-       and 184.32 fF, fall_transition)
+     - the mean shift of each device's contribution is taken against the one
+       nominal run; on the 40 figures of run N4, 26 mean shifts missed the
+       1/800 run by more than the check's bound, up to 14.3 times (INVx8 R,
+       A->Y at 320 ps and 184.32 fF, fall_transition)
      - serious
-     - each device's mean shift is taken against its own value at its mean,
-       read from its own five runs by the polynomial through them; this is
-       exact for a response of degree 4 and leaves the variance and the third
-       moment as they were. 6 of the 40 mean shifts stay past the bound, all
-       but one on INVx8 R (finding L9)
-     - ``tests/test_sigma.py::test_step_noise_of_the_nominal_run_leaves_the_mean_shift``,
-       ``tests/test_defects.py::test_value_at_by_hand``; run N4
+     - not mended: taking each device's mean shift against its own value at
+       its mean, read from its five runs by the polynomial through them, left
+       7 of the 40 past the bound, but at ``nand2_r_last`` it gave 23.230 ps
+       for the mean shift of cell_rise at 1/800 against 23.559 ps from the
+       nominal run and 23.559 ps from the Monte Carlo sample, because the
+       polynomial misses the one-fin p device's response where it bends most;
+       the noise stays listed with L9
+     - ``sigma:step`` on ``signoff/pending``; runs N4 and N6
+       (``doc/sigma.rst`` section 4.3)
    * - L3
      - The tie rule moves moments by more than a tenth of the check's bound
      - NAND2xp33 R, A->Y with B high at 80 ps and 2.88 fF, fall_transition:
@@ -1149,10 +1151,10 @@ below.
      - the screen judges each kept start on the measures it serves
      - ``tests/test_sigma_levers.py::test_flow_ties_the_starts_of_the_first_edge``
    * - L9
-     - The mean shift of INVx8's slews at large loads is not converged at the
-       sigma decks' step
+     - The mean shift of slews at large loads is not converged at the sigma
+       decks' step, worst on INVx8
      - INVx8 R, A->Y at 320 ps and 184.32 fF, fall_transition: the mean
-       shift is -2.24 ps against 0.41 ps at 1/800, 13 times the check's bound;
+       shift is -2.47 ps against 0.41 ps at 1/800, 14 times the check's bound;
        M1's 1% of a 1/800 run holds at ``nand2_r_last`` but not at INVx8's
        largest loads
      - serious

@@ -25,13 +25,14 @@ built from the distribution's cumulants, while every other device stays at its
 mean. The rule is exact for polynomials up to degree 9 in the device's shift.
 Each device's runs give the mean, variance and third central moment of its
 contribution, and these add over the independent devices. A run with every
-device at its mean gives the nominal value. The mean shift of each device's
-contribution is taken against that device's own value at its mean, read from
-its five runs by the polynomial through them, and not against the nominal run:
-the step noise of the one nominal run would otherwise enter the mean shift once
-for every device, and on INVx8 R it moved the mean shift of a slew by up to 14
-times the check's bound (finding L2 of ``doc/design_review.rst``). For a
-response of degree 4 or less in the shift both give the same value.
+device at its mean gives the nominal value, and the mean shift is taken against
+it. The step noise of that one run enters the mean shift once for every device,
+which on INVx8 R put the mean shift of a slew up to 14 times the check's bound
+from a run at a largest step of 1/800. Taking each device's mean shift against
+its own value at its mean, read from its five runs by the polynomial through
+them, removed most of that, but the polynomial misses a response that bends
+hard near the mean, by 0.33 ps at ``nand2_r_last`` in cell_rise at 1/800 (run
+N6), so it is not taken (finding L2 of ``doc/design_review.rst``).
 
 Each run is one edge from explicit node levels, like every arc run
 (``doc/characterisation.rst`` section 1.1). The gate source of each device is
@@ -241,7 +242,7 @@ Each lever was first replayed on the full rule's own runs, the R flavour at
 the functions of ``kuvas.sigma`` that the flow calls (a replay by a script
 outside the repository, which simulates nothing). It gives the runs each lever
 keeps and the change it makes to every moment at every base point, against the
-full rule with each device's mean shift taken against its own level in both.
+full rule.
 Changes are in units of the check's bound at that point (10% or 0.2 ps for the
 mean shift and the standard deviation, 30% of the skewness), as the largest over
 every figure of every state and the count of figures moved past a tenth of it.
@@ -250,10 +251,10 @@ The R flavour's figures are given below.
 =================  ========  ========  =======  ==========  ========  ========  ==================
 Lever              Runs      Kept      Saving   Mean shift  Std dev   Skewness  Past a tenth
 =================  ========  ========  =======  ==========  ========  ========  ==================
-tie rule           182,461   154,254   15.5%    1.27        0.38      27.81     158, 5, 24
-screen             182,461   121,174   33.6%    1.30        0.03      4.40      173, 0, 7
-screen and alike   182,461   120,148   34.2%    1.30        0.12      5.61      195, 2, 65
-all three          182,461   102,909   43.6%    1.30        0.38      27.81     306, 7, 87
+tie rule           182,461   154,254   15.5%    7.37        0.38      27.81     358, 5, 24
+screen             182,461   121,174   33.6%    1.34        0.03      4.40      479, 0, 7
+screen and alike   182,461   120,148   34.2%    3.94        0.12      5.61      490, 2, 65
+all three          182,461   102,909   43.6%    7.24        0.38      27.81     721, 7, 87
 =================  ========  ========  =======  ==========  ========  ========  ==================
 
 The sets that the requirement names are given below with every lever taken.
@@ -261,10 +262,10 @@ The sets that the requirement names are given below with every lever taken.
 =======================================  ========  ========  =======  ==========  ========  ========
 Cells                                    Runs      Kept      Saving   Mean shift  Std dev   Skewness
 =======================================  ========  ========  =======  ==========  ========  ========
-sigma sample, INVx1 and NAND2xp33 R      5,887     3,919     33.4%    1.30        0.07      0.13
-MAJIxp5 R                                37,536    20,760    44.7%    1.12        0.38      4.40
-AOI22xp33 L                              64,657    37,216    42.4%    0.63        0.17      17.06
-INVx8 SL                                 7,938     6,393     19.5%    1.11        0.13      8.09
+sigma sample, INVx1 and NAND2xp33 R      5,887     3,919     33.4%    1.34        0.07      0.13
+MAJIxp5 R                                37,536    20,760    44.7%    4.42        0.38      4.40
+AOI22xp33 L                              64,657    37,216    42.4%    3.95        0.17      17.06
+INVx8 SL                                 7,938     6,393     19.5%    2.69        0.13      8.09
 =======================================  ========  ========  =======  ==========  ========  ========
 
 The alike rule serves INVx8 alone, where it takes the saving from 7.4% with
@@ -273,8 +274,10 @@ the bound lies within 0.01 of 0, where a bound of 30% of it is a few
 thousandths (INVx8 SL A->Y at 160 ps and 46.08 fF, cell_fall: 0.0004 against
 -0.0006); where the skewness is 0.1 or more, the largest move is 0.26 of the
 bound on the R flavour and 0.65 on AOI22xp33 L and INVx8 SL (INVx8 SL at 80 ps
-and 46.08 fF, fall_transition: 0.163 against 0.131). The largest moves of the
-mean shift lie where the full rule itself is far from converged, as below.
+and 46.08 fF, fall_transition: 0.163 against 0.131). The mean shift moves most
+under the tie rule and the alike rule, both of which take one device's or one
+start's runs in place of another's, where the full rule itself is far from
+converged, as below.
 
 The full rule at 1/200 is no fixed reference at this resolution. Its runs
 carry the step noise of the sigma decks: moving the largest step from 1/200 to
@@ -282,16 +285,16 @@ carry the step noise of the sigma decks: moving the largest step from 1/200 to
 figures by 0.004% at the median, 0.11% at the 99th percentile and 0.14% (0.35
 ps) at most (run N2). Run N4 ran the full rule at a largest step of 1/800 for
 the 20 figures that the tie rule moves most on the R flavour and the 20 that the
-screen moves most, 1,351 core-s on six cores. Against it, the old full rule,
-whose mean shift was taken against the nominal run, missed 26 of the 40 mean
-shifts by more than the check's bound, up to 14.3 times on INVx8 R. The method
-as built misses 6, five of them on INVx8 R at large loads (finding L9), and 25
-of the 40 figures lie nearer the 1/800 run with the levers than with the full
-rule. At 1/800 the tied starts agree within 0.28 of the bound in the mean shift
-and 0.04 in the standard deviation, so the tie rule's moves at 1/200 are step
-noise. The skewness moves by more than the bound only where it lies near 0
-(0.006 for OAI21xp5 R, B->Y at 320 ps and 0.72 fF), where a relative bound
-shrinks to nothing (finding P3).
+screen moves most, 1,351 core-s on six cores. Against it, the full rule at 1/200
+missed 26 of the 40 mean shifts by more than the check's bound, up to 14.3 times
+on INVx8 R, and the levers miss 20, up to 14.4 times; 25 of the 40 figures lie
+nearer the 1/800 run with the levers than with the full rule. The misses are
+the step's, not the levers' (finding L9), and stand on ``signoff/pending`` as
+``sigma:step``. At 1/800 the tied starts agree within 0.28 of the bound in the
+mean shift and 0.04 in the standard deviation, so the tie rule's moves at 1/200
+are step noise. The skewness moves by more than the bound only where it lies
+near 0 (0.006 for OAI21xp5 R, B->Y at 320 ps and 0.72 fF), where a relative
+bound shrinks to nothing (finding P3).
 
 The fine step over the edge alone is not taken, as section 1.1 gives: ending
 each run at its settling kept every figure of a NAND2xp33 R deck within 1e-6
@@ -378,21 +381,14 @@ reached: at 7.1 to 9.2 sigma runs per device per base point, against the 5
 of the plan, the kept runs stay 1.7 times the target, and ``sigma:cost`` stands
 on ``signoff/pending``.
 
-The moments of the sigma check move between runs B and G. The levers alone, on
-the tables of the sigma sample, move none of them by more than 0.086 of the
-check's bound (``nand2_r_last``, the mean shift of fall_transition). Taking each
-device's mean shift against its own level moves six mean shifts by 0.106 to
-0.263 of the bound, the largest at ``nand2_r_last`` in fall_transition, from
-3.916 to 4.018 ps, against 3.999 ps from the Monte Carlo sample of run S and
-4.025 ps from the reviewer's run at 1/800. Not every move goes toward the
-sample: at the same point the mean shift of cell_rise moves from 23.565 to
-23.235 ps against the sample's 23.559 ps (0.140 of the bound), and that of
-rise_transition from 41.105 to 40.535 ps against 41.099 ps (0.139), because the
-polynomial through the runs of the one-fin p device that pulls the output up
-bends less than its response near the mean. The requirement's tenth of the
-bound is therefore missed by six mean shifts of the check, each still within
-0.27 of the bound; ``sigma:cost`` names them. The standard deviations and the
-skewnesses move by less than 0.01 of their bounds.
+Every moment of the sigma check stays within a tenth of its bound between the
+tables of runs B and G. The largest move is 0.086 of the bound, the mean shift of
+fall_transition at ``nand2_r_last``, from 3.916 to 3.949 ps, toward 3.999 ps
+from the Monte Carlo sample of run S and 4.025 ps from the reviewer's run at
+1/800; the next is 0.076 at ``nand2_r_inside`` in the same table. Run G's
+tables are those of its own runs, written again from its cache by the code of
+the final commit, which takes the mean shift against the nominal run as run B
+did (finding L2).
 
 6 Not run
 =========
