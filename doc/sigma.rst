@@ -47,9 +47,10 @@ its status file.
 --------------------
 
 The full rule runs 1 + 5D transients for an entry (a base point, an edge and a
-start) of a cell of D devices. Three rules cut that at equal accuracy, and the
-decks of an arc state run in up to four passes, each one deck a state, so the
-model is loaded once a pass.
+start) of a cell of D devices. Three rules cut that, and the decks of an arc
+state run in up to four passes, each one deck a state, so the model is loaded
+once a pass. Section 4.3 gives what each rule saves and how far it moves the
+moments.
 
 1. The nominal pass runs every start that the delay or the slew table holds at
    each point and edge, with every device at its mean.
@@ -236,6 +237,11 @@ The design took its present form from three findings, entered in
 
 4.3 Levers against the full rule
 --------------------------------
+
+Runs N2 to N6 are probes made on this machine by scripts outside the
+repository; each is named where its figures are used. Run N is the full rule on
+AOI22xp33 L and INVx8 SL at ``tt_aged`` (``kuvas characterise --sigma`` at commit
+e16da15 on two cores, 10,595 core-s of sigma decks in 6,929 s).
 
 Each lever was first replayed on the full rule's own runs, the R flavour at
 ``tt_aged`` of run B and AOI22xp33 L and INVx8 SL at ``tt_aged`` of run N, with

@@ -295,17 +295,6 @@ def choose(rules, means, classes, nominal, outer):
 
 # ---- decks -------------------------------------------------------------------
 
-def variants(devices, rules):
-    """Shift sets of one entry: every device at its mean, then each device alone through the
-    nodes of its rule. Returns the sets as [device][variant] source values."""
-    means = [mean for *_, mean in devices]
-    sets = [list(means)]
-    for number, (xs, _) in enumerate(rules):
-        for x in xs:
-            sets.append(means[:number] + [float(x)] + means[number + 1:])
-    return [[source_value(device[1], shifts[number]) for shifts in sets] for number, device in enumerate(devices)]
-
-
 def sweep_owners(cell):
     """{sweep: (arc, state number, base points)} of every state that a written arc holds."""
     owners = {}

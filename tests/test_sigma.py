@@ -103,9 +103,8 @@ def test_written_netlist_agrees_with_its_profile():
 
 # ---- shift sets --------------------------------------------------------------
 
-# made-up means and nodes (V)
+# made-up means (V)
 THREE = [("VAGE_N0", "n", 2, 0.15), ("VAGE_N1", "p", 1, 0.2), ("VAGE_N2", "n", 1, 0.15)]
-NODES = [([0.12, 0.19], [0.6, 0.4]), ([0.17, 0.2, 0.26], [0.3, 0.5, 0.2]), ([0.11, 0.21], [0.5, 0.5])]
 
 
 def test_source_values():
@@ -113,15 +112,14 @@ def test_source_values():
 
 
 def test_single_device_sets_by_hand():
-    #   set       N0            N1                    N2
-    #   0         0.15          -0.2                  0.15
-    #   1, 2      0.12, 0.19    -0.2                  0.15
-    #   3, 4, 5   0.15          -0.17, -0.2, -0.26    0.15
-    #   6, 7      0.15          -0.2                  0.11, 0.21
-    assert sigma.variants(THREE, NODES) == [
-        [0.15, 0.12, 0.19, 0.15, 0.15, 0.15, 0.15, 0.15],
-        [-0.2, -0.2, -0.2, -0.17, -0.2, -0.26, -0.2, -0.2],
-        [0.15, 0.15, 0.15, 0.15, 0.15, 0.15, 0.11, 0.21]]
+    # every device at its mean, then device 1 at its node 0.26 V and device 2 at 0.11 V
+    means = [device[3] for device in THREE]
+    assert sigma.set_of(means) == [0.15, 0.2, 0.15]
+    assert sigma.set_of(means, 1, 0.26) == [0.15, 0.26, 0.15]
+    assert sigma.set_of(means, 2, 0.11) == [0.15, 0.2, 0.11]
+    # a deck's runs go group by group, member by member, set by set
+    assert sigma.layout([([3, 5], [("a", None), ("b", None)]), ([4], [("c", None)])]) == [
+        (3, "a"), (3, "b"), (5, "a"), (5, "b"), (4, "c")]
 
 
 # ---- moments by hand ---------------------------------------------------------
