@@ -1138,7 +1138,7 @@ below.
        rise_transition at node 3 by 0.052 ps against a bound of 0.007 ps
      - minor
      - a class also holds the nets of the gate, the drain and the source, each
-       extracted net's taps taken as the net (the ports of its PM_
+       extracted net's taps taken as the net (the ports of its ``PM_``
        subcircuit), so only fingers such as those of INVx8 share
      - ``tests/test_sigma_levers.py::test_alike_classes_of_the_inverter_fingers``,
        ``::test_alike_classes_keep_the_series_devices_apart``,

@@ -192,23 +192,24 @@ fixed points and do not gate, each marking a known weakness with its figures.
 4.1 Check of the CI sample
 --------------------------
 
-Run S is CI (``.ci/run``) at commit e86e4bd on two cores, while run U used the
-other six; the probe ran afterwards on run S's build with the same command
-and both files of points. Every moment of the three fixed points passed, and
-three of the probe's twelve did not. The tables below give every figure of
+Run Q is CI (``.ci/run``) from a clean clone at commit 1d5ab4e on two cores
+(``taskset -c 0,1``, an empty ``HOME``), with the levers of section 1.1. The
+probe ran afterwards on run Q's build with the same command and both files of
+points. Every moment of the three fixed points passed, and three of the probe's
+twelve did not. The tables below give every figure of
 the check beside the interpolated table. The start is the one whose nominal
 run was slower; the noise is the estimate's bootstrap error, in ps for the mean
 shift, in per cent for the standard deviation and bare for the skewness.
 
 .. include:: sigma_tables.rst
 
-The estimates with control variates lie close to the tables, within 0.51% in the
-standard deviation, 0.0148 ps in the mean shift and 0.043 in the skewness. The
+The estimates with control variates lie close to the tables, within 0.49% in the
+standard deviation, 0.050 ps in the mean shift and 0.043 in the skewness. The
 plain samples show why they are needed: their mean shifts lie up to 12 ps and
 their skewnesses up to 0.41 from the estimates at the fixed points, and their
 own bootstrap errors of the standard deviation reach 3.35%, past the limit of
 3.3%. The first-order figure, one +sigma step per device added in quadrature,
-lies 2 to 6% above the sample's standard deviation at the fixed points for the
+lies 2.0 to 5.7% above the sample's standard deviation at the fixed points for the
 test profile's sigma of 8% of the mean shift, and gives no mean shift or
 skewness, while the rise delay of NAND2xp33 has a skewness of 1.6. At the plan's
 review, with a sigma of 20%, the same figure missed by -18 and -40%.
@@ -314,21 +315,24 @@ spread check of the next item reads its path figures with that in view, and
 5 Cost
 ======
 
-The cost of run S is given below. The two cores shared the machine with run U,
-so the core-seconds stand above those of an idle machine.
+The cost of run Q is given below, beside run S of the full rule at commit
+e86e4bd, whose two cores shared the machine with run U.
 
-=========================================  ==========  ========  ==========  ==========
-Part                                       Decks       Runs      Core-s      ms a run
-=========================================  ==========  ========  ==========  ==========
-sigma decks, INVx1 and NAND2xp33 R          3           5,971     374         62.7
-Monte Carlo check, three fixed points       12          7,053     476         67.5
-probe ``nand2_r_small_load``                4           3,024     234         77.3
-whole CI run, 3,392 s on two cores          \-          \-        5,987       \-
-=========================================  ==========  ========  ==========  ==========
+=========================================  ==========  ==========  ==========
+Part                                       Runs        Core-s      ms a run
+=========================================  ==========  ==========  ==========
+sigma decks of run S                       5,971       374         62.7
+sigma decks of run Q                       3,939       262         66.5
+characterisation of run Q                  \-          3,692       \-
+whole CI run S, 3,392 s on two cores       \-          5,987       \-
+whole CI run Q, 3,232 s on two cores       \-          5,575       \-
+=========================================  ==========  ==========  ==========
 
-One sigma deck peaked at 13 MB, against a budget of 200 MB. The check's
-estimates take a further 35 s on one core for their bootstrap. The whole CI run
-stays below the budget of 7,200 core-seconds and 60 minutes on two cores.
+The sigma decks of run Q ran in 9 decks, and one peaked at 12 MB, against a
+budget of 200 MB. The Monte Carlo check took 356 s of wall time on the two
+cores. The whole CI run stays below the budget of 7,200 core-seconds and 60
+minutes on two cores. The other six cores of the machine ran the replays and
+tests of this section during run Q.
 
 Run U is ``make sigma FLAVOUR=R CORNERS=tt_aged`` at commit e86e4bd on six
 cores, from an empty cache, beside run S for its first hour: the nine cells
