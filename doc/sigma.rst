@@ -277,9 +277,10 @@ INVx8 SL                                 7,938     6,393     19.5%    2.69      
 
 The alike rule serves INVx8 alone, where it takes the saving from 7.4% with
 the screen alone to 19.5% on INVx8 SL. Every skewness that moves by more than
-the bound lies within 0.01 of 0, where a bound of 30% of it is a few
-thousandths (INVx8 SL A->Y at 160 ps and 46.08 fF, cell_fall: 0.0004 against
--0.0006); where the skewness is 0.1 or more, the largest move is 0.26 of the
+the bound lies within 0.06 of 0, where a bound of 30% of it is at most 0.017
+(seven figures of the R flavour, the largest OAI21xp5 R B->Y at 320 ps and 0.36
+fF, rise_transition: -0.0575 against -0.0023, and four of AOI22xp33 L and INVx8
+SL); where the skewness is 0.1 or more, the largest move is 0.26 of the
 bound on the R flavour and 0.65 on AOI22xp33 L and INVx8 SL (INVx8 SL at 80 ps
 and 46.08 fF, fall_transition: 0.163 against 0.131). The mean shift moves most
 under the tie rule and the alike rule, both of which take one device's or one
@@ -299,9 +300,9 @@ nearer the 1/800 run with the levers than with the full rule. The misses are
 the step's, not the levers' (finding L9), and stand on ``signoff/pending`` as
 ``sigma:step``. At 1/800 the tied starts agree within 0.28 of the bound in the
 mean shift and 0.04 in the standard deviation, so the tie rule's moves at 1/200
-are step noise. The skewness moves by more than the bound only where it lies
-near 0 (0.006 for OAI21xp5 R, B->Y at 320 ps and 0.72 fF), where a relative
-bound shrinks to nothing (finding P3).
+are step noise; their skewness differs by more than the bound only where it
+lies near 0 (0.006 for OAI21xp5 R, B->Y at 320 ps and 0.72 fF), where a
+relative bound shrinks to nothing (finding P3).
 
 The fine step over the edge alone is not taken, as section 1.1 gives: ending
 each run at its settling kept every figure of a NAND2xp33 R deck within 1e-6
