@@ -361,8 +361,8 @@ core-seconds at 89% core use, 2.8 times the plan's estimate of about 10,000
 core-seconds for a flavour.
 
 Runs B and G are the same command on six cores of this machine from an empty
-cache, run B at commit e16da15 with the full rule and run G with the levers of
-section 1.1, each beside two cores of other work. Their figures per cell kind
+cache, run B at commit e16da15 with the full rule and run G at commit ddc3d22
+with the levers of section 1.1, each beside two cores of other work. Their figures per cell kind
 are given below, with the sigma runs per device per base point that ``kuvas
 costs`` prints.
 
