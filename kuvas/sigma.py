@@ -35,14 +35,20 @@ DEVICE = re.compile(r"^(N\S*)\s+\S+\s+\S+\s+\S+\s+\S+\s+((?:n|p)mos_\S+)\s(.*)$"
 SOURCE = re.compile(r"^VAGE_(\S+)\s+\S+\s+\S+\s+DC\s+(\S+)\s*$", re.I)
 
 
-def gate_devices(text, cell):
-    """[(gate source, polarity, fins, shift V)] of the aged devices of a cell's subcircuit, in
-    netlist order."""
+def subckt_block(text, cell):
+    """The text of a cell's .subckt block."""
     block = re.search(rf"(?ims)^\.subckt\s+{re.escape(cell)}\s.*?^\.ends", text)
     if not block:
         raise KuvasError(f"netlist holds no subcircuit {cell}")
+    return block.group(0)
+
+
+def gate_devices(text, cell):
+    """[(gate source, polarity, fins, shift V)] of the aged devices of a cell's subcircuit, in
+    netlist order."""
+    block = subckt_block(text, cell)
     found, sources = [], {}
-    for line in block.group(0).split("\n"):
+    for line in block.split("\n"):
         device, source = DEVICE.match(line), SOURCE.match(line)
         if device:
             fins = re.search(r"\bnfin=(\d+)\b", device.group(3), re.I)
@@ -83,14 +89,12 @@ def alike_classes(text, cell, devices):
     """A class of every device: its polarity, fins and mean shift, and the nets of its gate,
     drain and source with the taps of each extracted net taken as the net (the ports of
     the net's PM_ subcircuit). Devices of one class differ only in their parasitic taps."""
-    block = re.search(rf"(?ims)^\.subckt\s+{re.escape(cell)}\s.*?^\.ends", text)
-    if not block:
-        raise KuvasError(f"netlist holds no subcircuit {cell}")
+    block = subckt_block(text, cell)
     lines, sources, terminals = [], {}, {}
     # the cell's own ports are nets of their own, though every PM_ subcircuit lists the
     # ground its capacitances return to
-    net_of = {port.upper(): port.upper() for port in block.group(0).split("\n")[0].split()[2:]}
-    for line in block.group(0).split("\n"):
+    net_of = {port.upper(): port.upper() for port in block.split("\n")[0].split()[2:]}
+    for line in block.split("\n"):
         if line.startswith("+") and lines:
             lines[-1] += " " + line[1:].strip()
         else:
@@ -192,9 +196,15 @@ def estimate(rule, mean, nominal, outer, reference=None):
     the difference, with half its width as the bound."""
     nodes, _ = rule
     base = np.full(len(nodes), float(nominal)) if reference is None else np.asarray(reference, dtype=float)
-    least, greatest = band(nodes, mean, outer[0] - base[0], outer[1] - base[-1])
-    values = np.concatenate([[outer[0]], base[1:-1] + (least + greatest) / 2, [outer[1]]])
-    return values, np.concatenate([[0.0], (greatest - least) / 2, [0.0]])
+    middle, bounds = band_middle(nodes, mean, outer[0] - base[0], outer[1] - base[-1])
+    return np.concatenate([[outer[0]], base[1:-1] + middle[1:-1], [outer[1]]]), bounds
+
+
+def band_middle(nodes, mean, first, last):
+    """(middle, half width) of band() at every node of the rule, 0 at the outer nodes."""
+    least, greatest = band(nodes, mean, first, last)
+    return (np.concatenate([[0.0], (least + greatest) / 2, [0.0]]),
+            np.concatenate([[0.0], (greatest - least) / 2, [0.0]]))
 
 
 def estimate_bounds(values, bounds, weights):
@@ -276,9 +286,7 @@ def choose(rules, means, classes, nominal, outer):
                 if one_sided(nominal[measure], first, last):
                     fits = False
                     break
-                least, greatest = band(rule[0], means[k], first, last)
-                bounds = np.concatenate([[0.0], (greatest - least) / 2, [0.0]])
-                trial[measure] = estimate_bounds(values, bounds, rule[1])
+                trial[measure] = estimate_bounds(values, band_middle(rule[0], means[k], first, last)[1], rule[1])
                 own = {**errors[measure], k: trial[measure]}
                 contributions = [(item, own.get(j)) for j, item in enumerate(scale[measure])]
                 fits &= within(nominal[measure], contributions, list(own.values()), DECIDE_SHARE)
