@@ -245,13 +245,17 @@ held level. From the hold, one transient runs through a history of single-input
 edges 500 ps apart to the measured edge at the case's slew and load. The
 written table, read between its points as OpenSTA reads it, fails when it is
 faster than the run by more than 5% or 2 ps, whichever is larger; a slower table
-passes (finding H4). A failed or unread run or hold fails the check, and a case
+passes (finding H4). A case that names side inputs under ``entered`` also runs
+its edge after each of them enters the vector, from the held levels of the
+neighbour vector, and its table must lie within 5% or 2 ps of the slowest of
+its runs on either side, because a table slower than every history that enters
+the vector is as wrong as a faster one. A failed or unread run or hold fails the check, and a case
 whose cell was left out passes only under that cell's ``present`` row on
 ``signoff/pending``. It is an accuracy gate: a miss fails CI, and
 ``kuvas.pending`` refuses an ``edge:start`` row. CI runs it on the CI sample
 and ``make signoff-full`` on the whole library.
 
-Two of the nine cases come from findings of the review of the start rule. In
+Two of the ten cases come from findings of the review of the start rule. In
 ``maji_r_aged_unsettled_begin`` every input of MAJIxp5 R at ``tt_aged`` is high,
 a vector whose floating node had not settled after 10 ms (G3). A one-off run of
 holds of that vector from every node at 0 V and at VDD, with a third hold of

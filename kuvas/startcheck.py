@@ -20,6 +20,7 @@ START      = 10e-12
 TABLES     = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 KEYS       = {"name", "cell", "corner", "pin", "related", "edge", "side", "begin", "history", "slew", "load", "table",
               "why"}
+OPTIONAL   = {"entered"}
 EDGES      = {"rise": (0, 1), "fall": (1, 0)}
 
 
@@ -52,15 +53,32 @@ def case_tables(path, group, keys, label, optional=frozenset()):
 
 def read_cases(path):
     """The cases of a starts file, each checked for its keys, levels and history."""
-    cases = case_tables(path, "case", KEYS, "start case")
+    cases = case_tables(path, "case", KEYS, "start case", OPTIONAL)
     for case in cases:
         named = case["name"]
         if case["edge"] not in EDGES or case["table"] not in TABLES:
             raise KuvasError(f"start case {named}: edge {case['edge']!r} or table {case['table']!r} can't be read")
         if not all(isinstance(case[key], (int, float)) and case[key] > 0 for key in ("slew", "load")):
             raise KuvasError(f"start case {named}: slew and load must be positive numbers")
-        sequence(case)
+        for run in histories(case):
+            sequence(run)
     return cases
+
+
+def histories(case):
+    """The runs of a case, each a case of one history: its own, then for every pin of `entered`
+    the vector before the measured edge entered by that pin's edge from its other level."""
+    named, entered = case["name"], case.get("entered", [])
+    if not isinstance(entered, list) or "entered" in case and not entered:
+        raise KuvasError(f"start case {named}: entered must be a list of side inputs")
+    if len(set(map(str, entered))) != len(entered) or not set(map(str, entered)) <= set(case["side"]):
+        raise KuvasError(f"start case {named}: entered {entered} must name side inputs, each once")
+    runs = [case]
+    for pin in entered:
+        level = case["side"][pin]
+        begin = dict(case["side"]) | {case["related"]: EDGES[case["edge"]][0], pin: 1 - level}
+        runs.append(dict(case, name=f"{named}.{pin}", begin=begin, history=[f"{pin} {'rise' if level else 'fall'}"]))
+    return runs
 
 
 def sequence(case):
@@ -89,12 +107,20 @@ def sequence(case):
 
 # ---- gate --------------------------------------------------------------------
 
-def judge(table_ps, run_ps):
+def judge(table_ps, run_ps, both=False):
     """(passes, error ps, error %) of a table against a direct run; only a table faster than the
-    run by more than LIMIT_PCT or LIMIT_PS, whichever is larger, fails."""
+    run by more than LIMIT_PCT or LIMIT_PS, whichever is larger, fails, or with both a table
+    that far off on either side."""
     error = table_ps - run_ps
     allowed = max(LIMIT_PCT / 100 * abs(run_ps), LIMIT_PS)
-    return error >= -allowed, error, 100 * error / abs(run_ps)
+    return (abs(error) <= allowed if both else error >= -allowed), error, 100 * error / abs(run_ps)
+
+
+def slowest(runs):
+    """(name, ps) of the slowest of a case's runs {name: ps}."""
+    if not runs:
+        raise KuvasError("a case with no run can't be judged")
+    return max(runs.items(), key=lambda item: item[1])
 
 
 # ---- written tables ----------------------------------------------------------
@@ -254,20 +280,25 @@ def add_arguments(parser):
 
 
 def check(built, pending_text):
-    """Rows of the check for [(case, table ps or None, run ps or None, reason)] and whether it
-    passes. A case whose cell was left out passes only under a present row of the pending list."""
+    """Rows of the check for [(case, table ps or None, {run name: ps} or None, reason)] and whether
+    it passes. A table is judged against the slowest of its case's runs, in both directions where
+    the case names entries. A case whose cell was left out passes only under a present row of the
+    pending list."""
     waived = [pattern for _, pattern in present_keys(pending_text)]
     rows, passed = [], True
-    for case, table, run, reason in built:
+    for case, table, runs, reason in built:
         if table is None:
             item = f"{case['cell']}/{case['corner']}/present"
             left = reason.startswith("left out") and any(fnmatch.fnmatchcase(item, pattern) for pattern in waived)
             rows.append({"case": case["name"], "verdict": "left out, pending" if left else "FAIL", "reason": reason})
             passed &= left
             continue
-        ok, error_ps, error_pct = judge(table, run)
+        name, run = slowest(runs)
+        both = "entered" in case
+        ok, error_ps, error_pct = judge(table, run, both)
         rows.append({"case": case["name"], "cell": case["cell"], "corner": case["corner"], "table": case["table"],
-                     "table_ps": table, "run_ps": run, "error_ps": error_ps, "error_pct": error_pct,
+                     "table_ps": table, "run_ps": run, "slowest": name, "runs": runs,
+                     "sides": "both" if both else "faster", "error_ps": error_ps, "error_pct": error_pct,
                      "verdict": "pass" if ok else "FAIL"})
         passed &= ok
     return rows, passed and bool(rows)
@@ -304,18 +335,17 @@ def command(args):
         if corner is None:
             raise KuvasError(f"corner {case['corner']} is not in {args.library}")
         cell = characterise.prepare(case["cell"], case["corner"], corner, facts, args.netlists)
-        vector = tuple(case["begin"][pin] for pin in cell.inputs)
-        begin = (case["cell"], case["corner"], vector)
-        try:
-            table = table_value(written, case)
-            if begin not in flows:
-                flows[begin] = hold_flow(cell, vector)
-        except KuvasError as error:
-            built.append([case, None, None, str(error)])
-            continue
-        entry = [case, table, None, ""]
+        entry = [case, None, {}, ""]
         built.append(entry)
-        waiting.append((entry, cell, status, begin))
+        try:
+            entry[1] = table_value(written, case)
+            for run in histories(case):
+                begin = (case["cell"], case["corner"], tuple(run["begin"][pin] for pin in cell.inputs))
+                if begin not in flows:
+                    flows[begin] = hold_flow(cell, begin[2])
+                waiting.append((entry, run, cell, status, begin))
+        except KuvasError as error:
+            entry[1], entry[3] = None, str(error)
     cache = engine.Cache(args.cache)
     run_root = Path(args.run) / "starts"
     cells = {}
@@ -325,23 +355,24 @@ def command(args):
         return cells.setdefault((corner, name), engine.Cache(Path(args.cells_cache) / corner / name))
     holds = own_holds(flows, lambda decks: engine.run_decks([(cell_cache(deck), deck) for deck in decks], run_root))
     jobs = []
-    for entry, cell, status, begin in waiting:
-        case, own = entry[0], holds[begin]
-        key = "".join(map(str, begin[2]))
+    for entry, run, cell, status, begin in waiting:
+        if entry[1] is None:
+            continue
+        own, key = holds[begin], "".join(map(str, begin[2]))
         problems = [own] if isinstance(own, str) else level_problems(status.get("levels", {}).get(key), own, cell.vdd)
         if problems:
             entry[1], entry[3] = None, f"held levels of {key}: {'; '.join(problems[:3])}"
             continue
         try:
-            deck = case_deck(case, cell, status, own["held"])
+            jobs.append((entry, run, cell, case_deck(run, cell, status, own["held"])))
         except KuvasError as error:
             entry[1], entry[3] = None, str(error)
-            continue
-        jobs.append((entry, cell, deck))
     results = engine.run_decks([(cache, deck) for *_, deck in jobs], run_root)
-    for entry, cell, deck in jobs:
+    for entry, run, cell, deck in jobs:
+        if entry[1] is None:
+            continue
         try:
-            entry[2] = run_value(entry[0], results[deck.key][0], cell)
+            entry[2][run["name"]] = run_value(run, results[deck.key][0], cell)
         except KuvasError as error:
             entry[1], entry[3] = None, str(error)
     try:
@@ -365,10 +396,14 @@ def report_text(rows, others):
         if "table_ps" in row:
             lines.append(f"{row['case']:34} {row['table']:16} {row['table_ps']:9.2f} {row['run_ps']:9.2f} "
                          f"{row['error_ps']:+9.2f} {row['error_pct']:+8.2f}  {row['verdict']}")
+            if row["sides"] == "both":
+                lines.append(f"{'':34} both sides, against the slowest of "
+                             + ", ".join(f"{name} {ps:.2f}" for name, ps in row["runs"].items()))
         else:
             lines.append(f"{row['case']:34} {row['verdict']}: {row['reason']}")
     if others:
         lines.append(f"not in this build: {', '.join(others)}")
     lines.append(f"start check: {sum(row['verdict'] == 'pass' for row in rows)} of {len(rows)} cases pass; a table "
-                 f"may not be faster than its run by more than {LIMIT_PCT:g}% or {LIMIT_PS:g} ps")
+                 f"may not be faster than its run by more than {LIMIT_PCT:g}% or {LIMIT_PS:g} ps, nor off the slowest "
+                 f"run of a case with entries by as much on either side")
     return "\n".join(lines) + "\n"

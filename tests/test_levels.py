@@ -186,6 +186,37 @@ def test_start_gate(table, run_ps, ok):
     assert startcheck.judge(table, run_ps)[0] is ok
 
 
+@pytest.mark.parametrize("table, run_ps, ok", [
+    (105.01, 100.0, False), (104.99, 100.0, True), (94.99, 100.0, False), (95.01, 100.0, True),
+    (22.01, 20.0, False), (21.99, 20.0, True), (17.99, 20.0, False), (18.01, 20.0, True),
+])
+def test_start_gate_on_both_sides(table, run_ps, ok):
+    assert startcheck.judge(table, run_ps, both=True)[0] is ok
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_slowest_run_of_a_case(order):
+    runs = dict(list({"own": 29.06, "own.A1": 28.57, "own.B1": 29.07}.items())[::order])
+    assert startcheck.slowest(runs) == ("own.B1", 29.07)
+    with pytest.raises(KuvasError, match="no run"):
+        startcheck.slowest({})
+
+
+def test_case_with_entries_is_judged_on_both_sides_against_the_slowest():
+    # the written 31.14 ps is 2.08 ps above the slowest run, past the 2 ps that 5% of 29.06 ps
+    # falls short of; a case without entries passes the same slower table
+    case = {"name": "e", "cell": "AOI22xp33_ASAP7_75t_R", "corner": "tt_aged", "table": "fall_transition",
+            "entered": ["B1", "A1", "A2"]}
+    runs = {"e": 29.06, "e.B1": 29.06, "e.A1": 28.57, "e.A2": 29.03}
+    rows, passed = startcheck.check([[case, 31.14, runs, ""]], "")
+    assert not passed and rows[0]["sides"] == "both" and rows[0]["run_ps"] == 29.06
+    assert rows[0]["error_ps"] == pytest.approx(2.08)
+    assert startcheck.check([[case, 31.0, runs, ""]], "")[1]
+    assert not startcheck.check([[case, 27.0, runs, ""]], "")[1]
+    single = {key: value for key, value in case.items() if key != "entered"}
+    assert startcheck.check([[single, 31.14, {"e": 29.06}, ""]], "")[1]
+
+
 CASE = """\
 [[case]]
 name    = "c1"
@@ -223,6 +254,33 @@ def test_case_history(tmp_path):
 def test_garbled_case_fails(tmp_path, change, message):
     path = tmp_path / "starts.toml"
     path.write_text(CASE.replace(*change))
+    with pytest.raises(KuvasError, match=message):
+        startcheck.read_cases(path)
+
+
+ENTERED = CASE.replace('begin   = {A = 1, B = 0, C = 1}\nhistory = ["B rise", "A fall"]',
+                       'begin   = {A = 0, B = 1, C = 1}\nhistory = []\nentered = ["A", "C"]')
+
+
+def test_entries_of_a_case(tmp_path):
+    path = tmp_path / "starts.toml"
+    path.write_text(ENTERED)
+    (case,) = startcheck.read_cases(path)
+    runs = startcheck.histories(case)
+    assert [run["name"] for run in runs] == ["c1", "c1.A", "c1.C"]
+    assert [(run["begin"], run["history"]) for run in runs] == [
+        ({"A": 0, "B": 1, "C": 1}, []), ({"A": 1, "B": 1, "C": 1}, ["A fall"]), ({"A": 0, "B": 1, "C": 0}, ["C rise"])]
+    for run in runs:
+        assert startcheck.sequence(run)[-1] == {"A": 0, "B": 1, "C": 1}
+
+
+@pytest.mark.parametrize("entered, message", [
+    ('["B"]', "must name side inputs"), ('["A", "A"]', "each once"), ('["D"]', "must name side inputs"),
+    ('[]', "must be a list"), ('"A"', "must be a list"),
+])
+def test_garbled_entries_fail(tmp_path, entered, message):
+    path = tmp_path / "starts.toml"
+    path.write_text(ENTERED.replace('entered = ["A", "C"]', f"entered = {entered}"))
     with pytest.raises(KuvasError, match=message):
         startcheck.read_cases(path)
 
