@@ -1,3 +1,4 @@
+{% import "lists.j2" as lists %}
 * kuvas arc {{ cell }} {{ related }} to {{ output }} side {{ side_text }} corner {{ corner }}
 {% for stamp in stamps %}
 * {{ stamp }}
@@ -104,13 +105,12 @@ Cload {{ out }} 0 {load}
 
 .control
 save v({{ input }}) v({{ out }})
-* A trailing zero keeps a table of one run a vector, which ngspice can index.
-compose slews values {{ slews | join(' ') }} 0
-compose loads values {{ loads | join(' ') }} 0
-compose rising values {{ rising | join(' ') }} 0
-compose starts values {{ starts | join(' ') }} 0
+{{ lists.compose("slews", slews) }}
+{{ lists.compose("loads", loads) }}
+{{ lists.compose("rising", rising) }}
+{{ lists.compose("starts", starts) }}
 {% for node in free %}
-compose table_{{ loop.index0 }} values {{ table[loop.index0] | join(' ') }} 0
+{{ lists.compose("table_" ~ loop.index0, table[loop.index0]) }}
 {% endfor %}
 {% if devices %}
 * Each group runs its member entries once for each of its sets of device shifts,
@@ -119,9 +119,9 @@ compose table_{{ loop.index0 }} values {{ table[loop.index0] | join(' ') }} 0
 let run = 0
 {% for group in groups %}
 {% set number = loop.index0 %}
-compose members_{{ number }} values {{ group.members | join(' ') }} 0
+{{ lists.compose("members_" ~ number, group.members) }}
 {% for device in devices %}
-compose shift_{{ number }}_{{ loop.index0 }} values {{ group.shifts[loop.index0] | join(' ') }} 0
+{{ lists.compose("shift_" ~ number ~ "_" ~ loop.index0, group.shifts[loop.index0]) }}
 {% endfor %}
 let member = 0
 while member < {{ group.members | length }}

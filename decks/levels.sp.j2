@@ -1,3 +1,4 @@
+{% import "lists.j2" as lists %}
 * kuvas node levels {{ cell }} corner {{ corner }} {{ purpose }}
 {% for stamp in stamps %}
 * {{ stamp }}
@@ -34,16 +35,15 @@ X1 {{ ports }} {{ cell }}
 {% endfor %}
 
 .control
-* A trailing zero keeps a table of one run a vector, which ngspice can index.
-compose starts values {{ starts | join(' ') }} 0
-compose ramps values {{ ramps | join(' ') }} 0
-compose stops values {{ stops | join(' ') }} 0
+{{ lists.compose("starts", starts) }}
+{{ lists.compose("ramps", ramps) }}
+{{ lists.compose("stops", stops) }}
 {% for pin in inputs %}
-compose from_{{ pin }}_table values {{ levels[pin][0] | join(' ') }} 0
-compose to_{{ pin }}_table values {{ levels[pin][1] | join(' ') }} 0
+{{ lists.compose("from_" ~ pin ~ "_table", levels[pin][0]) }}
+{{ lists.compose("to_" ~ pin ~ "_table", levels[pin][1]) }}
 {% endfor %}
 {% for node in free %}
-compose table_{{ loop.index0 }} values {{ table[loop.index0] | join(' ') }} 0
+{{ lists.compose("table_" ~ loop.index0, table[loop.index0]) }}
 {% endfor %}
 let k = 0
 while k < {{ count }}

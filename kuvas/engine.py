@@ -139,7 +139,9 @@ def spice_number(value):
 
 def control_word(value):
     """A level as a word of a .control list or expression. ngspice reads "0.2 -0.3" in a
-    compose list as one value, 0.2 - 0.3, so a negative level goes in parentheses."""
+    compose list as one value, 0.2 - 0.3, so a negative level goes in parentheses, and -0.0,
+    which prints as "-0", becomes 0."""
+    value += 0.0
     return f"({value:.7g})" if value < 0 else f"{value:.7g}"
 
 
@@ -168,7 +170,8 @@ def parse_log(text, names, count, nodes=False):
     points = [Point(False, {}, "no result line") for _ in range(count)]
     whole = DECK_ERRORS.search(text)
     if whole:
-        return [Point(False, {}, f"deck error: {whole.group(0).strip()[:120]}") for _ in range(count)]
+        line = text[text.rfind("\n", 0, whole.end()) + 1:].split("\n", 1)[0]
+        return [Point(False, {}, f"deck error: {line.strip()[:120]}") for _ in range(count)]
     begins = {match.group(1): match.end() for match in BEGIN_LINE.finditer(text)}
     # A point that began and printed no line says why where ngspice did, up to the next point.
     ends = sorted(begins.values()) + [len(text)]

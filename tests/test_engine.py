@@ -428,3 +428,22 @@ def test_pool_counts_the_points_a_deck_ran(tmp_path, monkeypatch):
     pool.submit([(engine.Cache(tmp_path / "cache"), fake_deck("short", 3))], lambda found: None)
     pool.drain()
     assert costs[0]["points"] == 1
+
+
+# ---- lists of a deck ---------------------------------------------------------
+
+@pytest.mark.parametrize("word, ok", [("0", True), ("(-0.3)", True), ("-0", False), ("-0.3", False)])
+def test_deck_stops_on_a_list_it_reads_short(netlist, tmp_path, word, ok):
+    # two holds of the inverter's output from 0.7 V and from the second word; a word that
+    # ngspice joins to the one before leaves the list short and must fail every point
+    deck = engine.render(
+        "levels.sp.j2", "tt_aged/INVx1_ASAP7_75t_R/levels/test", ["l0"], 2, [netlist, engine.model_card("tt")],
+        cell="INVx1_ASAP7_75t_R", corner="tt_aged", model=engine.model_card("tt"), netlist=netlist, temp=25, vdd=0.7,
+        purpose="test", inputs=["A"], free=["pin_y"], ports="vss vdd pin_A pin_Y", options="klu", t1="1e-11",
+        table=[["0.7", word]], levels={"A": (["0", "0"], ["0", "0"])}, starts=["0", "1"], ramps=["1e-12", "1e-12"],
+        stops=["1e-10", "1e-10"], divisions=200)
+    text, _ = engine._run(deck, tmp_path / "run")
+    points = engine.parse_log(text, deck.names, deck.count)
+    assert [point.ok for point in points] == [ok, ok], [point.reason for point in points]
+    if not ok:
+        assert all("ngspice read list table_0 with other than 3 values" in point.reason for point in points)

@@ -2,6 +2,7 @@
 # test_levels.py    Held levels, reachable ranges, starts and the start check
 # ------------------------------------------------------------------------------
 
+import re
 from pathlib import Path
 
 import pytest
@@ -365,17 +366,28 @@ def test_ports_on_continuation_lines():
     assert elements == [("wire", "pin_a", "pin_y", None)]
 
 
-def test_negative_levels_keep_their_place(tmp_path):
-    # ngspice reads "0.2 -0.3" in a compose list as 0.2 - 0.3, one value
-    assert [engine.control_word(value) for value in (0.2, -0.3, 0.0)] == ["0.2", "(-0.3)", "0"]
+@pytest.mark.parametrize("values", [(-0.3, 0.4), (-0.0, 0.4), (0.0035, -0.0), (-1e-300, -0.0)])
+def test_negative_levels_keep_their_place(tmp_path, values):
+    # ngspice reads "0.2 -0.3" in a compose list as 0.2 - 0.3, one value, and "-0" the same way,
+    # which moved every later start of an entry deck one place on
     deck = tmp_path / "list.sp"
     deck.write_text("* test deck\nV1 a 0 1\nR1 a 0 1\n.control\ncompose table values 0.2 "
-                    + " ".join(engine.control_word(value) for value in (-0.3, 0.4)) + " 0\n"
-                    + "let count = length(table)\nlet second = table[1]\necho \"count $&count second $&second\"\n"
-                    + "quit\n.endc\n.end\n")
+                    + " ".join(engine.control_word(value) for value in values) + " 0.7 0\n"
+                    + "let count = length(table)\nlet second = table[1]\nlet last = table[3]\n"
+                    + "echo \"count $&count second $&second last $&last\"\nquit\n.endc\n.end\n")
     import subprocess
     done = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, cwd=tmp_path)
-    assert "count 4 second -0.3" in done.stdout, done.stdout[-500:]
+    found = re.search(r"count (\S+) second (\S+) last (\S+)", done.stdout)
+    assert found, done.stdout[-500:]
+    assert [float(word) for word in found.groups()] == [5, pytest.approx(values[0], abs=1e-12), 0.7]
+
+
+def test_control_words_never_join_the_word_before():
+    assert [engine.control_word(value) for value in (0.2, -0.3, 0.0, -0.0)] == ["0.2", "(-0.3)", "0", "0"]
+    for value in (0.0, -0.0, 1e-300, -1e-300, 0.7, -0.7, 5e-324, -5e-324, 123456789.0, -1.5e12):
+        word = engine.control_word(value)
+        assert word[0].isdigit() or (word.startswith("(-") and word.endswith(")")), word
+        assert float(word.strip("()")) == pytest.approx(value, rel=1e-6, abs=0)
 
 
 def test_spread_is_read_against_2_ps():
