@@ -154,15 +154,32 @@ Two passes are no fixed point. A third pass raised the highest level of a stack
 node of NAND3xp33 R at ``tt_aged`` by 30.3 mV in the vector with A low, B high
 and C low, which starts no arc, and moved no vector that starts an arc by more
 than 0.03 mV (finding G4;
-``tests/test_levels.py::test_third_pass_moves_no_arc_start``). A one-off build
-with a rule that went on passing until no range widened by more than 5 mV, at
-most six passes, did not end for AOI22xp33 L at ``tt_aged``, whose sixth pass
-still widened a range by 330 mV, because a start puts every floating node at
-its extreme at once, a combination that no single history needs to reach; and
-NAND3xp33 L at ``tt`` still crept by 1.70, 1.62 and 1.53 mV in passes 4 to 6.
-The rule keeps two passes, the start check runs a history of three entries
-through that vector, and ``test_two_passes_are_a_fixed_point`` stands as a
-listed miss.
+``tests/test_levels.py::test_third_pass_moves_no_arc_start``). In a one-off run
+of up to six passes (run M3), NAND3xp33 L at ``tt`` widened a vector that starts
+no arc by 121 mV in the third pass and still crept by 1.70, 1.62 and 1.53 mV in
+passes 4 to 6, a vector that starts an arc by 1.63 mV at most. AOI22xp33 L and R
+at ``tt_aged`` moved by 0.17 and 1.51 mV in the third pass and by no more than
+0.01 mV after it. The rule keeps two passes, the start check runs a history of
+three entries through the NAND3xp33 vector, and
+``test_two_passes_are_a_fixed_point`` stands as a listed miss.
+
+Each end of a range is the held level, a level of the holds, or the level 150 ps
+after one entry. A vector with two floating nets, such as the two stack nodes
+of NAND3xp33, starts from the ends of both at once, and a second-pass entry
+from its neighbour's start, so neither need be a state that one history
+reaches. Run M3 ran every edge with two starts of AOI22xp33, MAJIxp5,
+XNOR2xp5, OAI21xp5, NAND3xp33, NAND2xp33 and NOR2xp33 in every flavour at ``tt``
+and ``tt_aged``, on the levels of run M2 (section 3.3) and at five base points
+each, from its two starts and from every distinct state that one history
+leaves: the held levels and the levels after each entry of both passes, with
+states that lie within 20 mV of each other on every floating node taken as
+one. Over its 2,620
+figures the slower start was never slower than the slowest of those states by
+more than 0.05 of the bound (5% or 2 ps, whichever is larger), and never
+faster by more than 0.15 of it (AOI22xp33 R at ``tt_aged``, B1 rising with A1
+low and A2 and B2 high, 320 ps and 0.36 fF: a fall_transition of 53.26 ps
+against 53.65 ps after B2 rose into the vector). The scripts of run M3 are not
+kept in the project.
 
 Every point of the kit's base grid runs both starts of each edge that has two.
 Any other point, a grid point that refinement added or a screened candidate,
@@ -177,6 +194,14 @@ The review of the first form of the rule, which let starts within the step noise
 inside a cell of MAJIxp5 R whose corners differed by -0.18 and +0.18 ps
 (findings T2 and T3 of ``doc/design_review.rst``). Section 1.5 measures the rule
 against both starts at every point.
+
+The levels reach a deck as words of lists in its ``.control`` block. ngspice
+reads ``0.2 -0.3`` or ``0.2 -0`` in such a list as one value, 0.2 minus the
+next word, which moves every later level of the list one place on, so a
+negative level is written in parentheses and -0 as 0 (findings G1 and G5 of
+``doc/design_review.rst``). Every deck also stops with a fatal message when
+ngspice reads a list with another count of values than the deck wrote
+(``decks/lists.j2``), and every point of that deck then fails.
 
 No ``.ic`` is set on the nodes that the deck's sources drive, nor on the second
 node of a voltage source inside the cell (the gate sources of the ageing
@@ -468,8 +493,7 @@ transient run of run T was a point with both edges, one of run C is one edge
 from one start, so their costs differ in kind. The runs again of run T are
 those of the whole library in run W. The largest arcs error is now positive: a
 table that holds the slower start reads above signoff's own run, which starts
-elsewhere. The start check's cases and figures are those of run L in section
-3.3, which run C gave equally.
+elsewhere.
 
 Run C's characterisation took 3,191 core-seconds against run T's 1,285. Of the
 1,906 added, 814 are MAJIxp5 R, which run T did not hold, and the rest is the
@@ -629,29 +653,30 @@ The figures of run R, the same build with the first test profile (120.00 and
 3.3 Starts of the whole library
 -------------------------------
 
-Run L built the whole default library at ``tt`` and ``tt_aged`` with every
-edge from explicit levels: ``make lib`` at commit 7cc5f1d in a build folder of
-its own with an empty cache, on six cores of the 8-core machine
-(``taskset -c 2-7``), while CI ran on the other two. ``make start-check`` and
-``make start-figures`` then ran on its cell files. The status files were written
-again from the cache after the largest difference between starts was taken
-against 2 ps at least (the figures of the tables did not change; the cell files
-are byte for byte those of the first write). All 27 cells were written at both
-corners.
+Run M2 built the whole default library at ``tt`` and ``tt_aged`` with every
+edge from explicit levels: ``make lib`` at commit 7161941 in a build folder
+of its own with an empty cache, on six cores of the 8-core machine
+(``taskset -c 0-5``). ``make start-check SET=library`` and ``make
+start-figures`` then ran on its cell files. All 27 cells were written at both
+corners. Run M, the same at commit 49113b7 with the start check of commit
+d94ba26, differed from it only in the cell files of AOI22xp33 in L and R at
+``tt_aged`` (finding G5): the widest range of AOI22xp33 at ``tt_aged`` was
+879 mV there, and its largest difference between starts 10.4% (R, B2 rising
+with A1 low and A2 and B1 high, 5 ps and 0.36 fF).
 
 .. include:: start_tables.rst
 
 A vector is held by a hold where ngspice found its operating point only with a
 shunt or not at all: 19 of the 168 vectors of the aged corner, none at ``tt``.
-Every written range lies between -0.32 and 1.32 V, because an edge couples a
-floating node past the rails and nothing restores it within 150 ps. The inverters have no
-floating node. Cells with a stack run most of their states from two starts, and
-where they do, 30 to 90% of the edges take delay and slew from different starts.
-The largest difference between starts is in NAND3xp33 (15.7% at ``tt_aged``,
-12.1% at ``tt``) and MAJIxp5 (13.0% and 8.3%), at light loads. No sweep and no
-capacitance state of run L ran again on a later setting, against 4 sweeps and
-20 capacitance states in run W, whose decks still found their own operating
-points.
+Every written range lies between -0.32 and 1.03 V, because an edge couples a
+floating node past the rails and nothing restores it within 150 ps. The
+inverters have no floating node. Cells with a stack run most of their states
+from two starts, and 15 to 61% of their edges take delay and slew from
+different starts. The largest difference between starts is in NAND3xp33 (15.7%
+at ``tt_aged``, 11.9% at ``tt``) and MAJIxp5 (13.0% and 8.3%), at light loads.
+No sweep and no capacitance state of run M2 ran again on a later setting,
+against 4 sweeps and 20 capacitance states in run W, whose decks still found
+their own operating points.
 
 The cost of run L against run Z, the last whole-library build with the start
 from an operating point, is given below. Both started from an empty cache.

@@ -710,13 +710,21 @@ below.
        no arc's starting vector moved in MAJIxp5, AOI22xp33, OAI21xp5 or
        XNOR2xp5
      - minor
-     - not changed: the rule runs two passes; passes until no range widens by
-       5 mV did not end in AOI22xp33 L ``tt_aged`` (330 mV in the sixth),
-       because a start sets every floating node at its extreme at once
+     - not changed: the rule runs two passes; NAND3xp33 L ``tt`` still crept
+       by 1.5 mV a pass in passes 4 to 6 (``doc/characterisation.rst`` section
+       1.1)
      - ``tests/test_levels.py::test_third_pass_moves_no_arc_start`` (arc
        starts within 0.03 mV); the listed miss
        ``test_two_passes_are_a_fixed_point`` (30.3 mV); start check case
        ``nand3_r_aged_third_pass``
+   * - G5
+     - A -0 level joined the word before it in a deck's list
+     - AOI22xp33 R ``tt_aged``: entries started up to 1.26 V;
+       fall_transition 31.14 against 29.07 ps
+     - serious
+     - -0 written as 0; decks check list lengths
+     - ``test_deck_stops_on_a_list_it_reads_short``; case
+       ``aoi22_r_aged_slowest_fall_slew``
 
 The reviewer's cases that held are listed below.
 

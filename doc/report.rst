@@ -67,9 +67,9 @@ sample now holds MAJIxp5 in R, and every edge runs from explicit levels.
 3 Whole library
 ===============
 
-Run L (``doc/characterisation.rst`` section 3.3) built the nine cells of the
+Run M2 (``doc/characterisation.rst`` section 3.3) built the nine cells of the
 default library in R, L and SL at both corners with every edge from explicit
-levels, at commit 7cc5f1d in a build folder of its own. ``signoff run
+levels, at commit 7161941 in a build folder of its own. ``signoff run
 signoff/kuvas_full.toml`` on its libraries, on six cores, ended with ``SIGNOFF
 OPEN kuvas_full (not signed off): 4 passed; open: liberty``. Its arcs check
 passed 2,238 of 2,238 items, and the kit median error at ``tt`` was 2.31%. The
@@ -77,10 +77,12 @@ open liberty items are the ``ss``, ``ff``, ``ss_aged`` and ``ff_aged`` corners
 of ``signoff/pending``. The tables below were written from that output by
 ``make report NAME=kuvas_full`` and copied from
 ``build/report/kuvas_full/tables.rst``. The largest errors against ngspice are
-now positive, +5.64% for NAND3xp33 in SL at ``tt`` and +5.31% for a ``when``
-arc of MAJIxp5 in L at ``tt_aged``, both within 2 ps, as signoff passed them,
-because a table holds the slower of two starts and signoff runs from its own
-start. Run W's figures, from decks that started at an operating point, were
-a kit median of 2.29% and errors that were mostly negative.
+positive, +5.65% for NAND3xp33 in SL at ``tt`` and +5.31% for a ``when`` arc of
+MAJIxp5 in L at ``tt_aged``, both within 2 ps, as signoff passed them, because
+a table holds the slower of two starts and signoff runs from its own start. In
+run M, the same before finding G5 was mended, the largest error of a ``when``
+arc of AOI22xp33 between points was +4.42% (R at ``tt_aged``), against -2.81%
+in run M2. Run W's figures, from decks that started at an operating point, were a kit
+median of 2.29% and errors that were mostly negative.
 
 .. include:: report_full_tables.rst
