@@ -402,6 +402,12 @@ written entry, and every point of a grid runs both edges, so one start at
 every point would still need 3.44 (finding T1). Going further needs fewer
 simulated candidates, and the screen is not loosened for it.
 
+Run M5 was the same study at commit 02fd4b7 on six cores (``taskset -c 0-5``)
+while CI ran on two others, after finding G5 was mended. It gave every figure
+above again; only the transients per written entry of AOI22xp33 at
+``tt_aged`` moved, by 0.01 in L and -0.03 in R, where the decks of run D had
+started some runs from misread levels. The tables below are those of run M5.
+
 .. include:: start_study_tables.rst
 
 2 Figures of the CI sample

@@ -36,7 +36,8 @@ written library, OpenSTA against a transistor-level path deck within 10%, and
 the decoder shift figure, `doc/path.rst`), `make start-check` (the cases of
 `starts.toml`: each begin vector held by the check itself and held to the
 levels of the cell's status file, then each edge run through its history in one
-transient, against the written tables, `doc/characterisation.rst` section
+transient, against the written tables, and a case with entries on both sides
+against the slowest of its histories, `doc/characterisation.rst` section
 1.2), `make sigma` (the default library with moment tables at `tt_aged`,
 `FLAVOUR=R` and `CORNERS=tt_aged` narrow it), `make sigma-check` (the moment
 tables against 1,000 draws of every device's shift at the points of
