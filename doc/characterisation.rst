@@ -178,8 +178,14 @@ figures the slower start was never slower than the slowest of those states by
 more than 0.05 of the bound (5% or 2 ps, whichever is larger), and never
 faster by more than 0.15 of it (AOI22xp33 R at ``tt_aged``, B1 rising with A1
 low and A2 and B2 high, 320 ps and 0.36 fF: a fall_transition of 53.26 ps
-against 53.65 ps after B2 rose into the vector). The scripts of run M3 are not
-kept in the project.
+against 53.65 ps after B2 rose into the vector). A floating node keeps drifting
+long after an entry, so run M3 also ran the edges of MAJIxp5 in every flavour
+at ``tt_aged`` and in R at ``tt``, and of AOI22xp33 R at ``tt_aged``, after
+every entry of both passes followed by rests of 0.15, 1, 10, 100, 300 and
+1,000 ns, at four base points. In 123 of its 400 figures the slowest history
+was one with a rest of 100 ns or more, and the written table was never faster
+than the slowest by more than 0.15 of the bound, nor slower by more than 0.001
+of it. The scripts of run M3 are not kept in the project.
 
 Every point of the kit's base grid runs both starts of each edge that has two.
 Any other point, a grid point that refinement added or a screened candidate,
