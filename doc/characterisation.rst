@@ -391,28 +391,23 @@ candidates of each arc's last grid that miss with every start but hold under
 the rule. Because every candidate runs both edges, it also reads each missed
 table's own screen reading, which tells whether running only the edges of the
 tables the screen picks loses a miss. It writes the tables below and the CSV of
-every changed entry (``build/study/starts.csv``, 2,083 rows in run D, not
+every changed entry (``build/study/starts.csv``, 2,083 rows in run M5, not
 committed for its size).
 
-Run D was ``make start-study`` at commit 761faf2 on five cores of the 8-core
-machine (``taskset -c 0-4``) while CI ran on two others, 23 cells at both
+Run M5 was ``make start-study`` at commit 02fd4b7 on six cores of the 8-core
+machine (``taskset -c 0-5``) while CI ran on two others, 23 cells at both
 corners. Against every start at every point, the rule changed 2,083 of the
 15,573 written entries, every one of them down, by at most 0.810 ps or 0.21%,
 and none by more than the step noise of 0.5% or 0.2 ps. No candidate of an
 arc's last grid that missed with every start held under the rule, and no missed
-table was read below the bound, the lowest at 1.73 times it. On the CI sample the rule runs
-4.66 transients per written entry where every start at every point runs 5.53,
-and 5.12 where it runs 6.38 on the other 13 cells of the study. The figure of
-3 that the plan set is not reached: the CI sample simulates 1.88 points per
-written entry, and every point of a grid runs both edges, so one start at
-every point would still need 3.44 (finding T1). Going further needs fewer
-simulated candidates, and the screen is not loosened for it.
-
-Run M5 was the same study at commit 02fd4b7 on six cores (``taskset -c 0-5``)
-while CI ran on two others, after finding G5 was mended. It gave every figure
-above again; only the transients per written entry of AOI22xp33 at
-``tt_aged`` moved, by 0.01 in L and -0.03 in R, where the decks of run D had
-started some runs from misread levels. The tables below are those of run M5.
+table was read below the bound, the lowest at 1.73 times it. On the CI sample
+the rule runs 4.66 transients per written entry where every start at every
+point runs 5.53, and 5.12 where it runs 6.38 on the other 13 cells of the
+study. The figure of 3 that the plan set is not reached: the CI sample
+simulates 1.88 points per written entry, and every point of a grid runs both
+edges, so one start at every point would still need 3.44 (finding T1). Going
+further needs fewer simulated candidates, and the screen is not loosened for
+it.
 
 .. include:: start_study_tables.rst
 
@@ -670,11 +665,7 @@ edge from explicit levels: ``make lib`` at commit 7161941 in a build folder
 of its own with an empty cache, on six cores of the 8-core machine
 (``taskset -c 0-5``). ``make start-check SET=library`` and ``make
 start-figures`` then ran on its cell files. All 27 cells were written at both
-corners. Run M, the same at commit 49113b7 with the start check of commit
-d94ba26, differed from it only in the cell files of AOI22xp33 in L and R at
-``tt_aged`` (finding G5): the widest range of AOI22xp33 at ``tt_aged`` was
-879 mV there, and its largest difference between starts 10.4% (R, B2 rising
-with A1 low and A2 and B1 high, 5 ps and 0.36 fF).
+corners.
 
 .. include:: start_tables.rst
 

@@ -79,10 +79,8 @@ of ``signoff/pending``. The tables below were written from that output by
 ``build/report/kuvas_full/tables.rst``. The largest errors against ngspice are
 positive, +5.65% for NAND3xp33 in SL at ``tt`` and +5.31% for a ``when`` arc of
 MAJIxp5 in L at ``tt_aged``, both within 2 ps, as signoff passed them, because
-a table holds the slower of two starts and signoff runs from its own start. In
-run M, the same before finding G5 was mended, the largest error of a ``when``
-arc of AOI22xp33 between points was +4.42% (R at ``tt_aged``), against -2.81%
-in run M2. Run W's figures, from decks that started at an operating point, were a kit
+a table holds the slower of two starts and signoff runs from its own start.
+Run W's figures, from decks that started at an operating point, were a kit
 median of 2.29% and errors that were mostly negative.
 
 .. include:: report_full_tables.rst
