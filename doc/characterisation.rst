@@ -173,10 +173,9 @@ and ``tt_aged``, on the levels of run M2 (section 3.3) and at five base points
 each, from its two starts and from every distinct state that one history
 leaves: the held levels and the levels after each entry of both passes, with
 states that lie within 20 mV of each other on every floating node taken as
-one. Over its 2,620
-figures the slower start was never slower than the slowest of those states by
-more than 0.05 of the bound (5% or 2 ps, whichever is larger), and never
-faster by more than 0.15 of it (AOI22xp33 R at ``tt_aged``, B1 rising with A1
+one. Over its 2,620 figures the slower start was never slower than the slowest
+of those states by more than 0.05 of the bound (5% or 2 ps, whichever is
+larger), and never faster by more than 0.15 of it (AOI22xp33 R at ``tt_aged``, B1 rising with A1
 low and A2 and B2 high, 320 ps and 0.36 fF: a fall_transition of 53.26 ps
 against 53.65 ps after B2 rose into the vector). A floating node keeps drifting
 long after an entry, so run M3 also ran the edges of MAJIxp5 in every flavour
@@ -280,8 +279,9 @@ passes (finding H4). A case that names side inputs under ``entered`` also runs
 its edge after each of them enters the vector, from the held levels of the
 neighbour vector, and its table must lie within 5% or 2 ps of the slowest of
 its runs on either side, because a table slower than every history that enters
-the vector is as wrong as a faster one. A failed or unread run or hold fails the check, and a case
-whose cell was left out passes only under that cell's ``present`` row on
+the vector is as wrong as a faster one. A failed or unread run or hold fails
+the check, and a case whose cell was left out passes only under that cell's
+``present`` row on
 ``signoff/pending``. It is an accuracy gate: a miss fails CI, and
 ``kuvas.pending`` refuses an ``edge:start`` row. CI runs it on the CI sample
 and ``make signoff-full`` on the whole library.
